@@ -1,0 +1,33 @@
+CONFIG := signoff/arete_tick.toml
+CORNER ?= tt
+SIM_DIR = build/signoff/arete_tick.sim.$(1)/spec/$(1)/$(CORNER)
+
+.PHONY: all lock test build signoff bench-% plots clean
+
+all: build test
+
+# typical closed loop on transistors
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+build: model-build
+
+signoff: build
+	signoff run $(CONFIG)
+
+bench-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+plots: plots/lock_transient.png
+
+plots/lock_transient.png: benches/loop.tcl tcl/measure.tcl tcl/plot_lock.tcl
+	signoff sim $(CONFIG) loop --corner tt
+	tclsh tcl/plot_lock.tcl $(call SIM_DIR,loop)/wave.txt $@
+
+-include model/model.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,124 @@
+divider bench, prescaler and counter at 1.0 ghz, the reference stuck low after one realign
+
+.param per=1n
+.param edge=60p
+
+* supplies, the divider alone on vdiv
+vdiv vddiv 0 {vdd}
+vsup vdd 0 {vdd}
+vline vline 0 {vreg}
+
+* line stand-in, tap and fb buffers in the 1.6 v domain
+vclk src 0 pulse(0 {vreg} 0.5n {edge} {edge} {per/2-edge} {per})
+rclk src lin 200
+xpl1 lb lin vline vline sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl1 lb lin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl2 fb lb vline vline sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl2 fb lb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl3 tap lb vline vline sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl3 tap lb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* logic levels through 1 kohm, realign released by one ref pulse at 3 ns
+.param c1code=0 c0code=0
+vc1 c1s 0 {c1code*vdd}
+vc0 c0s 0 {c0code*vdd}
+rc1 c1s c1 1k
+rc0 c0s c0 1k
+vinj injs 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rinj injs inj_en 1k
+vrea reas 0 pwl(0 0 1n 0 1.1n {vdd} 8n {vdd} 8.1n 0)
+rrea reas realign 1k
+vref refs 0 pwl(0 0 3n 0 3.06n {vdd} 5n {vdd} 5.06n 0)
+rref refs ref 200
+
+* divider under test
+xpre tap mc pout vddiv 0 prescaler
+xcnt pout c1 c0 inj_en realign ref fb mc sel timeout clk_div vddiv 0 counter
+
+* sel load, the real delay line running on its own at mid control
+vctl vctl 0 0.8
+xline ref sel vctl 0 0 0 line_fb line_tap line_ref_pd line_fb_pd vline 0 delay_line
+cline_tap line_tap 0 10f
+cw_sel sel 0 4f
+cw_fb fb 0 4f
+cw_tap tap 0 8f
+
+* timeout load, input-sized stand-ins for the detector clear nor and the pump hold inverter
+xpt1 tl1 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnt1 tl1 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpt2 tl2 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnt2 tl2 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cw_timeout timeout 0 5f
+
+* clk_div load, a stand-in for one logic clock buffer input
+xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+.control
+set num_threads=1
+option method=trap
+
+* fb rising edges between the fb falls that open the first two windows after the realign
+let ncount = vector(4)
+let k = 0
+while k lt 4
+  if k eq 0
+    alterparam c1code=0
+    alterparam c0code=0
+  end
+  if k eq 1
+    alterparam c1code=0
+    alterparam c0code=1
+  end
+  if k eq 2
+    alterparam c1code=1
+    alterparam c0code=0
+  end
+  if k eq 3
+    alterparam c1code=1
+    alterparam c0code=1
+  end
+  reset
+  tran 50p 80n
+  meas tran tsel1 when v(sel)=0.9 rise=2
+  meas tran tsel2 when v(sel)=0.9 rise=3
+  let from1 = tsel1 - 0.5n
+  let from2 = tsel2 - 0.5n
+  meas tran tfall1 when v(fb)=0.8 fall=1 td=$&from1
+  meas tran tfall2 when v(fb)=0.8 fall=1 td=$&from2
+  let high = v(fb) gt 0.8
+  let last = length(high) - 1
+  let rising = high[1,last] - high[0,last-1]
+  let later = time[1,last]
+  let inside = (later gt tfall1) * (later le tfall2)
+  let counted = rising * (rising gt 0) * inside
+  let ncount[k] = mean(counted)*length(counted)
+  if k eq 3
+    meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel2
+    let timeout_ns = (tout - tsel2)*1e9
+  end
+  let k = k + 1
+end
+let n_c4 = ncount[0]
+let n_c5 = ncount[1]
+let n_c6 = ncount[2]
+let n_c7 = ncount[3]
+echo "n_c4 = $&n_c4"
+echo "n_c5 = $&n_c5"
+echo "n_c6 = $&n_c6"
+echo "n_c7 = $&n_c7"
+echo "timeout_ns = $&timeout_ns"
+
+* power at 775 mhz over one counter cycle, c = 7
+alterparam per=1.2903n
+reset
+tran 50p 135n
+meas tran ta when v(sel)=0.9 rise=3
+meas tran tb when v(sel)=0.9 rise=4
+meas tran idiv avg i(vdiv) from=ta to=tb
+meas tran vsupply avg v(vddiv) from=ta to=tb
+let power_uw = -idiv*vsupply*1e6
+echo "power_uw = $&power_uw"
+quit
+.endc
+.end

@@ -1,0 +1,100 @@
+ldo: supply rejection at 1 MHz with the running delay line as load, fed by the real bias
+
+.subckt ldo_input_standin in out vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ldo_input_standin
+
+xbias en ibias_ldo ibias_cp vref vcm vdd_bias vss bias
+xldo en vref ibias_ldo vreg vdd_ldo vss ldo
+xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg_line vss delay_line
+
+* supply, 10 mV at 1 MHz on top of the corner's vdd
+vdd vdd_src 0 sin({vdd} 0.01 1meg)
+rdd vdd_src vdd 0.5
+vss vss 0 0
+vam_bias vdd vdd_bias 0
+vam_ldo vdd vdd_ldo 0
+vam_line vreg vreg_line 0
+
+* enable, high from the operating point for the ripple run, made a step for the start-up run
+ven en_src 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
+ren en_src en 1k
+
+* line held free running in band 4, vctrl near the middle of its range
+vref_in ref_src 0 0
+rref ref_src ref 1k
+vsel sel_src 0 0
+rsel sel_src sel 1k
+vctl vctrl_src 0 0.8
+rctl vctrl_src vctrl 10k
+vb2 band2_src 0 {vdd}
+rb2 band2_src band2 1k
+vb1 band1_src 0 0
+rb1 band1_src band1 1k
+vb0 band0_src 0 0
+rb0 band0_src band0 1k
+
+* line outputs into 1.8 V input stand-ins, as in the counter, prescaler, switch and detector
+xload_fb fb load_fb vdd vss ldo_input_standin
+xload_pre tap load_pre vdd vss ldo_input_standin
+xload_sw tap load_sw vdd vss ldo_input_standin
+xload_rpd ref_pd load_rpd vdd vss ldo_input_standin
+xload_fpd fb_pd load_fpd vdd vss ldo_input_standin
+
+* other bias outputs into stand-ins of their receivers
+xcp_diode ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpreset_cap vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ic v(xline.mux)=0
+
+.control
+set num_threads=1
+save v(vdd) v(vreg) i(vam_ldo) i(vam_line)
+
+* ripple run, everything up from the operating point and the line kicked at 0.
+* reltol 1e-3 gives the same psrr as 1e-4 within 0.1 dB in a third of the time.
+option reltol=1e-3
+tran 100p 4u
+linearize v(vdd) v(vreg) i(vam_ldo) i(vam_line)
+let t = time
+let window = (t ge 1e-6)
+let n = mean(window)*length(t)
+let w = 2*pi*1e6
+
+* remove the slow tail of the line start with a parabola through the cycle means
+let cycle1 = window*(t lt 2e-6)
+let cycle2 = (t ge 2e-6)*(t lt 3e-6)
+let cycle3 = (t ge 3e-6)
+let m1 = mean(v(vreg)*cycle1)/mean(cycle1)
+let m2 = mean(v(vreg)*cycle2)/mean(cycle2)
+let m3 = mean(v(vreg)*cycle3)/mean(cycle3)
+let x = (t - 2.5e-6)/1e-6
+let vreg_flat = v(vreg) - (m2 + (m3 - m1)/2*x + (m1 - 2*m2 + m3)/2*(x*x - 1/12))
+
+let vdd_s = mean(v(vdd)*sin(w*t)*window)*length(t)*2/n
+let vdd_c = mean(v(vdd)*cos(w*t)*window)*length(t)*2/n
+let vreg_s = mean(vreg_flat*sin(w*t)*window)*length(t)*2/n
+let vreg_c = mean(vreg_flat*cos(w*t)*window)*length(t)*2/n
+let psrr_db = 20*log10(sqrt(vdd_s^2 + vdd_c^2)/sqrt(vreg_s^2 + vreg_c^2))
+
+let vreg_v = mean(v(vreg)*window)*length(t)/n
+let drop = (v(vdd) - v(vreg))*window + 10*(1 - window)
+let headroom_mv = vecmin(drop)*1000
+let iq_ua = mean((i(vam_ldo) - i(vam_line))*window)*length(t)/n*1e6
+let vdd_dc = mean(v(vdd))
+
+echo "psrr_db = $&psrr_db"
+echo "vreg_v = $&vreg_v"
+echo "headroom_mv = $&headroom_mv"
+echo "iq_ua = $&iq_ua"
+
+* start-up run, bias and regulator enabled together at 0.1 us as at the top level
+alter @ven[pulse] = [ 0 $&vdd_dc 0.1u 100p 100p 1 2 ]
+tran 100p 3u
+let late = 1 - (v(vreg) ge 1.576)
+let startup_us = (vecmin(time + late) - 0.1e-6)*1e6
+echo "startup_us = $&startup_us"
+quit
+.endc
+.end

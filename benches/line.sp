@@ -1,0 +1,179 @@
+delay line tuning bench
+
+* level-restoring input of a 1.8 V block, standing in for the prescaler and counter until they are cells
+.subckt level_standin in out vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends level_standin
+
+* The clock switch and detector are stood in by copies of their input stages. Their kit flip-flops
+* would make the bench two to three times slower and do not change the figures.
+.subckt switch_input in out vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 out2 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 out2 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends switch_input
+
+.subckt detector_input in out vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.ends detector_input
+
+xdut ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
+
+* supplies
+vdd vdd 0 {vdd}
+vsup vsup 0 {vreg}
+rsup vsup vreg 0.5
+cdec vreg 0 2n
+
+* ref and sel low, so the ring runs free
+vref refsrc 0 0
+rref refsrc ref 1k
+vsel selsrc 0 0
+rsel selsrc sel 1k
+
+vctl ctlsrc 0 0.825
+rctl ctlsrc vctrl 1k
+vb2 b2src 0 0
+rb2 b2src band2 1k
+vb1 b1src 0 0
+rb1 b1src band1 1k
+vb0 b0src 0 0
+rb0 b0src band0 1k
+
+* next stages: counter on fb, prescaler and clock switch on tap, detector on ref_pd and fb_pd
+xlfb fb lfb vdd 0 level_standin
+xlpre tap lpre vdd 0 level_standin
+xlsw tap lsw vdd 0 switch_input
+xlrpd ref_pd lrpd vdd 0 detector_input
+xlfpd fb_pd lfpd vdd 0 detector_input
+
+* start the ring away from its metastable point
+.ic v(xdut.mux)=0
+
+.control
+set num_threads=1
+let ftab = vector(48)
+let ttab = vector(48)
+let flo = vector(8)
+let fhi = vector(8)
+let duty = 0
+let iline = 0
+let fslow = 0
+
+* tuning curves
+foreach band 0 1 2 3 4 5 6 7
+  let bit2 = floor($band/4)
+  let bit1 = floor($band/2) - 2*bit2
+  let bit0 = $band - 2*floor($band/2)
+  let vbit2 = 1.8*bit2
+  let vbit1 = 1.8*bit1
+  let vbit0 = 1.8*bit0
+  alter vb2 dc = $&vbit2
+  alter vb1 dc = $&vbit1
+  alter vb0 dc = $&vbit0
+  let step = 0
+  foreach vc 0.45 0.6 0.75 0.9 1.05 1.2
+    alter vctl dc = $vc
+    tran 5p 20n 0 5p
+    meas tran tper trig v(fb) val=0.8 td=4n rise=1 targ v(fb) val=0.8 td=4n rise=4
+    let idx = $band*6 + step
+    let ttab[idx] = tper/3
+    let ftab[idx] = 3e-6/tper
+    let fnow = 3e-6/tper
+    if step = 0
+      let flo[$band] = fnow
+      let fhi[$band] = fnow
+    end
+    if fnow < flo[$band]
+      let flo[$band] = fnow
+    end
+    if fnow > fhi[$band]
+      let fhi[$band] = fnow
+    end
+    let step = step + 1
+    destroy
+  end
+end
+
+* duty cycle and supply current, band 4 at mid range
+alter vb2 dc = 1.8
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vctl dc = 0.825
+tran 5p 20n 0 5p
+meas tran trise1 when v(fb)=0.8 rise=1 td=4n
+meas tran tfall1 when v(fb)=0.8 fall=1 td=trise1
+meas tran trise2 when v(fb)=0.8 rise=2 td=4n
+meas tran trise4 when v(fb)=0.8 rise=4 td=4n
+meas tran isup avg i(vsup) from=trise1 to=trise4
+let duty = 100*(tfall1 - trise1)/(trise2 - trise1)
+let iline = -1e6*isup
+destroy
+
+* slowest band with vctrl at 0 V, as after a reference loss
+alter vb2 dc = 0
+alter vctl dc = 0
+tran 5p 20n 0 5p
+meas tran tslow trig v(fb) val=0.8 td=6n rise=1 targ v(fb) val=0.8 td=6n rise=3
+let fslow = 2e-6/tslow
+destroy
+
+* tuning table, MHz at vctrl 0.45 0.6 0.75 0.9 1.05 1.2 V
+foreach band 0 1 2 3 4 5 6 7
+  let row = floor(ftab[$band*6]+0.5)
+  let row2 = floor(ftab[$band*6 + 1]+0.5)
+  let row3 = floor(ftab[$band*6 + 2]+0.5)
+  let row4 = floor(ftab[$band*6 + 3]+0.5)
+  let row5 = floor(ftab[$band*6 + 4]+0.5)
+  let row6 = floor(ftab[$band*6 + 5]+0.5)
+  echo "band $band MHz: $&row $&row2 $&row3 $&row4 $&row5 $&row6"
+end
+
+* smallest overlap of adjacent bands, -100 % where a band is not faster than the one below
+let overlap = 1000
+foreach band 0 1 2 3 4 5 6
+  let next = $band + 1
+  let lo0 = flo[$band]
+  let hi0 = fhi[$band]
+  let lo1 = flo[next]
+  let hi1 = fhi[next]
+  let span = hi0 - lo0
+  if hi1 - lo1 < span
+    let span = hi1 - lo1
+  end
+  let share = 100*(hi0 - lo1)/span
+  if lo1 <= lo0 | hi1 <= hi0
+    let share = -100
+  end
+  if share < overlap
+    let overlap = share
+  end
+end
+
+let fmin = vecmin(ftab)
+let fmax = vecmax(ftab)
+let kt = 1e12*abs(ttab[26] - ttab[27])/0.15
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
+echo "overlap_pct = $&overlap"
+echo "kt_ps_per_v = $&kt"
+echo "duty_pct = $&duty"
+echo "i_line_ua = $&iline"
+echo "f_vctrl0_mhz = $&fslow"
+set lo = _lo_mhz
+set hi = _hi_mhz
+set ktunit = _ps_per_v
+foreach band 0 1 2 3 4 5 6 7
+  let flow = flo[$band]
+  let fhigh = fhi[$band]
+  let ktband = 1e12*abs(ttab[$band*6 + 2] - ttab[$band*6 + 3])/0.15
+  echo "f_b$band$lo = $&flow"
+  echo "f_b$band$hi = $&fhigh"
+  echo "kt_b$band$ktunit = $&ktband"
+end
+quit
+.endc
+.end

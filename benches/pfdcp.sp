@@ -1,0 +1,185 @@
+pfdcp: detector, charge pump and the matched nand pair of the line
+
+vsupply vdd 0 {vdd}
+vline vreg 0 {vreg}
+
+* reference, low phase shortened by 5 ps every cycle
+* ref falls with x and rises with y, whose period is 5 ps shorter. The line turns the fall into the rise of fb,
+* so fb arrives 5 ps later against the next rise of ref at every event.
+vx x_src 0 pulse({vdd} 0 4n 80p 80p 2.84n 5n)
+rx x_src x 1k
+vy y_src 0 pulse({vdd} 0 3n 80p 80p 2.42n 5n)
+ry y_src y 1k
+xor x y 0 0 vdd vdd ref_in sky130_fd_sc_hd__or2_1
+xrefbuf ref_in ref vdd 0 refbuf
+cw_ref ref 0 20f
+
+* line with the window held open
+* The line runs from its own held control voltage, so the charge of one event does not move the next offset.
+vsel sel_src 0 {vdd}
+rsel sel_src sel 1k
+vband2 band2_src 0 {vdd}
+rband2 band2_src band2 1k
+vband1 band1 0 0
+vband0 band0 0 0
+vlinectrl line_ctrl_src 0 0.825
+rlinectrl line_ctrl_src line_ctrl 100k
+xline ref sel line_ctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
+cw_ref_pd ref_pd 0 3f
+cw_fb_pd fb_pd 0 3f
+cw_fb fb 0 4f
+cw_tap tap 0 8f
+
+* counter, prescaler and switch inputs, kit inverters of the same size
+xcounterin fb 0 0 vdd vdd counter_in sky130_fd_sc_hd__inv_1
+xprescalerin tap 0 0 vdd vdd prescaler_in sky130_fd_sc_hd__inv_1
+xswitchin tap 0 0 vdd vdd switch_in sky130_fd_sc_hd__inv_1
+
+* detector, cleared until the first event
+vclear clear_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+rclear clear_src clear 1k
+cw_clear clear 0 5f
+xpfd ref_pd fb_pd clear up dn phase_ok vdd 0 pfd
+xlogicin phase_ok 0 0 vdd vdd logic_in sky130_fd_sc_hd__inv_1
+
+* pump, preset to vcm until the first event
+ibias vdd ibias 10u
+vcm vcm_src 0 0.825
+rcm vcm_src vcm 10k
+ven en_src 0 {vdd}
+ren en_src en 1k
+vhold hold 0 0
+vfll fll 0 0
+vpreset preset_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+rpreset preset_src preset 1k
+xpump up dn fll fll en hold preset vcm ibias vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+cw_vctrl vctrl 0 5f
+xlinein 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the line's control input in its place, same gate
+
+* second pump with vctrl forced, for its currents
+ibiasdc vdd ibiasdc 10u
+vupdc updc 0 0
+vdndc dndc 0 0
+vforce vforced 0 0.825
+xpumpdc updc dndc fll fll en hold 0 vcm ibiasdc vforced vdd 0 charge_pump
+
+.control
+* Measures write to /dev/null, so that only the figures are printed.
+
+* currents over the control range
+dc vforce 0.45 1.2 0.075
+let supply = v(vdd)[0]
+let half_ref = supply / 2
+let half_line = v(vreg)[0] / 2
+set supply = "$&supply"
+set half_ref = "$&half_ref"
+set half_line = "$&half_line"
+alter vupdc dc = $supply
+alter vdndc dc = $supply
+dc vforce 0.45 1.2 0.075
+let net = vforce#branch
+alter vdndc dc = 0
+dc vforce 0.45 1.2 0.075
+let up_only = vforce#branch
+alter vupdc dc = 0
+alter vdndc dc = $supply
+dc vforce 0.45 1.2 0.075
+let dn_only = -vforce#branch
+let i_cp = (dc3.up_only[5] + dn_only[5]) / 2
+let i_cp_ua = i_cp * 1e6
+let updn_mismatch_pct = 100 * vecmax(abs(dc2.net)) / i_cp
+echo "i_cp_ua = $&i_cp_ua"
+echo "updn_mismatch_pct = $&updn_mismatch_pct"
+
+* the third event at a fixed low phase sets the vernier start to -100 ps
+tran 2p 17n 0 20p
+meas tran ref_third when v(ref)=$half_ref rise=3 > /dev/null
+meas tran fb_third when v(fb)=$half_line rise=3 > /dev/null
+let width = 2.42n + (fb_third - ref_third) + 110p
+set width = "$&width"
+alter @vy[pulse] = [ $supply 0 3n 80p 80p $width 4.995n ]
+
+* sweep, one event every 5 ns, the first two left out
+* A step of 5 ps moves vctrl by only 0.25 mV, so the sweep runs at reltol 1e-5. At 1e-4 the steps carried
+* about 0.15 mV of numerical noise.
+option reltol=1e-5
+tran 2p 182n 0 20p
+let events = 33
+let offset = vector(events)
+let before = vector(events + 1)
+let k = 0
+while k < events
+  let edge = k + 3
+  meas tran ref_edge when v(ref)=$half_ref rise=$&edge > /dev/null
+  meas tran fb_edge when v(fb)=$half_line rise=$&edge > /dev/null
+  let offset[k] = fb_edge - ref_edge
+  let sample = ref_edge - 0.3n
+  meas tran v_before find v(vctrl) at=$&sample > /dev/null
+  let before[k] = v_before
+  let k = k + 1
+end
+let sample = ref_edge + 4.7n
+meas tran v_before find v(vctrl) at=$&sample > /dev/null
+let before[events] = v_before
+let step = vector(events)
+let k = 0
+while k < events
+  let step[k] = before[k + 1] - before[k]
+  let k = k + 1
+end
+let offset_ps = offset * 1e12
+let step_uv = step * 1e6
+let k = 0
+while k < events
+  let shown_offset = offset_ps[k]
+  let shown_step = step_uv[k]
+  echo "event $&k offset $&shown_offset ps, vctrl step $&shown_step uV"
+  let k = k + 1
+end
+
+* zero crossing and monotonic charge
+let monotonic = 1
+let crossings = 0
+let zero_ps = 0
+let k = 0
+while k < events - 1
+  if step[k + 1] <= step[k]
+    let monotonic = 0
+  end
+  if step[k] < 0
+    if step[k + 1] >= 0
+      let crossings = crossings + 1
+      let zero_ps = offset_ps[k] - step[k] * (offset_ps[k + 1] - offset_ps[k]) / (step[k + 1] - step[k])
+    end
+  end
+  let k = k + 1
+end
+echo "monotonic = $&monotonic"
+if crossings = 1
+  let spe_ps = abs(zero_ps)
+  echo "zero charge at $&zero_ps ps, positive when fb is late"
+  echo "spe_ps = $&spe_ps"
+else
+  echo "the charge crosses zero $&crossings times in the sweep, no static phase error"
+end
+
+* up and down overlap at the event nearest zero offset
+let nearest = 0
+let k = 1
+while k < events
+  if abs(offset[k]) < abs(offset[nearest])
+    let nearest = k
+  end
+  let k = k + 1
+end
+let edge = nearest + 3
+meas tran up_rise when v(up)=$half_ref rise=$&edge > /dev/null
+meas tran up_fall when v(up)=$half_ref fall=$&edge > /dev/null
+meas tran dn_rise when v(dn)=$half_ref rise=$&edge > /dev/null
+meas tran dn_fall when v(dn)=$half_ref fall=$&edge > /dev/null
+let overlap_ps = (min(up_fall, dn_fall) - max(up_rise, dn_rise)) * 1e12
+echo "overlap_ps = $&overlap_ps"
+quit
+.endc
+.end

@@ -1,0 +1,150 @@
+Measurement
+===========
+
+The closed-loop benches reduce their ngspice waveforms to figures with the
+procedures in ``tcl/measure.tcl``. The file is sourced and defines the namespace
+``measure``. Every procedure works in seconds and hertz, takes plain Tcl lists
+and raises a Tcl error with a message that names the procedure and the cause.
+A bench must let that error end the run with a non-zero exit, so a figure is
+never printed from a bad input.
+
+.. list-table:: Procedures
+   :header-rows: 1
+
+   * - Procedure
+     - Returns
+   * - ``read_table FILE``
+     - dict from vector name to its list of values, the time column as ``time``
+   * - ``crossings TIMES VALUES LEVEL EDGE``
+     - times at which the waveform crosses ``LEVEL`` on ``rise`` or ``fall``
+   * - ``phase_errors REF_EDGES FB_EDGES WINDOW``
+     - one error ``f - r`` for each reference edge ``r``
+   * - ``drift ERRORS COUNT``
+     - peak-to-peak of the last ``COUNT`` errors
+   * - ``static_error ERRORS COUNT``
+     - magnitude of the mean of the last ``COUNT`` errors
+   * - ``edges_per_period OUT_EDGES REF_EDGES COUNT``
+     - output edge count in each of the last ``COUNT`` reference periods
+   * - ``spur_dbc OUT_EDGES F_REF``
+     - largest reference sideband in dBc
+
+Waveform input
+--------------
+
+The bench writes its waveforms after the transient with ``set wr_singlescale``,
+``set wr_vecnames`` and ``wrdata FILE v(a) v(b) ...``. The file then holds a
+header line of names and one row per time point. Without ``wr_singlescale``
+each vector brings its own time column. ``read_table`` accepts that form too,
+checks that every time column equals the first and keeps only the first.
+
+The file is rejected when it is missing or empty, when it has no header or no
+data rows, when a row has a different number of fields from the header, and
+when a field is not a finite number. The message gives the file and the line.
+
+Edges and phase error
+---------------------
+
+``crossings`` finds each pair of samples that straddles the level in the
+requested direction and interpolates linearly between them. A rising crossing
+needs the earlier sample below the level and the later one at or above it.
+
+``phase_errors`` takes, for each rising reference edge ``r``, the rising
+feedback edge ``f`` nearest to it and returns ``e = f - r``. A positive error
+means that the ring's own edge came late. The nearest edge must lie within
+``WINDOW`` of ``r``, otherwise the procedure fails and names the reference edge.
+A skipped edge would hide a cycle slip, so the caller passes only the reference
+edges that the feedback record covers.
+
+Lock figures
+------------
+
+The loop run records 10 locked reference cycles after settling, and the
+figures use those cycles only.
+
+.. list-table:: Lock figures
+   :header-rows: 1
+
+   * - Figure
+     - Computed as
+   * - drift
+     - ``max(e) - min(e)`` over the last ``COUNT`` errors
+   * - static phase error
+     - ``|mean(e)|`` over the last ``COUNT`` errors
+   * - edges per period
+     - number of output rising edges ``t`` with ``r_k <= t < r_k+1``, for each of
+       the last ``COUNT`` reference periods
+
+An output edge that lands exactly on a reference edge belongs to the period
+that starts there. Every count must equal N. ``drift`` and ``static_error``
+fail when fewer than ``COUNT`` errors are given, and ``edges_per_period``
+fails when fewer than ``COUNT + 1`` reference edges are given.
+
+Reference spur
+--------------
+
+``spur_dbc`` works on the rising edges of the locked output alone. The ratio N
+is the nearest integer to the output frequency over ``F_REF``, and the last
+whole number of reference periods in the record is used (P periods, M = P·N
+edges). The ideal edge grid ``t_k = t0 + k·T_out`` is fitted by least squares.
+The slope is fitted separately for each of the N edge positions within the
+reference period and then pooled. A single straight line fitted to a pattern
+that repeats every reference period tilts with it and understates the first
+sideband by 1.4 dB over two periods, which the pooled fit avoids.
+
+The time error ``x_k = t_k - t0 - k·T_out`` becomes the phase
+``phi_k = 2π·x_k / T_out``, sampled once per output period. Its discrete
+Fourier coefficient at each m·F_REF (m = 1 to N/2) gives the peak phase
+amplitude ``A_m = (2/M)·|Σ phi_k·exp(-j2π·m·k/N)|``, with 1/M in place of 2/M
+for the bin at half the output rate. Under small-angle modulation each sideband
+is ``A_m/2`` of the carrier, so the figure is the largest ``20·log10(A_m/2)``.
+A perfect edge train returns the floor of −400 dBc.
+
+Sinusoidal time modulation of peak amplitude ``a`` gives
+``20·log10(π·f_out·a)``. The error Δ of the replaced edge spreads over the
+reference period as a sawtooth, whose first sideband is about
+``20·log10(Δ·f_out)``. The record must hold at least two reference periods
+(2N edges), otherwise the procedure fails.
+
+Tests
+-----
+
+``tclsh tests/all.tcl`` runs every ``*.test`` file under ``tests/`` in its own
+interpreter. It ends with the line ``N passed, N failed`` and exits with 1 when
+any test fails or a file stops before its summary. The inputs for
+``read_table`` are in ``tests/cases/``. The edge trains are built in the test
+file at 775 MHz with a 25 MHz reference (N = 31).
+
+.. list-table:: Known answers
+   :header-rows: 1
+
+   * - Input
+     - Expected
+   * - triangle 0 to 1.8 V in 1 ns, level 1.0 V
+     - rise at 0.5556 and 2.5556 ns, fall at 1.4444 ns
+   * - 1 MHz sine, level 0.5
+     - rise at 1/12 and fall at 5/12 of each period, within 0.1 ns
+   * - feedback 30 ps late, 20 ps early
+     - +30 ps, −20 ps
+   * - feedback 30 ps early and 50 ps late, then 50 ps early and 30 ps late
+     - −30 ps, +30 ps
+   * - errors 100, 9, 1, 4, −3 and 100, −3, 4, 1, 9, last 4
+     - drift 12 in both orders
+   * - errors 100, −10, −20, −30, −60 in both orders, last 4
+     - static error 30
+   * - 31 edges per period, one edge removed from the third of four periods
+     - 31 31 31 31, then 31 31 30 31
+   * - 2 ps peak at 25 MHz, 315 edges
+     - −46.25 dBc within 0.3 dB
+   * - 4 ps peak against 2 ps
+     - 6.02 dB higher within 0.05 dB
+   * - 2 ps peak, sine phase, 62 edges (two periods)
+     - −46.25 dBc within 0.3 dB
+   * - 1 ps at 25 MHz with 3 ps at 75 MHz
+     - −42.7 dBc within 0.3 dB (the 75 MHz sideband)
+   * - 10 ps sawtooth of the replaced edge
+     - −42.2 dBc within 0.3 dB
+   * - pure edge train
+     - below −100 dBc
+   * - missing, empty, header-only, headerless, short-row, non-numeric file,
+       46 edges, feedback edge outside the window
+     - error with a message naming the cause

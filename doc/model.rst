@@ -1,0 +1,161 @@
+Behavioural model
+=================
+
+Each analog block of the loop has a behavioural model with the block's own
+port list, so that any one block can be swapped for its transistor subcircuit.
+The models are in ``model/``. The loop runs from the project root with
+``ngspice -b model/loop_bhv.sp``, which compiles the line and the divider first,
+or with ``make model`` from ``model/model.mk``.
+
+.. list-table:: Model blocks
+   :header-rows: 1
+
+   * - Subcircuit
+     - Ports of
+     - Made of
+   * - ``delay_line_bhv``
+     - ``delay_line``
+     - Verilog-A ``delay_line_va`` in ``model/line.va``, compiled by OpenVAF
+   * - ``counter_bhv``
+     - ``counter``
+     - Verilog in Icarus through ``d_cosim``, ``model/divider.v``
+   * - ``pfd_bhv``
+     - ``pfd``
+     - B-sources on 1 pF state nodes
+   * - ``charge_pump_bhv``, ``loop_cap_bhv``
+     - ``charge_pump``, ``loop_cap``
+     - B-sources, capacitor ``cloop``
+
+Delay line
+----------
+
+The period is linear in the control voltage,
+
+.. math::
+
+   T = 1/f_{0,b} - K_T\,(v_\mathrm{ctrl} - 0.8\ \mathrm{V}),
+   \qquad f \approx f_{0,b} + K_T f_{0,b}^2\,(v_\mathrm{ctrl} - 0.8\ \mathrm{V}),
+
+with ``b`` the code on ``band2..band0`` (band 0 slowest), ``K_T`` the parameter
+``kt`` in s/V, and ``T`` held between half and twice ``1/f0``. The subcircuit
+takes ``f0_b0`` to ``f0_b7`` and ``kt`` from ``.param`` lines of the deck that
+includes it.
+
+The mux output ``a0 = fb·(1 − sel) + ref·sel`` drives four non-inverting stages,
+and ``fb`` is the inverse of the last. Each stage is a ramp ``r`` between 0 and
+1 that moves toward its input level at the rate ``R`` once the input is past
+midway. Its output ``u = clip((r − 0.5)/w + 0.5)`` is a linear edge of width
+``w = 0.01``. The ramp ignores the first half of each input edge, so
+
+.. math::
+
+   R = \frac{0.5 + w/4}{T/8}
+
+makes each stage take exactly ``T/8`` from the middle of its input edge to the
+middle of its output edge. While ``sel`` is high the ring's input follows
+``ref``, and the reference edge replaces the ring's own edge. A stage shortens
+any pulse below ``T/4``, so the model holds for injection errors below a
+quarter of a line period. ``ref_pd = NAND(ref, sel)`` and ``fb_pd = NAND(fb, sel)``
+have no delay of their own. Outputs swing to ``vreg`` through 100 Ω, and
+``vreg`` has no other effect.
+
+Each simulator step is made to end on a corner of some stage, so the
+trapezoidal integration is exact between corners. The run needs ``reltol`` of
+1e-5. At 1e-4 the first loop error moves by 0.3 ps. An injected edge reaches
+``fb`` about 0.7 ps sooner than a ring edge, which moves the locked ``vctrl`` by
+0.15 mV and leaves ``g`` unchanged. ``model/line_check.sp`` prints the largest
+free-running period error against ``T`` at bands 0 and 7 and both ends of the
+control range (``period_error_ps``, 0.007 ps).
+
+Divider
+-------
+
+``counter_bhv`` counts ``fb`` rises with ``N = 28 + 2·c1 + c0``. Its ``clk``
+input is a 2 fF load only.
+
+.. list-table:: Divider behaviour
+   :header-rows: 1
+
+   * - Signal
+     - Behaviour
+   * - count
+     - 0 at the replaced ``fb`` rise, then 1 to N − 1
+   * - ``sel`` set
+     - on the ``fb`` fall that ends count N − 1, while ``ref`` is low and ``inj_en`` is high
+   * - ``sel`` cleared
+     - on the rise of ``fb AND ref``, or 2.6 ns after ``sel`` rose, which also sets the missed flag until count N/2
+   * - ``realign``
+     - its rise holds the count at 0 with ``sel`` high until the next ``ref`` rise, its fall or 80 ns
+   * - ``timeout``
+     - missed flag, realign held, the ``fb`` half period after a release, or ``inj_en`` low
+   * - ``clk_div``, ``mc``
+     - high from count 16 and from count 4C
+
+The bridges switch at 0.8 V for ``fb`` and 0.9 V for the 1.8 V inputs, and the
+outputs have 30 ps edges scaled to ``vdd``. Icarus cannot undo a rejected analog
+step, so a 5 ps inertial delay on ``fb``, ``ref`` and ``realign`` removes the
+repeated bridge event. The time reversal errors that Icarus may then print are
+harmless.
+
+Detector and pump
+-----------------
+
+``up`` is set while ``ref_pd`` is below 0.8 V and ``dn`` while ``fb_pd`` is. When
+both have been set for ``trst = 100 ps`` a reset clears them and holds them
+clear until both inputs are high again. ``clear`` forces the reset.
+``phase_ok`` is sampled at the reset, high if the flags rose less than
+``tok = 120 ps`` apart, and low while ``clear`` is high.
+
+The current into ``vctrl`` is
+
+.. math::
+
+   i = I_{cp}\,\mathrm{en}\,(1 - \mathrm{hold})\,(\mathrm{up} - \mathrm{dn})
+       + 0.01\,I_{cp}\,\mathrm{en}\,(\mathrm{fll\_up} - \mathrm{fll\_dn}).
+
+The trickle term is not gated by ``hold``, because ``timeout`` holds the pump
+whenever injection is off and the frequency lock runs with injection off. The
+up and down currents fade within about 50 mV of 1.6 V and 0.2 V. ``preset``
+connects ``vctrl`` to ``vcm`` through 1 kΩ.
+
+Loop
+----
+
+The replaced edge's error follows ``e(k+1) = (1 − g)·e(k)`` with
+``g = N·K_T·I_cp/C_loop``. The run presets ``vctrl`` to 21.5 mV below lock,
+which makes the first error 100 ps, then starts injection with a realign at
+35 ns that the reference edge at 50 ns releases. It prints the error
+(``fb_pd`` fall minus ``ref_pd`` fall) for 16 windows from 90 ns, the
+least-squares ``g`` over the errors above 2 ps, and the final ``vctrl``.
+
+.. list-table:: Parameters of ``loop_bhv.sp``
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - ``f0_b0`` to ``f0_b7``
+     - 680 to 792 MHz in 16 MHz steps, until the line bench fit
+   * - ``kt``
+     - 0.15 ns/V, until the line bench fit
+   * - ``icp``, ``cloop``
+     - 40 µA, 0.744 pF
+   * - ``n``, ``band``, ``e_start``
+     - 31, 6, 100 ps
+
+.. list-table:: Behavioural loop, N = 31 and band 6 unless stated
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - e0 to e7
+     - 99.2, 74.4, 55.8, 41.8, 31.4, 23.5, 17.6, 13.2 ps
+   * - e8 to e15
+     - 9.9, 7.4, 5.5, 4.2, 3.1, 2.3, 1.7, 1.3 ps
+   * - ``g_fit``, ``g_set``
+     - 0.250, 0.25
+   * - e0, e15 and ``g_fit`` with ``e_start = -100 ps``
+     - -100.8 ps, -1.4 ps, 0.250
+   * - e0, e15, ``g_fit`` and ``g_set`` at N = 28, band 0
+     - 99.2 ps, 2.1 ps, 0.226, 0.226
+   * - CPU time
+     - 42 to 53 s on one core for 700 ns of simulated time
