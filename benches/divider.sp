@@ -32,8 +32,8 @@ vref refs 0 pwl(0 0 3n 0 3.06n {vdd} 5n {vdd} 5.06n 0)
 rref refs ref 200
 
 * divider under test
-xpre tap mc pout vddiv 0 prescaler
-xcnt pout c1 c0 inj_en realign ref fb mc sel timeout clk_div vddiv 0 counter
+xpre tap mc hold pout vddiv 0 prescaler
+xcnt pout c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vddiv 0 counter
 
 * sel load, the real delay line running on its own at mid control
 vctl vctl 0 0.8

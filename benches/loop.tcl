@@ -44,11 +44,11 @@ set threshold [expr {$vreg_nominal / 2.0}]
 set ref_edge 100e-12
 set t_first_edge 10e-9
 set start_offset_ps 20.0
-set settle_cycles 22
+set settle_cycles 14
 set record_cycles 10
 set step_ps 100.0
 set step_cycles 16
-set step_lead_cycles 12
+set step_lead_cycles 6
 
 set cpu_seconds 0.0
 
@@ -142,8 +142,9 @@ proc control_sources {band inj_en cp_en sel_line_at} {
     dict for {name level} $levels {
         append text "v_$name ${name}_src 0 [expr {$level * $::vdd}]\nr_$name ${name}_src $name 1k\n"
     }
+    # realign rises after the operating point, whose limit timer is otherwise already spent
     set release [expr {$::t_first_edge + 2e-9}]
-    append text "v_realign realign_src 0 pwl(0 $::vdd [format %.4e $release] $::vdd [format %.4e [expr {$release + 100e-12}]] 0)\n"
+    append text "v_realign realign_src 0 pwl(0 0 0.5n 0 0.6n $::vdd [format %.4e $release] $::vdd [format %.4e [expr {$release + 100e-12}]] 0)\n"
     append text "r_realign realign_src realign 1k\n"
     if {$inj_en eq "pulse"} {
         set off [expr {$::t_first_edge + 20e-9}]
@@ -157,15 +158,18 @@ proc control_sources {band inj_en cp_en sel_line_at} {
     return $text
 }
 
-# the operating point is found with the line held still, so every divider clock sits at a rail
+# the operating point is found with the line held still, so every divider clock sits at a rail,
+# and with 100 gohm from every node to ground, which moves vref by about 30 uV
 proc top_instance {} {
-    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0\n"
+    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.options rshunt=1e11\n"
 }
 
-# band choice on the line alone, mid control voltage
-set vctrl_mid 0.825
+# band choice on the line alone, two control voltages a band
+set vctrl_low 0.6
+set vctrl_high 1.05
+set vctrl_centre 0.825
 set deck [deck_head "line bands"]
-append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $vctrl_mid\nvref ref 0 0\nvsel sel 0 0\n"
+append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $vctrl_low\nvref ref 0 0\nvsel sel 0 0\n"
 append deck "vband2 band2 0 0\nvband1 band1 0 0\nvband0 band0 0 0\n"
 append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
 append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 10p\n.control\n"
@@ -173,62 +177,89 @@ for {set band 0} {$band < 8} {incr band} {
     foreach {bit index} {band2 2 band1 1 band0 0} {
         append deck "alter v$bit dc = [expr {(($band >> $index) & 1) * $vdd}]\n"
     }
-    append deck "run\nmeas tran period trig v(fb) val=$threshold rise=4 targ v(fb) val=$threshold rise=12\n"
-    append deck "let f_band$band = 8/period\necho \"f_band$band = \$&f_band$band\"\n"
+    foreach {name level} [list low $vctrl_low high $vctrl_high] {
+        append deck "alter vctrl dc = $level\nrun\n"
+        append deck "meas tran period trig v(fb) val=$threshold rise=4 targ v(fb) val=$threshold rise=12\n"
+        append deck "let f_${name}_$band = 8/period\necho \"f_${name}_$band = \$&f_${name}_$band\"\n"
+    }
 }
 append deck "quit\n.endc\n.end\n"
 set values [log_values [run_spice bands $deck]]
 set best_band -1
 set best_distance 1e99
 for {set band 0} {$band < 8} {incr band} {
-    set f [need $values f_band$band "band search"]
-    set distance [expr {abs($f - $f_target)}]
+    set f_low [need $values f_low_$band "band search"]
+    set f_high [need $values f_high_$band "band search"]
+    set estimate [expr {$vctrl_low + ($f_target - $f_low) * ($vctrl_high - $vctrl_low) / ($f_high - $f_low)}]
+    set distance [expr {abs($estimate - $vctrl_centre)}]
     if {$distance < $best_distance} {
         set best_distance $distance
         set best_band $band
+        set vctrl_estimate $estimate
     }
 }
 puts "band = $best_band"
 
 # control voltage for N x f_ref in the whole deck, injection off after a realign start
-set fit_levels {0.7 0.85 1.0}
-set fit_hold 150e-9
-set fit_settle 250e-9
-set t_stop [expr {$fit_settle + 3 * $fit_hold}]
-set points "0 [lindex $fit_levels 0]"
-for {set k 1} {$k < 3} {incr k} {
-    set t [expr {$fit_settle + $k * $fit_hold}]
-    append points [format " %.4e %s %.4e %s" $t [lindex $fit_levels [expr {$k - 1}]] [expr {$t + 1e-9}] [lindex $fit_levels $k]]
+proc fit_round {round levels} {
+    set settle 100e-9
+    set hold 50e-9
+    set periods 25
+    set t_stop [expr {$settle + 2 * $hold}]
+    set points [format "0 %.4f" [lindex $levels 0]]
+    for {set k 1} {$k < 3} {incr k} {
+        set t [expr {$settle + ($k - 1) * $hold}]
+        append points [format " %.4e %.4f %.4e %.4f" $t [lindex $levels [expr {$k - 1}]] [expr {$t + 1e-9}] [lindex $levels $k]]
+    }
+    set deck [deck_head "control voltage fit"]
+    append deck [top_instance]
+    append deck [reference_source $t_stop {}]
+    append deck [control_sources $::best_band pulse 0 $t_stop]
+    append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
+    append deck ".tran 5p [format %.4e $t_stop] 0 10p\n.control\nrun\n"
+    for {set k 0} {$k < 3} {incr k} {
+        set to [expr {$settle + $k * $hold - 1e-9}]
+        set from [expr {$to - 36e-9}]
+        append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
+            $k $::threshold $from $::threshold [expr {$periods + 1}] $from]
+        append deck "let f_fit$k = $periods/period$k\necho \"f_fit$k = \$&f_fit$k\"\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    set values [log_values [run_spice fit$round $deck]]
+    set result {}
+    foreach k {0 1 2} {
+        lappend result [need $values f_fit$k "control voltage fit"]
+    }
+    return $result
 }
-set deck [deck_head "control voltage fit"]
-append deck [top_instance]
-append deck [reference_source $t_stop {}]
-append deck [control_sources $best_band pulse 0 $t_stop]
-append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
-append deck ".tran 5p [format %.4e $t_stop] 0 10p\n.control\nrun\n"
-for {set k 0} {$k < 3} {incr k} {
-    set to [expr {$fit_settle + ($k + 1) * $fit_hold - 2e-9}]
-    set from [expr {$to - 60e-9}]
-    append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=41 td=%.4e\n" \
-        $k $threshold $from $threshold $from]
-    append deck "let f_fit$k = 40/period$k\necho \"f_fit$k = \$&f_fit$k\"\n"
-}
-append deck "quit\n.endc\n.end\n"
-set values [log_values [run_spice fit $deck]]
-set fit_f {}
-foreach k {0 1 2} {
-    lappend fit_f [need $values f_fit$k "control voltage fit"]
+
+# the whole deck runs a few percent away from the line alone, so the fit moves its
+# three levels onto the target until the target lies between them
+set fit_step 0.06
+set centre $vctrl_estimate
+for {set round 1} {$round <= 3} {incr round} {
+    set fit_levels [list [expr {$centre - $fit_step}] $centre [expr {$centre + $fit_step}]]
+    set fit_f [fit_round $round $fit_levels]
+    puts "fit_round_$round: levels $fit_levels, frequencies $fit_f"
+    lassign $fit_levels v0 v1 v2
+    lassign $fit_f f0 f1 f2
+    if {($f_target - $f0) * ($f_target - $f2) <= 0} {
+        break
+    }
+    set slope [expr {($f2 - $f0) / ($v2 - $v0)}]
+    if {$slope <= 0} {
+        fail "line frequency does not rise with the control voltage in band $best_band (f = $fit_f)"
+    }
+    set centre [expr {$v1 + ($f_target - $f1) / $slope}]
+    if {$round == 3 || $centre < 0.3 || $centre > 1.35} {
+        fail "band $best_band does not reach [expr {$f_target / 1e6}] MHz (levels $fit_levels, f = $fit_f)"
+    }
 }
 
 # quadratic through three points, then Newton on it
-lassign $fit_levels v0 v1 v2
-lassign $fit_f f0 f1 f2
 set d01 [expr {($f1 - $f0) / ($v1 - $v0)}]
 set d12 [expr {($f2 - $f1) / ($v2 - $v1)}]
 set curve [expr {($d12 - $d01) / ($v2 - $v0)}]
-if {($f_target - $f0) * ($f_target - $f2) > 0 && abs($f_target - $f1) > 0.02 * $f_target} {
-    fail "band $best_band does not reach [expr {$f_target / 1e6}] MHz between $v0 and $v2 V (f = $fit_f)"
-}
 set vctrl_lock $v1
 for {set k 0} {$k < 8} {incr k} {
     set value [expr {$f1 + $d01 * ($vctrl_lock - $v1) + $curve * ($vctrl_lock - $v1) * ($vctrl_lock - $v0)}]
@@ -264,14 +295,15 @@ append deck ".control\nrun\n"
 append deck [format "meas tran isupply avg i(vsupply) from=%.5e to=%.5e\n" $t_record $t_record_end]
 append deck "let power_w = -isupply*$vdd\necho \"power_w = \$&power_w\"\n"
 append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-append deck "wrdata [file join $workdir wave.txt] v(xtop.ref) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout)\n"
+append deck "wrdata [file join $workdir wave.txt] v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout)\n"
 append deck "quit\n.endc\n.end\n"
 set values [log_values [run_spice $mode $deck]]
 set power_w [need $values power_w $mode]
 
 set table [measure::read_table [file join $workdir wave.txt]]
 set time [dict get $table time]
-set ref_edges [measure::crossings $time [dict get $table v(xtop.ref)] $threshold rise]
+# the reference edge is taken where it reaches the mux, after the line's own input buffer
+set ref_edges [measure::crossings $time [dict get $table v(xtop.xline.ref_vreg)] $threshold rise]
 set fb_edges [measure::crossings $time [dict get $table v(xtop.fb)] $threshold rise]
 set out_edges [measure::crossings $time [dict get $table v(clk_out)] [expr {$vdd / 2.0}] rise]
 

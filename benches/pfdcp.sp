@@ -1,5 +1,15 @@
 pfdcp: detector, charge pump and the matched nand pair of the line
 
+* fb input of the counter, the same gates as its level restore and window clock
+.subckt counter_fb_input fb vdd vss
+xmp1 restore fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1 restore fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmp2 clock fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmn2 clock fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+c1 restore vss 2f
+c2 clock vss 2f
+.ends counter_fb_input
+
 vsupply vdd 0 {vdd}
 vline vreg 0 {vreg}
 
@@ -30,8 +40,8 @@ cw_fb_pd fb_pd 0 3f
 cw_fb fb 0 4f
 cw_tap tap 0 8f
 
-* counter, prescaler and switch inputs, kit inverters of the same size
-xcounterin fb 0 0 vdd vdd counter_in sky130_fd_sc_hd__inv_1
+* counter, prescaler and switch inputs
+xcounterin fb vdd 0 counter_fb_input
 xprescalerin tap 0 0 vdd vdd prescaler_in sky130_fd_sc_hd__inv_1
 xswitchin tap 0 0 vdd vdd switch_in sky130_fd_sc_hd__inv_1
 
@@ -61,8 +71,15 @@ xlinein 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 ibiasdc vdd ibiasdc 10u
 vupdc updc 0 0
 vdndc dndc 0 0
+vfupdc fupdc 0 0
+vfdndc fdndc 0 0
+vholddc holddc 0 0
 vforce vforced 0 0.825
-xpumpdc updc dndc fll fll en hold 0 vcm ibiasdc vforced vdd 0 charge_pump
+xpumpdc updc dndc fupdc fdndc en holddc 0 vcm ibiasdc vforced vdd 0 charge_pump
+
+* In one mismatch sample the operating point search left the filtered pump bias floating and drove the
+* 500 kohm filter resistor's model out of range. Starting that node near its value avoids it.
+.nodeset v(xpump.pbias_slow)=1.05 v(xpumpdc.pbias_slow)=1.05
 
 .control
 * Measures write to /dev/null, so that only the figures are printed.
@@ -92,9 +109,27 @@ let updn_mismatch_pct = 100 * vecmax(abs(dc2.net)) / i_cp
 echo "i_cp_ua = $&i_cp_ua"
 echo "updn_mismatch_pct = $&updn_mismatch_pct"
 
+* trickle with hold high, as in the frequency lock
+alter vupdc dc = 0
+alter vdndc dc = 0
+alter vholddc dc = $supply
+alter vfupdc dc = $supply
+op
+let trickle_up_ua = 1e6 * vforce#branch
+echo "trickle_up_ua = $&trickle_up_ua"
+alter vfupdc dc = 0
+alter vfdndc dc = $supply
+op
+let trickle_dn_ua = -1e6 * vforce#branch
+echo "trickle_dn_ua = $&trickle_dn_ua"
+alter vfdndc dc = 0
+alter vholddc dc = 0
+
 * the third event at a fixed low phase sets the vernier start to -100 ps
+* Offsets are taken from ref as it enters the mux nand gates (xline.ref_vreg), because the line's
+* reference buffer adds a fixed latency that is no phase error.
 tran 2p 17n 0 20p
-meas tran ref_third when v(ref)=$half_ref rise=3 > /dev/null
+meas tran ref_third when v(xline.ref_vreg)=$half_line rise=3 > /dev/null
 meas tran fb_third when v(fb)=$half_line rise=3 > /dev/null
 let width = 2.42n + (fb_third - ref_third) + 110p
 set width = "$&width"
@@ -111,7 +146,7 @@ let before = vector(events + 1)
 let k = 0
 while k < events
   let edge = k + 3
-  meas tran ref_edge when v(ref)=$half_ref rise=$&edge > /dev/null
+  meas tran ref_edge when v(xline.ref_vreg)=$half_line rise=$&edge > /dev/null
   meas tran fb_edge when v(fb)=$half_line rise=$&edge > /dev/null
   let offset[k] = fb_edge - ref_edge
   let sample = ref_edge - 0.3n

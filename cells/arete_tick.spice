@@ -9,8 +9,8 @@ xrefbuf ref_in ref vdd vss refbuf
 xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg vss delay_line
 
 * divider and window
-xprescaler tap mc prescaled vdd vss prescaler
-xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div vdd vss counter
+xprescaler tap mc hold prescaled vdd vss prescaler
+xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd vss counter
 
 * detector and pump
 xpfd ref_pd fb_pd timeout up dn phase_ok vdd vss pfd
@@ -30,5 +30,6 @@ cw_ref_pd ref_pd vss 3f $ matched detector inputs, equal routes
 cw_fb_pd fb_pd vss 3f $ matched detector inputs, equal routes
 cw_vctrl vctrl vss 5f $ pump to line
 cw_timeout timeout vss 5f $ counter to detector and pump
+cw_hold hold vss 4f $ counter to prescaler reset
 cw_vreg vreg vss 10f $ regulator to line
 .ends arete_tick

@@ -4,7 +4,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86
 .ends charge_pump_inverter
 
 .subckt charge_pump_strong_pullup a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 1.5 times the inverter pull-up, turns the down switch on early enough to match the up charge
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.2 times the inverter pull-up, centres the zero-charge offset between ss and ff
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as in charge_pump_inverter
 .ends charge_pump_strong_pullup
 
@@ -40,9 +40,11 @@ xdnout dn_n dn_out vdd vss charge_pump_strong_pullup
 xdndelay1 dn_p dn_late_n vdd vss charge_pump_inverter
 xdndelay2 dn_late_n dn_late vdd vss charge_pump_inverter
 xdndummy dn_p dn_late dn_dummy vdd vss charge_pump_nand
-xfu fll_up go fu_n vdd vss charge_pump_nand
+* hold is high whenever injection is off, which is when the frequency lock runs, so the trickle
+* is gated by en alone
+xfu fll_up en fu_n vdd vss charge_pump_nand
 xfuinv fu_n fu_p vdd vss charge_pump_inverter
-xfd fll_dn go fd_n vdd vss charge_pump_nand
+xfd fll_dn en fd_n vdd vss charge_pump_nand
 xfdinv fd_n fd_p vdd vss charge_pump_inverter
 xpresetinv preset preset_b vdd vss charge_pump_inverter
 

@@ -1,4 +1,4 @@
-.subckt counter clk c1 c0 inj_en realign ref fb mc sel timeout clk_div vdd vss
+.subckt counter clk c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd vss
 
 * fb level restore
 * the fb clocks run only through count 7 and while sel is high, which saves about 30 uW at 775 MHz.
@@ -220,8 +220,9 @@ xnh1 holdn seenb nh1 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=
 xnh2 nh1 ra nh2 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series, lvt
 xnh3 nh2 rcb nh3 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series, lvt
 xnh4 nh3 inj_en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ four in series, lvt
-xph5 hold holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three toggle resets and the sel nor
+xph5 hold holdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the sel nor and the prescaler reset
 xnh5 hold holdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos
+cw_hold hold vss 5f $ about 40 um of met1 to the prescaler
 
 * clk_div buffer
 xpq1 clk_div p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic clock tree input and wire

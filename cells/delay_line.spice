@@ -53,7 +53,7 @@ xmnk2 keep2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xmps0 selb sel vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, sel moves once a reference period
 xmns0 selb sel vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt minimum width
 xfbsel fb selb fbgate vreg vss delay_line_nand2
-xrefsel ref sel refgate vreg vss delay_line_nand2
+xrefsel ref_vreg sel refgate vreg vss delay_line_nand2
 xmux fbgate refgate mux vreg vss delay_line_nand2
 
 * starved stages
@@ -68,13 +68,29 @@ xmnfb fb s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmptap tap s4 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the fb driver to stay in phase
 xmntap tap s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the fb driver to stay in phase
 
+* reference into the vreg domain
+* ref reaches both of its nand gates through a copy of the fb driver and fb load, so that its edge has the
+* slope and 1.6 V swing of fb. Taken straight from the 1.8 V pin, ref switched its nand 21 ps sooner than
+* fb at tt. The copy adds about 120 ps ahead of the mux, a fixed latency that makes no spur.
+xmpri refb ref vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, its slow edge stands in for s4
+xmnri refb ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt minimum width
+xmprv ref_vreg refb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmpfb
+xmnrv ref_vreg refb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmnfb
+xmpcnt1 count_dummy1 ref_vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ gate of the counter's fb restore, load copy
+xmncnt1 count_dummy1 ref_vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ gate of the counter's fb restore, load copy
+xmpcnt2 count_dummy2 ref_vreg vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ gate of the counter's window clock, load copy
+xmncnt2 count_dummy2 ref_vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ gate of the counter's window clock, load copy
+
 * detector pair, matched to xrefsel
-xrefpd ref sel ref_pd vreg vss delay_line_nand2
+xrefpd ref_vreg sel ref_pd vreg vss delay_line_nand2
 xfbpd fb sel fb_pd vreg vss delay_line_nand2
 
 * wiring estimates
 cw_mux mux vss 3f $ mux to first stage
 cw_fb fb vss 4f $ fb to the mux, detector nand and counter
+cw_ref_vreg ref_vreg vss 8f $ as fb, with the 4 fF outside the block to the counter
+cw_count_dummy1 count_dummy1 vss 2f $ as the counter's restore output
+cw_count_dummy2 count_dummy2 vss 2f $ as the counter's window clock
 cw_tap tap vss 6f $ tap to prescaler and clock switch
 cw_pbias pbias vss 5f $ bias rail along four stages
 cw_nbias nbias vss 5f $ bias rail along four stages

@@ -1,4 +1,4 @@
-.subckt prescaler clk mc out vdd vss
+.subckt prescaler clk mc rst out vdd vss
 
 * input level restore
 xpi1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt so a 1.6 v high input leaves it off
@@ -6,6 +6,11 @@ xni1 ckb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 xpi2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight clocked gates
 xni2 ck ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pmos for an equal edge
 cw_ck ck vss 2f $ about 15 um of met1 over the two flops
+
+* reset to u = 0, v = 1
+* u = 0, v = 1 is the state after every counter wrap, and from it the first count after release takes three clock edges like every other first count. v is forced directly. u clears on the first high clock phase through ya, because a direct pull-down on u made the operating point fail at ss.
+xpr1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, minimum
+xnr1 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow input, minimum
 
 * flop u, next u = nor(v, mc and u)
 xpa1 pa1 v vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, widened for the half-period charge at ss
@@ -16,6 +21,7 @@ xna1 xa v vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xna2 xa mc na1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
 xna3 na1 u vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
 xpa5 ya ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, one gate load
+xpa8 ya rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum beside the precharge
 xna4 ya xa na2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
 xna5 na2 ck vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clock load
 xpa6 u ya vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives stage one of both flops
@@ -36,6 +42,8 @@ xnb3 nb1 ck vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xpb4 v yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives flop u and the buffer
 xnb4 v ck nb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series, 1.5x minimum
 xnb5 nb2 yb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series, 1.5x minimum
+xnb6 yb rst vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ reset, 1.5x minimum to win over the precharge if the clock runs
+xpb6 v rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, only the keeper opposes it
 
 * output buffer
 * out is v, which rises as the cycle leaves u = 1, v = 0, so mc set during one cycle sets the length of the next and has a whole cycle to settle.

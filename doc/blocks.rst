@@ -26,9 +26,9 @@ diode-connected NMOS in the block that receives them. Each is 10 uA nominal.
    * - ``delay_line``
      - ``ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg vss``
    * - ``prescaler``
-     - ``clk mc out vdd vss``
+     - ``clk mc rst out vdd vss``
    * - ``counter``
-     - ``clk c1 c0 inj_en realign ref fb mc sel timeout clk_div vdd vss``
+     - ``clk c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd vss``
    * - ``pfd``
      - ``ref_pd fb_pd clear up dn phase_ok vdd vss``
    * - ``charge_pump``
@@ -77,6 +77,10 @@ diode-connected NMOS in the block that receives them. Each is 10 uA nominal.
      - ``counter``
      - ``pfd`` (``clear``), ``charge_pump`` (``hold``)
      - high after a missed reference edge and through every realign
+   * - ``hold``
+     - ``counter``
+     - ``prescaler`` (``rst``)
+     - high while realign holds the counter at zero, holds the prescaler in its wrap state
    * - ``clk_div``
      - ``counter``
      - logic

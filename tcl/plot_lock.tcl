@@ -10,7 +10,7 @@ set table [measure::read_table $wave_path]
 set time [dict get $table time]
 set vctrl [dict get $table v(xtop.vctrl)]
 set threshold 0.8
-set ref_edges [measure::crossings $time [dict get $table v(xtop.ref)] $threshold rise]
+set ref_edges [measure::crossings $time [dict get $table v(xtop.xline.ref_vreg)] $threshold rise]
 set fb_edges [measure::crossings $time [dict get $table v(xtop.fb)] $threshold rise]
 set errors [measure::phase_errors [lrange $ref_edges 1 end] $fb_edges 600e-12]
 

@@ -1,0 +1,179 @@
+refloss bench, line, divider, detector and pump with the reference stuck high, stuck low and returning at 8 phases
+
+* band and control preset near 775 mhz, picked from the corner supply
+.param ff_corner = {vdd > 1.85 ? 1 : 0}
+.param ss_corner = {vdd < 1.75 ? 1 : 0}
+.param band2_level = {ff_corner ? 0 : vdd}
+.param band1_level = {(ss_corner + ff_corner) * vdd}
+.param band0_level = {vdd}
+.param vctrl_start = {ss_corner ? 1.075 : (ff_corner ? 0.655 : 1.0)}
+
+* supplies
+vsup vdd 0 {vdd}
+vline vreg 0 {vreg}
+
+* static controls through 1 kohm
+vb2 b2s 0 {band2_level}
+vb1 b1s 0 {band1_level}
+vb0 b0s 0 {band0_level}
+rb2 b2s band2 1k
+rb1 b1s band1 1k
+rb0 b0s band0 1k
+vc1 c1s 0 {vdd}
+rc1 c1s c1 1k
+vc0 c0s 0 {vdd}
+rc0 c0s c0 1k
+vinj injs 0 {vdd}
+rinj injs inj_en 1k
+ven ens 0 {vdd}
+ren ens en 1k
+vpre pres 0 0
+rpre pres preset 1k
+vfll flls 0 0
+rfll flls fll 1k
+
+* realign from 0.5 ns, released by the first reference edge at 10 ns
+vrea reas 0 pwl(0 0 0.5n 0 0.6n {vdd} 30n {vdd} 30.1n 0)
+rrea reas realign 1k
+
+* reference
+* three edges in lock, stuck high from 130 to 200 ns, stuck low to 290 ns, then edges 45 ns apart so that each comes 5 ns later in the line cycle than the one before
+vref refs 0 pwl(0 0
++ 9.94n 0 10n {vdd} 29.94n {vdd} 30n 0
++ 49.94n 0 50n {vdd} 69.94n {vdd} 70n 0
++ 89.94n 0 90n {vdd} 109.94n {vdd} 110n 0
++ 129.94n 0 130n {vdd} 199.94n {vdd} 200n 0
++ 289.94n 0 290n {vdd} 309.94n {vdd} 310n 0
++ 334.94n 0 335n {vdd} 354.94n {vdd} 355n 0
++ 379.94n 0 380n {vdd} 399.94n {vdd} 400n 0
++ 424.94n 0 425n {vdd} 444.94n {vdd} 445n 0
++ 469.94n 0 470n {vdd} 489.94n {vdd} 490n 0
++ 514.94n 0 515n {vdd} 534.94n {vdd} 535n 0
++ 559.94n 0 560n {vdd} 579.94n {vdd} 580n 0
++ 604.94n 0 605n {vdd} 624.94n {vdd} 625n 0)
+rref refs ref_in 100
+
+* blocks
+xrefbuf ref_in ref vdd 0 refbuf
+xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
+xprescaler tap mc hold prescaled vdd 0 prescaler
+xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd 0 counter
+xpfd ref_pd fb_pd timeout up dn phase_ok vdd 0 pfd
+xpump up dn fll fll en timeout preset vcm ibias vctrl vdd 0 charge_pump
+xcap vctrl 0 loop_cap
+xswitch ref tap 0 switched vdd 0 clock_switch
+
+* bias and preset level
+ibias vdd ibias 10u
+vcm vcm_src 0 0.8
+rcm vcm_src vcm 80k
+
+* wiring, as at the top level
+cw_ref ref 0 20f
+cw_sel sel 0 4f
+cw_fb fb 0 4f
+cw_tap tap 0 8f
+cw_ref_pd ref_pd 0 3f
+cw_fb_pd fb_pd 0 3f
+cw_vctrl vctrl 0 5f
+cw_timeout timeout 0 5f
+
+* logic loads, input-sized stand-ins for one clock buffer and one flop input
+xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpk1 kl phase_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnk1 kl phase_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cout switched 0 10f
+
+* the line starts held, so every clock sits at a rail
+* the prescaler's precharge nodes float while its clock is high, and at ss the operating point fails without a start value for them
+.ic v(xline.mux)=0 v(xprescaler.ya)={vdd} v(xprescaler.yb)=0 v(vctrl)={vctrl_start}
+
+.control
+set num_threads=1
+option method=trap
+tran 20p 660n
+
+* resample to the 20 ps print grid so that a shift by k samples is a fixed delay
+linearize v(fb) v(timeout) v(up) v(dn)
+let step = time[1] - time[0]
+let points = length(time)
+let last = points - 1
+let start = 12n / step
+let fbv = v(fb)
+let above = fbv gt 0.8
+let moved = above[1,last] - above[0,last-1]
+let later = time[1,last]
+let active = later gt 11n
+let crossing = abs(moved) * active
+let rising = (moved gt 0) * active
+let v0 = fbv[0,last-1]
+let v1 = fbv[1,last]
+let slope = v1 - v0 + 1e-12 * (v1 eq v0)
+let tcross = time[0,last-1] + step * (0.8 - v0) / slope
+let pairs = points - 1
+
+* shortest fb phase, the first lag at which two crossings meet
+let lag = 1
+let found = 0
+let min_phase = 10n
+while found eq 0
+  let a = crossing[0,pairs-1-lag]
+  let b = crossing[lag,pairs-1]
+  let both = a * b
+  if mean(both) gt 0
+    let spans = (tcross[lag,pairs-1] - tcross[0,pairs-1-lag]) * both + 10n * (1 - both)
+    let min_phase = vecmin(spans)
+    let lag = lag + 1
+    let a = crossing[0,pairs-1-lag]
+    let b = crossing[lag,pairs-1]
+    let both = a * b
+    if mean(both) gt 0
+      let spans = (tcross[lag,pairs-1] - tcross[0,pairs-1-lag]) * both + 10n * (1 - both)
+      if vecmin(spans) lt min_phase
+        let min_phase = vecmin(spans)
+      end
+    end
+    let found = 1
+  end
+  let lag = lag + 1
+  if lag gt 1000
+    let found = 1
+  end
+end
+
+* longest time without a rising fb edge, by bisection on an empty window
+let marks = rising + (1 - active)
+let count = avg(marks) * (vector(pairs) + 1)
+let low = 1
+let high = pairs - 2
+while high - low gt 1
+  let width = floor((low + high) / 2)
+  let inside = count[width,pairs-1] - count[0,pairs-1-width]
+  if vecmin(inside) lt 0.5
+    let low = width
+  else
+    let high = width
+  end
+end
+let max_gap = high * step
+
+* pump state 1 ns after every timeout rise
+let delay = floor(1n / step + 0.5)
+let tov = v(timeout)
+let tohigh = tov gt 0.9
+let torise = (tohigh[1,last] - tohigh[0,last-1] gt 0) * active
+let pumping = (v(up) gt 0.9) + (v(dn) gt 0.9)
+let late = pumping[delay+1,last]
+let flagged = torise[0,last-delay-1] * (late gt 0)
+let bad_count = mean(flagged) * length(flagged)
+
+let refloss_min_phase_ps = min_phase * 1e12
+let refloss_max_gap_ns = max_gap * 1e9
+let refloss_updn_after_timeout = bad_count
+echo "refloss_min_phase_ps = $&refloss_min_phase_ps"
+echo "refloss_max_gap_ns = $&refloss_max_gap_ns"
+echo "refloss_updn_after_timeout = $&refloss_updn_after_timeout"
+quit
+.endc
+.end

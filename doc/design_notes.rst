@@ -1,0 +1,168 @@
+Design notes
+============
+
+Each note gives a failure met while the blocks were designed, its cause and its
+fix. Figures are from schematic runs unless a note says otherwise.
+
+Delay line
+----------
+
+The first ring used ``pfet_01v8`` at L = 0.5 um for the starving and bias
+devices and ran at only 240 MHz. At that length the regular PMOS threshold is
+close to 1 V, which leaves almost no overdrive under 1.6 V. The starving PMOS,
+its diode and its mirror are now ``pfet_01v8_lvt``.
+
+With starving devices eight times their bias diodes, V_ctrl moved the frequency
+by less than 2 % over its whole range. The stages were limited by their
+switching devices, not by the starving current. The mirror ratio was cut to
+about 2.5 so that the starving current sets the delay.
+
+A minimum current through an ``xhigh_po`` resistor was expected to rise when hot
+and offset the slow corner. The kit's poly resistors show no temperature
+coefficient in simulation, only their corner shift, so that compensation does
+not exist. At the crossings the line was faster hot than cold, and band 0 at ff
+and 125 °C ran at 753 MHz, above the 700 MHz row. A long triode NMOS with its
+gate on ``vreg``, whose current falls when hot, now carries part of the minimum
+current. Band 0 at ff and 125 °C runs at about 665 MHz.
+
+The step from band 6 to band 7 is the largest relative step, about 11 %, and
+early sizings left only 5 to 17 % overlap there at ss. The V_ctrl gain was
+raised until every band spans at least 15 % at ss. The smallest overlap is now
+about 48 %, and K_T is steep (about 565 ps/V at 775 MHz, tt) as a result.
+
+With ``nf=`` on the wide starving and switch devices, runs with and without the
+``ngbehavior=hsa`` start-up setting disagreed by 3 to 4 % in frequency. These
+devices are kept single-finger in the schematic and will be folded in layout.
+
+Divider
+-------
+
+The counter's operating point did not converge. The outputs of the TSPC flops
+float while their clock is low, and in the ripple counter each floating output
+clocks the next flop, so the DC solution had no defined state. A weak keeper
+inverter (W = 0.42 um, L = 1 um) on every TSPC output gives each node a DC path.
+
+The window flop set ``sel`` again when the timeout latch released its reset, 16
+line periods after the window. Its clock had been gated off in the high state,
+so the flop stayed in evaluation. The window clock is now a NOR that rests low,
+so the gated-off flop waits in precharge.
+
+The divider first drew about 165 uW at 775 MHz against a 130 uW budget, because
+the ``fb``-clocked retiming and window flops ran on every line period. Their
+clocks now run only through count 7 and while ``sel`` is high. The divider draws
+121 uW at tt, 116 uW at ss and 132 uW at ff (``divider`` bench).
+
+The first window flop let ``sel`` fall one line period after it rose, because
+the next ``fb`` fall clocked it again. With a missing reference and a running
+line the window closed early and not by the timeout. The flop's input now holds
+it set through ``sel`` until a reset.
+
+Realign did not start injection in phase. The counter was held at zero but the
+prescaler, which had no reset, stopped in whatever state the ring left it, so
+the first window after the release came about two line periods early and timed
+out. The prescaler now has a reset, driven by the counter's ``hold`` output
+through the same realign.
+
+Detector and charge pump
+------------------------
+
+The first pump drove each steering pair from a NAND and one inverter, so the
+down pair opened its dummy switch one gate delay before closing its output
+switch. The sink's source node dipped by 0.1 V and took about 1 fC from V_ctrl
+at every event, worth 26 ps of static phase error. Each dummy switch now opens
+only after its output switch has been on for two gate delays.
+
+The replica amplifier moved the source gate for several nanoseconds after every
+step of V_ctrl, so the up current of the next event was off by up to 15 %. The
+main sources now take their gate through a 0.5 us filter, which leaves the DC
+matching unchanged.
+
+A first make-before-break fix with weak gate drivers left the up switch half on
+for 200 ps at ss after the down switch had opened, worth +5 fC per event. Plain
+drivers with the overlap made in logic replaced them.
+
+The first trickle sources gave 0.85 uA up and 0.34 uA down at tt. Both idle into
+the dummy node, so the follower absorbed 0.5 uA, which shifted the dummy by a
+few millivolts and moved the static phase error by 9 ps. Longer trickle devices
+now give 0.40 and 0.41 uA at tt.
+
+The trickle was gated by ``en`` and not ``hold``. ``hold`` is the counter's
+``timeout``, which is high whenever injection is off, and that is exactly when
+the frequency lock uses the trickle. The trickle is now gated by ``en`` alone.
+
+In the ``pfdcp`` bench the line's control input first sat on the pump output,
+so every event moved the line delay and the offsets drifted instead of stepping
+by 5 ps. The line now runs from its own held control voltage, and a gate of the
+same size loads the pump in its place. At reltol 1e-4 the V_ctrl step of each
+event carried about 0.15 mV of numerical noise against 0.25 mV per 5 ps, which
+made two ff mismatch samples look non-monotonic. The sweep runs at reltol 1e-5.
+
+Supply
+------
+
+The first bias core used ``xhigh_po`` resistors, and the operating point at
+125 °C converged to a nonphysical state with -880 V on the bandgap nodes. The
+core now uses ``high_po`` resistors, and the ``bias`` bench measures after a
+transient start-up.
+
+With equal R1 halves the bias loop had a second equilibrium at -40 °C with both
+PNPs off and VREF at 0.39 V. One half is now 3 % lower, which keeps the
+amplifier driving the current up until the PNPs conduct.
+
+At ff and 125 °C VREF fell by about 2 % because a minimum PMOS off switch on the
+mirror gates leaked tens of nanoamps into the 1 uA amplifier output. The switch
+is now a long ``pfet_01v8_hvt``.
+
+A ``pfet_01v8`` of W = 0.42 um and L = 20 um stops ngspice at ss (negative Pclm
+in that bin). The start-up pull-up uses L = 8 um.
+
+The first error amplifier had an NMOS input pair with a PMOS mirror load, so its
+output rode on the supply and PSRR was 27 dB at tt and 21 dB at ss. A PMOS input
+pair with an NMOS load, a cascode on the second stage and a feedforward
+capacitor on the divider raised it to 40 dB at tt and 32 dB at ss.
+
+The kit's ``mult`` on ``pfet_01v8`` only scales mismatch in these models and does
+not multiply the device, so a 20 um device with ``mult=100`` conducted like one.
+The pass device is built from separate 1000 um instances.
+
+With the real bias in place of a fixed reference, PSRR at 1 MHz fell from 42 dB
+to 28 dB at tt. The bias mirror's small supply error swings the 163 kohm
+reference resistor by 4 % of the ripple. VREF now leaves the bias through a
+3.2 Mohm and 2 pF filter, bypassed by a timer switch for the first 2 to 3 us so
+that start-up stays fast. The input pair also had its well on ``vdd``, and its
+gate-to-body capacitance coupled 1 % of the ripple onto VREF. The pair now has
+its own well tied to the tail.
+
+Output path
+-----------
+
+The output buffer's last stage at a 2:1 PMOS-to-NMOS ratio shortened the high
+phase by 20 ps, because its pull-up into 150 fF was slower than its pull-down. A
+2.6:1 last stage brought the output duty within about 10 ps of its input at tt
+and ff.
+
+The first reference Schmitt trigger had 0.43 V of hysteresis, so a crystal sine
+below about 0.6 V peak to peak would not toggle it. Feedback devices of 0.6 um
+length cut the hysteresis to 0.14 to 0.21 V.
+
+A fixed band and V_ctrl in the ``outswitch`` bench did not run the line at
+775 MHz at every corner, so the switchover would have been shown at the wrong
+frequency. The bench now brackets 775 MHz by band and V_ctrl.
+
+Closed loop
+-----------
+
+The whole transistor deck found no operating point in ten minutes. The free ring
+settles at its metastable midpoint in DC, so every divider clock sat at mid-rail
+and the TSPC flops had no defined state. The loop decks now hold the mux output
+at 0 V for the operating point, which puts every clock at a rail, and the
+operating point takes about 4 s.
+
+Measurement
+-----------
+
+The first spur measurement fitted one straight line to the output edge times. A
+pattern that repeats every reference period tilts that line, and with two
+reference periods of a 2 ps modulation the first sideband read 1.4 dB low. The
+slope is now fitted for each edge position within the reference period and
+pooled.
