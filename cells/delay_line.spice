@@ -1,5 +1,3 @@
-* delay line with injection mux and band bank
-
 .subckt delay_line_nand2 a b y vreg vss
 xmpa y a vreg vreg sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rise matched to the stacked fall
 xmpb y b vreg vreg sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as mpa so both inputs match

@@ -34,6 +34,16 @@ With ``nf=`` on the wide starving and switch devices, runs with and without the
 ``ngbehavior=hsa`` start-up setting disagreed by 3 to 4 % in frequency. These
 devices are kept single-finger in the schematic and will be folded in layout.
 
+The reference reached ``NAND(ref, sel)`` as a sharp 1.8 V edge (68 ps, 10 to 90 %
+at tt) while ``fb`` came from the slow fourth stage (157 to 177 ps), so
+``NAND(fb, sel)`` switched about 21 ps later and the ``pfdcp`` zero-charge point
+sat 17.5 ps (tt) to 24.4 ps (ss) off. Sharpening ``fb`` with two more inverters
+cost 10 % of the ring frequency. The reference now enters the ``vreg`` domain
+through a minimum inverter and a copy of the ``fb`` driver with a copy of the
+``fb`` load, and both ``NAND(ref, sel)`` gates take that node (``ref_vreg``). The
+two NAND delays agree within 4 ps at every corner. The copy adds about 120 ps of
+latency at tt, so every static phase error is measured from ``ref_vreg``.
+
 Divider
 -------
 
@@ -60,8 +70,19 @@ it set through ``sel`` until a reset.
 Realign did not start injection in phase. The counter was held at zero but the
 prescaler, which had no reset, stopped in whatever state the ring left it, so
 the first window after the release came about two line periods early and timed
-out. The prescaler now has a reset, driven by the counter's ``hold`` output
-through the same realign.
+out. The prescaler now has a reset, driven by the counter's ``hold`` output. A
+first reset to u = 0, v = 0 opened the first window one line period early,
+because after every counter wrap the prescaler sits at u = 0, v = 1 and its
+next count takes three clock edges. The reset now forces u = 0, v = 1, and the
+first window lands on edge 31 at tt, ss and ff.
+
+A direct pull-down on u in the reset made the ``divider`` operating point fail
+at ss with an out-of-range error from a poly resistor body. It was removed,
+because the forced precharge node clears u on the first high clock phase.
+
+With realign already high in the operating point, ``hold`` never asserted,
+because the realign limit capacitor is charged in DC and the limit has already
+expired. Every bench raises realign after the operating point.
 
 Detector and charge pump
 ------------------------
@@ -89,6 +110,11 @@ now give 0.40 and 0.41 uA at tt.
 The trickle was gated by ``en`` and not ``hold``. ``hold`` is the counter's
 ``timeout``, which is high whenever injection is off, and that is exactly when
 the frequency lock uses the trickle. The trickle is now gated by ``en`` alone.
+
+With the line's pair matched, the offset left by the pump and detector was
++7.8 ps at tt and +12.1 ps at ff, because the down switch was turned on early by
+its 1.9 um pull-up. A 1.5 um pull-up gives +3.0 ps at tt, -6.4 ps at ss and
++8.5 ps at ff.
 
 In the ``pfdcp`` bench the line's control input first sat on the pump output,
 so every event moved the line delay and the offsets drifted instead of stepping
@@ -157,6 +183,53 @@ settles at its metastable midpoint in DC, so every divider clock sat at mid-rail
 and the TSPC flops had no defined state. The loop decks now hold the mux output
 at 0 V for the operating point, which puts every clock at a rail, and the
 operating point takes about 4 s.
+
+The first closed-loop run at tt raised realign from time zero, so the counter
+was never reset (see the divider notes). The first window opened about 9 ns
+before the reference edge and timed out after a long DN pulse that pulled
+V_ctrl from 0.97 V to 0.84 V, and later windows missed the reference, which
+took V_ctrl to the rail. Realign now rises at 0.5 ns, after the operating point.
+
+The control-voltage fit of that run found the whole deck 4 % slower than the
+line alone at the same V_ctrl, so the target lay outside the first three fit
+levels. The fit now moves its levels onto the target in up to three rounds.
+
+The same run measured K_T = 467 ps/V at the lock point, which with the first
+0.59 pF loop capacitor gave g of about 0.75, outside the plan's window of 0.2
+to 0.6. The capacitor is now 2.1 pF, for g of about 0.25 at tt.
+
+The prescaler's precharge nodes float while its clock is high, and with the
+reset in place the ``refloss`` operating point at ss failed every stepping
+method. The loop and ``refloss`` decks give those two nodes start values beside
+the line's mux node, and the loop decks add 100 Gohm from every node to ground.
+
+Block swaps
+-----------
+
+The loop was first closed on behavioural blocks and then run with one block at a
+time on transistors (the block swaps manual). With the line on transistors the
+behavioural divider counted ``fb`` edges twice and opened the window 7 ns
+early, because Icarus cannot undo a rejected analog step and a rejected step of
+up to 5.6 ps beat the divider model's 5 ps input filter. The swap deck holds
+the time step to 4 ps while the line is on transistors.
+
+With the detector on transistors, UP stayed high for 37 ns and V_ctrl ran to
+1.68 V. The behavioural counter cleared ``sel`` 25 ps after ``fb`` and ``ref``
+were both high, so the later detector input was a 24 ps runt that the kit
+flip-flops never clocked on. The swap deck passes ``sel`` through four kit
+inverters, as a stand-in for the transistor counter's ``sel`` path.
+
+With the pump and loop capacitor on transistors the loop did not lock in 40
+windows and held a static error of 50 to 69 ps. That run starts without an
+operating point, and the pump's 0.5 us bias filter was still settling, with its
+dummy node about 60 mV below V_ctrl. This stays open in the swap record. The
+transistor loop runs start from an operating point, where the filter is
+settled.
+
+The line swap showed that the off band capacitors have floating bottom plates.
+They swing to -0.3 V and charge over microseconds, which shortens the period by
+about 2 ps in the first 600 ns at band 5. This stays open and is listed as
+pending.
 
 Measurement
 -----------

@@ -74,8 +74,10 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - VREF held to ±1.5 %, the pass device sized for weak inversion with
        V_DS of at least 2.5 U_T at 1.5 mA, loop gain of at least 30 dB at
        1 MHz.
-     - ``ldo`` at ss with VREF 1.5 % high and 1.5 mA load, recorded in the
-       datasheet whether it meets or misses.
+     - ``ldo`` at ss with VREF 1.5 % high and a 1.45 mA load, run once
+       outside CI on the schematic: 24.7 dB, which misses 30 dB, with 83.5 mV
+       across the pass device. The pass device's gm/gds at that drop is about
+       2.5. Listed as pending. The nominal ``psrr`` row is met at every corner.
    * - R8
      - serious
      - A 20 ps static phase error budget broke the spur row, which needs

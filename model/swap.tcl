@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs the behavioural loop of model/loop_bhv.sp at tt with one block, or the divider pair, on transistors.
-# Usage from the project root: tclsh model/swap.tcl ?-cycles count? ?line pfd pump divider?
+# usage: tclsh model/swap.tcl ?-cycles count? ?none line pfd pump divider?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build swaps]
@@ -17,7 +16,7 @@ set e_start 60e-12
 # behavioural line fit, band 0 slowest
 set f0_bands {680e6 696e6 712e6 728e6 744e6 760e6 776e6 792e6}
 
-# per swap: transistor cells, band, kt of the behavioural line, icp and cloop of the behavioural pump
+# swap settings
 # With the line on transistors, kt comes from its own fit and cloop is set from it for g = 0.25.
 # The real loop_cap is 0.59 pF with about 20 fF of pump drains, so kt is cut to 0.123 ns/V for g near 0.25.
 set swaps {
@@ -91,7 +90,6 @@ proc write_standard_cells {folder cells} {
 }
 
 proc run_deck {folder name deck} {
-    global root
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $deck
@@ -249,20 +247,17 @@ proc loop_deck {name settings folder vstart kt} {
         append deck [pump_initial $folder $vstart]
     }
 
-    # Icarus cannot undo a rejected step, and a transistor fb edge followed by a rejected step longer
-    # than the divider's 5 ps inertial delay is counted twice. The step is held to 4 ps for that.
     # The behavioural line needs reltol 1e-5 and a start without an operating point. With the line on
     # transistors the header's 1e-4 stands and the operating point is found with the mux held low.
+    # Icarus cannot undo a rejected step, and a transistor fb edge followed by a rejected step longer
+    # than the divider's 5 ps inertial delay is counted twice, so the step is then held to 4 ps.
     if {[has $settings delay_line]} {
         append deck ".ic v(xline.mux)=0\n"
         set start ""
+        set step 4p
     } else {
         append deck ".options reltol=1e-5\n"
         set start " uic"
-    }
-    if {[has $settings delay_line]} {
-        set step 4p
-    } else {
         set step 1n
     }
 
