@@ -159,3 +159,17 @@ cases C1 to C6. Each finding has its test or run, or stands in
        last value and loss of lock goes unseen.
      - Clear ``phase_ok`` once a counter cycle after the logic has read it.
      - Logic bench case. Not built yet, listed as pending.
+
+Status of the runs
+------------------
+
+The ``pfdcp`` sweep is monotonic through zero at every corner, and its 10
+mismatch samples at tt stay within 37 ps against the 80 ps row (the 22 ps budget
+of R8 is missed and pending). The ``divider`` counts 28 to 31 at every corner
+(R11). The ``refloss`` bench meets its rows at tt and ff and leaves UP and DN
+low after every timeout (C2), but at ss it shows a 91 ps ``fb`` phase and an
+18.8 ns gap, so R5 stays pending at ss. VREF stays within 0.7966 to 0.8017 V
+over every corner and temperature (R6). The ``loop`` and ``step`` runs each take
+about 14 to 22 minutes of CPU a corner on one core, within the 30-minute run
+limit (R9). All figures are from schematic runs; the README gives them with
+their benches.

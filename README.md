@@ -35,7 +35,48 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/arete_tick.toml`
+(the `divider`, `bias` and `refloss` rows from `signoff sim` of the same
+benches at each corner) on the schematic (transistors, with junction areas and estimated wire loads),
+at the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+(1.89 V, -40 °C, low R and C). No figure comes from the model or from an
+extracted layout yet. Rows marked pending stand in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 446.8 | 325.9 | 644.7 | `line` | met |
+| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 1022.6 | 844.4 | 1264.1 | `line` | met |
+| smallest band overlap | ≥ 20 % | 59.5 | 48.3 | 66.2 | `line` | met |
+| lock, drift over 10 locked cycles | ≤ 5 ps | 2.12 | 244.3 | 0.52 | `loop` | met at tt, pending at ss |
+| output edges per reference period | 31 | 31 | 31 | 31 | `loop` | met |
+| static phase error, locked | ≤ 80 ps | 15.4 | 16.9 | 4.9 | `loop` | met |
+| reference spur | ≤ -35 dBc | -25.7 | -22.2 | -27.5 | `loop` | pending |
+| power from 1.8 V, locked | ≤ 9 mW | 1.31 | | | `loop` | met |
+| static phase error, 10 mismatch samples | ≤ 80 ps | 37.0 worst | | | `pfdcp` | met |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.8 | 33.4 | 36.6 | `ldo` | met |
+| shortest output phase across switchover | ≥ 500 ps | 638.5 | 632.4 | 634.4 | `outswitch` | met |
+| divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider` | met |
+| divider power at 775 MHz | ≤ 130 uW | 122.9 | 117.5 | 132.8 | `divider` | pending at ff |
+| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias` | met |
+| shortest fb phase, reference lost and returning | ≥ 500 ps | 642.7 | 91.3 | 516.9 | `refloss` | pending at ss |
+| longest gap between fb edges, same cases | ≤ 8 ns | 4.0 | 18.8 | 2.9 | `refloss` | pending at ss |
+| timeouts with UP or DN left high | 0 | 0 | 0 | 0 | `refloss` | met |
+| static phase error budget, 10 mismatch samples | ≤ 22 ps | 37.0 worst | | | `pfdcp` | pending |
+| model agreement on a phase step | ≤ 20 % | | | | `step` | pending, no fitted model |
+| jitter, 10 kHz to 12.5 MHz | ≤ 15 ps | | | | `model` | pending, not built |
+| cold start and relock | ≤ 40 us | | | | `model` | pending, not built |
+| logic bench, reset test and flow | | | | | `logic`, `flow` | pending, not built |
+
+The loop starts from a realign with V_ctrl preset from its own line
+measurement, and at tt it settles to a static error of about -15 ps (the
+line's own edge early) with K_T = 464 ps/V at the lock point. At ss it does not
+settle within the run and swings by about ±150 ps with a period of about 15
+reference cycles. The spur misses at every corner. Both are listed as pending.
+The CPU time of each transistor loop run is about 17 minutes on one core.
+
+![lock transient at tt](plots/lock_transient.png)
+
+The plot is made by `make plots` from the `loop` run at tt (`tcl/plot_lock.tcl`).
 
 ## Tools
 
