@@ -203,6 +203,23 @@ reset in place the ``refloss`` operating point at ss failed every stepping
 method. The loop and ``refloss`` decks give those two nodes start values beside
 the line's mux node, and the loop decks add 100 Gohm from every node to ground.
 
+In the whole deck at tt the counter's timeout chain, whose resistors are
+``xhigh_po``, settled in the operating point at about 1 MV, and the supply then
+read 3.6 mA flowing back into ``vdd``, so the power figure came out negative.
+Replacing the resistors with ``high_po`` of the same value stopped the operating
+point from converging at all. The loop decks instead start the chain's nodes at
+their idle levels, which gives a physical start (0.52 mA from ``vdd``) and a
+power of 1.31 mW at tt. The ``divider`` and ``refloss`` decks do not yet do this.
+
+After the loop capacitor grew to 2.1 pF, the ``refloss`` bench at ss showed a
+91 ps ``fb`` phase and an 18.8 ns gap between ``fb`` edges, where the same bench
+had met its rows with the 0.59 pF capacitor. The cause is not found and the
+rows stand in the pending list.
+
+The ``step`` bench at ff ran into its 45-minute limit. Its row waits for the
+fitted model and is pending, but the run must be shortened before that row can
+be judged.
+
 Block swaps
 -----------
 
