@@ -54,6 +54,9 @@ cw_timeout timeout 0 5f
 xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
+* the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
+.ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0
+
 .control
 set num_threads=1
 option method=trap

@@ -48,7 +48,11 @@ set settle_cycles 14
 set record_cycles 10
 set step_ps 100.0
 set step_cycles 16
-set step_lead_cycles 6
+set step_lead_cycles 4
+
+# At 20 ps steps the pump's charge per event follows the step placement, and the locked
+# error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
+set max_step 10p
 
 set cpu_seconds 0.0
 
@@ -108,8 +112,10 @@ proc need {values name source} {
 write_file [file join $workdir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 cd $workdir
 
+# the header's reltol of 1e-4 costs about 10 % more iterations in the whole deck and moves
+# its frequency by under 0.01 %, so the loop decks run at 1e-3 with the KLU solver
 proc deck_head {title} {
-    return "$title\n.include $::header\n.include $::netlist\n.include [file join $::root cells arete_tick.spice]\n"
+    return "$title\n.include $::header\n.include $::netlist\n.include [file join $::root cells arete_tick.spice]\n.options klu reltol=1e-3\n"
 }
 
 # reference source, with optional edge shifts: a list of {cycle shift_seconds}
@@ -173,7 +179,7 @@ set deck [deck_head "line bands"]
 append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $vctrl_low\nvref ref 0 0\nvsel sel 0 0\n"
 append deck "vband2 band2 0 0\nvband1 band1 0 0\nvband0 band0 0 0\n"
 append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
-append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 10p\n.control\n"
+append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 $max_step\n.control\nsave v(fb)\n"
 for {set band 0} {$band < 8} {incr band} {
     foreach {bit index} {band2 2 band1 1 band0 0} {
         append deck "alter v$bit dc = [expr {(($band >> $index) & 1) * $vdd}]\n"
@@ -203,13 +209,14 @@ puts "band = $best_band"
 
 # control voltage for N x f_ref in the whole deck, injection off after a realign start
 proc fit_round {round levels} {
-    set settle 100e-9
-    set hold 50e-9
-    set periods 25
-    set t_stop [expr {$settle + 2 * $hold}]
+    set first_hold 80e-9
+    set hold 36e-9
+    set periods 16
+    set count [llength $levels]
+    set t_stop [expr {$first_hold + ($count - 1) * $hold}]
     set points [format "0 %.4f" [lindex $levels 0]]
-    for {set k 1} {$k < 3} {incr k} {
-        set t [expr {$settle + ($k - 1) * $hold}]
+    for {set k 1} {$k < $count} {incr k} {
+        set t [expr {$first_hold + ($k - 1) * $hold}]
         append points [format " %.4e %.4f %.4e %.4f" $t [lindex $levels [expr {$k - 1}]] [expr {$t + 1e-9}] [lindex $levels $k]]
     }
     set deck [deck_head "control voltage fit"]
@@ -217,10 +224,11 @@ proc fit_round {round levels} {
     append deck [reference_source $t_stop {}]
     append deck [control_sources $::best_band pulse 0 $t_stop]
     append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
-    append deck ".tran 5p [format %.4e $t_stop] 0 10p\n.control\nrun\n"
-    for {set k 0} {$k < 3} {incr k} {
-        set to [expr {$settle + $k * $hold - 1e-9}]
-        set from [expr {$to - 36e-9}]
+    append deck [format ".tran 5p %.4e 0 %s\n" $t_stop $::max_step]
+    append deck ".control\nsave v(xtop.fb)\nrun\n"
+    for {set k 0} {$k < $count} {incr k} {
+        set to [expr {$first_hold + $k * $hold - 1e-9}]
+        set from [expr {$to - 22e-9}]
         append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
             $k $::threshold $from $::threshold [expr {$periods + 1}] $from]
         append deck "let f_fit$k = $periods/period$k\necho \"f_fit$k = \$&f_fit$k\"\n"
@@ -228,40 +236,57 @@ proc fit_round {round levels} {
     append deck "quit\n.endc\n.end\n"
     set values [log_values [run_spice fit$round $deck]]
     set result {}
-    foreach k {0 1 2} {
+    for {set k 0} {$k < $count} {incr k} {
         lappend result [need $values f_fit$k "control voltage fit"]
     }
     return $result
 }
 
-# the whole deck runs a few percent away from the line alone, so the fit moves its
-# three levels onto the target until the target lies between them
+# The whole deck runs 4 to 7 % slower than the line alone at every corner, so the first round
+# spans one level below the line's estimate and three above. A second round runs only when the
+# target lies outside them.
 set fit_step 0.06
 set centre $vctrl_estimate
-for {set round 1} {$round <= 3} {incr round} {
-    set fit_levels [list [expr {$centre - $fit_step}] $centre [expr {$centre + $fit_step}]]
+set offsets {-1 0 1 2 3}
+for {set round 1} {$round <= 2} {incr round} {
+    set fit_levels {}
+    foreach offset $offsets {
+        lappend fit_levels [expr {$centre + $offset * $fit_step}]
+    }
     set fit_f [fit_round $round $fit_levels]
     puts "fit_round_$round: levels $fit_levels, frequencies $fit_f"
-    lassign $fit_levels v0 v1 v2
-    lassign $fit_f f0 f1 f2
-    if {($f_target - $f0) * ($f_target - $f2) <= 0} {
+    for {set k 1} {$k < [llength $fit_f]} {incr k} {
+        if {[lindex $fit_f $k] <= [lindex $fit_f [expr {$k - 1}]]} {
+            fail "line frequency does not rise with the control voltage in band $best_band (f = $fit_f)"
+        }
+    }
+    set below -1
+    for {set k 0} {$k < [llength $fit_f] - 1} {incr k} {
+        if {[lindex $fit_f $k] <= $f_target && $f_target <= [lindex $fit_f [expr {$k + 1}]]} {
+            set below $k
+        }
+    }
+    if {$below >= 0} {
         break
     }
-    set slope [expr {($f2 - $f0) / ($v2 - $v0)}]
-    if {$slope <= 0} {
-        fail "line frequency does not rise with the control voltage in band $best_band (f = $fit_f)"
-    }
-    set centre [expr {$v1 + ($f_target - $f1) / $slope}]
-    if {$round == 3 || $centre < 0.3 || $centre > 1.35} {
+    set low_end [expr {$f_target < [lindex $fit_f 0]}]
+    set k0 [expr {$low_end ? 0 : [llength $fit_f] - 2}]
+    set slope [expr {([lindex $fit_f [expr {$k0 + 1}]] - [lindex $fit_f $k0]) / $fit_step}]
+    set centre [expr {[lindex $fit_levels $k0] + ($f_target - [lindex $fit_f $k0]) / $slope}]
+    set offsets {-2 -1 0 1 2}
+    if {$round == 2 || $centre < 0.3 || $centre > 1.35} {
         fail "band $best_band does not reach [expr {$f_target / 1e6}] MHz (levels $fit_levels, f = $fit_f)"
     }
 }
 
-# quadratic through three points, then Newton on it
+# quadratic through the three levels nearest the target, then Newton on it
+set k0 [expr {min(max($below, 0), [llength $fit_f] - 3)}]
+lassign [lrange $fit_levels $k0 [expr {$k0 + 2}]] v0 v1 v2
+lassign [lrange $fit_f $k0 [expr {$k0 + 2}]] f0 f1 f2
 set d01 [expr {($f1 - $f0) / ($v1 - $v0)}]
 set d12 [expr {($f2 - $f1) / ($v2 - $v1)}]
 set curve [expr {($d12 - $d01) / ($v2 - $v0)}]
-set vctrl_lock $v1
+set vctrl_lock [expr {[lindex $fit_levels $below] + 0.5 * $fit_step}]
 for {set k 0} {$k < 8} {incr k} {
     set value [expr {$f1 + $d01 * ($vctrl_lock - $v1) + $curve * ($vctrl_lock - $v1) * ($vctrl_lock - $v0)}]
     set slope [expr {$d01 + $curve * (2 * $vctrl_lock - $v1 - $v0)}]
@@ -286,17 +311,19 @@ if {$mode eq "loop"} {
 set t_stop [expr {$t_first_edge + ($total_cycles + 0.5) * $t_ref}]
 set t_record [expr {$t_first_edge + ($total_cycles - $record_cycles) * $t_ref}]
 set t_record_end [expr {$t_first_edge + $total_cycles * $t_ref}]
+set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout)"
+set saved "$waves i(vsupply)"
 set deck [deck_head "closed loop, N = $n_div"]
 append deck [top_instance]
 append deck [reference_source $t_stop $shifts]
 append deck [control_sources $best_band 1 1 [expr {$t_first_edge + 4 * $t_ref}]]
 append deck [format ".ic v(xtop.vctrl)=%.5f\n" $vctrl_start]
-append deck [format ".tran 5p %.5e 0 10p\n" $t_stop]
-append deck ".control\nrun\n"
+append deck [format ".tran 5p %.5e 0 %s\n" $t_stop $max_step]
+append deck ".control\nsave $saved\nrun\n"
 append deck [format "meas tran isupply avg i(vsupply) from=%.5e to=%.5e\n" $t_record $t_record_end]
 append deck "let power_w = -isupply*$vdd\necho \"power_w = \$&power_w\"\n"
 append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-append deck "wrdata [file join $workdir wave.txt] v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout)\n"
+append deck "wrdata [file join $workdir wave.txt] $waves\n"
 append deck "quit\n.endc\n.end\n"
 set values [log_values [run_spice $mode $deck]]
 set power_w [need $values power_w $mode]

@@ -88,6 +88,8 @@ cout switched 0 10f
 * the line starts held, so every clock sits at a rail
 * the prescaler's precharge nodes float while its clock is high, and at ss the operating point fails without a start value for them
 .ic v(xline.mux)=0 v(xprescaler.ya)={vdd} v(xprescaler.yb)=0 v(vctrl)={vctrl_start}
+* the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
+.ic v(xcounter.r1)={vdd} v(xcounter.r2)=0 v(xcounter.r3)={vdd} v(xcounter.r4)=0 v(xcounter.rc)=0
 
 .control
 set num_threads=1
