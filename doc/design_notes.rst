@@ -220,6 +220,47 @@ The ``step`` bench at ff ran into its 45-minute limit. Its row waits for the
 fitted model and is pending, but the run must be shortened before that row can
 be judged.
 
+In a whole sign-off run the ``loop`` bench at tt then ran past its own 45-minute
+limit, and a ``signoff sim`` of it alone did the same. On this machine the whole
+deck costs 2 to 3 s of CPU per simulated nanosecond with every core busy, about
+three times what the first runs had seen, and at 10 ps steps that puts the
+closed loop alone near 45 minutes. Three cuts were measured on the 200 ns fit
+deck at tt (the ``fit1`` deck of that run, rerun with each change):
+
+* reltol 1e-3 in place of 1e-4 takes 8 % fewer Newton iterations and moves the
+  frequency by under 0.01 %;
+* the KLU solver cuts factor and solve time, about 10 % of the whole;
+* saving only the measured nodes changes the CPU time by less than the spread
+  between runs, but keeps each run under 2 GB.
+
+A 20 ps step limit halves the iteration count and lowers the frequency by
+0.27 % at every level alike. The closed loop at ff then showed a cycle-to-cycle
+error of 7 ps peak to peak, against 0.5 ps at 10 ps steps, so the pump's charge
+per event depends on where the steps fall. The step limit stays at 10 ps.
+
+The fit now spans five levels in one deck, one below the line's estimate and
+three above, because the whole deck ran 4 to 7 % slower than the line alone at
+every corner. One deck brackets the target at tt, ss and ff, where the
+three-level rounds needed two. The ``step`` bench leads its step by four
+reference cycles in place of six. The benches' limits are 80 minutes for
+``loop`` and 100 for ``step``, and both stay above the 30 minutes a corner
+that the specification allows before the two-run form takes over.
+
+The locked error at tt settles with a tail of about 1 ps per cycle that lasts
+past the 14 settling cycles (20 ps runs: -25 ps at cycle 5, -12 ps at cycle 24).
+V_ctrl falls by 3.7 mV over the same cycles, which at K_T = 446 ps/V is the line
+speeding up by about 1.6 ps a period, the size of the drift of the floating band
+plates (see Block swaps). The pump's bias filter is not the cause: with a 50 ns
+filter in place of 0.5 us the 20 ps runs differed from the original by at most
+3.4 ps in any cycle at tt and 8.9 ps at ss, where the swing is 340 ps peak to
+peak, and the tail and the swing stayed.
+
+Shorting the bottom plates of an off bit to the stage output through a
+transmission gate removed the drift (the plate then stays above -0.04 V), but
+the gates' channel and junction capacitance slowed the line by 31 % at band 5,
+which would cost the range rows their margin at ss. The change was taken out,
+and the plates stay on the pending list.
+
 Block swaps
 -----------
 
