@@ -164,55 +164,12 @@ echo "line at $&line_mhz MHz in band $&simband, vctrl $&vlast V"
 
 * switchover run
 tran 20p 980n
-let vh = v(vdd)[0]/2
-let x = v(clk_out) - vh
-let n = length(x)
-let x0 = x[0,n-2]
-let x1 = x[1,n-1]
-let t0 = time[0,n-2]
-let t1 = time[1,n-1]
 
-* every crossing of vdd/2, interpolated
-* meas would print each crossing as a figure, so the crossings are found with vector
-* operations and put in time order by sortorder.
-let edge = (x0 lt 0) ne (x1 lt 0)
-let edges = mean(edge)*length(edge)
-let tc = (t0 - x0*(t1-t0)/(x1-x0+1-edge))*edge + 1 - edge
-let order = sortorder(tc)
-let k = 1
-let shortest = 1
-let last = tc[order[0]]
-while k < edges
-  let next = tc[order[k]]
-  if next - last < shortest
-    let shortest = next - last
-  end
-  let last = next
-  let k = k + 1
-end
-
-* supply current on the line, one reference period
-let on = (t0 ge 940n) and (t1 le 980n)
-let iv = -i(vout)
-let charge = mean((iv[0,n-2] + iv[1,n-1])/2*(t1-t0)*on)*length(on)
-let span = mean((t1-t0)*on)*length(on)
-let i_out_ua = charge/span*1e6
-let min_phase_ps = shortest*1e12
-
-* clk_out must be on ref before the last rise of sel_line and on the line after it
-let rise = (x0 lt 0) and (x1 ge 0)
-let on_ref = mean(rise*(t0 ge 770n)*(t0 lt 856n))*length(rise)
-let on_line = mean(rise*on)*length(rise)
-if (on_ref lt 0.5) or (on_ref gt 1.5) or (on_line lt 29.5) or (on_line gt 32.5)
-  echo "clk_out did not follow sel_line: $&on_ref edges on ref, $&on_line on the line"
-  let min_phase_ps = 0
-end
-if abs(line_mhz - 775) gt 8
-  echo "line not at 775 MHz, so the switchover was not shown at the output frequency"
-  let min_phase_ps = 0
-end
-echo "min_phase_ps = $&min_phase_ps"
-echo "i_out_ua = $&i_out_ua"
+* waveforms for tcl/post_outswitch.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(vdd) v(clk_out) v(tap) i(vout)
 quit
 .endc
 

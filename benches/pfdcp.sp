@@ -82,7 +82,10 @@ xpumpdc updc dndc fupdc fdndc en holddc 0 vcm ibiasdc vforced vdd 0 charge_pump
 .nodeset v(xpump.pbias_slow)=1.05 v(xpumpdc.pbias_slow)=1.05
 
 .control
-* Measures write to /dev/null, so that only the figures are printed.
+* waveforms for tcl/post_pfdcp.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
 * currents over the control range
 dc vforce 0.45 1.2 0.075
@@ -103,11 +106,9 @@ alter vupdc dc = 0
 alter vdndc dc = $supply
 dc vforce 0.45 1.2 0.075
 let dn_only = -vforce#branch
-let i_cp = (dc3.up_only[5] + dn_only[5]) / 2
-let i_cp_ua = i_cp * 1e6
-let updn_mismatch_pct = 100 * vecmax(abs(dc2.net)) / i_cp
-echo "i_cp_ua = $&i_cp_ua"
-echo "updn_mismatch_pct = $&updn_mismatch_pct"
+let pump_net = dc2.net
+let pump_up = dc3.up_only
+wrdata pump.txt pump_net pump_up dn_only
 
 * trickle with hold high, as in the frequency lock
 alter vupdc dc = 0
@@ -127,7 +128,8 @@ alter vholddc dc = 0
 
 * the third event at a fixed low phase sets the vernier start to -100 ps
 * Offsets are taken from ref as it enters the mux nand gates (xline.ref_vreg), because the line's
-* reference buffer adds a fixed latency that is no phase error.
+* reference buffer adds a fixed latency that is no phase error. The measures write to /dev/null, so that only
+* the figures are printed.
 tran 2p 17n 0 20p
 meas tran ref_third when v(xline.ref_vreg)=$half_line rise=3 > /dev/null
 meas tran fb_third when v(fb)=$half_line rise=3 > /dev/null
@@ -140,81 +142,7 @@ alter @vy[pulse] = [ $supply 0 3n 80p 80p $width 4.995n ]
 * about 0.15 mV of numerical noise.
 option reltol=1e-5
 tran 2p 182n 0 20p
-let events = 33
-let offset = vector(events)
-let before = vector(events + 1)
-let k = 0
-while k < events
-  let edge = k + 3
-  meas tran ref_edge when v(xline.ref_vreg)=$half_line rise=$&edge > /dev/null
-  meas tran fb_edge when v(fb)=$half_line rise=$&edge > /dev/null
-  let offset[k] = fb_edge - ref_edge
-  let sample = ref_edge - 0.3n
-  meas tran v_before find v(vctrl) at=$&sample > /dev/null
-  let before[k] = v_before
-  let k = k + 1
-end
-let sample = ref_edge + 4.7n
-meas tran v_before find v(vctrl) at=$&sample > /dev/null
-let before[events] = v_before
-let step = vector(events)
-let k = 0
-while k < events
-  let step[k] = before[k + 1] - before[k]
-  let k = k + 1
-end
-let offset_ps = offset * 1e12
-let step_uv = step * 1e6
-let k = 0
-while k < events
-  let shown_offset = offset_ps[k]
-  let shown_step = step_uv[k]
-  echo "event $&k offset $&shown_offset ps, vctrl step $&shown_step uV"
-  let k = k + 1
-end
-
-* zero crossing and monotonic charge
-let monotonic = 1
-let crossings = 0
-let zero_ps = 0
-let k = 0
-while k < events - 1
-  if step[k + 1] <= step[k]
-    let monotonic = 0
-  end
-  if step[k] < 0
-    if step[k + 1] >= 0
-      let crossings = crossings + 1
-      let zero_ps = offset_ps[k] - step[k] * (offset_ps[k + 1] - offset_ps[k]) / (step[k + 1] - step[k])
-    end
-  end
-  let k = k + 1
-end
-echo "monotonic = $&monotonic"
-if crossings = 1
-  let spe_ps = abs(zero_ps)
-  echo "zero charge at $&zero_ps ps, positive when fb is late"
-  echo "spe_ps = $&spe_ps"
-else
-  echo "the charge crosses zero $&crossings times in the sweep, no static phase error"
-end
-
-* up and down overlap at the event nearest zero offset
-let nearest = 0
-let k = 1
-while k < events
-  if abs(offset[k]) < abs(offset[nearest])
-    let nearest = k
-  end
-  let k = k + 1
-end
-let edge = nearest + 3
-meas tran up_rise when v(up)=$half_ref rise=$&edge > /dev/null
-meas tran up_fall when v(up)=$half_ref fall=$&edge > /dev/null
-meas tran dn_rise when v(dn)=$half_ref rise=$&edge > /dev/null
-meas tran dn_fall when v(dn)=$half_ref fall=$&edge > /dev/null
-let overlap_ps = (min(up_fall, dn_fall) - max(up_rise, dn_rise)) * 1e12
-echo "overlap_ps = $&overlap_ps"
+wrdata wave.txt v(xline.ref_vreg) v(fb) v(vctrl) v(up) v(dn) v(vdd) v(vreg)
 quit
 .endc
 .end

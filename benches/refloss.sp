@@ -96,86 +96,11 @@ set num_threads=1
 option method=trap
 tran 20p 660n
 
-* resample to the 20 ps print grid so that a shift by k samples is a fixed delay
-linearize v(fb) v(timeout) v(up) v(dn)
-let step = time[1] - time[0]
-let points = length(time)
-let last = points - 1
-let start = 12n / step
-let fbv = v(fb)
-let above = fbv gt 0.8
-let moved = above[1,last] - above[0,last-1]
-let later = time[1,last]
-let active = later gt 11n
-let crossing = abs(moved) * active
-let rising = (moved gt 0) * active
-let v0 = fbv[0,last-1]
-let v1 = fbv[1,last]
-let slope = v1 - v0 + 1e-12 * (v1 eq v0)
-let tcross = time[0,last-1] + step * (0.8 - v0) / slope
-let pairs = points - 1
-
-* shortest fb phase, the first lag at which two crossings meet
-let lag = 1
-let found = 0
-let min_phase = 10n
-while found eq 0
-  let a = crossing[0,pairs-1-lag]
-  let b = crossing[lag,pairs-1]
-  let both = a * b
-  if mean(both) gt 0
-    let spans = (tcross[lag,pairs-1] - tcross[0,pairs-1-lag]) * both + 10n * (1 - both)
-    let min_phase = vecmin(spans)
-    let lag = lag + 1
-    let a = crossing[0,pairs-1-lag]
-    let b = crossing[lag,pairs-1]
-    let both = a * b
-    if mean(both) gt 0
-      let spans = (tcross[lag,pairs-1] - tcross[0,pairs-1-lag]) * both + 10n * (1 - both)
-      if vecmin(spans) lt min_phase
-        let min_phase = vecmin(spans)
-      end
-    end
-    let found = 1
-  end
-  let lag = lag + 1
-  if lag gt 1000
-    let found = 1
-  end
-end
-
-* longest time without a rising fb edge, by bisection on an empty window
-let marks = rising + (1 - active)
-let count = avg(marks) * (vector(pairs) + 1)
-let low = 1
-let high = pairs - 2
-while high - low gt 1
-  let width = floor((low + high) / 2)
-  let inside = count[width,pairs-1] - count[0,pairs-1-width]
-  if vecmin(inside) lt 0.5
-    let low = width
-  else
-    let high = width
-  end
-end
-let max_gap = high * step
-
-* pump state 1 ns after every timeout rise
-let delay = floor(1n / step + 0.5)
-let tov = v(timeout)
-let tohigh = tov gt 0.9
-let torise = (tohigh[1,last] - tohigh[0,last-1] gt 0) * active
-let pumping = (v(up) gt 0.9) + (v(dn) gt 0.9)
-let late = pumping[delay+1,last]
-let flagged = torise[0,last-delay-1] * (late gt 0)
-let bad_count = mean(flagged) * length(flagged)
-
-let refloss_min_phase_ps = min_phase * 1e12
-let refloss_max_gap_ns = max_gap * 1e9
-let refloss_updn_after_timeout = bad_count
-echo "refloss_min_phase_ps = $&refloss_min_phase_ps"
-echo "refloss_max_gap_ns = $&refloss_max_gap_ns"
-echo "refloss_updn_after_timeout = $&refloss_updn_after_timeout"
+* waveforms for tcl/post_refloss.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(fb) v(timeout) v(up) v(dn)
 quit
 .endc
 .end

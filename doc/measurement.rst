@@ -1,8 +1,9 @@
 Measurement
 ===========
 
-The closed-loop benches reduce their ngspice waveforms to figures with the
-procedures in ``tcl/measure.tcl``. The file is sourced and defines the namespace
+The closed-loop benches and the ``pfdcp``, ``outswitch`` and ``refloss`` block
+benches reduce their ngspice waveforms to figures with the procedures in
+``tcl/measure.tcl``. The file is sourced and defines the namespace
 ``measure``. Every procedure works in seconds and hertz, takes plain Tcl lists
 and raises a Tcl error with a message that names the procedure and the cause.
 A bench must let that error end the run with a non-zero exit, so a figure is
@@ -13,8 +14,11 @@ never printed from a bad input.
 
    * - Procedure
      - Returns
-   * - ``read_table FILE``
-     - dict from vector name to its list of values, the time column as ``time``
+   * - ``read_table FILE ?SCALE?``
+     - dict from vector name to its list of values, the scale column under its
+       own name (``time``, or ``v-sweep`` for a dc sweep)
+   * - ``column TABLE NAME``
+     - the values of one vector of a table
    * - ``crossings TIMES VALUES LEVEL EDGE``
      - times at which the waveform crosses ``LEVEL`` on ``rise`` or ``fall``
    * - ``phase_errors REF_EDGES FB_EDGES WINDOW``
@@ -27,6 +31,29 @@ never printed from a bad input.
      - output edge count in each of the last ``COUNT`` reference periods
    * - ``spur_dbc OUT_EDGES F_REF``
      - largest reference sideband in dBc
+   * - ``values_at TIMES VALUES INSTANTS``
+     - the waveform interpolated at each instant
+   * - ``average TIMES VALUES START STOP``
+     - trapezoidal mean over the window
+   * - ``frequency EDGES``
+     - edge count less one over the time from the first edge to the last
+   * - ``shortest_phase RISES FALLS``
+     - shortest time between consecutive crossings of one level
+   * - ``longest_gap EDGES START STOP``
+     - longest time between edges, the window ends counted as edges
+   * - ``asserted_after EVENTS DELAY TIMES LEVEL SIGNALS``
+     - number of events after which any signal is above ``LEVEL``, ``DELAY``
+       later
+   * - ``largest_magnitude VALUES``
+     - largest absolute value
+   * - ``monotonic VALUES``
+     - 1 when every value exceeds the one before, else 0
+   * - ``zero_crossing XS YS``
+     - the interpolated ``x`` at which ``y`` rises through zero
+   * - ``pulse RISES FALLS INSTANT WINDOW``
+     - the rise nearest the instant and the first fall after it
+   * - ``overlap PULSES``
+     - earliest fall less latest rise, negative for a gap
 
 Waveform input
 --------------
@@ -105,13 +132,60 @@ reference period as a sawtooth, whose first sideband is about
 ``20·log10(Δ·f_out)``. The record must hold at least two reference periods
 (2N edges), otherwise the procedure fails.
 
+Block bench figures
+-------------------
+
+The three block decks write their waveforms with ``wrdata`` into the run's own
+folder, and the bench's ``post`` script (``tcl/post_BENCH.tcl``) reads them from
+``$SIGNOFF_DIR`` and prints the figures. A post script exits with 1 and a
+message on standard error when a file is missing, empty or unparsable, or when
+a vector it needs is absent.
+
+.. list-table:: Block bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Computed as
+   * - ``refloss_min_phase_ps``
+     - ``shortest_phase`` of ``fb`` crossing 0.8 V after 11 ns
+   * - ``refloss_max_gap_ns``
+     - ``longest_gap`` of the ``fb`` rises from 11 ns to the end of the record
+   * - ``refloss_updn_after_timeout``
+     - timeout rises (0.9 V) after 11 ns at which ``up`` or ``dn`` is above
+       0.9 V 1 ns later
+   * - ``min_phase_ps``
+     - ``shortest_phase`` of ``clk_out`` crossing vdd/2 over the whole
+       switchover run
+   * - ``i_out_ua``
+     - mean current of the switch and buffer supply from 940 to 980 ns
+   * - ``i_cp_ua``
+     - mean of the up-only and dn-only pump currents at 0.825 V
+   * - ``updn_mismatch_pct``
+     - largest net pump current over the sweep, in percent of ``i_cp_ua``
+   * - ``monotonic``
+     - ``monotonic`` of the vctrl steps of the 33 swept events
+   * - ``spe_ps``
+     - magnitude of the ``zero_crossing`` of the vctrl step against the offset
+   * - ``overlap_ps``
+     - ``overlap`` of the ``up`` and ``dn`` pulses at the event nearest zero
+       offset
+
+The ``outswitch`` post script prints ``min_phase_ps = 0`` when ``clk_out`` has
+other than one rise from 770 to 856 ns or 30 to 32 rises from 940 to 980 ns,
+or when ``tap`` in the switchover run is more than 8 MHz from 775 MHz. In
+``pfdcp`` the event offset is ``phase_errors`` of ``ref`` at the mux input
+against ``fb``, both at vreg/2, for reference rises 3 to 35. The vctrl step of
+an event is the change of ``vctrl`` between the samples 0.3 ns before its
+reference rise and before the next one (4.7 ns after the last). The run fails
+without ``spe_ps`` when the step rises through zero other than once.
+
 Tests
 -----
 
 ``tclsh tests/all.tcl`` runs every ``*.test`` file under ``tests/`` in its own
 interpreter. It ends with the line ``N passed, N failed`` and exits with 1 when
-any test fails or a file stops before its summary. The inputs for
-``read_table`` are in ``tests/cases/``. The edge trains are built in the test
+any test fails or a file stops before its summary. The input files for
+``read_table`` and the post scripts are in ``tests/cases/``. The edge trains are built in the test
 file at 775 MHz with a 25 MHz reference (N = 31).
 
 .. list-table:: Known answers
@@ -145,6 +219,34 @@ file at 775 MHz with a 25 MHz reference (N = 31).
      - −42.2 dBc within 0.3 dB
    * - pure edge train
      - below −100 dBc
+   * - ramp 0, 2, 4, 0 at 0, 1, 2, 4 s, at 0.25 and 3 s
+     - 0.5 and 2
+   * - step from 0 to 10 between 1 and 2 s, mean from 1 to 3 s
+     - 7.5, and 5 for the step down
+   * - phases 0.4 high first, 0.85 low last
+     - 0.4 and 0.85
+   * - 300 ps high and 900 ps low sampled at 10 ps
+     - 300 ps within 1 fs
+   * - edges 2, 3, 7, 8 in 0 to 10, gaps at the start and at the end
+     - 4, 5 and 7
+   * - six timeouts against 0.6 s pulses on up and dn, delay 1, 2 and 0.5
+     - 2, 1 and 1
+   * - step −1e-4 at 15 ps and 1.5e-4 at 20 ps
+     - zero at 16.25 ps
+   * - up and dn pulses in both orders, and apart
+     - overlap 0.2 ns, and −0.1 ns
+   * - ``refloss`` wave with phases of 0.6 ns and more after 11 ns, fb stopped
+       for 9.1 ns, one timeout of two with up still high
+     - 600 ps, 9.1 ns, 1
+   * - ``outswitch`` wave with a 0.5 ns first line phase, supply current
+       stepping from 100 to 300 uA at 950 ns
+     - 500 ps, 250 uA, and ``min_phase_ps = 0`` with the line at 833 MHz or
+       without the rise on ref
+   * - ``pfdcp`` sweep of 33 events 5 ps apart from −100 ps, step zero at
+       12 ps, pulses overlapping 130 ps at the zero-offset event
+     - ``spe_ps`` 12, ``monotonic`` 1, ``overlap_ps`` 130, 20.5 uA, 0.2439 %
    * - missing, empty, header-only, headerless, short-row, non-numeric file,
-       46 edges, feedback edge outside the window
+       46 edges, feedback edge outside the window, instant outside the record,
+       two rises in a row, falling zero crossing, pulse without its fall,
+       post script without its file or vector
      - error with a message naming the cause

@@ -3,7 +3,9 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_table crossings phase_errors drift static_error \
-        edges_per_period spur_dbc
+        edges_per_period spur_dbc column values_at average frequency \
+        shortest_phase longest_gap asserted_after largest_magnitude monotonic \
+        zero_crossing pulse overlap
 }
 
 proc measure::finite {text} {
@@ -41,7 +43,8 @@ proc measure::check_ascending {caller name values} {
 # Reads the output of ngspice wrdata with wr_vecnames set. With
 # wr_singlescale the header is "time name ...". Without it every vector
 # brings its own time column, which must match the first one and is dropped.
-proc measure::read_table {file} {
+# A dc sweep has the scale "v-sweep" in place of "time".
+proc measure::read_table {file {scale time}} {
     if {![file exists $file]} {
         error "read_table: no such file \"$file\""
     }
@@ -68,15 +71,15 @@ proc measure::read_table {file} {
                 error "read_table: \"$file\" line $lineNumber: no header line\
                     of vector names (set wr_vecnames before wrdata)"
             }
-            if {[lindex $fields 0] ne "time"} {
+            if {[lindex $fields 0] ne $scale} {
                 error "read_table: \"$file\" line $lineNumber: first column is\
-                    \"[lindex $fields 0]\", expected \"time\""
+                    \"[lindex $fields 0]\", expected \"$scale\""
             }
             set header $fields
             set keep {}
             set column 0
             foreach name $header {
-                if {$name eq "time" && $column > 0} {
+                if {$name eq $scale && $column > 0} {
                     lappend keep 0
                 } elseif {[dict exists $table $name]} {
                     error "read_table: \"$file\" line $lineNumber: vector\
@@ -117,6 +120,13 @@ proc measure::read_table {file} {
         error "read_table: \"$file\" has a header but no data rows"
     }
     return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "column: no vector \"$name\" in the table, only [dict keys $table]"
+    }
+    return [dict get $table $name]
 }
 
 proc measure::crossings {times values level edge} {
@@ -312,4 +322,275 @@ proc measure::spur_dbc {outEdges fRef} {
         }
     }
     return $worst
+}
+
+proc measure::check_waveform {caller times values} {
+    if {[llength $times] != [llength $values]} {
+        error "$caller: [llength $times] times against [llength $values]\
+            values"
+    }
+    if {[llength $times] < 2} {
+        error "$caller: waveform has [llength $times] points, at least 2\
+            needed"
+    }
+    check_ascending $caller "time list" $times
+    foreach value $values {
+        if {![finite $value]} {
+            error "$caller: waveform holds a non-number \"$value\""
+        }
+    }
+}
+
+# index of the last point at or before t, the caller has checked the range
+proc measure::point_before {times t} {
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index >= [llength $times] - 1} {
+        set index [expr {[llength $times] - 2}]
+    }
+    return $index
+}
+
+proc measure::interpolate {times values index t} {
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc measure::values_at {times values instants} {
+    check_waveform values_at $times $values
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set result {}
+    foreach t $instants {
+        if {![finite $t]} {
+            error "values_at: instant \"$t\" is not a number"
+        }
+        if {$t < $first || $t > $last} {
+            error "values_at: $t s lies outside the record, $first to $last s"
+        }
+        lappend result [interpolate $times $values [point_before $times $t] $t]
+    }
+    return $result
+}
+
+# trapezoidal mean over the window, the ends interpolated
+proc measure::average {times values start stop} {
+    check_waveform average $times $values
+    if {![finite $start] || ![finite $stop] || $stop <= $start} {
+        error "average: window \"$start\" to \"$stop\" is not an interval"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "average: window $start to $stop s lies outside the record,\
+            [lindex $times 0] to [lindex $times end] s"
+    }
+
+    set first [point_before $times $start]
+    set t0 $start
+    set v0 [interpolate $times $values $first $start]
+    set area 0.0
+    for {set index [expr {$first + 1}]} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $stop} {
+            break
+        }
+        set v1 [lindex $values $index]
+        set area [expr {$area + ($v0 + $v1) / 2.0 * ($t1 - $t0)}]
+        set t0 $t1
+        set v0 $v1
+    }
+    set v1 [interpolate $times $values [point_before $times $stop] $stop]
+    set area [expr {$area + ($v0 + $v1) / 2.0 * ($stop - $t0)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+proc measure::frequency {edges} {
+    check_ascending frequency "edge list" $edges
+    if {[llength $edges] < 2} {
+        error "frequency: [llength $edges] edges, at least 2 needed"
+    }
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    if {$span <= 0} {
+        error "frequency: the edges span no time"
+    }
+    return [expr {([llength $edges] - 1) / $span}]
+}
+
+# Rising and falling crossings of one level must alternate. Two of a kind
+# in a row mean a list from another level or signal.
+proc measure::shortest_phase {rises falls} {
+    check_ascending shortest_phase "rising edge list" $rises
+    check_ascending shortest_phase "falling edge list" $falls
+    set edges {}
+    foreach t $rises {
+        lappend edges [list $t rise]
+    }
+    foreach t $falls {
+        lappend edges [list $t fall]
+    }
+    if {[llength $edges] < 2} {
+        error "shortest_phase: [llength $edges] edges, at least 2 needed"
+    }
+    set edges [lsort -real -index 0 $edges]
+
+    set shortest {}
+    lassign [lindex $edges 0] previous previousKind
+    foreach edge [lrange $edges 1 end] {
+        lassign $edge t kind
+        if {$kind eq $previousKind} {
+            error "shortest_phase: two ${kind}s in a row, at $previous and $t s"
+        }
+        set phase [expr {$t - $previous}]
+        if {$shortest eq {} || $phase < $shortest} {
+            set shortest $phase
+        }
+        set previous $t
+        set previousKind $kind
+    }
+    return $shortest
+}
+
+# The ends of the window count as edges, so a signal that stops before the
+# end, or never starts, gives the gap to the end of the window.
+proc measure::longest_gap {edges start stop} {
+    if {![finite $start] || ![finite $stop] || $stop <= $start} {
+        error "longest_gap: window \"$start\" to \"$stop\" is not an interval"
+    }
+    check_ascending longest_gap "edge list" $edges
+    set previous $start
+    set longest 0.0
+    foreach t [concat $edges [list $stop]] {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        if {$t - $previous > $longest} {
+            set longest [expr {$t - $previous}]
+        }
+        set previous $t
+    }
+    return $longest
+}
+
+# events after which any of the signals is above the level, delay later
+proc measure::asserted_after {events delay times level signals} {
+    if {![finite $delay] || $delay < 0} {
+        error "asserted_after: delay must be a number of 0 or more, got\
+            \"$delay\""
+    }
+    if {![finite $level]} {
+        error "asserted_after: level \"$level\" is not a number"
+    }
+    if {[llength $signals] == 0} {
+        error "asserted_after: no signals"
+    }
+    check_ascending asserted_after "event list" $events
+    set instants [lmap t $events {expr {$t + $delay}}]
+    set flags [lrepeat [llength $events] 0]
+    foreach values $signals {
+        set index 0
+        foreach value [values_at $times $values $instants] {
+            if {$value > $level} {
+                lset flags $index 1
+            }
+            incr index
+        }
+    }
+    return [tcl::mathop::+ 0 {*}$flags]
+}
+
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "largest_magnitude: no values"
+    }
+    set largest 0.0
+    foreach value $values {
+        if {![finite $value]} {
+            error "largest_magnitude: \"$value\" is not a number"
+        }
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# 1 when every value is larger than the one before
+proc measure::monotonic {values} {
+    if {[llength $values] < 2} {
+        error "monotonic: [llength $values] values, at least 2 needed"
+    }
+    set result 1
+    set previous {}
+    foreach value $values {
+        if {![finite $value]} {
+            error "monotonic: \"$value\" is not a number"
+        }
+        if {$previous ne {} && $value <= $previous} {
+            set result 0
+        }
+        set previous $value
+    }
+    return $result
+}
+
+# Only crossings from below zero to zero or above count, and there must be
+# exactly one, because the position of any other would be a guess.
+proc measure::zero_crossing {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "zero_crossing: [llength $xs] positions against [llength $ys]\
+            values"
+    }
+    foreach value [concat $xs $ys] {
+        if {![finite $value]} {
+            error "zero_crossing: \"$value\" is not a number"
+        }
+    }
+    set found {}
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] \
+            y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$y0 < 0 && $y1 >= 0} {
+            lappend found [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "zero_crossing: the values cross zero upwards [llength $found]\
+            times"
+    }
+    return [lindex $found 0]
+}
+
+# the rise nearest the instant and the first fall after it
+proc measure::pulse {rises falls instant window} {
+    set offset [lindex [phase_errors [list $instant] $rises $window] 0]
+    set rise [expr {$instant + $offset}]
+    check_ascending pulse "falling edge list" $falls
+    foreach fall $falls {
+        if {$fall > $rise} {
+            return [list $rise $fall]
+        }
+    }
+    error "pulse: no fall after the rise at $rise s"
+}
+
+# time for which every pulse is high, negative for a gap between them
+proc measure::overlap {pulses} {
+    if {[llength $pulses] == 0} {
+        error "overlap: no pulses"
+    }
+    set latestRise -Inf
+    set earliestFall Inf
+    foreach pulse $pulses {
+        if {[llength $pulse] != 2} {
+            error "overlap: pulse \"$pulse\" is not a rise and a fall"
+        }
+        lassign $pulse rise fall
+        if {![finite $rise] || ![finite $fall] || $fall <= $rise} {
+            error "overlap: pulse \"$pulse\" does not fall after it rises"
+        }
+        set latestRise [expr {max($latestRise, $rise)}]
+        set earliestFall [expr {min($earliestFall, $fall)}]
+    }
+    return [expr {$earliestFall - $latestRise}]
 }

@@ -242,4 +242,410 @@ test spur_dbc-7 {record shorter than two reference periods} -body {
     message {measure::spur_dbc [edge_train $fOut 46 0 {}] $fRef}
 } -result {spur_dbc: record too short, 46 output edges cover less than 2 reference periods of 31 edges}
 
+# read_table on a dc sweep
+test read_table-9 {dc sweep with its own scale} -body {
+    set table [measure::read_table [file join $cases wrdata_sweep.txt] v-sweep]
+    list [dict keys $table] [lindex [dict get $table v-sweep] 5] \
+        [lindex [dict get $table pump_up] 5]
+} -result {{v-sweep pump_net pump_up dn_only} 8.250000000000e-01 2.050000000000e-05}
+
+test read_table-10 {dc sweep read as a transient} -body {
+    message {measure::read_table [file join $cases wrdata_sweep.txt]}
+} -match glob -result {*line 1: first column is "v-sweep", expected "time"}
+
+# column
+test column-1 {vector present} -body {
+    set table [measure::read_table [file join $cases wrdata_singlescale.txt]]
+    lindex [measure::column $table v(fb)] 1
+} -result 1.35000000e+00
+
+test column-2 {vector absent} -body {
+    set table [measure::read_table [file join $cases wrdata_singlescale.txt]]
+    message {measure::column $table v(up)}
+} -result {column: no vector "v(up)" in the table, only time v(ref) v(fb)}
+
+# values_at
+set ramp_times {0 1 2 4}
+set ramp_values {0 2 4 0}
+
+test values_at-1 {interpolated, at a point and between} -body {
+    measure::values_at $ramp_times $ramp_values {0 0.25 2 3 4}
+} -match within -result {{0 1e-12} {0.5 1e-12} {4 1e-12} {2 1e-12} {0 1e-12}}
+
+test values_at-2 {before the record} -body {
+    message {measure::values_at $ramp_times $ramp_values {-0.5}}
+} -result {values_at: -0.5 s lies outside the record, 0 to 4 s}
+
+test values_at-3 {after the record} -body {
+    message {measure::values_at $ramp_times $ramp_values {4.5}}
+} -result {values_at: 4.5 s lies outside the record, 0 to 4 s}
+
+test values_at-4 {non-numeric sample} -body {
+    message {measure::values_at $ramp_times {0 2 x 0} {1}}
+} -result {values_at: waveform holds a non-number "x"}
+
+test values_at-5 {times out of order} -body {
+    message {measure::values_at {0 2 1 4} $ramp_values {1}}
+} -result {values_at: time list is not in ascending order at 1}
+
+# average
+test average-1 {ramp, ends between samples} -body {
+    measure::average {0 1 2 3 4} {0 2 4 6 8} 0.5 3.5
+} -match within -result {{4 1e-12}}
+
+test average-2 {step up inside the window} -body {
+    measure::average {0 1 2 3 4} {0 0 10 10 10} 1 3
+} -match within -result {{7.5 1e-12}}
+
+test average-3 {step down inside the window} -body {
+    measure::average {0 1 2 3 4} {10 10 0 0 0} 0.5 2.5
+} -match within -result {{5 1e-12}}
+
+test average-4 {window past the record} -body {
+    message {measure::average {0 1 2} {1 1 1} 1 3}
+} -result {average: window 1 to 3 s lies outside the record, 0 to 2 s}
+
+test average-5 {reversed window} -body {
+    message {measure::average {0 1 2} {1 1 1} 2 1}
+} -result {average: window "2" to "1" is not an interval}
+
+# frequency
+test frequency-1 {four edges 1.29 ns apart} -body {
+    measure::frequency {1e-9 2.29e-9 3.58e-9 4.87e-9}
+} -match within -result {{775.19e6 0.01e6}}
+
+test frequency-2 {one edge} -body {
+    message {measure::frequency {1e-9}}
+} -result {frequency: 1 edges, at least 2 needed}
+
+test frequency-3 {edges out of order} -body {
+    message {measure::frequency {1e-9 3e-9 2e-9}}
+} -result {frequency: edge list is not in ascending order at 2e-9}
+
+# shortest_phase
+test shortest_phase-1 {short high phase first} -body {
+    measure::shortest_phase {0 2.0 4.0} {0.4 3.1}
+} -match within -result {{0.4 1e-12}}
+
+test shortest_phase-2 {short low phase last} -body {
+    measure::shortest_phase {0 2.0 3.95} {1.0 3.1}
+} -match within -result {{0.85 1e-12}}
+
+test shortest_phase-3 {from a waveform, 300 ps high and 900 ps low} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 240} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend times $t
+        lappend values [expr {fmod($t + 0.5e-12, 1.2e-9) < 0.3e-9 ? 1.8 : 0.0}]
+    }
+    measure::shortest_phase [measure::crossings $times $values 0.9 rise] \
+        [measure::crossings $times $values 0.9 fall]
+} -match within -result {{300e-12 1e-15}}
+
+test shortest_phase-4 {two rises in a row} -body {
+    message {measure::shortest_phase {0 1 2} {2.5}}
+} -result {shortest_phase: two rises in a row, at 0 and 1 s}
+
+test shortest_phase-5 {one edge} -body {
+    message {measure::shortest_phase {1e-9} {}}
+} -result {shortest_phase: 1 edges, at least 2 needed}
+
+test shortest_phase-6 {non-numeric edge} -body {
+    message {measure::shortest_phase {1e-9 x} {2e-9}}
+} -result {shortest_phase: rising edge list holds a non-number "x"}
+
+# longest_gap
+test longest_gap-1 {between edges} -body {
+    measure::longest_gap {2 3 7 8} 0 10
+} -match within -result {{4 1e-12}}
+
+test longest_gap-2 {from the start of the window} -body {
+    measure::longest_gap {5 6 7} 0 7.5
+} -match within -result {{5 1e-12}}
+
+test longest_gap-3 {to the end of the window} -body {
+    measure::longest_gap {1 2} 0 9
+} -match within -result {{7 1e-12}}
+
+test longest_gap-4 {edges outside the window are not gaps} -body {
+    measure::longest_gap {-20 1 2 3 30} 0.5 3.5
+} -match within -result {{1 1e-12}}
+
+test longest_gap-5 {no edges} -body {
+    measure::longest_gap {} 11e-9 660e-9
+} -match within -result {{649e-9 1e-18}}
+
+test longest_gap-6 {reversed window} -body {
+    message {measure::longest_gap {1 2} 5 1}
+} -result {longest_gap: window "5" to "1" is not an interval}
+
+test longest_gap-7 {edges out of order} -body {
+    message {measure::longest_gap {1 3 2} 0 5}
+} -result {longest_gap: edge list is not in ascending order at 2}
+
+# asserted_after
+set logic_times {}
+set logic_up {}
+set logic_dn {}
+for {set i 0} {$i <= 100} {incr i} {
+    lappend logic_times [expr {$i * 0.1}]
+    lappend logic_up [expr {$i >= 30 && $i <= 36 ? 1.8 : 0.0}]
+    lappend logic_dn [expr {$i >= 70 && $i <= 76 ? 1.8 : 0.0}]
+}
+set timeouts {0.5 1.3 2.2 2.7 6.3 8.0}
+
+test asserted_after-1 {one event with up, one with dn} -body {
+    measure::asserted_after $timeouts 1.0 $logic_times 0.9 [list $logic_up $logic_dn]
+} -result 2
+
+test asserted_after-2 {twice the delay} -body {
+    measure::asserted_after $timeouts 2.0 $logic_times 0.9 [list $logic_up $logic_dn]
+} -result 1
+
+test asserted_after-3 {half the delay} -body {
+    measure::asserted_after $timeouts 0.5 $logic_times 0.9 [list $logic_up $logic_dn]
+} -result 1
+
+test asserted_after-4 {up alone} -body {
+    measure::asserted_after $timeouts 1.0 $logic_times 0.9 [list $logic_up]
+} -result 1
+
+test asserted_after-5 {both high counts once} -body {
+    measure::asserted_after {3.0} 0.2 $logic_times 0.9 [list $logic_up $logic_up]
+} -result 1
+
+test asserted_after-6 {event too late for the record} -body {
+    message {measure::asserted_after {9.5} 1.0 $logic_times 0.9 [list $logic_up]}
+} -result {values_at: 10.5 s lies outside the record, 0.0 to 10.0 s}
+
+test asserted_after-7 {negative delay} -body {
+    message {measure::asserted_after {1.0} -1.0 $logic_times 0.9 [list $logic_up]}
+} -result {asserted_after: delay must be a number of 0 or more, got "-1.0"}
+
+test asserted_after-8 {no signals} -body {
+    message {measure::asserted_after {1.0} 1.0 $logic_times 0.9 {}}
+} -result {asserted_after: no signals}
+
+test asserted_after-9 {signal shorter than its times} -body {
+    message {measure::asserted_after {1.0} 1.0 $logic_times 0.9 [list {0 0}]}
+} -result {values_at: 101 times against 2 values}
+
+# largest_magnitude
+test largest_magnitude-1 {negative largest, last} -body {
+    measure::largest_magnitude {1e-8 -2e-8 3e-8 -5e-8}
+} -result 5e-8
+
+test largest_magnitude-2 {positive largest, first} -body {
+    measure::largest_magnitude {5e-8 -3e-8 2e-8 -1e-8}
+} -result 5e-8
+
+test largest_magnitude-3 {no values} -body {
+    message {measure::largest_magnitude {}}
+} -result {largest_magnitude: no values}
+
+test largest_magnitude-4 {non-numeric value} -body {
+    message {measure::largest_magnitude {1 nan 2}}
+} -result {largest_magnitude: "nan" is not a number}
+
+# monotonic
+test monotonic-1 {rising} -body {
+    measure::monotonic {-3e-4 -1e-4 2e-4 2.5e-4}
+} -result 1
+
+test monotonic-2 {one step back} -body {
+    measure::monotonic {-3e-4 -1e-4 -1.5e-4 2e-4}
+} -result 0
+
+test monotonic-3 {two equal values} -body {
+    measure::monotonic {-3e-4 -1e-4 -1e-4 2e-4}
+} -result 0
+
+test monotonic-4 {falling} -body {
+    measure::monotonic {2e-4 1e-4 0 -1e-4}
+} -result 0
+
+test monotonic-5 {one value} -body {
+    message {measure::monotonic {1e-4}}
+} -result {monotonic: 1 values, at least 2 needed}
+
+test monotonic-6 {non-numeric value} -body {
+    message {measure::monotonic {1e-4 {} 2e-4}}
+} -result {monotonic: "" is not a number}
+
+# zero_crossing
+test zero_crossing-1 {interpolated between events} -body {
+    measure::zero_crossing {-100 -95 -90 -85} {-3e-4 -1e-4 3e-4 5e-4}
+} -match within -result {{-93.75 1e-9}}
+
+test zero_crossing-2 {on a sample} -body {
+    measure::zero_crossing {-10 -5 0 5} {-2e-4 0 2e-4 4e-4}
+} -match within -result {{-5 1e-9}}
+
+test zero_crossing-3 {positive offset} -body {
+    measure::zero_crossing {10 15 20} {-1e-4 -0.5e-4 1.5e-4}
+} -match within -result {{16.25 1e-9}}
+
+test zero_crossing-4 {falling through zero only} -body {
+    message {measure::zero_crossing {-10 -5 0} {2e-4 1e-4 -1e-4}}
+} -result {zero_crossing: the values cross zero upwards 0 times}
+
+test zero_crossing-5 {twice} -body {
+    message {measure::zero_crossing {0 1 2 3 4} {-1 1 -1 1 2}}
+} -result {zero_crossing: the values cross zero upwards 2 times}
+
+test zero_crossing-6 {unequal lengths} -body {
+    message {measure::zero_crossing {0 1 2} {-1 1}}
+} -result {zero_crossing: 3 positions against 2 values}
+
+test zero_crossing-7 {non-numeric value} -body {
+    message {measure::zero_crossing {0 1} {-1 x}}
+} -result {zero_crossing: "x" is not a number}
+
+# pulse and overlap
+set pulse_rises {1.0e-9 6.02e-9 11.0e-9}
+set pulse_falls {1.3e-9 6.4e-9 11.2e-9}
+
+test pulse-1 {rise after the instant} -body {
+    measure::pulse $pulse_rises $pulse_falls 5.9e-9 1e-9
+} -match within -result {{6.02e-9 1e-18} {6.4e-9 1e-18}}
+
+test pulse-2 {rise before the instant} -body {
+    measure::pulse $pulse_rises $pulse_falls 6.1e-9 1e-9
+} -match within -result {{6.02e-9 1e-18} {6.4e-9 1e-18}}
+
+test pulse-3 {no rise in the window} -body {
+    message {measure::pulse $pulse_rises $pulse_falls 3.5e-9 1e-9}
+} -result {phase_errors: no feedback edge within 1e-9 s of the reference edge at 3.5e-9 s}
+
+test pulse-4 {no fall after the rise} -body {
+    message {measure::pulse $pulse_rises {1.3e-9 6.4e-9} 11.1e-9 1e-9}
+} -result {pulse: no fall after the rise at 1.1e-8 s}
+
+test overlap-1 {dn inside up} -body {
+    measure::overlap {{1.0e-9 1.3e-9} {1.1e-9 1.25e-9}}
+} -match within -result {{0.15e-9 1e-18}}
+
+test overlap-2 {up rises last, dn falls first} -body {
+    measure::overlap {{1.1e-9 1.4e-9} {1.0e-9 1.3e-9}}
+} -match within -result {{0.2e-9 1e-18}}
+
+test overlap-3 {dn rises last, up falls first} -body {
+    measure::overlap {{1.0e-9 1.3e-9} {1.1e-9 1.4e-9}}
+} -match within -result {{0.2e-9 1e-18}}
+
+test overlap-4 {gap between the pulses is negative} -body {
+    measure::overlap {{1.0e-9 1.1e-9} {1.2e-9 1.3e-9}}
+} -match within -result {{-0.1e-9 1e-18}}
+
+test overlap-5 {fall before rise} -body {
+    message {measure::overlap {{1.3e-9 1.0e-9} {1.1e-9 1.2e-9}}}
+} -result {overlap: pulse "1.3e-9 1.0e-9" does not fall after it rises}
+
+test overlap-6 {pulse without its fall} -body {
+    message {measure::overlap {{1.0e-9} {1.1e-9 1.2e-9}}}
+} -result {overlap: pulse "1.0e-9" is not a rise and a fall}
+
+# post scripts
+set tcl_dir [file join $here .. tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    measure_test_[pid]]
+
+# runs a post script on a run folder holding the given case files
+proc post {script files} {
+    global cases scratch tcl_dir
+    set folder [file join $scratch [incr ::post_count]]
+    file mkdir $folder
+    foreach {name source} $files {
+        file copy [file join $cases $source] [file join $folder $name]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] \
+        [file join $tcl_dir $script] 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    } else {
+        set code 0
+    }
+    return [list $code $output]
+}
+set post_count 0
+
+test post_refloss-1 {synthetic fb, timeout and pump} -body {
+    lassign [post post_refloss.tcl {wave.txt refloss_wave.txt}] code output
+    list $code [lrange [split $output \n] 1 end]
+} -result {0 {{refloss_min_phase_ps = 600.000} {refloss_max_gap_ns = 9.1000} {refloss_updn_after_timeout = 1}}}
+
+test post_refloss-2 {no wave file} -body {
+    post post_refloss.tcl {}
+} -match glob -result {1 {post_refloss: read_table: no such file *wave.txt"}}
+
+test post_refloss-3 {empty wave file} -body {
+    post post_refloss.tcl {wave.txt empty.txt}
+} -match glob -result {1 {post_refloss: read_table: *wave.txt" is empty}}
+
+test post_refloss-4 {unparsable wave file} -body {
+    post post_refloss.tcl {wave.txt non_numeric.txt}
+} -match glob -result {1 {post_refloss: read_table: *line 4: "9.0000000oe-01" in column "v(fb)" is not a number}}
+
+test post_refloss-5 {wave file without the timeout} -body {
+    post post_refloss.tcl {wave.txt wrdata_singlescale.txt}
+} -result {1 {post_refloss: column: no vector "v(timeout)" in the table, only time v(ref) v(fb)}}
+
+test post_outswitch-1 {synthetic switchover, 500 ps first line phase} -body {
+    lassign [post post_outswitch.tcl {wave.txt outswitch_wave.txt}] code output
+    list $code [split $output \n]
+} -result {0 {{line at 775.19 MHz in the switchover run} {min_phase_ps = 500.000} {i_out_ua = 250.000}}}
+
+test post_outswitch-2 {line at 833 MHz} -body {
+    lassign [post post_outswitch.tcl {wave.txt outswitch_fast_line.txt}] code output
+    list $code [lsearch -all -inline [split $output \n] {* = *}]
+} -result {0 {{min_phase_ps = 0} {i_out_ua = 250.000}}}
+
+test post_outswitch-3 {no rise on ref before the switch} -body {
+    lassign [post post_outswitch.tcl {wave.txt outswitch_no_ref.txt}] code output
+    list $code [lrange [split $output \n] 1 end]
+} -result {0 {{clk_out did not follow sel_line: 0 edges on ref, 30 on the line} {min_phase_ps = 0} {i_out_ua = 250.000}}}
+
+test post_outswitch-4 {no wave file} -body {
+    post post_outswitch.tcl {}
+} -match glob -result {1 {post_outswitch: read_table: no such file *wave.txt"}}
+
+test post_outswitch-5 {empty wave file} -body {
+    post post_outswitch.tcl {wave.txt empty.txt}
+} -match glob -result {1 {post_outswitch: read_table: *wave.txt" is empty}}
+
+test post_outswitch-6 {unparsable wave file} -body {
+    post post_outswitch.tcl {wave.txt garbled_line.txt}
+} -match glob -result {1 {post_outswitch: read_table: *line 5: 2 fields, the header has 3}}
+
+test post_pfdcp-1 {synthetic sweep, zero charge at 12 ps} -body {
+    lassign [post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt pfdcp_wave.txt}] \
+        code output
+    list $code [lsearch -all -inline [split $output \n] {* = *}]
+} -result {0 {{i_cp_ua = 20.5000} {updn_mismatch_pct = 0.24390} {monotonic = 1} {overlap_ps = 130.000} {spe_ps = 12.000}}}
+
+test post_pfdcp-2 {no pump file} -body {
+    post post_pfdcp.tcl {wave.txt wrdata_singlescale.txt}
+} -match glob -result {1 {post_pfdcp: read_table: no such file *pump.txt"}}
+
+test post_pfdcp-3 {no wave file} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt}
+} -match glob -result {1 {post_pfdcp: read_table: no such file *wave.txt"}}
+
+test post_pfdcp-4 {empty wave file} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt empty.txt}
+} -match glob -result {1 {post_pfdcp: read_table: *wave.txt" is empty}}
+
+test post_pfdcp-5 {unparsable wave file} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt no_header.txt}
+} -match glob -result {1 {post_pfdcp: read_table: *line 1: no header line*}}
+
+test post_pfdcp-6 {transient file in place of the sweep} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_singlescale.txt}
+} -match glob -result {1 {post_pfdcp: read_table: *first column is "time", expected "v-sweep"}}
+
+file delete -force $scratch
+
 cleanupTests

@@ -103,7 +103,7 @@ built yet with its reason. `gnuplot` is used by `make plots` only.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top level `arete_tick.spice` |
 | `benches/` | ngspice decks of the block benches, and `loop.tcl` for `loop` and `step` |
-| `tcl/` | edge, phase-error, drift and spur measurement, and the plot script |
+| `tcl/` | edge, phase-error, drift and spur measurement, the block bench post scripts and the plot script |
 | `model/` | behavioural line, divider, detector and pump |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs in `tests/cases/` |
