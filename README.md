@@ -35,9 +35,8 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/arete_tick.toml`
-(the `divider`, `bias` and `refloss` rows from `signoff sim` of the same
-benches at each corner) on the schematic (transistors, with junction areas and estimated wire loads),
+The figures below come from the whole `signoff run signoff/arete_tick.toml`
+made by `.ci/run` in a clean clone, on the schematic (transistors, with junction areas and estimated wire loads),
 at the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). No figure comes from the model or from an
 extracted layout yet. Rows marked pending stand in `signoff/pending`.
@@ -47,10 +46,10 @@ extracted layout yet. Rows marked pending stand in `signoff/pending`.
 | lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 446.8 | 325.9 | 644.7 | `line` | met |
 | highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 1022.6 | 844.4 | 1264.1 | `line` | met |
 | smallest band overlap | ≥ 20 % | 59.5 | 48.3 | 66.2 | `line` | met |
-| lock, drift over 10 locked cycles | ≤ 5 ps | 2.12 | 244.3 | 0.52 | `loop` | met at tt, pending at ss |
+| lock, drift over 10 locked cycles | ≤ 5 ps | 2.42 | 229.7 | 0.08 | `loop` | met at tt and ff, pending at ss |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop` | met |
-| static phase error, locked | ≤ 80 ps | 15.4 | 16.9 | 4.9 | `loop` | met |
-| reference spur | ≤ -35 dBc | -25.7 | -22.2 | -27.5 | `loop` | pending |
+| static phase error, locked | ≤ 80 ps | 15.7 | 15.9 | 5.1 | `loop` | met |
+| reference spur | ≤ -35 dBc | -25.6 | -22.3 | -27.4 | `loop` | pending |
 | power from 1.8 V, locked | ≤ 9 mW | 1.31 | | | `loop` | met |
 | static phase error, 10 mismatch samples | ≤ 80 ps | 37.0 worst | | | `pfdcp` | met |
 | regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.8 | 33.4 | 36.6 | `ldo` | met |
@@ -69,10 +68,15 @@ extracted layout yet. Rows marked pending stand in `signoff/pending`.
 
 The loop starts from a realign with V_ctrl preset from its own line
 measurement, and at tt it settles to a static error of about -15 ps (the
-line's own edge early) with K_T = 464 ps/V at the lock point. At ss it does not
+line's own edge early) with K_T = 452 ps/V at the lock point. The last
+cycles at tt still carry a tail of about 0.2 ps a cycle, which the design
+notes trace to the band plates. At ss it does not
 settle within the run and swings by about ±150 ps with a period of about 15
 reference cycles. The spur misses at every corner. Both are listed as pending.
-The CPU time of each transistor loop run is about 17 minutes on one core.
+Each transistor loop run takes 42 to 46 minutes of CPU on one core of this
+machine (`cpu_s` of the `loop` bench), and the `step` bench longer, both
+above the 30 minutes a corner after which the specification's two-run form
+takes over. That form comes with the fitted model.
 
 ![lock transient at tt](plots/lock_transient.png)
 
