@@ -169,7 +169,8 @@ of R8 is missed and pending). The ``divider`` counts 28 to 31 at every corner
 (R11). The ``refloss`` bench meets its rows at tt and ff and leaves UP and DN
 low after every timeout (C2), but at ss it shows a 91 ps ``fb`` phase and an
 18.8 ns gap, so R5 stays pending at ss. VREF stays within 0.7966 to 0.8017 V
-over every corner and temperature (R6). The ``loop`` and ``step`` runs each take
-about 14 to 22 minutes of CPU a corner on one core, within the 30-minute run
-limit (R9). All figures are from schematic runs; the README gives them with
+over every corner and temperature (R6). The ``loop`` run takes
+42 to 46 minutes of CPU a corner on one core of this machine at 10 ps steps, and
+``step`` longer, so R9's 30-minute run limit is missed and the two-run form is
+planned with the model (listed as pending). All figures are from schematic runs; the README gives them with
 their benches.

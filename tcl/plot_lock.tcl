@@ -40,7 +40,7 @@ set terminal pngcairo size 800,560 font ",10"
 set output "@PNG@"
 set multiplot layout 2,1
 set grid
-set ylabel "V_ctrl (V)"
+set ylabel "V_{ctrl} (V)"
 set format x ""
 plot "@V@" using 1:2 with lines lw 1.5 title "control voltage"
 set format x "%g"
