@@ -74,7 +74,7 @@ notes trace to the band plates. At ss it does not
 settle within the run and swings by about ±150 ps with a period of about 15
 reference cycles. The spur misses at every corner. Both are listed as pending.
 Each transistor loop run takes 42 to 46 minutes of CPU on one core of this
-machine (`cpu_s` of the `loop` bench), and the `step` bench longer, both
+machine (`cpu_s` of the `loop` bench), and the `step` bench 58 to 64 minutes, both
 above the 30 minutes a corner after which the specification's two-run form
 takes over. That form comes with the fitted model.
 
