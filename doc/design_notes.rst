@@ -209,7 +209,10 @@ read 3.6 mA flowing back into ``vdd``, so the power figure came out negative.
 Replacing the resistors with ``high_po`` of the same value stopped the operating
 point from converging at all. The loop decks instead start the chain's nodes at
 their idle levels, which gives a physical start (0.52 mA from ``vdd``) and a
-power of 1.31 mW at tt. The ``divider`` and ``refloss`` decks do not yet do this.
+power of 1.31 mW at tt. The ``divider`` and ``refloss`` decks now start the
+chain the same way, and their figures did not move (``divider`` power 132.9 uW
+at ff, ``refloss`` at ss 89.6 ps and 18.8 ns, from ``signoff sim`` at those
+corners).
 
 After the loop capacitor grew to 2.1 pF, the ``refloss`` bench at ss showed a
 91 ps ``fb`` phase and an 18.8 ns gap between ``fb`` edges, where the same bench
