@@ -1,0 +1,261 @@
+package require Tcl 8.6
+package provide loopmeasure 1.0
+
+namespace eval loopmeasure {
+    namespace export period_pattern model_error lock_point window_charges \
+        wrong_sign_corrections
+}
+
+proc loopmeasure::number {caller name value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} ok] || !$ok} {
+        error "$caller: $name \"$value\" is not a finite number"
+    }
+}
+
+proc loopmeasure::numbers {caller name values} {
+    foreach value $values {
+        number $caller $name $value
+    }
+}
+
+proc loopmeasure::ascending {caller name values} {
+    numbers $caller $name $values
+    set previous -Inf
+    foreach value $values {
+        if {$value <= $previous} {
+            error "$caller: $name is not strictly ascending at $value"
+        }
+        set previous $value
+    }
+}
+
+# least-squares line y = a + b x
+proc loopmeasure::line_fit {caller xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "$caller: a line needs two or more equal-length lists, got $count and [llength $ys]"
+    }
+    set mx 0.0
+    set my 0.0
+    foreach x $xs y $ys {
+        set mx [expr {$mx + $x / double($count)}]
+        set my [expr {$my + $y / double($count)}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    if {$sxx == 0} {
+        error "$caller: every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$my - $slope * $mx}] $slope]
+}
+
+# Output period by position within the reference period, against the pattern that the
+# static error alone would leave: every period equal except the one that ends at the
+# output edge of the replaced edge, shorter by the error (own edge late is positive).
+# The replaced edges are the line's own edges nearest each reference edge, and the
+# output edge of each is the first that follows it. Returns the largest remaining
+# deviation in seconds.
+proc loopmeasure::period_pattern {outEdges refEdges replacedEdges count staticError} {
+    set caller period_pattern
+    if {![string is integer -strict $count] || $count < 2} {
+        error "$caller: count must be an integer of 2 or more, got \"$count\""
+    }
+    number $caller "static error" $staticError
+    ascending $caller "output edge list" $outEdges
+    ascending $caller "reference edge list" $refEdges
+    ascending $caller "replaced edge list" $replacedEdges
+    if {[llength $refEdges] < $count + 1} {
+        error "$caller: $count periods need [expr {$count + 1}] reference edges, only [llength $refEdges] given"
+    }
+
+    # the output edges of each reference period
+    set starts [lrange $refEdges end-$count end]
+    set first [lsearch -sorted -real -bisect $outEdges [lindex $starts 0]]
+    incr first
+    set last [lsearch -sorted -real -bisect $outEdges [lindex $starts end]]
+    incr last
+    if {$last >= [llength $outEdges]} {
+        error "$caller: no output edge after the last reference edge"
+    }
+    set edges [lrange $outEdges $first $last]
+    set per [expr {([llength $edges] - 1) / double($count)}]
+    if {$per != int($per) || $per < 2} {
+        error "$caller: [expr {[llength $edges] - 1}] output periods do not divide into $count reference periods"
+    }
+    set per [expr {int($per)}]
+    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
+        set inside 0
+        foreach edge $edges {
+            if {$edge >= $start && $edge < $stop} {
+                incr inside
+            }
+        }
+        if {$inside != $per} {
+            error "$caller: $inside output edges in the reference period from $start s, $per expected"
+        }
+    }
+
+    # position of the period that ends at the replaced edge, the same in every period
+    set short {}
+    foreach start [lrange $starts 0 end-1] stop [lrange $starts 1 end] {
+        set near {}
+        foreach edge $replacedEdges {
+            if {$near eq {} || abs($edge - $start) < abs($near - $start)} {
+                set near $edge
+            }
+        }
+        if {$near eq {} || abs($near - $start) > 0.5 * ($stop - $start) / $per} {
+            error "$caller: no replaced edge within half an output period of the reference edge at $start s"
+        }
+        set after [lsearch -sorted -real -bisect $edges $near]
+        incr after
+        set position [expr {($after - 1) % $per}]
+        if {$short eq {}} {
+            set short $position
+        } elseif {$position != $short} {
+            error "$caller: the replaced edge ends position $position at $start s and $short before"
+        }
+    }
+
+    # mean period by position
+    set means {}
+    for {set k 0} {$k < $per} {incr k} {
+        set sum 0.0
+        for {set i 0} {$i < $count} {incr i} {
+            set index [expr {$i * $per + $k}]
+            set sum [expr {$sum + [lindex $edges [expr {$index + 1}]] - [lindex $edges $index]}]
+        }
+        lappend means [expr {$sum / $count}]
+    }
+    set mean [expr {([lindex $edges end] - [lindex $edges 0]) / ($count * $per)}]
+    set free [expr {$mean + $staticError / $per}]
+
+    set worst 0.0
+    set k 0
+    foreach value $means {
+        set expected [expr {$k == $short ? $free - $staticError : $free}]
+        set worst [expr {max($worst, abs($value - $expected))}]
+        incr k
+    }
+    return $worst
+}
+
+# Largest difference between the model's and the transistors' error sequences, as a
+# percentage of the transistors' largest error, over the windows not skipped.
+proc loopmeasure::model_error {transistor model skip} {
+    set caller model_error
+    numbers $caller "transistor error" $transistor
+    numbers $caller "model error" $model
+    if {[llength $transistor] != [llength $model]} {
+        error "$caller: [llength $transistor] transistor windows against [llength $model] model windows"
+    }
+    set largest 0.0
+    set difference 0.0
+    set compared 0
+    set index 0
+    foreach t $transistor m $model {
+        if {$index ni $skip} {
+            set largest [expr {max($largest, abs($t))}]
+            set difference [expr {max($difference, abs($m - $t))}]
+            incr compared
+        }
+        incr index
+    }
+    if {$compared == 0} {
+        error "$caller: every window is skipped"
+    }
+    if {$largest == 0} {
+        error "$caller: the transistors' error is zero in every compared window"
+    }
+    return [expr {100.0 * $difference / $largest}]
+}
+
+# Lock point from windows taken with the control voltage forced: the static error is
+# where the pump's charge per window crosses zero, and the lock voltage is where the
+# window error equals it. A loop of the wrong sign is an error.
+proc loopmeasure::lock_point {levels errors charges} {
+    set caller lock_point
+    numbers $caller level $levels
+    numbers $caller "window error" $errors
+    numbers $caller charge $charges
+    if {[llength $levels] != [llength $errors] || [llength $levels] != [llength $charges]} {
+        error "$caller: [llength $levels] levels, [llength $errors] errors and [llength $charges] charges"
+    }
+    lassign [line_fit $caller $levels $errors] e0 de_dv
+    lassign [line_fit $caller $errors $charges] q0 dq_de
+    if {$de_dv >= 0} {
+        error "$caller: the window error does not fall as the control voltage rises ($de_dv s/V)"
+    }
+    if {$dq_de <= 0} {
+        error "$caller: the pump charge does not rise with the window error ($dq_de C/s)"
+    }
+    set static [expr {-$q0 / $dq_de}]
+    set vlock [expr {($static - $e0) / $de_dv}]
+    return [dict create vlock $vlock static_error $static de_dv $de_dv dq_de $dq_de]
+}
+
+# charge of a current over [edge - before, edge + after] for every edge, by trapezoids
+proc loopmeasure::window_charges {times currents edges before after} {
+    set caller window_charges
+    ascending $caller "time list" $times
+    numbers $caller current $currents
+    numbers $caller edge $edges
+    if {[llength $times] != [llength $currents] || [llength $times] < 2} {
+        error "$caller: [llength $times] times against [llength $currents] currents"
+    }
+    set result {}
+    foreach edge $edges {
+        set from [expr {$edge - $before}]
+        set to [expr {$edge + $after}]
+        if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+            error "$caller: the window around $edge s leaves the record"
+        }
+        set charge 0.0
+        set t0 [lindex $times 0]
+        set i0 [lindex $currents 0]
+        foreach t1 [lrange $times 1 end] i1 [lrange $currents 1 end] {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            if {$b > $a} {
+                set slope [expr {($i1 - $i0) / ($t1 - $t0)}]
+                set ia [expr {$i0 + $slope * ($a - $t0)}]
+                set ib [expr {$i0 + $slope * ($b - $t0)}]
+                set charge [expr {$charge + 0.5 * ($ia + $ib) * ($b - $a)}]
+            }
+            set t0 $t1
+            set i0 $i1
+        }
+        lappend result $charge
+    }
+    return $result
+}
+
+# Windows whose error lies more than the threshold from the static error and whose
+# control-voltage step has the wrong sign. A late own edge (positive) must raise vctrl.
+proc loopmeasure::wrong_sign_corrections {errors steps staticError threshold} {
+    set caller wrong_sign_corrections
+    numbers $caller error $errors
+    numbers $caller step $steps
+    number $caller "static error" $staticError
+    number $caller threshold $threshold
+    if {[llength $errors] != [llength $steps] || [llength $errors] == 0} {
+        error "$caller: [llength $errors] errors against [llength $steps] steps"
+    }
+    set checked 0
+    set wrong 0
+    foreach e $errors step $steps {
+        set offset [expr {$e - $staticError}]
+        if {abs($offset) > $threshold} {
+            incr checked
+            if {$offset * $step <= 0} {
+                incr wrong
+            }
+        }
+    }
+    return [list $wrong $checked]
+}

@@ -1,0 +1,164 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl loopmeasure.tcl]
+
+proc near {expected actual tolerance} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= $tolerance}
+}
+
+proc message {script} {
+    catch {uplevel 1 $script} result
+    return $result
+}
+
+# Output edges of a locked loop: per edges a reference period, the period that ends at
+# the replaced edge shortened by the static error, and extra offsets by position.
+proc locked_edges {periods per tRef staticError extra} {
+    set free [expr {($tRef + $staticError) / $per}]
+    set refs {}
+    set outs {}
+    set replaced {}
+    for {set i 0} {$i <= $periods} {incr i} {
+        set r [expr {$i * $tRef}]
+        lappend refs $r
+        lappend replaced [expr {$r + 0.1e-9}]
+        set t [expr {$r + 0.3e-9}]
+        for {set k 0} {$k < $per} {incr k} {
+            lappend outs $t
+            set step $free
+            if {$k == $per - 1} {
+                set step [expr {$free - $staticError}]
+            }
+            if {[dict exists $extra $k]} {
+                set step [expr {$step + [dict get $extra $k]}]
+            }
+            set t [expr {$t + $step}]
+        }
+    }
+    lappend outs [expr {$periods * $tRef + $tRef + 0.3e-9}]
+    return [list $refs $outs $replaced]
+}
+
+test pattern-static-only {a static error alone leaves no pattern} -body {
+    lassign [locked_edges 10 31 40e-9 10e-12 {}] refs outs replaced
+    near 0 [loopmeasure::period_pattern $outs $refs $replaced 10 10e-12] 1e-15
+} -result 1
+
+test pattern-known {a 4 ps pattern beside 10 ps of static error reads 4 ps} -body {
+    lassign [locked_edges 10 31 40e-9 10e-12 {0 4e-12 5 -4e-12}] refs outs replaced
+    near 4e-12 [loopmeasure::period_pattern $outs $refs $replaced 10 10e-12] 0.05e-12
+} -result 1
+
+test pattern-sign {the static error with the wrong sign leaves nearly twice its size} -body {
+    lassign [locked_edges 10 31 40e-9 10e-12 {}] refs outs replaced
+    near 19.35e-12 [loopmeasure::period_pattern $outs $refs $replaced 10 -10e-12] 0.05e-12
+} -result 1
+
+test pattern-worst-either-order {the larger of two unequal deviations wins in both orders} -body {
+    lassign [locked_edges 8 28 40e-9 5e-12 {2 3e-12 9 -6e-12 15 3e-12}] refs outs replaced
+    set a [loopmeasure::period_pattern $outs $refs $replaced 8 5e-12]
+    lassign [locked_edges 8 28 40e-9 5e-12 {2 -6e-12 9 3e-12 15 3e-12}] refs outs replaced
+    set b [loopmeasure::period_pattern $outs $refs $replaced 8 5e-12]
+    list [near 6e-12 $a 0.1e-12] [near 6e-12 $b 0.1e-12]
+} -result {1 1}
+
+test pattern-missing-edge {a missing output edge fails} -body {
+    lassign [locked_edges 6 31 40e-9 0 {}] refs outs replaced
+    message {loopmeasure::period_pattern [lreplace $outs 40 40] $refs $replaced 6 0}
+} -match glob -result {period_pattern: *}
+
+test pattern-garbled {a garbled edge fails} -body {
+    lassign [locked_edges 6 31 40e-9 0 {}] refs outs replaced
+    message {loopmeasure::period_pattern [lreplace $outs 3 3 1.2.3] $refs $replaced 6 0}
+} -match glob -result {period_pattern: *not a finite number}
+
+test pattern-no-replaced {a replaced edge far from the reference fails} -body {
+    lassign [locked_edges 6 31 40e-9 0 {}] refs outs replaced
+    set moved {}
+    foreach edge $replaced {
+        lappend moved [expr {$edge + 5e-9}]
+    }
+    message {loopmeasure::period_pattern $outs $refs $moved 6 0}
+} -match glob -result {period_pattern: no replaced edge*}
+
+test pattern-empty {no edges fails} -body {
+    message {loopmeasure::period_pattern {} {} {} 10 0}
+} -match glob -result {period_pattern: *}
+
+test model-error-known {a 10 ps miss against a 100 ps peak is 10 %} -body {
+    near 10 [loopmeasure::model_error {-150 100 15 11} {-90 90 16 10} {0}] 1e-9
+} -result 1
+
+test model-error-skip {the skipped window does not count} -body {
+    near 0 [loopmeasure::model_error {-150 20 15} {0 20 15} {0}] 1e-9
+} -result 1
+
+test model-error-either-order {the worst window wins in both orders} -body {
+    list [near 25 [loopmeasure::model_error {0 20 10} {0 25 12} {0}] 1e-9] \
+        [near 25 [loopmeasure::model_error {0 10 20} {0 12 25} {0}] 1e-9]
+} -result {1 1}
+
+test model-error-length {unequal sequences fail} -body {
+    message {loopmeasure::model_error {1 2 3} {1 2} {}}
+} -result {model_error: 3 transistor windows against 2 model windows}
+
+test model-error-garbled {a non-number fails} -body {
+    message {loopmeasure::model_error {1 x 3} {1 2 3} {}}
+} -match glob -result {model_error: transistor error "x" *}
+
+test lock-point-known {charge zero at 12 ps, error 12 ps at 0.81 V} -body {
+    # error falls 14 ps a mV, charge 40 uA x error plus an offset
+    set levels {0.80 0.82}
+    set errors {}
+    set charges {}
+    foreach v $levels {
+        set e [expr {12e-12 - 14e-9 * ($v - 0.81)}]
+        lappend errors $e
+        lappend charges [expr {40e-6 * ($e - 12e-12)}]
+    }
+    set point [loopmeasure::lock_point $levels $errors $charges]
+    list [near 0.81 [dict get $point vlock] 1e-9] [near 12e-12 [dict get $point static_error] 1e-16]
+} -result {1 1}
+
+test lock-point-wrong-sign {an error that rises with vctrl fails} -body {
+    message {loopmeasure::lock_point {0.8 0.82} {-10e-12 20e-12} {-1e-16 2e-16}}
+} -match glob -result {lock_point: the window error does not fall*}
+
+test lock-point-pump-sign {a charge that falls with the error fails} -body {
+    message {loopmeasure::lock_point {0.8 0.82} {20e-12 -10e-12} {-1e-16 2e-16}}
+} -match glob -result {lock_point: the pump charge does not rise*}
+
+test lock-point-short {one level fails} -body {
+    message {loopmeasure::lock_point {0.8} {1e-12} {1e-16}}
+} -match glob -result {lock_point: a line needs*}
+
+test charges-known {a 40 uA pulse of 100 ps gives 4 fC, the next window none} -body {
+    set times {0 1e-9 1.0001e-9 1.1e-9 1.1001e-9 5e-9 9e-9}
+    set currents {0 0 40e-6 40e-6 0 0 0}
+    set result [loopmeasure::window_charges $times $currents {1.5e-9 6e-9} 1e-9 2e-9]
+    list [near 4e-15 [lindex $result 0] 0.01e-15] [near 0 [lindex $result 1] 1e-20]
+} -result {1 1}
+
+test charges-outside {a window beyond the record fails} -body {
+    message {loopmeasure::window_charges {0 1e-9 2e-9} {0 0 0} {1.5e-9} 1e-9 2e-9}
+} -match glob -result {window_charges: the window around *}
+
+test charges-garbled {a garbled current fails} -body {
+    message {loopmeasure::window_charges {0 1e-9 2e-9} {0 nan 0} {1e-9} 0.5e-9 0.5e-9}
+} -match glob -result {window_charges: current *}
+
+test sign-known {one wrong step among three checked} -body {
+    loopmeasure::wrong_sign_corrections {30e-12 -25e-12 1e-12 40e-12} {1e-3 -1e-3 -1e-3 -2e-3} 0 10e-12
+} -result {1 3}
+
+test sign-static {the static error is the reference for the sign} -body {
+    loopmeasure::wrong_sign_corrections {30e-12 5e-12} {-1e-3 -1e-3} 20e-12 4e-12
+} -result {1 2}
+
+test sign-length {unequal lists fail} -body {
+    message {loopmeasure::wrong_sign_corrections {1 2} {1} 0 0}
+} -match glob -result {wrong_sign_corrections: *}
+
+cleanupTests
