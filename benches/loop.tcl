@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/loop.tcl loop|step
+# usage: tclsh benches/loop.tcl model|loop|step
 # runs from the project root under signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl loopmeasure.tcl]
 
 proc fail {message} {
     puts stderr "loop: $message"
@@ -18,8 +19,8 @@ proc env_value {name} {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {loop step}} {
-    fail "mode must be loop or step, not '$mode'"
+if {$mode ni {model loop step}} {
+    fail "mode must be model, loop or step, not '$mode'"
 }
 
 set header [env_value SIGNOFF_HEADER]
@@ -43,12 +44,12 @@ set vreg_nominal 1.6
 set threshold [expr {$vreg_nominal / 2.0}]
 set ref_edge 100e-12
 set t_first_edge 10e-9
-set start_offset_ps 20.0
-set settle_cycles 14
+set forced_windows 3
+set preroll_cycles 4
 set record_cycles 10
 set step_ps 100.0
-set step_cycles 16
-set step_lead_cycles 4
+set step_window 5
+set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -70,23 +71,45 @@ proc write_file {path text} {
     close $channel
 }
 
-proc run_spice {name deck} {
+# A run with stops prints each as "condition met", then "pause requested" or the last
+# solver message and "simulation interrupted". Those lines are expected exactly there.
+proc run_spice {name deck {stops 0}} {
     set deck_path [file join $::workdir $name.sp]
     set log_path [file join $::workdir $name.log]
     write_file $deck_path $deck
     set before [children_cpu]
     set status [catch {exec ngspice -b $deck_path > $log_path 2>@1} message]
-    set ::cpu_seconds [expr {$::cpu_seconds + [children_cpu] - $before}]
+    set used [expr {[children_cpu] - $before}]
+    set ::cpu_seconds [expr {$::cpu_seconds + $used}]
+    puts [format "run %s: %.1f s of CPU" $name $used]
     set channel [open $log_path]
     set log [read $channel]
     close $channel
     if {$status} {
         fail "ngspice failed on $name ($message), see $log_path"
     }
-    foreach pattern {{Error} {error:} {Timestep too small} {simulation interrupted} {doAnalyses}} {
-        if {[string first $pattern $log] >= 0} {
-            fail "ngspice reported '$pattern' on $name, see $log_path"
+    set met 0
+    set after_stop 0
+    foreach line [split $log \n] {
+        if {[string match "*condition met: stop*" $line]} {
+            incr met
+            set after_stop 3
+            continue
         }
+        if {$after_stop > 0} {
+            incr after_stop -1
+            if {[regexp {^(doAnalyses: |tran simulation interrupted|simulation interrupted)} $line]} {
+                continue
+            }
+        }
+        foreach pattern {{Error} {error:} {Timestep too small} {simulation interrupted} {doAnalyses}} {
+            if {[string first $pattern $line] >= 0} {
+                fail "ngspice reported '$line' on $name, see $log_path"
+            }
+        }
+    }
+    if {$met != $stops} {
+        fail "$name stopped $met times, $stops expected, see $log_path"
     }
     return $log
 }
@@ -106,6 +129,10 @@ proc need {values name source} {
         fail "$source printed no $name"
     }
     return [dict get $values $name]
+}
+
+proc ps {seconds} {
+    return [format %.2f [expr {$seconds * 1e12}]]
 }
 
 # ngspice settings as signoff gives its own decks
@@ -171,189 +198,243 @@ proc top_instance {} {
     return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
 }
 
-# band choice on the line alone, two control voltages a band
-set vctrl_low 0.6
-set vctrl_high 1.05
-set vctrl_centre 0.825
-set deck [deck_head "line bands"]
-append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $vctrl_low\nvref ref 0 0\nvsel sel 0 0\n"
-append deck "vband2 band2 0 0\nvband1 band1 0 0\nvband0 band0 0 0\n"
-append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
-append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 $max_step\n.control\nsave v(fb)\n"
-for {set band 0} {$band < 8} {incr band} {
-    foreach {bit index} {band2 2 band1 1 band0 0} {
-        append deck "alter v$bit dc = [expr {(($band >> $index) & 1) * $vdd}]\n"
-    }
-    foreach {name level} [list low $vctrl_low high $vctrl_high] {
-        append deck "alter vctrl dc = $level\nrun\n"
-        append deck "meas tran period trig v(fb) val=$threshold rise=4 targ v(fb) val=$threshold rise=12\n"
-        append deck "let f_${name}_$band = 8/period\necho \"f_${name}_$band = \$&f_${name}_$band\"\n"
-    }
-}
-append deck "quit\n.endc\n.end\n"
-set values [log_values [run_spice bands $deck]]
-set best_band -1
-set best_distance 1e99
-for {set band 0} {$band < 8} {incr band} {
-    set f_low [need $values f_low_$band "band search"]
-    set f_high [need $values f_high_$band "band search"]
-    set estimate [expr {$vctrl_low + ($f_target - $f_low) * ($vctrl_high - $vctrl_low) / ($f_high - $f_low)}]
-    set distance [expr {abs($estimate - $vctrl_centre)}]
-    if {$distance < $best_distance} {
-        set best_distance $distance
-        set best_band $band
-        set vctrl_estimate $estimate
-    }
-}
-puts "band = $best_band"
-
-# control voltage for N x f_ref in the whole deck, injection off after a realign start
-proc fit_round {round levels} {
-    set first_hold 80e-9
-    set hold 36e-9
-    set periods 16
-    set count [llength $levels]
-    set t_stop [expr {$first_hold + ($count - 1) * $hold}]
-    set points [format "0 %.4f" [lindex $levels 0]]
-    for {set k 1} {$k < $count} {incr k} {
-        set t [expr {$first_hold + ($k - 1) * $hold}]
-        append points [format " %.4e %.4f %.4e %.4f" $t [lindex $levels [expr {$k - 1}]] [expr {$t + 1e-9}] [lindex $levels $k]]
-    }
-    set deck [deck_head "control voltage fit"]
-    append deck [top_instance]
-    append deck [reference_source $t_stop {}]
-    append deck [control_sources $::best_band pulse 0 $t_stop]
-    append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
-    append deck [format ".tran 5p %.4e 0 %s\n" $t_stop $::max_step]
-    append deck ".control\nsave v(xtop.fb)\nrun\n"
-    for {set k 0} {$k < $count} {incr k} {
-        set to [expr {$first_hold + $k * $hold - 1e-9}]
-        set from [expr {$to - 22e-9}]
-        append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
-            $k $::threshold $from $::threshold [expr {$periods + 1}] $from]
-        append deck "let f_fit$k = $periods/period$k\necho \"f_fit$k = \$&f_fit$k\"\n"
+# tuning of the line alone, two control voltages a band
+proc line_bands {} {
+    set low 0.6
+    set high 1.05
+    set deck [deck_head "line bands"]
+    append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $low\nvref ref 0 0\nvsel sel 0 0\n"
+    append deck "vband2 band2 0 0\nvband1 band1 0 0\nvband0 band0 0 0\n"
+    append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
+    append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 $::max_step\n.control\nsave v(fb)\n"
+    for {set band 0} {$band < 8} {incr band} {
+        foreach {bit index} {band2 2 band1 1 band0 0} {
+            append deck "alter v$bit dc = [expr {(($band >> $index) & 1) * $::vdd}]\n"
+        }
+        foreach {name level} [list low $low high $high] {
+            append deck "alter vctrl dc = $level\nrun\n"
+            append deck "meas tran period trig v(fb) val=$::threshold rise=4 targ v(fb) val=$::threshold rise=12\n"
+            append deck "let f_${name}_$band = 8/period\necho \"f_${name}_$band = \$&f_${name}_$band\"\n"
+        }
     }
     append deck "quit\n.endc\n.end\n"
-    set values [log_values [run_spice fit$round $deck]]
-    set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend result [need $values f_fit$k "control voltage fit"]
+    set values [log_values [run_spice bands $deck]]
+    set result [dict create]
+    for {set band 0} {$band < 8} {incr band} {
+        set f_low [need $values f_low_$band "line bands"]
+        set f_high [need $values f_high_$band "line bands"]
+        dict set result $band [list $low $f_low $high $f_high]
     }
     return $result
 }
 
-# The whole deck runs 4 to 7 % slower than the line alone at every corner, so the first round
-# spans one level below the line's estimate and three above. A second round runs only when the
-# target lies outside them.
-set fit_step 0.06
-set centre $vctrl_estimate
-set offsets {-1 0 1 2 3}
-for {set round 1} {$round <= 2} {incr round} {
-    set fit_levels {}
-    foreach offset $offsets {
-        lappend fit_levels [expr {$centre + $offset * $fit_step}]
-    }
-    set fit_f [fit_round $round $fit_levels]
-    puts "fit_round_$round: levels $fit_levels, frequencies $fit_f"
-    for {set k 1} {$k < [llength $fit_f]} {incr k} {
-        if {[lindex $fit_f $k] <= [lindex $fit_f [expr {$k - 1}]]} {
-            fail "line frequency does not rise with the control voltage in band $best_band (f = $fit_f)"
+# band whose control voltage at the target lies nearest the middle of the range
+proc choose_band {bands} {
+    set centre 0.825
+    set best {}
+    dict for {band curve} $bands {
+        lassign $curve v0 f0 v1 f1
+        set estimate [expr {$v0 + ($::f_target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        if {$best eq {} || abs($estimate - $centre) < abs([lindex $best 1] - $centre)} {
+            set best [list $band $estimate]
         }
     }
-    set below -1
-    for {set k 0} {$k < [llength $fit_f] - 1} {incr k} {
-        if {[lindex $fit_f $k] <= $f_target && $f_target <= [lindex $fit_f [expr {$k + 1}]]} {
-            set below $k
+    return $best
+}
+
+# free-running frequency of the whole deck at forced control voltages, injection off
+# after a realign start
+proc free_run {name band levels} {
+    set first_hold 35e-9
+    set hold 25e-9
+    set periods 12
+    set count [llength $levels]
+    set t_stop [expr {$first_hold + ($count - 1) * $hold}]
+    set points [format "0 %.5f" [lindex $levels 0]]
+    for {set k 1} {$k < $count} {incr k} {
+        set t [expr {$first_hold + ($k - 1) * $hold}]
+        append points [format " %.4e %.5f %.4e %.5f" $t [lindex $levels [expr {$k - 1}]] [expr {$t + 0.5e-9}] [lindex $levels $k]]
+    }
+    set deck [deck_head "free run of the whole deck"]
+    append deck [top_instance]
+    append deck [reference_source $t_stop {}]
+    append deck [control_sources $band pulse 0 $t_stop]
+    append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
+    append deck [format ".tran 5p %.4e 0 %s\n" $t_stop $::max_step]
+    append deck ".control\nsave v(xtop.fb)\nrun\n"
+    for {set k 0} {$k < $count} {incr k} {
+        set to [expr {$first_hold + $k * $hold - 0.5e-9}]
+        set from [expr {$to - 17e-9}]
+        append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
+            $k $::threshold $from $::threshold [expr {$periods + 1}] $from]
+        append deck "let f_free$k = $periods/period$k\necho \"f_free$k = \$&f_free$k\"\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    set values [log_values [run_spice $name $deck]]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [need $values f_free$k "free run"]
+    }
+    return $result
+}
+
+# The closed run starts with the control voltage forced through 100 ohm, with injection
+# and pump on. Window 2 is taken at the estimate, window 3 at a second level a Newton step
+# toward lock, and the pump's charge in each. The static error is where the charge crosses
+# zero and the lock point where the error equals it. The deck then sets the force there,
+# lets go of it, and the loop runs closed.
+proc closed_run {name band vstart kt total shifts} {
+    set t_stop [expr {$::t_first_edge + ($total + 0.5) * $::t_ref}]
+    set t_record [expr {$::t_first_edge + ($total - $::record_cycles) * $::t_ref}]
+    set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
+    set first_stop [expr {$::t_first_edge + 2 * $::t_ref + 4e-9}]
+    set second_stop [expr {$::t_first_edge + 3 * $::t_ref + 4e-9}]
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) i(vforce)"
+    set deck [deck_head "closed loop, N = $::n_div"]
+    append deck [top_instance]
+    append deck [reference_source $t_stop $shifts]
+    append deck [control_sources $band 1 1 [expr {$::t_first_edge + 1.5 * $::t_ref}]]
+    append deck [format "vforce force 0 %.5f\nrforce force xtop.vctrl 100\n" $vstart]
+    append deck ".control\nsave $waves i(vsupply)\n"
+    append deck [format "stop when time > %.4e\ntran 5p %.5e 0 %s\n" $first_stop $t_stop $::max_step]
+    append deck [window_measures a 3]
+    append deck [format "let vb = %.6f + (ea - %.4e) / (%d * %.5e)\n" $vstart $::predicted_static $::n_div $kt]
+    append deck [format "if abs(vb - %.6f) < 3e-3\n  let vb = %.6f + 3e-3\nend\n" $vstart $vstart]
+    append deck "alter vforce dc = \$&vb\ndelete all\n"
+    append deck [format "stop when time > %.4e\nresume\n" $second_stop]
+    append deck [window_measures b 4]
+    append deck [format "let dqde = (qb - qa) / (eb - ea)\nlet es = ea - qa / dqde\nlet dedv = (eb - ea) / (vb - %.6f)\n" $vstart]
+    append deck [format "let vlock = %.6f + (es - ea) / dedv\n" $vstart]
+    append deck "echo \"forced_vb = \$&vb\"\necho \"forced_es = \$&es\"\necho \"forced_vlock = \$&vlock\"\n"
+    append deck "alter vforce dc = \$&vlock\nalter rforce = 1e12\ndelete all\nresume\n"
+    append deck [format "meas tran isupply avg i(vsupply) from=%.5e to=%.5e\n" $t_record $t_record_end]
+    append deck "let power_w = -isupply*$::vdd\necho \"power_w = \$&power_w\"\n"
+    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append deck "wrdata [file join $::workdir wave.txt] $waves\n"
+    append deck "quit\n.endc\n.end\n"
+    set values [log_values [run_spice $name $deck 2]]
+    set vb [need $values forced_vb $name]
+    set vlock_deck [need $values forced_vlock $name]
+
+    set table [measure::read_table [file join $::workdir wave.txt]]
+    set time [dict get $table time]
+    # the reference edge is taken where it reaches the mux, after the line's own input buffer
+    set refs [measure::crossings $time [dict get $table v(xtop.xline.ref_vreg)] $::threshold rise]
+    set fbs [measure::crossings $time [dict get $table v(xtop.fb)] $::threshold rise]
+    set outs [measure::crossings $time [dict get $table v(clk_out)] [expr {$::vdd / 2.0}] rise]
+    # the first reference edge starts the line; windows follow from the second on
+    set windows [lrange $refs 1 end]
+    set errors [measure::phase_errors $windows $fbs 700e-12]
+    if {[llength $errors] < $total} {
+        fail "$name: only [llength $errors] injection windows found, $total expected"
+    }
+
+    # the forced windows again, through the tested reductions
+    set charges [loopmeasure::window_charges $time [dict get $table i(vforce)] [lrange $windows 1 2] 1e-9 2.5e-9]
+    set point [loopmeasure::lock_point [list $vstart $vb] [lrange $errors 1 2] $charges]
+    if {abs([dict get $point vlock] - $vlock_deck) > 0.3e-3} {
+        fail "$name: the deck set the lock point at $vlock_deck V, the windows give [dict get $point vlock] V"
+    }
+    dict set point vb $vb
+
+    # free-running period between windows 2 and 3, and after window 3, for the line check
+    set periods {}
+    foreach w [lrange $windows 0 1] {
+        set inside {}
+        foreach edge $fbs {
+            if {$edge > $w + 5e-9 && $edge < $w + 30e-9} {
+                lappend inside $edge
+            }
         }
+        lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
     }
-    if {$below >= 0} {
-        break
+    dict set point periods $periods
+
+    set before {}
+    set after {}
+    foreach r $windows {
+        lappend before [expr {$r - 1e-9}]
+        lappend after [expr {$r + 2.5e-9}]
     }
-    set low_end [expr {$f_target < [lindex $fit_f 0]}]
-    set k0 [expr {$low_end ? 0 : [llength $fit_f] - 2}]
-    set slope [expr {([lindex $fit_f [expr {$k0 + 1}]] - [lindex $fit_f $k0]) / $fit_step}]
-    set centre [expr {[lindex $fit_levels $k0] + ($f_target - [lindex $fit_f $k0]) / $slope}]
-    set offsets {-2 -1 0 1 2}
-    if {$round == 2 || $centre < 0.3 || $centre > 1.35} {
-        fail "band $best_band does not reach [expr {$f_target / 1e6}] MHz (levels $fit_levels, f = $fit_f)"
+    set vctrl [dict get $table v(xtop.vctrl)]
+    set steps {}
+    foreach a [measure::values_at $time $vctrl $before] b [measure::values_at $time $vctrl $after] {
+        lappend steps [expr {$b - $a}]
     }
+    return [dict create errors $errors steps $steps windows $windows fbs $fbs outs $outs \
+        power_w [need $values power_w $name] point $point]
 }
 
-# quadratic through the three levels nearest the target, then Newton on it
-set k0 [expr {min(max($below, 0), [llength $fit_f] - 3)}]
-lassign [lrange $fit_levels $k0 [expr {$k0 + 2}]] v0 v1 v2
-lassign [lrange $fit_f $k0 [expr {$k0 + 2}]] f0 f1 f2
-set d01 [expr {($f1 - $f0) / ($v1 - $v0)}]
-set d12 [expr {($f2 - $f1) / ($v2 - $v1)}]
-set curve [expr {($d12 - $d01) / ($v2 - $v0)}]
-set vctrl_lock [expr {[lindex $fit_levels $below] + 0.5 * $fit_step}]
-for {set k 0} {$k < 8} {incr k} {
-    set value [expr {$f1 + $d01 * ($vctrl_lock - $v1) + $curve * ($vctrl_lock - $v1) * ($vctrl_lock - $v0)}]
-    set slope [expr {$d01 + $curve * (2 * $vctrl_lock - $v1 - $v0)}]
-    set vctrl_lock [expr {$vctrl_lock - ($value - $f_target) / $slope}]
+# window error and pump charge of reference rise number edge, in the deck's control language
+proc window_measures {tag edge} {
+    set text "meas tran r$tag when v(xtop.xline.ref_vreg)=$::threshold rise=$edge\n"
+    append text "let from$tag = r$tag - 0.6e-9\n"
+    append text "meas tran f$tag when v(xtop.fb)=$::threshold rise=1 td=\$&from$tag\n"
+    append text "let e$tag = f$tag - r$tag\n"
+    append text "let qfrom$tag = r$tag - 1e-9\nlet qto$tag = r$tag + 2.5e-9\n"
+    append text "meas tran q$tag integ i(vforce) from=\$&qfrom$tag to=\$&qto$tag\n"
+    return $text
 }
-set slope [expr {$d01 + $curve * (2 * $vctrl_lock - $v1 - $v0)}]
-set kt [expr {$slope / ($f_target * $f_target)}]
-puts [format "vctrl_lock_v = %.4f" $vctrl_lock]
-puts [format "kt_ps_per_v = %.2f" [expr {$kt * 1e12}]]
 
-# closed loop: realign start, injection on, pump on
+# transistors at the corner
+set bands [line_bands]
+lassign [choose_band $bands] band vline_estimate
+lassign [dict get $bands $band] v0 f0 v1 f1
+set dvdf_line [expr {($v1 - $v0) / ($f1 - $f0)}]
+set kt_line [expr {1.0 / ($dvdf_line * $f_target * $f_target)}]
+puts "band = $band"
+set predicted_static 0.0
+
+# The forced windows need the ring inside its capture range, which is wider on the fast
+# side, so the first level is aimed 0.7 % fast from a free run of the whole deck.
+set free_f [lindex [free_run free $band [list $vline_estimate]] 0]
+set vstart [expr {$vline_estimate + ($f_target * 1.007 - $free_f) * $dvdf_line}]
+puts [format "free_run: %.3f MHz at %.4f V, first forced level %.4f V" [expr {$free_f / 1e6}] $vline_estimate $vstart]
+if {$vstart < 0.3 || $vstart > 1.35} {
+    fail "band $band reaches [expr {$f_target / 1e6}] MHz only at $vstart V"
+}
+
 if {$mode eq "loop"} {
-    set vctrl_start [expr {$vctrl_lock - $start_offset_ps * 1e-12 / ($n_div * $kt)}]
-    set total_cycles [expr {$settle_cycles + $record_cycles}]
+    set total [expr {$preroll_cycles + $record_cycles}]
     set shifts {}
 } else {
-    set vctrl_start $vctrl_lock
-    set total_cycles [expr {$step_lead_cycles + 2 * $step_cycles}]
-    set shifts [list [list $step_lead_cycles [expr {$step_ps * 1e-12}]] \
-        [list [expr {$step_lead_cycles + $step_cycles}] 0.0]]
+    set total [expr {$step_window - 1 + 2 * $step_return}]
+    set shifts [list [list $step_window [expr {$step_ps * 1e-12}]] [list [expr {$step_window + $step_return}] 0.0]]
 }
-set t_stop [expr {$t_first_edge + ($total_cycles + 0.5) * $t_ref}]
-set t_record [expr {$t_first_edge + ($total_cycles - $record_cycles) * $t_ref}]
-set t_record_end [expr {$t_first_edge + $total_cycles * $t_ref}]
-set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout)"
-set saved "$waves i(vsupply)"
-set deck [deck_head "closed loop, N = $n_div"]
-append deck [top_instance]
-append deck [reference_source $t_stop $shifts]
-append deck [control_sources $best_band 1 1 [expr {$t_first_edge + 4 * $t_ref}]]
-append deck [format ".ic v(xtop.vctrl)=%.5f\n" $vctrl_start]
-append deck [format ".tran 5p %.5e 0 %s\n" $t_stop $max_step]
-append deck ".control\nsave $saved\nrun\n"
-append deck [format "meas tran isupply avg i(vsupply) from=%.5e to=%.5e\n" $t_record $t_record_end]
-append deck "let power_w = -isupply*$vdd\necho \"power_w = \$&power_w\"\n"
-append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-append deck "wrdata [file join $workdir wave.txt] $waves\n"
-append deck "quit\n.endc\n.end\n"
-set values [log_values [run_spice $mode $deck]]
-set power_w [need $values power_w $mode]
+set run [closed_run $mode $band $vstart $kt_line $total $shifts]
+set point [dict get $run point]
+set vlock [dict get $point vlock]
+set predicted [dict get $point static_error]
+set errors [dict get $run errors]
+puts "phase_errors_ps: [lmap e $errors {ps $e}]"
+puts [format "vctrl_lock_v = %.5f" $vlock]
+puts "predicted_spe_ps = [ps $predicted]"
 
-set table [measure::read_table [file join $workdir wave.txt]]
-set time [dict get $table time]
-# the reference edge is taken where it reaches the mux, after the line's own input buffer
-set ref_edges [measure::crossings $time [dict get $table v(xtop.xline.ref_vreg)] $threshold rise]
-set fb_edges [measure::crossings $time [dict get $table v(xtop.fb)] $threshold rise]
-set out_edges [measure::crossings $time [dict get $table v(clk_out)] [expr {$vdd / 2.0}] rise]
-
-# the first reference edge starts the line; windows follow from the second on
-set window_edges [lrange $ref_edges 1 end]
-set errors [measure::phase_errors $window_edges $fb_edges 600e-12]
-set errors_ps {}
-foreach value $errors {
-    lappend errors_ps [format %.2f [expr {$value * 1e12}]]
-}
-puts "phase_errors_ps: $errors_ps"
-if {[llength $errors] < $total_cycles - 1} {
-    fail "only [llength $errors] injection windows found, [expr {$total_cycles - 1}] expected"
-}
-puts [format "start_error_ps = %.2f" [expr {[lindex $errors 0] * 1e12}]]
+# line against deck at the lock point
+set f_line [expr {$f0 + ($vlock - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
+lassign [dict get $point periods] period_a period_b
+set va $vstart
+set vb [dict get $point vb]
+set period_lock [expr {$period_a + ($vlock - $va) * ($period_b - $period_a) / ($vb - $va)}]
+set f_deck [expr {1.0 / $period_lock}]
+puts [format "kt_ps_per_v = %.2f" [expr {($period_a - $period_b) / ($vb - $va) * 1e12}]]
+puts [format "line_f_mhz = %.3f" [expr {$f_line / 1e6}]]
+puts [format "deck_f_mhz = %.3f" [expr {$f_deck / 1e6}]]
+puts [format "line_deck_pct = %.3f" [expr {100.0 * ($f_line - $f_deck) / $f_deck}]]
+puts "start_error_ps = [ps [expr {[lindex $errors $forced_windows] - $predicted}]]"
 
 if {$mode eq "loop"} {
     set record_errors [lrange $errors end-[expr {$record_cycles - 1}] end]
-    set record_refs [lrange $window_edges end-$record_cycles end]
+    set record_refs [lrange [dict get $run windows] end-$record_cycles end]
+    set mean 0.0
+    foreach e $record_errors {
+        set mean [expr {$mean + $e / $record_cycles}]
+    }
     puts [format "lock_drift_ps = %.3f" [expr {[measure::drift $errors $record_cycles] * 1e12}]]
-    puts [format "spe_ps = %.3f" [expr {[measure::static_error $errors $record_cycles] * 1e12}]]
-    set counts [measure::edges_per_period $out_edges $record_refs $record_cycles]
+    puts [format "spe_ps = %.3f" [expr {abs($mean) * 1e12}]]
+    puts [format "spe_signed_ps = %.3f" [expr {$mean * 1e12}]]
+
+    set counts [measure::edges_per_period [dict get $run outs] $record_refs $record_cycles]
     set worst [lindex $counts 0]
     foreach count $counts {
         if {abs($count - $n_div) > abs($worst - $n_div)} {
@@ -364,20 +445,30 @@ if {$mode eq "loop"} {
     set first [lindex $record_refs 0]
     set last [lindex $record_refs end]
     set record_out {}
-    foreach edge $out_edges {
+    foreach edge [dict get $run outs] {
         if {$edge >= $first && $edge < $last} {
             lappend record_out $edge
         }
     }
     puts [format "spur_dbc = %.2f" [measure::spur_dbc $record_out $f_ref]]
-    puts [format "power_mw = %.3f" [expr {$power_w * 1e3}]]
+    set pattern [loopmeasure::period_pattern [dict get $run outs] $record_refs [dict get $run fbs] $record_cycles $mean]
+    puts "period_pattern_ps = [ps $pattern]"
+    set closed [lrange $errors $forced_windows end]
+    lassign [loopmeasure::wrong_sign_corrections $closed [lrange [dict get $run steps] $forced_windows end] $mean 2e-12] wrong checked
+    puts "wrong_sign_corrections = $wrong"
+    puts "checked_corrections = $checked"
+    puts [format "power_mw = %.3f" [expr {[dict get $run power_w] * 1e3}]]
 } else {
-    set first [expr {$step_lead_cycles - 1}]
-    set sequence {}
-    foreach value [lrange $errors $first end] {
-        lappend sequence [format %.2f [expr {$value * 1e12}]]
+    set base [lindex $errors [expr {$step_window - 2}]]
+    set response {}
+    foreach e [lrange $errors [expr {$step_window - 1}] [expr {$step_window + 2 * $step_return - 2}]] {
+        lappend response [expr {$e - $base}]
     }
-    puts "step_sequence_ps: $sequence"
-    puts [format "step_peak_ps = %.2f" [expr {[lindex $errors $first] * 1e12}]]
+    puts "step_response_ps: [lmap e $response {ps $e}]"
+    puts "step_peak_ps = [ps [lindex $response 0]]"
+    lassign [loopmeasure::wrong_sign_corrections [lrange $errors [expr {$step_window - 1}] end] \
+        [lrange [dict get $run steps] [expr {$step_window - 1}] end] $base 10e-12] wrong checked
+    puts "wrong_sign_corrections = $wrong"
+    puts "checked_corrections = $checked"
 }
 puts [format "cpu_s = %.1f" $cpu_seconds]
