@@ -67,6 +67,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real tau = 100e-12 from (0:inf);
     parameter real tlatch = 100e-12 from (0:inf);
     parameter real twindow = 20e-12 from (0:inf);
+    parameter real tmerge = 0.5e-12 from [0:inf);
     parameter real wx = 0.05 from (0:0.1];
     parameter real wo = 0.02 from (0:0.1];
     parameter integer line_out = 0 from [0:1];
@@ -80,7 +81,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     real q_win, q_dec, q_opn, q_refd, q_tmo, q_ra, q_rarm, q_ralow, q_rls, q_started, q_ok, q_er, q_el;
     real q_p, q_runa, q_runb, e_sec, up, dn, rst, head, foot, ipump, itr;
     real div_level, line_level, la, lb, out_level, line_low, hold_out, sample;
-    real h, target;
+    real h, target, ha, hb, hr, hx;
 
     analog function real clip;
         input x;
@@ -167,40 +168,40 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     endfunction
 
     // distance in cycles from c to the next step target: both corners of every ramp that feeds an
-    // integral, and one point inside every ramp that only sets a latch
+    // integral or an output edge, and one point inside every ramp that only sets a latch
     analog function real corner;
-        input c, nn, spf, trf, nto, ndiv, nclear, wx, wo, line;
-        real c, nn, spf, trf, nto, ndiv, nclear, wx, wo, line, d, next_half;
-        real exact[0:5], inside[0:11];
-        integer i, k;
+        input c, nn, spf, trf, nto, ndiv, nclear, wx, wo, line, detect, open;
+        real c, nn, spf, trf, nto, ndiv, nclear, wx, wo, line, detect, open, d, next_half;
+        real exact[0:5], inside[0:5];
+        integer i, k, last;
         begin
             exact[0] = nn;
-            exact[1] = nn - spf;
-            exact[2] = nn - spf + trf;
-            exact[3] = trf;
-            exact[4] = nn - 0.5 + nto;
-            exact[5] = ndiv;
+            exact[1] = ndiv;
+            exact[2] = nn - spf;
+            exact[3] = nn - spf + trf;
+            exact[4] = trf;
+            exact[5] = nn - 0.5 + nto;
             inside[0] = nclear;
-            inside[1] = nclear + 0.5;
-            inside[2] = nn - 0.5;
-            inside[3] = nn - 0.3;
-            inside[4] = 0.6;
-            inside[5] = 1.2;
-            inside[6] = 1.25;
-            inside[7] = 1.75;
-            inside[8] = 2.5;
-            inside[9] = 3.0;
-            inside[10] = 3.5;
-            inside[11] = nn - 1;
+            inside[1] = nn - 0.5;
+            inside[2] = 0.6;
+            inside[3] = 1.25;
+            inside[4] = 1.75;
+            inside[5] = 2.5;
+            // detector ramps only around a window, the timeout only while it is open
+            last = 1;
+            if (detect > 0)
+                last = 4;
+            if (open > 0)
+                last = 5;
             corner = 1e9;
-            for (i = 0; i <= 5; i = i + 1) begin
+            for (i = 0; i <= last; i = i + 1) begin
                 for (k = -1; k <= 1; k = k + 2) begin
                     d = exact[i] + 0.5 * k * wx - c;
                     if (d > 1e-9 && d < corner)
                         corner = d;
                 end
             end
-            for (i = 0; i <= 11; i = i + 1) begin
+            for (i = 0; i <= 5; i = i + 1) begin
                 d = inside[i] + 0.5 * wx - c;
                 if (d > 1e-9 && d < corner)
                     corner = d;
@@ -301,7 +302,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         clear_cycle = wa * ramp(a - nclear, wx) * (1 - ramp(a - nclear - 0.5, wx))
                     + wb * ramp(b - nclear, wx) * (1 - ramp(b - nclear - 0.5, wx));
         div_level = wa * ramp(a - ndiv, wx) * (1 - ramp(a - nn, wx)) + wb * ramp(b - ndiv, wx) * (1 - ramp(b - nn, wx));
-        late_new = wa * ramp(a - 3, wx) * (1 - ramp(a - 3.5, wx)) + wb * ramp(b - 3, wx) * (1 - ramp(b - 3.5, wx));
+        late_new = wa * ramp(a - 2.5, wx) * (1 - ramp(a - 3.5, wx)) + wb * ramp(b - 2.5, wx) * (1 - ramp(b - 3.5, wx));
 
         // new counter thresholds
         mid_new = wa * ramp(b - 1.25, wx) * (1 - ramp(b - (nn - 1), wx)) + wb * ramp(a - 1.25, wx) * (1 - ramp(a - (nn - 1), wx));
@@ -478,10 +479,29 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
 
         // Every ramp above is linear in time between its corners, so the step is made to land on
         // each corner and the trapezoidal integration is exact.
+        // Targets closer than tmerge are taken as one, because a step of a few femtoseconds
+        // between them is rejected by the step control and repeated.
+        ha = 1;
+        hb = 1;
+        hr = 1;
         if (q_runa > 1e-9 || ev_a > 1e-9)
-            h = min(h, corner(a, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el)) / (f * max(ga, 1e-3)));
+            ha = corner(a, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(ga, 1e-3));
         if (q_runb > 1e-9 || ev_b > 1e-9)
-            h = min(h, corner(b, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el)) / (f * max(gb, 1e-3)));
+            hb = corner(b, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(gb, 1e-3));
+        if (V(ref_slope) > 1e-3 && V(ref_in, vss) < 0.7 * vsupply - 1e-6) begin
+            if (V(ref_in, vss) < 0.3 * vsupply - 1e-6)
+                hr = (0.3 * vsupply - V(ref_in, vss)) / V(ref_slope) * 1e-9;
+            else
+                hr = (0.7 * vsupply - V(ref_in, vss)) / V(ref_slope) * 1e-9;
+        end
+        hx = min(min(ha, hb), hr);
+        if (ha > hx && ha < hx + tmerge)
+            hx = max(hx, ha);
+        if (hb > hx && hb < hx + tmerge)
+            hx = max(hx, hb);
+        if (hr > hx && hr < hx + tmerge)
+            hx = max(hx, hr);
+        h = min(h, hx);
         if (ga < 0.5)
             h = min(h, settle(a, 0.5, 1e10));
         if (gb < 0.5)
@@ -494,14 +514,8 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
             h = min(h, ahead(V(realign_time, vss), trealign * 1e9, 0.01) * 1e-9);
         else
             h = min(h, settle(V(realign_time, vss), 0.5, 1e10));
-        if (V(ref_slope) > 1e-3 && V(ref_in, vss) < 0.7 * vsupply - 1e-6) begin
-            if (V(ref_in, vss) < 0.3 * vsupply - 1e-6)
-                h = min(h, (0.3 * vsupply - V(ref_in, vss)) / V(ref_slope) * 1e-9);
-            else
-                h = min(h, (0.7 * vsupply - V(ref_in, vss)) / V(ref_slope) * 1e-9);
-        end
         if (lpreset > 1e-9)
-            h = min(h, 2 * rpreset * cloop);
+            h = min(h, 10 * rpreset * cloop);
         $bound_step(max(h, 1e-15));
     end
 endmodule
