@@ -19,3 +19,7 @@ rclk_out clk_out_drive clk_out 100
 rclk_div clk_div_drive clk_div 100
 rphase_ok phase_ok_drive phase_ok 100
 .ends arete_tick_model
+
+* The phase counters need far more relative accuracy than the default reltol gives: a Newton
+* iterate accepted within 1e-3 moves vctrl by up to a millivolt and the error by picoseconds.
+.options reltol=1e-6
