@@ -114,8 +114,14 @@ proc fit::deck_head {title} {
     return $text
 }
 
-# inputs of the line's next stages, as in the line bench
+# inputs of the line's next stages: the line bench's own load file where the project has one,
+# else stand-ins of the first inputs that the line drives
 proc fit::line_loads {} {
+    variable root
+    set loads [file join $root benches line_loads.spice]
+    if {[file exists $loads]} {
+        return ".include $loads\nxloads fb tap ref_pd fb_pd vdd 0 delay_line_loads\n"
+    }
     return {.subckt level_standin in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
