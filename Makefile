@@ -31,3 +31,9 @@ plots/lock_transient.png: benches/loop.tcl tcl/measure.tcl tcl/plot_lock.tcl
 
 clean:
 	rm -rf build
+
+# phase noise by source at tt, an estimate from .noise and the line's impulse sensitivity
+noise-plot: plots/noise_tt.png
+
+plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plot.py model/fit.tcl
+	tclsh noise/plot_tt.tcl $@
