@@ -159,3 +159,60 @@ least-squares ``g`` over the errors above 2 ps, and the final ``vctrl``.
      - 99.2 ps, 2.1 ps, 0.226, 0.226
    * - CPU time
      - 42 to 53 s on one core for 700 ns of simulated time
+
+Phase model of the loop
+-----------------------
+
+``model/arete_tick_model.spice`` holds ``arete_tick_model``, with the port list of
+``arete_tick``. One Verilog-A device (``model/arete_tick_model.va``, compiled by
+OpenVAF) counts the line's phase in cycles on two counters used in turn. The
+counter of the running cycle starts at the replaced edge. At the next window the
+other counter starts at the reference edge (between 30 and 70 % of its swing), at the
+timeout, at the own edge when no window opened, or at the end of a realign. The error
+of the replaced edge is then exact,
+
+.. math::
+
+   e = \bigl(N - (X - Y)\bigr)\,T, \qquad
+   T = 1/f_{0,b} - K_{T,b}\,(v_\mathrm{ctrl} - v_\mathrm{mid}) + K_2\,(v_\mathrm{ctrl} - v_\mathrm{mid})^2,
+
+with ``X`` the old and ``Y`` the new counter. Every ramp that feeds an integral is
+linear in time, and the step is bounded onto its corners, so the simulator steps at
+the reference and ``clk_div`` rate. The up and down currents flow from the reference
+edge and from the own edge moved by the path offset, and both end ``trst`` after
+the later one. The file sets ``reltol`` to 1e-6, because a Newton iterate accepted
+within 1e-3 moves ``vctrl`` by up to a millivolt.
+
+.. list-table:: Parameters beyond the interface's
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``kt_b0`` .. ``kt_b7``, ``kt2``
+     - K_T per band at ``vmid`` (``-1`` takes ``kt``), curvature of the period
+   * - ``mdn``
+     - down current over up current
+   * - ``rpreset``, ``ileak``, ``tok``
+     - preset resistance, droop current, ``phase_ok`` window (120 ps)
+   * - ``nto``, ``trealign``
+     - timeout in line periods after ``sel`` rises (2.5), realign limit (80 ns)
+   * - ``line_out``
+     - 1 puts the line's own clock on ``clk_out``; 0 shows ``clk_div`` there and is fast
+
+.. list-table:: Fit at a corner (``fit::corner``)
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - ``f0_b*``, ``kt_b*``, ``kt``, ``kt2``, ``vmid``
+     - line with its loads, every band at 0.6, 0.825 and 1.05 V
+   * - ``icp``, ``mdn``, ``itrickle``, ``vcm``, ``cloop``
+     - bias and pump at the lock point, operating points and an AC run at vctrl
+   * - ``spe``, ``trst``
+     - detector into the pump, events at -40, 0 and +40 ps
+   * - ``treg``
+     - bias and regulator enabled together, to 98.5 % of VREG
+
+Runs: ``model/model_check.sp`` gives a free-running period error of 2e-5 ps and
+g = 0.2499 against 0.25 set. The tt fit gives g = 0.294 (band 5) with g from 0.253
+to 0.338 over the bands that lock at N = 28 and 31, in 38 s of CPU.
