@@ -30,7 +30,7 @@ module arete_tick_control (
     logic gate;
     logic quarter_sync;
     logic gate_sync;
-    logic gate_rise;
+    logic gate_toggle;
     logic [1:0] code;
     logic override;
     logic [2:0] override_band;
@@ -76,7 +76,7 @@ module arete_tick_control (
         .rst_n(reset_n),
         .quarter(quarter_sync),
         .gate(gate_sync),
-        .gate_rise(gate_rise),
+        .gate_toggle(gate_toggle),
         .ref_lost(ref_lost)
     );
 
@@ -101,7 +101,7 @@ module arete_tick_control (
     arete_tick_sequencer sequencer (
         .clk(clk_div),
         .rst_n(reset_n),
-        .gate_rise(gate_rise),
+        .gate_toggle(gate_toggle),
         .ref_lost(ref_lost),
         .phase_ok(phase_ok),
         .restart(restart),

@@ -9,7 +9,7 @@ module arete_tick_reference_monitor #(
     input  logic rst_n,
     input  logic quarter,
     input  logic gate,
-    output logic gate_rise,
+    output logic gate_toggle,
     output logic ref_lost
 );
     logic quarter_last;
@@ -19,12 +19,10 @@ module arete_tick_reference_monitor #(
     logic [1:0] good;
 
     logic quarter_toggle;
-    logic gate_toggle;
     logic half_in_range;
 
     assign quarter_toggle = quarter != quarter_last;
     assign gate_toggle = gate != gate_last;
-    assign gate_rise = gate & ~gate_last;
     assign half_in_range = half >= HALF_MIN && half <= HALF_MAX;
 
     always_ff @(posedge clk or negedge rst_n)

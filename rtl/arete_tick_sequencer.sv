@@ -13,11 +13,12 @@ module arete_tick_sequencer #(
     parameter int COUNT_MIN = 61,
     parameter int COUNT_MAX = 67,
     parameter int TRICKLE_PER_COUNT = 4,
-    parameter int TRICKLE_MAX = 32
+    parameter int TRICKLE_NEAR = 3,
+    parameter int TRICKLE_MAX = 30
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       gate_rise,
+    input  logic       gate_toggle,
     input  logic       ref_lost,
     input  logic       phase_ok,
     input  logic       restart,
@@ -46,41 +47,253 @@ module arete_tick_sequencer #(
     localparam logic [2:0] FAILED = 3'd6;
 
     logic [11:0] timer;
-    logic [7:0] cycles;
-    logic gate_started;
+    logic [6:0] half;
+    logic [6:0] previous_half;
+    logic [1:0] fresh;
     logic [1:0] bit_index;
     logic kept;
     logic [7:0] kept_count;
+    logic rejected;
+    logic [7:0] rejected_count;
     logic base_pending;
-    logic hit;
-    logic [5:0] trickle;
+    logic last_valid;
+    logic [7:0] last_count;
+    logic [4:0] trickle;
     logic [6:0] ok_run;
     logic [2:0] miss_run;
     logic [1:0] returns;
     logic realigned;
     logic phase_sample;
 
+    logic [2:0] state_next;
+    logic [11:0] timer_next;
+    logic [6:0] half_next;
+    logic [6:0] previous_half_next;
+    logic [1:0] fresh_next;
+    logic [1:0] bit_index_next;
+    logic kept_next;
+    logic [7:0] kept_count_next;
+    logic rejected_next;
+    logic [7:0] rejected_count_next;
+    logic base_pending_next;
+    logic last_valid_next;
+    logic [7:0] last_count_next;
+    logic [4:0] trickle_next;
+    logic [6:0] ok_run_next;
+    logic [2:0] miss_run_next;
+    logic [1:0] returns_next;
+    logic realigned_next;
+    logic phase_sample_next;
+    logic [2:0] band_next;
+    logic [1:0] c_next;
+    logic inj_en_next;
+    logic realign_next;
+    logic cp_en_next;
+    logic preset_next;
+    logic fll_up_next;
+    logic fll_dn_next;
+    logic locked_next;
+    logic search_failed_next;
+
+    logic reading_valid;
     logic [7:0] count;
     logic [7:0] count_error;
     logic [7:0] trickle_length;
+    logic [2:0] kept_band;
 
-    assign count = cycles;
+    // count over the last 64 reference cycles, read at every toggle of the gate
+    assign count = {1'b0, previous_half} + {1'b0, half};
+    assign reading_valid = gate_toggle && fresh == 2'd2;
+
     assign count_error = count > FINE_COUNT ? count - FINE_COUNT : FINE_COUNT - count;
-    assign trickle_length = count_error > TRICKLE_MAX / TRICKLE_PER_COUNT
-        ? TRICKLE_MAX[7:0] : count_error * TRICKLE_PER_COUNT;
+    assign trickle_length = count_error * TRICKLE_PER_COUNT >= TRICKLE_MAX + TRICKLE_PER_COUNT / 2
+        ? TRICKLE_MAX[7:0] : count_error * TRICKLE_PER_COUNT - TRICKLE_PER_COUNT / 2;
+
+    // band left by the last search step
+    assign kept_band = count <= TARGET_COUNT ? band : band & 3'b110;
+
+    always_comb begin
+        state_next = state;
+        timer_next = timer;
+        half_next = half;
+        previous_half_next = previous_half;
+        fresh_next = fresh;
+        bit_index_next = bit_index;
+        kept_next = kept;
+        kept_count_next = kept_count;
+        rejected_next = rejected;
+        rejected_count_next = rejected_count;
+        base_pending_next = base_pending;
+        last_valid_next = last_valid;
+        last_count_next = last_count;
+        trickle_next = trickle;
+        ok_run_next = ok_run;
+        miss_run_next = miss_run;
+        returns_next = returns;
+        realigned_next = realigned;
+        phase_sample_next = phase_sample;
+        band_next = band;
+        c_next = c;
+        inj_en_next = inj_en;
+        realign_next = realign;
+        cp_en_next = cp_en;
+        preset_next = preset;
+        fll_up_next = fll_up;
+        fll_dn_next = fll_dn;
+        locked_next = locked;
+        search_failed_next = search_failed;
+
+        phase_sample_next = phase_ok;
+        realign_next = 1'b0;
+
+        if (timer != 12'hfff)
+            timer_next = timer + 12'd1;
+
+        if (gate_toggle) begin
+            previous_half_next = half;
+            half_next = 7'd1;
+            if (fresh != 2'd2)
+                fresh_next = fresh + 2'd1;
+        end else if (half != 7'h7f) begin
+            half_next = half + 7'd1;
+        end
+
+        if (trickle != 5'd0) begin
+            trickle_next = trickle - 5'd1;
+        end else begin
+            fll_up_next = 1'b0;
+            fll_dn_next = 1'b0;
+        end
+
+        // write to CTRL, or software restart
+        if (restart && state != REGULATE) begin
+            enter_search();
+            returns_next = 2'd0;
+        end else
+            case (state)
+                REGULATE:
+                    if (timer == REGULATE_CYCLES - 1)
+                        enter_search();
+
+                // binary search, one bit a reading, band 0 slowest
+                SEARCH: begin
+                    c_next = code;
+                    if (ref_lost) begin
+                        enter_search();
+                    end else if (reading_valid) begin
+                        if (override) begin
+                            finish_search(count);
+                        end else if (base_pending) begin
+                            choose_band(3'd0, count);
+                        end else begin
+                            if (count <= TARGET_COUNT) begin
+                                kept_next = 1'b1;
+                                kept_count_next = count;
+                            end else begin
+                                band_next[bit_index] = 1'b0;
+                                rejected_next = 1'b1;
+                                rejected_count_next = count;
+                            end
+                            if (bit_index != 2'd0) begin
+                                band_next[bit_index - 2'd1] = 1'b1;
+                                bit_index_next = bit_index - 2'd1;
+                                fresh_next = 2'd1;
+                            end else if (count <= TARGET_COUNT) begin
+                                choose_band(kept_band, count);
+                            end else if (kept) begin
+                                choose_band(kept_band, kept_count);
+                            end else begin
+                                base_pending_next = 1'b1;
+                                fresh_next = 2'd1;
+                            end
+                        end
+                    end
+                end
+
+                // trickle toward a count of 65
+                FINE:
+                    if (ref_lost) begin
+                        enter_hold();
+                    end else if (timer == FINE_CYCLES - 1) begin
+                        give_up();
+                    end else if (reading_valid) begin
+                        if (count == FINE_COUNT && last_valid && last_count == FINE_COUNT) begin
+                            enter_acquire();
+                        end else if (count < COUNT_MIN || count > COUNT_MAX) begin
+                            give_up();
+                        end else if (count_error >= 8'd2) begin
+                            push(trickle_length[4:0]);
+                        end else if (count_error == 8'd1 && last_valid && last_count == count) begin
+                            push(TRICKLE_NEAR[4:0]);
+                        end else begin
+                            last_valid_next = 1'b1;
+                            last_count_next = count;
+                        end
+                    end
+
+                ACQUIRE:
+                    if (ref_lost) begin
+                        enter_hold();
+                    end else if (timer == ACQUIRE_CYCLES - 1) begin
+                        give_up();
+                    end else if (!realigned) begin
+                        if (timer == REALIGN_AT - 1) begin
+                            realign_next = 1'b1;
+                            inj_en_next = 1'b1;
+                            realigned_next = 1'b1;
+                        end
+                    end else if (!realign) begin
+                        if (!phase_sample)
+                            ok_run_next = 7'd0;
+                        else if (ok_run == LOCK_CYCLES - 1)
+                            enter_locked();
+                        else
+                            ok_run_next = ok_run + 7'd1;
+                    end
+
+                // reference loss before phase loss
+                LOCKED:
+                    if (ref_lost) begin
+                        enter_hold();
+                    end else if (phase_sample) begin
+                        miss_run_next = 3'd0;
+                    end else if (miss_run == UNLOCK_CYCLES - 1) begin
+                        enter_acquire();
+                    end else begin
+                        miss_run_next = miss_run + 3'd1;
+                    end
+
+                HOLD:
+                    if (!ref_lost) begin
+                        if (timer < HOLD_CYCLES)
+                            enter_fine(2'd0);
+                        else
+                            enter_search();
+                    end
+
+                FAILED: ;
+
+                default:
+                    enter_search();
+            endcase
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state <= REGULATE;
             timer <= 12'd0;
-            cycles <= 8'd0;
-            gate_started <= 1'b0;
+            half <= 7'd0;
+            previous_half <= 7'd0;
+            fresh <= 2'd0;
             bit_index <= 2'd2;
             kept <= 1'b0;
             kept_count <= 8'd0;
+            rejected <= 1'b0;
+            rejected_count <= 8'd0;
             base_pending <= 1'b0;
-            hit <= 1'b0;
-            trickle <= 6'd0;
+            last_valid <= 1'b0;
+            last_count <= 8'd0;
+            trickle <= 5'd0;
             ok_run <= 7'd0;
             miss_run <= 3'd0;
             returns <= 2'd0;
@@ -97,133 +310,35 @@ module arete_tick_sequencer #(
             locked <= 1'b0;
             search_failed <= 1'b0;
         end else begin
-            phase_sample <= phase_ok;
-            realign <= 1'b0;
-
-            if (timer != 12'hfff)
-                timer <= timer + 12'd1;
-
-            if (gate_rise) begin
-                cycles <= 8'd1;
-                gate_started <= 1'b1;
-            end else if (cycles != 8'hff) begin
-                cycles <= cycles + 8'd1;
-            end
-
-            if (trickle != 6'd0) begin
-                trickle <= trickle - 6'd1;
-            end else begin
-                fll_up <= 1'b0;
-                fll_dn <= 1'b0;
-            end
-
-            // write to CTRL, or software restart
-            if (restart && state != REGULATE) begin
-                enter_search();
-                returns <= 2'd0;
-            end else
-                case (state)
-                    REGULATE:
-                        if (timer == REGULATE_CYCLES - 1)
-                            enter_search();
-
-                    // binary search, one bit a gate, band 0 slowest
-                    SEARCH: begin
-                        c <= code;
-                        if (ref_lost) begin
-                            enter_search();
-                        end else if (gate_rise && gate_started) begin
-                            if (override) begin
-                                finish_search(count);
-                            end else if (base_pending) begin
-                                finish_search(count);
-                            end else begin
-                                if (count <= TARGET_COUNT) begin
-                                    kept <= 1'b1;
-                                    kept_count <= count;
-                                end else begin
-                                    band[bit_index] <= 1'b0;
-                                end
-                                if (bit_index != 2'd0) begin
-                                    band[bit_index - 2'd1] <= 1'b1;
-                                    bit_index <= bit_index - 2'd1;
-                                end else if (count <= TARGET_COUNT) begin
-                                    finish_search(count);
-                                end else if (kept) begin
-                                    finish_search(kept_count);
-                                end else begin
-                                    base_pending <= 1'b1;
-                                end
-                            end
-                        end
-                    end
-
-                    // trickle toward a count of 65
-                    FINE:
-                        if (ref_lost) begin
-                            enter_hold();
-                        end else if (gate_rise && gate_started) begin
-                            if (count == FINE_COUNT) begin
-                                hit <= 1'b1;
-                                if (hit)
-                                    enter_acquire();
-                            end else if (count < COUNT_MIN || count > COUNT_MAX) begin
-                                give_up();
-                            end else begin
-                                hit <= 1'b0;
-                                trickle <= trickle_length[5:0] - 6'd1;
-                                fll_up <= count < FINE_COUNT;
-                                fll_dn <= count > FINE_COUNT;
-                            end
-                        end else if (timer == FINE_CYCLES - 1) begin
-                            give_up();
-                        end
-
-                    ACQUIRE:
-                        if (ref_lost) begin
-                            enter_hold();
-                        end else if (timer == ACQUIRE_CYCLES - 1) begin
-                            give_up();
-                        end else if (!realigned) begin
-                            if (timer == REALIGN_AT - 1) begin
-                                realign <= 1'b1;
-                                inj_en <= 1'b1;
-                                realigned <= 1'b1;
-                            end
-                        end else if (!realign) begin
-                            if (!phase_sample)
-                                ok_run <= 7'd0;
-                            else if (ok_run == LOCK_CYCLES - 1)
-                                enter_locked();
-                            else
-                                ok_run <= ok_run + 7'd1;
-                        end
-
-                    // reference loss before phase loss
-                    LOCKED:
-                        if (ref_lost) begin
-                            enter_hold();
-                        end else if (phase_sample) begin
-                            miss_run <= 3'd0;
-                        end else if (miss_run == UNLOCK_CYCLES - 1) begin
-                            enter_acquire();
-                        end else begin
-                            miss_run <= miss_run + 3'd1;
-                        end
-
-                    HOLD:
-                        if (!ref_lost) begin
-                            if (timer < HOLD_CYCLES)
-                                enter_fine(1'b0);
-                            else
-                                enter_search();
-                        end
-
-                    FAILED: ;
-
-                    default:
-                        enter_search();
-                endcase
+            state <= state_next;
+            timer <= timer_next;
+            half <= half_next;
+            previous_half <= previous_half_next;
+            fresh <= fresh_next;
+            bit_index <= bit_index_next;
+            kept <= kept_next;
+            kept_count <= kept_count_next;
+            rejected <= rejected_next;
+            rejected_count <= rejected_count_next;
+            base_pending <= base_pending_next;
+            last_valid <= last_valid_next;
+            last_count <= last_count_next;
+            trickle <= trickle_next;
+            ok_run <= ok_run_next;
+            miss_run <= miss_run_next;
+            returns <= returns_next;
+            realigned <= realigned_next;
+            phase_sample <= phase_sample_next;
+            band <= band_next;
+            c <= c_next;
+            inj_en <= inj_en_next;
+            realign <= realign_next;
+            cp_en <= cp_en_next;
+            preset <= preset_next;
+            fll_up <= fll_up_next;
+            fll_dn <= fll_dn_next;
+            locked <= locked_next;
+            search_failed <= search_failed_next;
         end
 
     // output on the line while locked, in hold, and whenever the reference is lost
@@ -234,82 +349,102 @@ module arete_tick_sequencer #(
             sel_line <= state == LOCKED || state == HOLD || ref_lost;
 
     task automatic leave();
-        timer <= 12'd0;
-        hit <= 1'b0;
-        ok_run <= 7'd0;
-        miss_run <= 3'd0;
-        realigned <= 1'b0;
-        trickle <= 6'd0;
-        fll_up <= 1'b0;
-        fll_dn <= 1'b0;
-        inj_en <= 1'b0;
-        locked <= 1'b0;
+        timer_next = 12'd0;
+        last_valid_next = 1'b0;
+        ok_run_next = 7'd0;
+        miss_run_next = 3'd0;
+        realigned_next = 1'b0;
+        trickle_next = 5'd0;
+        fll_up_next = 1'b0;
+        fll_dn_next = 1'b0;
+        inj_en_next = 1'b0;
+        locked_next = 1'b0;
     endtask
 
     task automatic enter_search();
         leave();
-        state <= SEARCH;
-        band <= override ? override_band : 3'd4;
-        bit_index <= 2'd2;
-        kept <= 1'b0;
-        base_pending <= 1'b0;
-        gate_started <= 1'b0;
-        cp_en <= 1'b0;
-        preset <= 1'b1;
-        search_failed <= 1'b0;
+        state_next = SEARCH;
+        band_next = override ? override_band : 3'd4;
+        bit_index_next = 2'd2;
+        kept_next = 1'b0;
+        rejected_next = 1'b0;
+        base_pending_next = 1'b0;
+        fresh_next = 2'd0;
+        cp_en_next = 1'b0;
+        preset_next = 1'b1;
+        search_failed_next = 1'b0;
+    endtask
+
+    // of the bands either side of a count of 64, take the one nearer 65
+    task automatic choose_band(input logic [2:0] slow_band, input logic [7:0] slow_count);
+        if (rejected && slow_band != 3'd7 && slow_count + rejected_count < 2 * FINE_COUNT) begin
+            band_next = slow_band + 3'd1;
+            finish_search(rejected_count);
+        end else begin
+            band_next = slow_band;
+            finish_search(slow_count);
+        end
     endtask
 
     task automatic finish_search(input logic [7:0] final_count);
         if (final_count < COUNT_MIN || final_count > COUNT_MAX) begin
             leave();
-            state <= FAILED;
-            preset <= 1'b1;
-            cp_en <= 1'b0;
-            search_failed <= 1'b1;
+            state_next = FAILED;
+            preset_next = 1'b1;
+            cp_en_next = 1'b0;
+            search_failed_next = 1'b1;
         end else begin
-            enter_fine(1'b1);
+            enter_fine(2'd1);
         end
     endtask
 
-    task automatic enter_fine(input logic on_gate);
+    task automatic enter_fine(input logic [1:0] boundaries);
         leave();
-        state <= FINE;
-        gate_started <= on_gate;
-        preset <= 1'b0;
-        cp_en <= 1'b1;
+        state_next = FINE;
+        fresh_next = boundaries;
+        preset_next = 1'b0;
+        cp_en_next = 1'b1;
+    endtask
+
+    task automatic push(input logic [4:0] length);
+        trickle_next = length - 5'd1;
+        fll_up_next = count < FINE_COUNT;
+        fll_dn_next = count > FINE_COUNT;
+        fresh_next = 2'd1;
+        last_valid_next = 1'b0;
     endtask
 
     task automatic enter_acquire();
         leave();
-        state <= ACQUIRE;
-        preset <= 1'b0;
-        cp_en <= 1'b1;
+        state_next = ACQUIRE;
+        preset_next = 1'b0;
+        cp_en_next = 1'b1;
     endtask
 
     task automatic enter_locked();
         leave();
-        state <= LOCKED;
-        inj_en <= 1'b1;
-        locked <= 1'b1;
-        returns <= 2'd0;
+        state_next = LOCKED;
+        inj_en_next = 1'b1;
+        locked_next = 1'b1;
+        returns_next = 2'd0;
     endtask
 
     task automatic enter_hold();
         leave();
-        state <= HOLD;
-        cp_en <= 1'b0;
+        state_next = HOLD;
+        cp_en_next = 1'b0;
     endtask
 
     // a third return to SEARCH ends the attempt
     task automatic give_up();
         if (returns == 2'd2) begin
             leave();
-            state <= FAILED;
-            preset <= 1'b1;
-            cp_en <= 1'b0;
-            search_failed <= 1'b1;
+            state_next = FAILED;
+            preset_next = 1'b1;
+            cp_en_next = 1'b0;
+            search_failed_next = 1'b1;
         end else begin
-            returns <= returns + 2'd1;
+            returns_next = returns + 2'd1;
             enter_search();
         end
     endtask

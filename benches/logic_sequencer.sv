@@ -1,0 +1,251 @@
+`timescale 1ns / 1ps
+
+module logic_sequencer;
+    localparam real REF_PERIOD = 40.0;
+    localparam real VMID = 0.8;
+    localparam real TUNING = 0.1;
+    localparam real TRICKLE_RATE = 0.000625;
+
+    localparam logic [2:0] REGULATE = 3'd0;
+    localparam logic [2:0] SEARCH = 3'd1;
+    localparam logic [2:0] FINE = 3'd2;
+    localparam logic [2:0] ACQUIRE = 3'd3;
+    localparam logic [2:0] LOCKED = 3'd4;
+    localparam logic [2:0] HOLD = 3'd5;
+    localparam logic [2:0] FAILED = 3'd6;
+
+    logic clk_div = 1'b0;
+    logic ref_in = 1'b0;
+    logic phase_ok = 1'b0;
+    logic rst_n = 1'b1;
+    logic cfg_write = 1'b0;
+    logic [1:0] cfg_addr = 2'd0;
+    logic [7:0] cfg_wdata = 8'd0;
+
+    logic ldo_en;
+    logic [2:0] band;
+    logic [1:0] c;
+    logic inj_en;
+    logic realign;
+    logic cp_en;
+    logic preset;
+    logic fll_up;
+    logic fll_dn;
+    logic sel_line;
+    logic ref_lost;
+    logic locked;
+    logic search_failed;
+    logic [2:0] state;
+    logic [7:0] cfg_rdata;
+
+    arete_tick_control dut (.*);
+
+    // plant: line frequency per band and control voltage, ideal capture
+    real band_step = 0.021;
+    real line_scale = 1.0;
+    real drift = 1.0;
+    real vctrl = VMID;
+    real error = 0.0;
+    int ref_mode = 0;
+    bit aligned = 1'b0;
+    bit in_lock = 1'b0;
+    real last_update = 0.0;
+
+    function automatic real line_frequency();
+        real f;
+        f = 25.0e-3 * 31 * line_scale * (1.0 + band_step * ($itor(band) - 4.0));
+        return f * drift * (1.0 + TUNING * (vctrl - VMID));
+    endfunction
+
+    function automatic int ratio();
+        return $isunknown(c) ? 31 : 28 + c;
+    endfunction
+
+    // reference: 0 running, 1 stuck high, 2 stuck low
+    initial forever begin
+        #(REF_PERIOD / 2);
+        if (ref_mode == 0)
+            ref_in = ~ref_in;
+        else
+            ref_in = ref_mode == 1;
+    end
+
+    // control voltage, integrated every nanosecond
+    initial forever begin
+        #1;
+        if (preset) begin
+            vctrl = VMID;
+            drift = 1.0;
+        end
+        else if (cp_en && fll_up)
+            vctrl = vctrl + TRICKLE_RATE;
+        else if (cp_en && fll_dn)
+            vctrl = vctrl - TRICKLE_RATE;
+        if (vctrl > 1.8)
+            vctrl = 1.8;
+        if (vctrl < 0.0)
+            vctrl = 0.0;
+        error = line_frequency() / (ratio() * 25.0e-3) - 1.0;
+    end
+
+    always @(posedge realign)
+        aligned = ref_mode == 0;
+
+    always @(negedge inj_en)
+        aligned = 1'b0;
+
+    // capture: slow by half a line period or fast by one and a half
+    always @(posedge ref_in) begin
+        in_lock = inj_en && aligned && ref_mode == 0
+            && error > -0.5 / ratio() && error < 1.5 / ratio();
+        if (in_lock && cp_en)
+            vctrl = vctrl - 0.25 * error / TUNING;
+    end
+
+    initial forever begin
+        if (in_lock) begin
+            #(REF_PERIOD / 2) clk_div = 1'b1;
+            #(REF_PERIOD / 2) clk_div = 1'b0;
+        end else begin
+            #(ratio() / line_frequency() / 2) clk_div = 1'b1;
+            #(ratio() / line_frequency() / 2) clk_div = 1'b0;
+        end
+        phase_ok = in_lock && error * REF_PERIOD > -0.12 && error * REF_PERIOD < 0.12;
+    end
+
+    // state record
+    int failures = 0;
+    int cases = 0;
+    string trail;
+    realtime entered;
+
+    always @(state) begin
+        trail = {trail, $sformatf(" %0d", state)};
+        entered = $realtime;
+    end
+
+    task automatic start(input real scale, input real step);
+        #1 rst_n = 1'b0;
+        ref_mode = 0;
+        line_scale = scale;
+        band_step = step;
+        trail = "";
+        #100 rst_n = 1'b1;
+    endtask
+
+    task automatic write(input logic [1:0] address, input logic [7:0] data);
+        cfg_addr = address;
+        cfg_wdata = data;
+        #5 cfg_write = ~cfg_write;
+        #400;
+    endtask
+
+    task automatic expect_state(input string name, input logic [2:0] want, input real limit_us);
+        realtime begun;
+        begun = $realtime;
+        while (state != want && $realtime - begun < limit_us * 1000.0)
+            #100;
+        cases++;
+        if (state != want) begin
+            failures++;
+            $display("case %s: FAIL, state %0d after %0.1f us, states%s", name, state, limit_us, trail);
+        end else begin
+            $display("case %s: pass, state %0d at %0.2f us, band %0d, states%s", name, state,
+                     ($realtime - begun) / 1000.0, band, trail);
+        end
+    endtask
+
+    task automatic expect_true(input string name, input bit condition);
+        cases++;
+        if (!condition) begin
+            failures++;
+            $display("case %s: FAIL", name);
+        end else
+            $display("case %s: pass", name);
+    endtask
+
+    initial begin
+        // cold start at N = 31, nominal and with the line off at band 4
+        start(1.0, 0.021);
+        expect_state("cold nominal", LOCKED, 40);
+        #200 expect_true("cold nominal flags", locked && sel_line && !ref_lost && !search_failed);
+
+        start(0.90, 0.021);
+        expect_state("cold 10 % slow", LOCKED, 40);
+        start(0.70, 0.15);
+        expect_state("cold 30 % slow", LOCKED, 40);
+        start(1.05, 0.021);
+        expect_state("cold 5 % fast", LOCKED, 40);
+
+        // no band reaches
+        start(0.75, 0.021);
+        expect_state("search fails", FAILED, 20);
+        expect_true("search fails flags", search_failed && !locked && !sel_line);
+
+        // reference stuck in LOCKED: loss before phase loss
+        start(1.0, 0.021);
+        expect_state("lock for loss", LOCKED, 40);
+        trail = "";
+        ref_mode = 1;
+        expect_state("stuck high in LOCKED", HOLD, 1);
+        expect_true("no ACQUIRE before HOLD", trail == " 5");
+        ref_mode = 0;
+        expect_state("return after stuck high", LOCKED, 25);
+
+        trail = "";
+        ref_mode = 2;
+        expect_state("stuck low in LOCKED", HOLD, 1);
+        expect_true("no ACQUIRE before HOLD, low", trail == " 5");
+
+        // control voltage drifts in hold, then the reference returns
+        drift = 1.4;
+        #5000 ref_mode = 0;
+        expect_state("return 40 % fast", LOCKED, 40);
+        ref_mode = 1;
+        expect_state("lost again", HOLD, 1);
+        drift = 0.9;
+        #5000 ref_mode = 0;
+        expect_state("return 10 % slow", LOCKED, 40);
+
+        // hold longer than the 1 % time
+        ref_mode = 2;
+        #60000 trail = "";
+        ref_mode = 0;
+        expect_state("return after a long hold", LOCKED, 40);
+        expect_true("long hold searches again", trail.substr(0, 1) == " 1");
+
+        // stuck in ACQUIRE, before the realign
+        start(1.0, 0.021);
+        expect_state("reach ACQUIRE", ACQUIRE, 40);
+        ref_mode = 1;
+        expect_state("stuck high in ACQUIRE", HOLD, 1);
+        expect_true("no realign on a dead reference", !realign);
+        ref_mode = 0;
+        expect_state("return in ACQUIRE", LOCKED, 25);
+
+        // phase jump that keeps the window shut
+        trail = "";
+        aligned = 1'b0;
+        expect_state("phase jump", ACQUIRE, 1);
+        expect_state("relock after jump", LOCKED, 12);
+
+        // new C while locked
+        trail = "";
+        write(2'd0, 8'h00);
+        expect_true("C write leaves lock", state == SEARCH && c == 2'd0 && !sel_line);
+        expect_state("relock at N = 28", LOCKED, 40);
+
+        // band override and read-back
+        write(2'd0, {2'b00, 3'd5, 1'b1, 2'd3});
+        expect_state("override", LOCKED, 40);
+        expect_true("override band", band == 3'd5);
+        cfg_addr = 2'd2;
+        #200 expect_true("BAND read", cfg_rdata == 8'd5);
+        cfg_addr = 2'd1;
+        #200 expect_true("STATUS read", cfg_rdata == {2'b00, LOCKED, 1'b0, 1'b0, 1'b1});
+
+        $display("sequencer_cases = %0d", cases);
+        $display("sequencer_failures = %0d", failures);
+        $finish;
+    end
+endmodule
