@@ -5,7 +5,7 @@ module arete_tick_sequencer #(
     parameter int FINE_CYCLES = 400,
     parameter int ACQUIRE_CYCLES = 250,
     parameter int HOLD_CYCLES = 1250,
-    parameter int REALIGN_AT = 6,
+    parameter int REALIGN_AT = 8,
     parameter int LOCK_CYCLES = 64,
     parameter int UNLOCK_CYCLES = 6,
     parameter int TARGET_COUNT = 64,
@@ -377,7 +377,8 @@ module arete_tick_sequencer #(
 
     // of the bands either side of a count of 64, take the one nearer 65
     task automatic choose_band(input logic [2:0] slow_band, input logic [7:0] slow_count);
-        if (rejected && slow_band != 3'd7 && slow_count + rejected_count < 2 * FINE_COUNT) begin
+        if (rejected && slow_band != 3'd7 && rejected_count <= COUNT_MAX
+                && (slow_count + rejected_count < 2 * FINE_COUNT || slow_count < COUNT_MIN)) begin
             band_next = slow_band + 3'd1;
             finish_search(rejected_count);
         end else begin
