@@ -3,6 +3,9 @@ package require Tcl 8.6
 namespace eval closed {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable model_dir [file join $root model]
+    if {[info exists ::env(ARETE_TICK_MODEL_DIR)]} {
+        set model_dir [file normalize $::env(ARETE_TICK_MODEL_DIR)]
+    }
     variable vdd 1.8
     variable ref_period 40e-9
     variable edge 200e-12
@@ -50,10 +53,11 @@ proc closed::reference_points {stop events} {
     set level 0
     set points [list 0 0]
     set half [expr {$ref_period / 2.0}]
-    set t [expr {$half}]
+    set step 1
+    set t $half
     set index 0
     while {$t < $stop} {
-        while {$index < [llength $events] && [lindex $events $index 0] <= $t} {
+        while {$index < [llength $events] && [lindex $events $index 0] <= $t + 1e-15} {
             lassign [lindex $events $index] when kind value
             switch -- $kind {
                 run - high - low {
@@ -85,7 +89,8 @@ proc closed::reference_points {stop events} {
             lappend points [format %.6e [expr {$next + $edge}]] [expr {$target * $vdd}]
             set level $target
         }
-        set t [expr {$t + $half}]
+        incr step
+        set t [expr {$step * $half}]
     }
     return $points
 }
@@ -139,7 +144,7 @@ proc closed::pwl_lines {name node points} {
     return [join $lines \n]
 }
 
-# case: name, stop, and optional n, writes, reference, save
+# case: name, stop, and optional n, writes, reference, inject, until_locked, locked_after
 proc closed::deck {case params osdi table} {
     variable root
     variable model_dir
@@ -193,14 +198,40 @@ proc closed::deck {case params osdi table} {
         ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost\
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
+    if {[dict exists $case inject]} {
+        lassign [dict get $case inject] from to current
+        lappend lines ""
+        lappend lines "* current into the loop capacitor, standing in for a drift"
+        lappend lines "iinject 0 xmodel.vctrl pwl(0 0 $from 0 [expr {$from + 10e-9}] $current\
+            $to $current [expr {$to + 10e-9}] 0)"
+    }
+    set after {}
+    if {[dict exists $case until_locked] && [dict get $case until_locked]} {
+        set after 0
+    }
+    if {[dict exists $case locked_after]} {
+        set after [dict get $case locked_after]
+    }
+    if {$after ne {}} {
+        lappend lines "bwatch lock_watch 0 v = v(locked) * u(time - $after)"
+        lappend lines "rlock_watch lock_watch 0 1meg"
+    }
     lappend lines ""
     lappend lines ".control"
     foreach file $osdi {
         lappend lines "pre_osdi $file"
     }
     lappend lines "set num_threads=1"
-    lappend lines "save [join $outputs { }]"
+    if {$after ne {}} {
+        lappend lines "save [join $outputs { }] clk_div lock_watch"
+        lappend lines "stop when v(lock_watch) > [expr {0.5 * $vdd}]"
+    } else {
+        lappend lines "save [join $outputs { }] clk_div"
+    }
     lappend lines "tran $sample $stop"
+    lappend lines "meas tran clk_div_last when v(clk_div)=[expr {0.5 * $vdd}] rise=last"
+    lappend lines "let stopped_at = time\[length(time) - 1\]"
+    lappend lines "print stopped_at"
     lappend lines "linearize [join $outputs { }]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
@@ -267,6 +298,21 @@ proc closed::reduce {table {returned {}}} {
     dict set result ref_lost [lindex $ref_lost end]
     dict set result search_failed [lindex $search_failed end]
     dict set result band [expr {4 * [lindex $band2 end] + 2 * [lindex $band1 end] + [lindex $band0 end]}]
+    foreach name {c1 c0 sel_line realign} {
+        set $name [logic_levels [measure::column $table $name]]
+    }
+    dict set result code [expr {2 * [lindex $c1 end] + [lindex $c0 end]}]
+    dict set result sel_line [lindex $sel_line end]
+    set rises {}
+    set previous 0
+    foreach t $times level $realign {
+        if {$level && !$previous} {
+            lappend rises $t
+        }
+        set previous $level
+    }
+    dict set result realign_rises $rises
+    dict set result stop [lindex $times end]
     dict set result lock_us [expr {$first_lock eq {} ? -1 : ($first_lock - $release) * 1e6}]
     if {$returned ne {}} {
         dict set result relock_us [expr {$relock eq {} ? -1 : ($relock - $returned) * 1e6}]
@@ -308,5 +354,19 @@ proc closed::run {case params work} {
     }
     set result [reduce [measure::read_table $table] $returned]
     dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
+
+    # last clk_div edge, zero when the clock never ran
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^stopped_at\s*=\s*(\S+)} $text -> stopped]} {
+        error "run: case $name printed no end time (log in $log)"
+    }
+    dict set result stopped_at $stopped
+    if {[regexp -line {^clk_div_last\s*=\s*(\S+)} $text -> last] && [string is double -strict $last]} {
+        dict set result clk_div_last $last
+    } else {
+        dict set result clk_div_last 0.0
+    }
     return $result
 }

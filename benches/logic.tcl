@@ -1,0 +1,319 @@
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches closed_model.tcl]
+
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne {}} {
+    set work [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set work [file join $root build logic]
+}
+file mkdir $work
+
+set failures 0
+set cases 0
+set cpu 0.0
+set broken 0
+
+proc fail {name text} {
+    global failures
+    incr failures
+    puts "case $name: FAIL, $text"
+}
+
+# Icarus benches, each prints its own count
+proc icarus {name pattern} {
+    global root work cpu
+    set vvp [file join $work $name.vvp]
+    set sources [lsort [glob -directory [file join $root rtl] *.sv]]
+    lappend sources [file join $root benches $name.sv]
+    exec iverilog -g2012 -s $name -o $vvp {*}$sources 2>@1
+    set timing [file join $work $name.time]
+    set output [exec /usr/bin/time -f "%U %S" -o $timing vvp -n $vvp 2>@1]
+    set channel [open $timing r]
+    set times [lrange [split [string trim [read $channel]] " \n"] end-1 end]
+    close $channel
+    set cpu [expr {$cpu + [lindex $times 0] + [lindex $times 1]}]
+    set found {}
+    foreach name $pattern {
+        if {![regexp -line "^$name = (\\d+)\$" $output -> value]} {
+            puts $output
+            error "icarus: no line \"$name = N\" from the bench"
+        }
+        lappend found $value
+    }
+    return [list $found $output]
+}
+
+# line frequencies at vmid, band 0 slowest, linear in the band
+proc bands {f4 step} {
+    set params {}
+    for {set band 0} {$band < 8} {incr band} {
+        dict set params f0_b$band [format %.6e [expr {$f4 * (1.0 + $step * ($band - 4))}]]
+    }
+    return $params
+}
+
+proc line_for {n ratio} {
+    return [expr {$n * 25e6 * $ratio}]
+}
+
+# reset test
+lassign [icarus logic_reset {reset_unknowns}] found
+set reset_unknowns [lindex $found 0]
+
+# sequencer against an ideal loop in Icarus
+lassign [icarus logic_sequencer {sequencer_cases sequencer_failures}] found output
+lassign $found sequencer_cases sequencer_failures
+foreach line [split $output \n] {
+    if {[string match "case *FAIL*" $line]} {
+        puts "sequencer $line"
+    }
+}
+incr failures $sequencer_failures
+
+# Model runs. The nominal line has 5 % bands around 744 MHz. The hold cases
+# take a six times larger kt with a six times larger loop capacitor, so that the
+# loop gain and the trickle step stay as at the defaults and a 40 % change
+# stays inside the control range.
+set nominal [bands 744e6 0.05]
+set wide [dict merge [bands 744e6 0.05] {kt 0.9e-9 cloop 4.464e-12}]
+set stop_cold 42e-6
+
+# expected end of each case and its bound
+set plan {}
+foreach n {31 28} {
+    foreach {label ratio} {slow10 0.90 slow30 0.70 fast5 1.05} {
+        lappend plan [dict create name cold_n${n}_$label n $n \
+            params [bands [line_for $n $ratio] 0.15] stop $stop_cold until_locked 1 \
+            expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40}]
+    }
+}
+
+# final search counts of 62 and 66 at N = 31, neighbours outside the window
+lappend plan [dict create name search_62 n 31 \
+    params [bands [expr {[line_for 31 [expr {62.3 / 64}]] / 1.15}] 0.15] stop $stop_cold until_locked 1 \
+    expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40}]
+lappend plan [dict create name search_66 n 31 \
+    params [bands [expr {[line_for 31 [expr {66.3 / 64}]] / 1.15}] 0.15] stop $stop_cold until_locked 1 \
+    expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40}]
+
+# no band within 6 %
+lappend plan [dict create name search_fails n 31 params [bands [line_for 31 0.75] 0.02] stop 20e-6 \
+    expect {state FAILED locked 0 search_failed 1 sel_line 0 reach {FAILED 15e-6}}]
+
+# events after lock, timed from a cold start with the same parameters
+lappend plan [dict create name stuck_high_locked n 31 params $nominal after lock at 1e-6 \
+    reference {{0 high}} stop 2e-6 \
+    expect {state HOLD ref_lost 1 sel_line 1 locked 0 direct {LOCKED HOLD} reach {HOLD 1e-6} alive 1}]
+lappend plan [dict create name stuck_low_locked n 31 params $nominal after lock at 1e-6 \
+    reference {{0 low}} stop 2e-6 \
+    expect {state HOLD ref_lost 1 sel_line 1 locked 0 direct {LOCKED HOLD} reach {HOLD 1e-6} alive 1}]
+lappend plan [dict create name stuck_high_acquire n 31 params $nominal after acquire at 40e-9 \
+    reference {{0 high}} stop 2e-6 \
+    expect {state HOLD ref_lost 1 sel_line 1 locked 0 reach {HOLD 1e-6} no_realign 1 never LOCKED alive 1}]
+lappend plan [dict create name stuck_low_acquire n 31 params $nominal after acquire at 1e-6 \
+    reference {{0 low}} stop 2e-6 \
+    expect {state HOLD ref_lost 1 sel_line 1 locked 0 reach {HOLD 1e-6} never LOCKED alive 1}]
+
+# reference back after a 4 us hold in which the control voltage was pulled
+# 10 % slow and 40 % fast
+lappend plan [dict create name return_slow10 n 31 params $wide after lock at 1e-6 \
+    reference {{0 low} {4e-6 run}} inject {0.5e-6 3.5e-6 -0.238e-6} returned 4e-6 stop 46e-6 \
+    expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
+lappend plan [dict create name return_fast40 n 31 params $wide after lock at 1e-6 \
+    reference {{0 low} {4e-6 run}} inject {0.5e-6 3.5e-6 0.610e-6} returned 4e-6 stop 46e-6 \
+    expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
+
+# a reference phase jump that puts its edge before the window
+lappend plan [dict create name phase_jump n 31 params $nominal after lock at 1e-6 \
+    reference {{0 shift -10e-9}} returned 0 locked_after 1e-6 stop 8e-6 \
+    expect {state LOCKED locked 1 seen ACQUIRE relock_us 5}]
+
+# a new C while locked, then the band override
+lappend plan [dict create name write_c n 31 params $nominal after lock at 1e-6 \
+    writes {{0 0x00}} returned 0 locked_after 1e-6 stop 42e-6 \
+    expect {state LOCKED locked 1 code 0 seen SEARCH relock_us 40}]
+lappend plan [dict create name band_override n 31 params $nominal \
+    writes {{0.6e-6 0x2f}} stop $stop_cold until_locked 1 \
+    expect {state LOCKED locked 1 band 5 lock_us 40}]
+
+# lock and ACQUIRE times of a cold start, once for each parameter set
+set timings {}
+proc timing {n params} {
+    global timings work cpu
+    set key [list $n $params]
+    if {![dict exists $timings $key]} {
+        set name base_[dict size $timings]
+        set result [closed::run [dict create name $name n $n stop 42e-6 until_locked 1] $params $work]
+        set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        if {[dict get $result lock_us] < 0} {
+            dict set timings $key {}
+            return {}
+        }
+        set acquire {}
+        foreach state [dict get $result states] t [dict get $result entries] {
+            if {$state eq "ACQUIRE"} {
+                set acquire $t
+            }
+        }
+        dict set timings $key [list [expr {$closed::release + [dict get $result lock_us] * 1e-6}] $acquire]
+    }
+    return [dict get $timings $key]
+}
+
+# times in a case are relative to its event
+proc shifted {list offset} {
+    set out {}
+    foreach item $list {
+        lset item 0 [expr {[lindex $item 0] + $offset}]
+        lappend out $item
+    }
+    return $out
+}
+
+proc check {name expect result event} {
+    set missed {}
+    set states [dict get $result states]
+    set entries [dict get $result entries]
+    dict for {key want} $expect {
+        switch -- $key {
+            state - locked - ref_lost - search_failed - sel_line - band - code {
+                if {[dict get $result $key] ne $want} {
+                    lappend missed "$key [dict get $result $key], expected $want"
+                }
+            }
+            lock_us - relock_us {
+                set value [dict get $result $key]
+                if {$value < 0 || $value > $want} {
+                    lappend missed "$key $value, bound $want"
+                }
+            }
+            reach {
+                lassign $want target bound
+                set reached {}
+                foreach state $states t $entries {
+                    if {$state eq $target && $t >= $event} {
+                        set reached $t
+                        break
+                    }
+                }
+                if {$reached eq {} || $reached - $event > $bound} {
+                    lappend missed "$target not reached within $bound s"
+                }
+            }
+            direct {
+                lassign $want from to
+                set next {}
+                for {set i 1} {$i < [llength $states]} {incr i} {
+                    if {[lindex $entries $i] >= $event && [lindex $states $i-1] eq $from} {
+                        set next [lindex $states $i]
+                        break
+                    }
+                }
+                if {$next ne $to} {
+                    lappend missed "left $from for \"$next\", expected $to"
+                }
+            }
+            seen - never {
+                set found 0
+                foreach state $states t $entries {
+                    if {$state eq $want && $t >= $event} {
+                        set found 1
+                    }
+                }
+                if {$found != ($key eq "seen")} {
+                    lappend missed "$want [expr {$found ? {entered} : {not entered}}] after the event"
+                }
+            }
+            no_realign {
+                foreach t [dict get $result realign_rises] {
+                    if {$t >= $event} {
+                        lappend missed "realign raised at $t"
+                    }
+                }
+            }
+            alive {
+                if {[dict get $result stopped_at] - [dict get $result clk_div_last] > 200e-9} {
+                    lappend missed "clk_div stopped at [dict get $result clk_div_last]"
+                }
+            }
+            default {
+                error "check: unknown expectation \"$key\""
+            }
+        }
+    }
+    return $missed
+}
+
+foreach case $plan {
+    set name [dict get $case name]
+    incr cases
+    set status [catch {
+        set event 0.0
+        set params [dict get $case params]
+        if {[dict exists $case after]} {
+            set times [timing [dict get $case n] $params]
+            if {$times eq {}} {
+                fail $name "the cold start that times its event did not lock"
+                continue
+            }
+            lassign $times lock acquire
+            set base [expr {[dict get $case after] eq "lock" ? $lock : $acquire}]
+            set event [expr {$base + [dict get $case at]}]
+            foreach key {reference writes} {
+                if {[dict exists $case $key]} {
+                    dict set case $key [shifted [dict get $case $key] $event]
+                }
+            }
+            if {[dict exists $case inject]} {
+                lassign [dict get $case inject] from to current
+                dict set case inject [list [expr {$from + $event}] [expr {$to + $event}] $current]
+            }
+            foreach key {returned} {
+                if {[dict exists $case $key]} {
+                    dict set case $key [expr {[dict get $case $key] + $event}]
+                }
+            }
+            if {[dict exists $case locked_after]} {
+                dict set case locked_after [expr {[dict get $case locked_after] + $event}]
+            }
+            dict set case stop [expr {[dict get $case stop] + $event}]
+        }
+        set result [closed::run $case $params $work]
+        set cpu [expr {$cpu + [dict get $result cpu_s]}]
+        set missed [check $name [dict get $case expect] $result $event]
+    } message]
+    if {$status == 4} {
+        continue
+    }
+    if {$status} {
+        incr broken
+        fail $name "did not run: $message"
+        continue
+    }
+
+    set summary "[dict get $result state], states [join [dict get $result states] { }]"
+    if {[dict get $result lock_us] >= 0} {
+        append summary [format ", lock %.2f us" [dict get $result lock_us]]
+    }
+    if {[dict exists $result relock_us] && [dict get $result relock_us] >= 0} {
+        append summary [format ", relock %.2f us" [dict get $result relock_us]]
+    }
+    append summary [format ", band %d, cpu %.1f s" [dict get $result band] [dict get $result cpu_s]]
+    if {[llength $missed]} {
+        fail $name "[join $missed {; }] ($summary)"
+    } else {
+        puts "case $name: pass, $summary"
+    }
+}
+
+puts "sequencer_cases = $sequencer_cases"
+puts "sequencer_failures = $sequencer_failures"
+puts "reset_unknowns = $reset_unknowns"
+puts "cases = $cases"
+puts "failures = $failures"
+puts [format "cpu_s = %.1f" $cpu]
+
+# a case that could not run is a broken simulation, not a result
+exit [expr {$broken > 0}]

@@ -1,0 +1,120 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches closed_model.tcl]
+set cases [file join $here cases]
+
+proc states_table {} {
+    global cases
+    return [measure::read_table [file join $cases logic_states.txt]]
+}
+
+proc message {script} {
+    catch {uplevel 1 $script} result
+    return $result
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# reduced state trail
+test logic-1.1 {state sequence in order, bits read MSB first} -body {
+    dict get [closed::reduce [states_table]] states
+} -result {REGULATE SEARCH FINE ACQUIRE LOCKED HOLD FINE ACQUIRE LOCKED}
+
+test logic-1.2 {lock time from reset release} -body {
+    near [dict get [closed::reduce [states_table]] lock_us] 29.8 1e-6
+} -result 1
+
+test logic-1.3 {relock counts from the return, not from the first lock} -body {
+    near [dict get [closed::reduce [states_table] 45e-6] relock_us] 5.0 1e-6
+} -result 1
+
+test logic-1.4 {no relock before the return} -body {
+    dict get [closed::reduce [states_table] 60e-6] relock_us
+} -result -1
+
+test logic-1.5 {end flags, band and code} -body {
+    set result [closed::reduce [states_table]]
+    list [dict get $result state] [dict get $result locked] [dict get $result ref_lost] \
+        [dict get $result band] [dict get $result code] [dict get $result sel_line]
+} -result {LOCKED 1 0 6 3 1}
+
+test logic-1.6 {realign rises} -body {
+    dict get [closed::reduce [states_table]] realign_rises
+} -result {2.04000000e-05 4.83000000e-05}
+
+test logic-1.7 {entry times} -body {
+    lrange [dict get [closed::reduce [states_table]] entries] 4 5
+} -result {3.00000000e-05 4.00000000e-05}
+
+# garbled and missing input
+test logic-2.1 {unknown state code} -body {
+    message {closed::reduce [measure::read_table [file join $cases logic_unknown_state.txt]]}
+} -match glob -result {reduce: unknown state code 7 at *}
+
+test logic-2.2 {missing vector} -body {
+    set table [states_table]
+    dict unset table locked
+    message {closed::reduce $table}
+} -match glob -result {column: no vector "locked"*}
+
+test logic-2.3 {missing file} -body {
+    message {measure::read_table [file join $cases no_such_file.txt]}
+} -match glob -result {read_table: no such file*}
+
+test logic-2.4 {non-numeric field} -body {
+    message {measure::read_table [file join $cases non_numeric.txt]}
+} -match glob -result {*is not a number*}
+
+test logic-2.5 {single sample} -body {
+    set table {}
+    foreach name [dict keys [states_table]] {
+        dict set table $name [lrange [dict get [states_table] $name] 0 0]
+    }
+    message {closed::reduce $table}
+} -result {reduce: fewer than two samples}
+
+# reference source
+test logic-3.1 {first edges of a running reference} -body {
+    lrange [closed::reference_points 100e-9 {}] 0 9
+} -result {0 0 2.000000e-08 0.0 2.020000e-08 1.8 4.000000e-08 1.8 4.020000e-08 0.0}
+
+test logic-3.2 {stuck high leaves one rising edge and no other} -body {
+    set points [closed::reference_points 400e-9 {{100e-9 high}}]
+    set last [lrange $points end-3 end]
+    list [llength $points] $last
+} -result {22 {1.000000e-07 0.0 1.002000e-07 1.8}}
+
+test logic-3.3 {stuck low ends on the last fall} -body {
+    lrange [closed::reference_points 400e-9 {{90e-9 low}}] end-3 end
+} -result {8.000000e-08 1.8 8.020000e-08 0.0}
+
+test logic-3.4 {phase shift moves every later edge} -body {
+    set points [closed::reference_points 200e-9 {{100e-9 shift -10e-9}}]
+    lsearch -all -inline -regexp $points {^9\.0+e-08$}
+} -result {9.000000e-08}
+
+test logic-3.5 {return after a stop} -body {
+    set points [closed::reference_points 300e-9 {{100e-9 low} {200e-9 run}}]
+    set first [lsearch $points 2.000000e-07]
+    list [lsearch $points 1.000000e-07] [lrange $points $first [expr {$first + 3}]]
+} -result {-1 {2.000000e-07 0.0 2.002000e-07 1.8}}
+
+test logic-3.6 {unknown event} -body {
+    message {closed::reference_points 100e-9 {{10e-9 sideways}}}
+} -result {reference_points: unknown event "sideways"}
+
+# register writes
+test logic-4.1 {toggle and data of two writes} -body {
+    set lines [split [closed::write_sources {{1e-6 0x81} {2e-6 0x01}}] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 8]
+} -result {{vcfg_write cfg_write 0 pwl(0 0 1.000000e-06 0.0 1.000200e-06 1.8 2.000000e-06 1.8 2.000200e-06 0.0)} {vcfg_wdata7 cfg_wdata7 0 pwl(0 0 9.000000e-07 0 9.002000e-07 1.8 1.900000e-06 1.8 1.900200e-06 0.0)} {vcfg_wdata0 cfg_wdata0 0 pwl(0 0 9.000000e-07 0 9.002000e-07 1.8 1.900000e-06 1.8 1.900200e-06 1.8)}}
+
+test logic-4.2 {C outside 4 to 7 is refused} -body {
+    message {closed::deck {name x stop 1e-6 n 32} {} {} x.txt}
+} -result {deck: N = 32 is outside 28 to 31}
+
+cleanupTests
