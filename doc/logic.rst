@@ -1,0 +1,347 @@
+Control logic
+=============
+
+The control logic is synthesisable SystemVerilog in ``rtl/``, with
+``arete_tick_control`` as its top. Every flip-flop but six runs on the rising
+edge of ``clk_div``, which the divider makes from the line and which keeps
+running while the reference is lost. A 6-bit counter clocked by the reference
+divides it by 64. Its bit 1 (a toggle every two reference cycles) and its top
+bit (a toggle every 32) cross into ``clk_div`` through two-flop synchronisers,
+and so do ``rst_n`` and ``cfg_write``. No other signal crosses. ``phase_ok`` is
+made by the detector and cleared by the counter in mid-cycle, so it is already
+timed to ``clk_div`` and is taken by one flip-flop.
+
+``rst_n`` clears every flip-flop asynchronously and is released on ``clk_div``
+through its own two flops. The reset state asserts ``ldo_en`` and holds the
+preset without a clock, because ``clk_div`` only starts once the regulator is
+up. ``ldo_en`` is high in every state.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``arete_tick_control``
+     - top, reset release, synchronisers
+   * - ``arete_tick_reference_divider``
+     - divide-by-64 on the reference, the only logic on that clock
+   * - ``arete_tick_reference_monitor``
+     - reference loss and presence
+   * - ``arete_tick_sequencer``
+     - states, frequency readings, trickle, lock detection, outputs
+   * - ``arete_tick_registers``
+     - toggle handshake, ``CTRL``, read-back of ``STATUS`` and ``BAND``
+   * - ``arete_tick_sync``
+     - two-flop synchroniser
+
+Ports
+-----
+
+.. list-table:: Ports of ``arete_tick_control``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``clk_div``
+     - in
+     - divided line clock, about 25 MHz
+   * - ``ref_in``
+     - in
+     - reference, 25 MHz
+   * - ``phase_ok``
+     - in
+     - detector saw both edges within 120 ps in this counter cycle
+   * - ``rst_n``
+     - in
+     - asynchronous reset, low active
+   * - ``cfg_write``, ``cfg_addr[1:0]``, ``cfg_wdata[7:0]``
+     - in
+     - register write by toggle
+   * - ``ldo_en``
+     - out
+     - regulator enable
+   * - ``band[2:0]``
+     - out
+     - capacitor band, 0 slowest
+   * - ``c[1:0]``
+     - out
+     - divider code, N = 28 + C
+   * - ``inj_en``, ``realign``
+     - out
+     - injection enable, realign request (rising edge)
+   * - ``cp_en``, ``preset``
+     - out
+     - pump and trickle enable, V_ctrl preset to VCM
+   * - ``fll_up``, ``fll_dn``
+     - out
+     - trickle pulses, up makes the line faster
+   * - ``sel_line``, ``ref_lost``
+     - out
+     - output switch to the line, and reference lost
+   * - ``locked``, ``search_failed``
+     - out
+     - status flags
+   * - ``state[2:0]``
+     - out
+     - sequencer state, as in ``STATUS``
+   * - ``cfg_rdata[7:0]``
+     - out
+     - register selected by ``cfg_addr``
+
+``model/control.spice`` holds ``arete_tick_control`` for ngspice, the compiled
+logic in ``d_cosim`` under Icarus (``simulation="ivlng"``). Its ports are those
+of the top level in the plan's order, with ``state2 state1 state0`` added
+before ``vdd vss``. ``cfg_rdata`` is not brought out. The vvp image is compiled
+from ``rtl/`` and ``benches/logic_cosim.sv`` into ``build/logic/control.vvp``
+below the folder in which ngspice runs (``closed::setup`` does this). The
+input bridges switch at 0.9 V with 1 ps delay, the logic answers 100 ps after an
+input edge, and each output is a 0 to ``vdd`` source with 100 ps edges behind
+2 kΩ. The wrapper filters ``clk_div``, ``ref_in`` and ``cfg_write`` with a 5 ps
+inertial delay, because Icarus cannot take back an event of a rejected analog
+step and would otherwise see a repeated edge.
+
+Note that one ngspice process can host one ``ivlng`` instance only, so the
+model closed around this subcircuit must not use ``d_cosim`` with Icarus itself.
+
+States
+------
+
+.. list-table:: States
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+     - Next
+   * - 0
+     - ``REGULATE`` (reset)
+     - ``ldo_en``, band 4, preset, pump off, injection off, output on the
+       reference
+     - ``SEARCH`` after 64 cycles
+   * - 1
+     - ``SEARCH``
+     - preset, pump off, injection off, ``c`` takes the written C
+     - ``FINE``, or ``FAILED`` if the final count is outside 61 to 67
+   * - 2
+     - ``FINE``
+     - preset off, ``cp_en``, trickle pulses, injection off
+     - ``ACQUIRE`` on two consecutive readings of 65; ``SEARCH`` on a reading
+       outside 61 to 67 or after 400 cycles
+   * - 3
+     - ``ACQUIRE``
+     - output on the reference, ``cp_en``; ``realign`` and ``inj_en`` rise at
+       cycle 8
+     - ``LOCKED`` after 64 consecutive cycles with ``phase_ok``; ``SEARCH``
+       after 250 cycles
+   * - 4
+     - ``LOCKED``
+     - ``sel_line``, ``locked``, injection on
+     - ``HOLD`` on reference loss; ``ACQUIRE`` after 6 consecutive cycles
+       without ``phase_ok``
+   * - 5
+     - ``HOLD``
+     - ``sel_line``, ``ref_lost``, pump off, injection off, band and V_ctrl held
+     - once the reference is present, ``FINE`` if the hold was shorter than 1250
+       cycles, else ``SEARCH``
+   * - 6
+     - ``FAILED``
+     - ``search_failed``, preset, output on the reference
+     - reset, or a write to ``CTRL``
+
+Every return to ``SEARCH`` from ``FINE`` or ``ACQUIRE`` is counted, and the
+third goes to ``FAILED`` instead. The count is cleared in ``LOCKED`` and by a
+write to ``CTRL``. ``FINE``, ``ACQUIRE`` and ``LOCKED`` go to ``HOLD`` as soon as
+the reference is lost, before any phase or time-out rule, so a realign is
+never started on a dead reference. ``SEARCH`` starts again from band 4 while the
+reference is lost. ``sel_line`` is high in ``LOCKED`` and ``HOLD`` and in any
+state while ``ref_lost`` is high, because the clock switch clears its reference
+side on ``ref_lost`` and must then take the line. The realign waits 8 cycles
+after the entry to ``ACQUIRE``, by which time the switch has moved to the
+reference. ``realign`` stays high for one cycle of ``clk_div``. The counter
+holds ``clk_div`` low during the realign, so the pulse lasts until the first
+rising edge after the reference edge that ends it.
+
+Frequency readings
+------------------
+
+A reading is the number of ``clk_div`` cycles in the last two half periods of
+the divide-by-64 top bit, that is over 64 reference cycles, and a new reading
+is made at every toggle of that bit (every 1.28 µs). A reading is used only if
+both half periods began after the last change of band or trickle. The count
+is 64 when ``clk_div`` runs at the reference frequency, and one count is
+1.56 %.
+
+``SEARCH`` is a binary search from band 4. Each reading keeps the trial bit if
+the count is 64 or less and clears it otherwise, and then sets the next bit. Of
+the last band kept (count 64 or less) and the band above it (count above 64),
+both measured, the search ends on the band above if its count is 67 or less and
+the two counts sum to less than 130, that is if it lies nearer 65. If no bit
+was kept, band 0 is measured once more. With the band override the search
+measures the override band once. The final count must lie within 61 to 67
+(6 % of 64).
+
+``FINE`` trims V_ctrl with trickle pulses of whole ``clk_div`` cycles. A reading
+two or more counts from 65 gets ``4e - 2`` cycles (at most 30) in the direction
+of 65, where ``e`` is the count's distance from 65. A reading one count off is
+trimmed by 3 cycles only when the previous reading was the same, because a
+single such reading may be the gate's own quantisation. Two consecutive
+readings of 65 with no pulse between them end ``FINE``. Their sum over 128
+reference cycles is then 130, so the line is 0.8 to 2.3 % fast, inside the
+fast-side capture. With the plan's trickle of I_cp/100, one cycle of trickle
+moves the count by 64·g/100, 0.16 at g = 0.25.
+
+Reference loss and presence
+---------------------------
+
+The reference is lost when the synchronised bit 1 of the reference counter has
+not changed for 3 consecutive cycles. It toggles every 80 ns, so the loss is
+seen within 5 cycles of the last reference edge, before ``LOCKED`` has counted
+6 cycles without ``phase_ok``. Bit 1 is used in place of a divide-by-2 so that
+no toggle is hidden by aliasing while ``clk_div`` stays above 12.5 MHz. A
+running reference does not leave 3 quiet cycles until ``clk_div`` is 50 % above
+25 MHz. Once lost, the reference is
+present again after two consecutive half periods of the top bit each last 16 to
+64 cycles, which holds for ``clk_div`` from half to twice the reference rate.
+
+Registers
+---------
+
+A write sets ``cfg_addr`` and ``cfg_wdata`` and then toggles ``cfg_write``. The
+toggle is synchronised, and the address and data are taken on the cycle after
+the change is seen, so they must be held for 4 cycles of ``clk_div`` (160 ns)
+after the toggle. Only ``CTRL`` is written. A write that changes C, the
+override enable or the override band, or that sets restart, sends the
+sequencer to ``SEARCH`` from any state but ``REGULATE``. That switches the
+output back to the reference. ``c`` follows the register while in ``SEARCH``
+only.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - ``CTRL``
+     - [1:0] C − 4, [2] band override enable, [5:3] override band, [6] restart
+       (reads 0)
+     - C = 7, override off, override band 4
+   * - 1
+     - ``STATUS``
+     - [0] locked, [1] ref_lost, [2] search_failed, [5:3] state
+     - 0
+   * - 2
+     - ``BAND``
+     - [2:0] band in use
+     - 4
+
+Counts
+------
+
+All counts are ``clk_div`` cycles, and the times assume 25 MHz.
+
+.. list-table:: Counts and time-outs
+   :header-rows: 1
+
+   * - Count
+     - Cycles
+     - Time
+   * - ``REGULATE`` after ``clk_div`` starts
+     - 64
+     - 2.56 µs
+   * - ``FINE`` time-out
+     - 400
+     - 16 µs
+   * - ``ACQUIRE`` time-out
+     - 250
+     - 10 µs
+   * - realign after entry to ``ACQUIRE``
+     - 8
+     - 320 ns
+   * - ``phase_ok`` for ``LOCKED``
+     - 64 consecutive
+     - 2.56 µs
+   * - missed ``phase_ok`` for leaving ``LOCKED``
+     - 6 consecutive
+     - 240 ns
+   * - reference loss, no toggle of bit 1
+     - 3
+     - 120 ns
+   * - presence, each of two half periods of the top bit
+     - 16 to 64
+     - 0.64 to 2.56 µs
+   * - hold that still returns to ``FINE``
+     - below 1250
+     - 50 µs
+   * - trickle pulse
+     - 3, or 4e − 2 up to 30
+     - 120 ns to 1.2 µs
+
+The hold limit of 1250 cycles stands for the time within which the line stays
+within 1 % in ``HOLD``. It is a parameter of the sequencer (``HOLD_CYCLES``) and
+must be set from the datasheet's droop figure at 125 °C once the hold droop
+run exists.
+
+Verification
+------------
+
+``benches/logic_reset.sv`` asserts ``rst_n`` before any clock, checks every
+output bit during the reset without ``clk_div``, then for 20 cycles with it, and
+then for 400 cycles after the release, and prints ``reset_unknowns``, the
+number of output bits that were ever x or z.
+
+``benches/logic_sequencer.sv`` closes the logic in Icarus around an ideal loop
+(bands of 2.1 %, a trickle step of 0.16 count a cycle, capture from half a line
+period slow to one and a half fast, ``phase_ok`` within 120 ps) and runs cold
+starts, a failed search, stuck references in ``LOCKED`` and ``ACQUIRE``, a
+phase jump, holds with the line drifted 40 % fast and 10 % slow, a long hold,
+a write of C, the band override and the read-back.
+
+The ``logic`` bench (``benches/logic.tcl``) runs both, and then the cases below
+on the behavioural model ``arete_tick_model`` closed by ``arete_tick_control``
+through ``benches/closed_model.tcl``. Each case sets the model's band
+frequencies itself, and counts a failure when its end state, flags or time bound
+is missed. Cases that act after lock take their event time from a cold start
+with the same parameters. The bench prints ``failures``, ``cases`` and
+``reset_unknowns``, and the Icarus counts as ``sequencer_cases`` and
+``sequencer_failures``, which are included in ``failures``.
+
+.. list-table:: Cases on the model
+   :header-rows: 1
+
+   * - Case
+     - Set-up
+     - Expected end
+   * - ``cold_n31_slow10``, ``_slow30``, ``_fast5`` and the same at N = 28
+     - band 4 10 % and 30 % slow and 5 % fast, bands 15 % apart
+     - ``LOCKED`` within 40 µs of the reset release
+   * - ``search_62``, ``search_66``
+     - the final band reads 62.3 and 66.3 counts, its neighbours outside
+       61 to 67
+     - ``LOCKED`` within 40 µs
+   * - ``search_fails``
+     - every band at least 15 % slow
+     - ``FAILED`` within 15 µs, output on the reference
+   * - ``stuck_high_locked``, ``stuck_low_locked``
+     - reference stops 1 µs after lock
+     - ``HOLD`` within 1 µs straight from ``LOCKED``, ``ref_lost``,
+       ``clk_div`` running
+   * - ``stuck_high_acquire``, ``stuck_low_acquire``
+     - reference stops 40 ns after the entry to ``ACQUIRE`` (before the
+       realign), and 1 µs after it
+     - ``HOLD`` within 1 µs, no ``LOCKED`` after the stop, no realign after
+       the early stop, ``clk_div`` running
+   * - ``return_slow10``, ``return_fast40``
+     - 4 µs hold, V_ctrl pulled until the line is 10 % slow or 40 % fast
+     - ``LOCKED`` within 40 µs of the return
+   * - ``phase_jump``
+     - reference edges 10 ns earlier, 1 µs after lock
+     - ``ACQUIRE``, then ``LOCKED`` within 5 µs of the jump
+   * - ``write_c``
+     - C = 4 written 1 µs after lock
+     - ``SEARCH``, then ``LOCKED`` with C = 4 within 40 µs
+   * - ``band_override``
+     - override to band 5 written during ``REGULATE``
+     - ``LOCKED`` in band 5 within 40 µs
