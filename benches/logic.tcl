@@ -83,9 +83,9 @@ set stop_cold 42e-6
 # expected end of each case and its bound
 set plan {}
 foreach n {31 28} {
-    foreach {label ratio} {slow10 0.90 slow30 0.70 fast5 1.05} {
+    foreach {label ratio step} {slow10 0.90 0.10 slow30 0.70 0.143 fast5 1.05 0.05} {
         lappend plan [dict create name cold_n${n}_$label n $n \
-            params [bands [line_for $n $ratio] 0.15] stop $stop_cold until_locked 1 \
+            params [bands [line_for $n $ratio] $step] stop $stop_cold until_locked 1 \
             expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40}]
     }
 }

@@ -315,7 +315,8 @@ with the same parameters. The bench prints ``failures``, ``cases`` and
      - Set-up
      - Expected end
    * - ``cold_n31_slow10``, ``_slow30``, ``_fast5`` and the same at N = 28
-     - band 4 10 % and 30 % slow and 5 % fast, bands 15 % apart
+     - band 4 10 % and 30 % slow and 5 % fast, bands 10 %, 14.3 % and 5 %
+       apart so that one band lies within the search window
      - ``LOCKED`` within 40 µs of the reset release
    * - ``search_62``, ``search_66``
      - the final band reads 62.3 and 66.3 counts, its neighbours outside
