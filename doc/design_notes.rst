@@ -300,3 +300,30 @@ pattern that repeats every reference period tilts that line, and with two
 reference periods of a 2 ps modulation the first sideband read 1.4 dB low. The
 slope is now fitted for each edge position within the reference period and
 pooled.
+
+Control logic
+-------------
+
+The first ``FINE`` took one reading every 64 reference cycles and trimmed on
+every reading that was not 65. Around the ideal loop in Icarus it ended by
+time-out in about half of the cold starts. Two consecutive readings of 65 need
+the line within 64.5 to 65.5 counts, because their sum is the count over 128
+reference cycles, and a pulse on each reading of 64 or 66, which the gate's own
+quantisation gives at random near that range, pushed the line out again. The
+reading is now made at every toggle of the gate bit over the last 64 reference
+cycles, a reading one count off is trimmed only when the previous one agrees,
+and the search ends on whichever of its two last bands lies nearer 65. Over 160
+cold starts with bands 2.1 % apart and trickle steps from 0.11 to 0.38 count a
+cycle, 158 locked and 156 without a return to ``SEARCH``.
+
+The sequencer first assigned each output twice in a cycle, once to clear it on
+leaving a state and once to set it on entering the next. Synthesis keeps the
+last assignment, but Icarus applies both, and ``inj_en`` showed a zero-width
+low pulse on the entry to ``LOCKED`` that the testbench took as a falling
+edge. ``d_cosim`` would have passed it to the model. The sequencer now computes
+every next value in one combinational block and registers each output once.
+
+A stand-in loop written in Verilog and run in a second ``d_cosim`` instance
+stopped ngspice with "This VVP simulation has already run and can not be
+reused": one process can host one Icarus simulation. The control subcircuit
+takes that instance, so the model closed around it must not use Icarus.
