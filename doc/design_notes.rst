@@ -305,16 +305,18 @@ Control logic
 -------------
 
 The first ``FINE`` took one reading every 64 reference cycles and trimmed on
-every reading that was not 65. Around the ideal loop in Icarus it ended by
-time-out in about half of the cold starts. Two consecutive readings of 65 need
+every reading that was not 65. Around the ideal loop of the sequencer bench
+it ended by time-out in three of its five cold starts. Two consecutive readings of 65 need
 the line within 64.5 to 65.5 counts, because their sum is the count over 128
 reference cycles, and a pulse on each reading of 64 or 66, which the gate's own
 quantisation gives at random near that range, pushed the line out again. The
 reading is now made at every toggle of the gate bit over the last 64 reference
 cycles, a reading one count off is trimmed only when the previous one agrees,
-and the search ends on whichever of its two last bands lies nearer 65. Over 160
-cold starts with bands 2.1 % apart and trickle steps from 0.11 to 0.38 count a
-cycle, 158 locked and 156 without a return to ``SEARCH``.
+and the search ends on whichever of its two last bands lies nearer 65. A sweep
+of 160 cold starts in the same loop, run once outside the bench with bands
+2.1 % apart, the line from 7 % slow to 7 % fast and trickle steps from 0.11 to
+0.38 count a cycle, locked 158 times, 156 of them without a return to
+``SEARCH``. The two misses were at the smallest step.
 
 The sequencer first assigned each output twice in a cycle, once to clear it on
 leaving a state and once to set it on entering the next. Synthesis keeps the
