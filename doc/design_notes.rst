@@ -314,7 +314,7 @@ reading is now made at every toggle of the gate bit over the last 64 reference
 cycles, a reading one count off is trimmed only when the previous one agrees,
 and the search ends on whichever of its two last bands lies nearer 65. A sweep
 of 160 cold starts in the same loop, run once outside the bench with bands
-2.1 % apart, the line from 7 % slow to 7 % fast and trickle steps from 0.11 to
+2.1 % apart, the line from 7 % slow to 6.7 % fast and trickle steps from 0.11 to
 0.38 count a cycle, locked 158 times, 156 of them without a return to
 ``SEARCH``. The two misses were at the smallest step.
 
