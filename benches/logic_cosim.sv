@@ -4,7 +4,7 @@ module logic_cosim (
     input  logic       clk_div_in,
     input  logic       ref_in_in,
     input  logic       phase_ok,
-    input  logic       rst_n,
+    input  logic       rst_n_in,
     input  logic       cfg_write_in,
     input  logic [1:0] cfg_addr,
     input  logic [7:0] cfg_wdata,
@@ -26,12 +26,18 @@ module logic_cosim (
     logic clk_div;
     logic ref_in;
     logic cfg_write;
+    logic rst_n;
 
     // Icarus cannot take back an event of a rejected analog step, so an edge
     // can arrive twice a few ps apart. The 5 ps inertial delay swallows the repeat.
     assign #0.005 clk_div = clk_div_in;
     assign #0.005 ref_in = ref_in_in;
     assign #0.005 cfg_write = cfg_write_in;
+
+    // A reset that is low from the start gives no edge, and with no clk_div
+    // before the regulator is up the flops would stay unknown. The delay turns
+    // the start into an edge from x.
+    assign #0.005 rst_n = rst_n_in;
 
     arete_tick_control control (
         .clk_div(clk_div),

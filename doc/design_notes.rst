@@ -329,3 +329,10 @@ A stand-in loop written in Verilog and run in a second ``d_cosim`` instance
 stopped ngspice with "This VVP simulation has already run and can not be
 reused": one process can host one Icarus simulation. The control subcircuit
 takes that instance, so the model closed around it must not use Icarus.
+
+In the first closed deck the sequencer left ``REGULATE`` on the first edge of
+``clk_div`` and searched from band 0. ``rst_n`` was low from time zero, so the
+asynchronous reset saw no falling edge, and no ``clk_div`` came before the
+regulator was up, so every flop stayed unknown until the first clock. The
+``d_cosim`` wrapper now passes ``rst_n`` through a 5 ps delay, which starts it
+from x and gives the edge. Silicon resets on the level.

@@ -99,7 +99,9 @@ input bridges switch at 0.9 V with 1 ps delay, the logic answers 100 ps after an
 input edge, and each output is a 0 to ``vdd`` source with 100 ps edges behind
 2 kΩ. The wrapper filters ``clk_div``, ``ref_in`` and ``cfg_write`` with a 5 ps
 inertial delay, because Icarus cannot take back an event of a rejected analog
-step and would otherwise see a repeated edge.
+step and would otherwise see a repeated edge. It delays ``rst_n`` by the same
+5 ps, so that a reset held low from time zero still reaches the flops before
+the first ``clk_div`` edge.
 
 Note that one ngspice process can host one ``ivlng`` instance only, so the
 model closed around this subcircuit must not use ``d_cosim`` with Icarus itself.
