@@ -144,7 +144,100 @@ proc closed::pwl_lines {name node points} {
     return [join $lines \n]
 }
 
-# case: name, stop, and optional n, writes, reference, inject, until_locked, locked_after
+# smooth step of a B-source expression, 0 below at and 1 one width above it
+proc closed::step {expression at width} {
+    return "min(max(($expression - $at) / $width, 0), 1)"
+}
+
+# Events after a trigger (lock, or the entry to ACQUIRE) are made in the deck
+# from the node since, which holds the microseconds since the trigger.
+proc closed::triggered {case} {
+    variable vdd
+    set after [dict get $case after]
+    set half [expr {0.5 * $vdd}]
+    set lines {}
+    switch -- [dict get $case trigger] {
+        lock {
+            set condition "v(locked) > $half"
+        }
+        acquire {
+            set condition "v(state2) < $half && v(state1) > $half && v(state0) > $half"
+        }
+        default {
+            error "triggered: unknown trigger \"[dict get $case trigger]\""
+        }
+    }
+    lappend lines "* microseconds since the trigger"
+    lappend lines "bsince 0 since i = ($condition) || v(since) > 1e-4 ? 1e-6 : 0"
+    lappend lines "csince since 0 1p"
+    lappend lines "rsince since 0 1e12"
+
+    # reference, one level expression for each interval between events
+    set events {}
+    if {[dict exists $after reference]} {
+        set events [lsort -real -index 0 [dict get $after reference]]
+    }
+    set shifted 0
+    foreach event $events {
+        if {[lindex $event 1] eq "shift"} {
+            set shifted [lindex $event 2]
+            set jump_at [expr {[lindex $event 0] * 1e6}]
+        }
+    }
+    if {$shifted != 0} {
+        # the shifted copy is taken over while both copies are low, so no runt is made
+        lappend lines "bjump 0 jump i = (v(since) > $jump_at && v(ref_source) < $half\
+            && v(ref_shifted) < $half) || v(jump) > 0.5 ? 1e-3 : 0"
+        lappend lines "cjump jump 0 1p"
+        lappend lines "rjump jump 0 1e12"
+        set running "(v(ref_source) * (1 - [step v(jump) 0.5 0.01]) + v(ref_shifted) * [step v(jump) 0.5 0.01])"
+    } else {
+        set running "v(ref_source)"
+    }
+    set terms {}
+    set from -1.0
+    set mode run
+    foreach event [concat $events [list [list 1e3 run]]] {
+        set to [expr {[lindex $event 0] * 1e6}]
+        switch -- $mode {
+            run - shift {
+                set level $running
+            }
+            high {
+                set level $vdd
+            }
+            low {
+                set level 0
+            }
+            default {
+                error "triggered: unknown event \"$mode\""
+            }
+        }
+        set window "([step v(since) $from 2e-4] - [step v(since) $to 2e-4])"
+        lappend terms "$window * $level"
+        set from $to
+        set mode [lindex $event 1]
+    }
+    lappend lines "* reference after the trigger"
+    lappend lines "bref ref_gated 0 v = [join $terms " + "]"
+
+    if {[dict exists $after write]} {
+        lassign [dict get $after write] at data
+        lappend lines "* CTRL write after the trigger"
+        lappend lines "bcfg_write cfg_write 0 v = $vdd * [step v(since) [expr {$at * 1e6}] 2e-4]"
+    }
+    if {[dict exists $after inject]} {
+        lassign [dict get $after inject] from to current
+        set from [expr {$from * 1e6}]
+        set to [expr {$to * 1e6}]
+        lappend lines "* current into the loop capacitor, standing in for a drift"
+        lappend lines "binject 0 xmodel.vctrl i = $current * ([step v(since) $from 0.01]\
+            - [step v(since) $to 0.01])"
+    }
+    return [list [join $lines \n] $shifted]
+}
+
+# case: name, stop, and optional n, writes, reference, until_locked, trigger and after
 proc closed::deck {case params osdi table} {
     variable root
     variable model_dir
@@ -159,12 +252,29 @@ proc closed::deck {case params osdi table} {
     if {[dict exists $case writes]} {
         set writes [dict get $case writes]
     }
+    set late_data {}
+    set trigger [dict exists $case trigger]
+    set after {}
+    if {$trigger} {
+        set after [dict get $case after]
+        if {[dict exists $after write]} {
+            set late_data [lindex [dict get $after write] 1]
+            if {[llength $writes]} {
+                error "deck: case $name has writes both from the start and after the trigger"
+            }
+        }
+    }
     if {[dict exists $case n]} {
         set n [dict get $case n]
         if {$n < 28 || $n > 31} {
             error "deck: N = $n is outside 28 to 31"
         }
-        lappend writes [list [expr {$release + 0.3e-6}] [expr {$n - 28}]]
+        if {$n != 31} {
+            if {$late_data ne {}} {
+                error "deck: case $name sets N and writes after the trigger"
+            }
+            lappend writes [list [expr {$release + 0.3e-6}] [expr {$n - 28}]]
+        }
     }
     set events {}
     if {[dict exists $case reference]} {
@@ -186,11 +296,28 @@ proc closed::deck {case params osdi table} {
     lappend lines "vrst_n rst_n 0 pwl(0 0 $release 0 [expr {$release + 1e-9}] $vdd)"
     lappend lines "vcfg_addr1 cfg_addr1 0 0"
     lappend lines "vcfg_addr0 cfg_addr0 0 0"
-    lappend lines [write_sources $writes]
+    if {$late_data ne {}} {
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            lappend lines "vcfg_wdata$bit cfg_wdata$bit 0 [expr {(($late_data >> $bit) & 1) * $vdd}]"
+        }
+    } else {
+        lappend lines [write_sources $writes]
+    }
     lappend lines ""
     lappend lines "* reference through a 50 ohm source"
     lappend lines [pwl_lines ref_source ref_source [reference_points $stop $events]]
-    lappend lines "rref ref_source ref_in 50"
+    set shifted 0
+    if {$trigger} {
+        lassign [triggered $case] text shifted
+        if {$shifted != 0} {
+            set shift_events [concat $events [list [list 0 shift $shifted]]]
+            lappend lines [pwl_lines ref_shifted ref_shifted [reference_points $stop $shift_events]]
+        }
+        lappend lines $text
+        lappend lines "rref ref_gated ref_in 50"
+    } else {
+        lappend lines "rref ref_source ref_in 50"
+    }
     lappend lines ""
     lappend lines $instance
     lappend lines "xcontrol clk_div ref_in phase_ok rst_n cfg_write cfg_addr1 cfg_addr0\
@@ -198,23 +325,24 @@ proc closed::deck {case params osdi table} {
         ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost\
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
-    if {[dict exists $case inject]} {
-        lassign [dict get $case inject] from to current
-        lappend lines ""
-        lappend lines "* current into the loop capacitor, standing in for a drift"
-        lappend lines "iinject 0 xmodel.vctrl pwl(0 0 $from 0 [expr {$from + 10e-9}] $current\
-            $to $current [expr {$to + 10e-9}] 0)"
-    }
-    set after {}
+
+    # end of the run: lock, lock after a time since the trigger, or a time since the trigger
+    set stops {}
+    set saved [concat $outputs clk_div]
     if {[dict exists $case until_locked] && [dict get $case until_locked]} {
-        set after 0
+        lappend stops "v(locked) > [expr {0.5 * $vdd}]"
     }
-    if {[dict exists $case locked_after]} {
-        set after [dict get $case locked_after]
-    }
-    if {$after ne {}} {
-        lappend lines "bwatch lock_watch 0 v = v(locked) * u(time - $after)"
-        lappend lines "rlock_watch lock_watch 0 1meg"
+    if {$trigger} {
+        lappend saved since
+        if {[dict exists $after relock]} {
+            lappend lines "bwatch lock_watch 0 v = v(locked) * [step v(since) [expr {[dict get $after relock] * 1e6}] 2e-4]"
+            lappend lines "rlock_watch lock_watch 0 1meg"
+            lappend saved lock_watch
+            lappend stops "v(lock_watch) > [expr {0.5 * $vdd}]"
+        }
+        if {[dict exists $after end]} {
+            lappend stops "v(since) > [expr {[dict get $after end] * 1e6}]"
+        }
     }
     lappend lines ""
     lappend lines ".control"
@@ -222,20 +350,19 @@ proc closed::deck {case params osdi table} {
         lappend lines "pre_osdi $file"
     }
     lappend lines "set num_threads=1"
-    if {$after ne {}} {
-        lappend lines "save [join $outputs { }] clk_div lock_watch"
-        lappend lines "stop when v(lock_watch) > [expr {0.5 * $vdd}]"
-    } else {
-        lappend lines "save [join $outputs { }] clk_div"
+    lappend lines "save [join $saved { }]"
+    foreach condition $stops {
+        lappend lines "stop when $condition"
     }
     lappend lines "tran $sample $stop"
     lappend lines "meas tran clk_div_last when v(clk_div)=[expr {0.5 * $vdd}] rise=last"
     lappend lines "let stopped_at = time\[length(time) - 1\]"
     lappend lines "print stopped_at"
-    lappend lines "linearize [join $outputs { }]"
+    set written [expr {$trigger ? [concat $outputs since] : $outputs}]
+    lappend lines "linearize [join $written { }]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
-    lappend lines "wrdata $table [join $outputs { }]"
+    lappend lines "wrdata $table [join $written { }]"
     lappend lines "quit"
     lappend lines ".endc"
     lappend lines ".end"
@@ -320,6 +447,30 @@ proc closed::reduce {table {returned {}}} {
     return $result
 }
 
+# samples up to the end of the run
+proc closed::truncate {table stop} {
+    set times [measure::column $table time]
+    set last [expr {[llength $times] - 1}]
+    while {$last > 0 && [lindex $times $last] > $stop} {
+        incr last -1
+    }
+    set kept {}
+    dict for {name values} $table {
+        dict set kept $name [lrange $values 0 $last]
+    }
+    return $kept
+}
+
+# time of the trigger, from the microseconds counted since it
+proc closed::trigger_time {table} {
+    set times [measure::column $table time]
+    set since [measure::column $table since]
+    if {[lindex $since end] < 1e-3} {
+        return {}
+    }
+    return [expr {[lindex $times end] - [lindex $since end] * 1e-6}]
+}
+
 # runs one case; returns the reduced results and cpu_s
 proc closed::run {case params work} {
     set osdi [setup $work]
@@ -348,21 +499,31 @@ proc closed::run {case params work} {
         error "run: no cpu time for case $name"
     }
 
-    set returned {}
-    if {[dict exists $case returned]} {
-        set returned [dict get $case returned]
-    }
-    set result [reduce [measure::read_table $table] $returned]
-    dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
-
-    # last clk_div edge, zero when the clock never ran
+    # the samples after a stop are not simulated
     set channel [open $log r]
     set text [read $channel]
     close $channel
     if {![regexp -line {^stopped_at\s*=\s*(\S+)} $text -> stopped]} {
         error "run: case $name printed no end time (log in $log)"
     }
+    set samples [truncate [measure::read_table $table] $stopped]
+
+    set event {}
+    set returned {}
+    if {[dict exists $case trigger]} {
+        set event [trigger_time $samples]
+        if {$event ne {} && [dict exists $case after returned]} {
+            set returned [expr {$event + [dict get $case after returned]}]
+        }
+    } elseif {[dict exists $case returned]} {
+        set returned [dict get $case returned]
+    }
+    set result [reduce $samples $returned]
+    dict set result event $event
+    dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
     dict set result stopped_at $stopped
+
+    # last clk_div edge, zero when the clock never ran
     if {[regexp -line {^clk_div_last\s*=\s*(\S+)} $text -> last] && [string is double -strict $last]} {
         dict set result clk_div_last $last
     } else {

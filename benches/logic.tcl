@@ -102,75 +102,44 @@ lappend plan [dict create name search_66 n 31 \
 lappend plan [dict create name search_fails n 31 params [bands [line_for 31 0.75] 0.02] stop 20e-6 \
     expect {state FAILED locked 0 search_failed 1 sel_line 0 reach {FAILED 15e-6}}]
 
-# events after lock, timed from a cold start with the same parameters
-lappend plan [dict create name stuck_high_locked n 31 params $nominal after lock at 1e-6 \
-    reference {{0 high}} stop 2e-6 \
+# Events after lock or after the entry to ACQUIRE are timed in the deck from
+# that trigger. These cases start the regulator in 0.5 us to save run time.
+set quick [dict merge $nominal {treg 0.5e-6}]
+set wide_quick [dict merge $wide {treg 0.5e-6}]
+lappend plan [dict create name stuck_high_locked n 31 params $quick trigger lock at 1e-6 \
+    after {reference {{1e-6 high}} end 3e-6} stop 60e-6 \
     expect {state HOLD ref_lost 1 sel_line 1 locked 0 direct {LOCKED HOLD} reach {HOLD 1e-6} alive 1}]
-lappend plan [dict create name stuck_low_locked n 31 params $nominal after lock at 1e-6 \
-    reference {{0 low}} stop 2e-6 \
+lappend plan [dict create name stuck_low_locked n 31 params $quick trigger lock at 1e-6 \
+    after {reference {{1e-6 low}} end 3e-6} stop 60e-6 \
     expect {state HOLD ref_lost 1 sel_line 1 locked 0 direct {LOCKED HOLD} reach {HOLD 1e-6} alive 1}]
-lappend plan [dict create name stuck_high_acquire n 31 params $nominal after acquire at 40e-9 \
-    reference {{0 high}} stop 2e-6 \
+lappend plan [dict create name stuck_high_acquire n 31 params $quick trigger acquire at 40e-9 \
+    after {reference {{40e-9 high}} end 2e-6} stop 60e-6 \
     expect {state HOLD ref_lost 1 sel_line 1 locked 0 reach {HOLD 1e-6} no_realign 1 never LOCKED alive 1}]
-lappend plan [dict create name stuck_low_acquire n 31 params $nominal after acquire at 1e-6 \
-    reference {{0 low}} stop 2e-6 \
+lappend plan [dict create name stuck_low_acquire n 31 params $quick trigger acquire at 1e-6 \
+    after {reference {{1e-6 low}} end 3e-6} stop 60e-6 \
     expect {state HOLD ref_lost 1 sel_line 1 locked 0 reach {HOLD 1e-6} never LOCKED alive 1}]
 
-# reference back after a 4 us hold in which the control voltage was pulled
-# 10 % slow and 40 % fast
-lappend plan [dict create name return_slow10 n 31 params $wide after lock at 1e-6 \
-    reference {{0 low} {4e-6 run}} inject {0.5e-6 3.5e-6 -0.238e-6} returned 4e-6 stop 46e-6 \
-    expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
-lappend plan [dict create name return_fast40 n 31 params $wide after lock at 1e-6 \
-    reference {{0 low} {4e-6 run}} inject {0.5e-6 3.5e-6 0.610e-6} returned 4e-6 stop 46e-6 \
-    expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
+# reference back after a 4 us hold in which a current into the loop capacitor
+# moved the line 10 % slow or 40 % fast
+lappend plan [dict create name return_slow10 n 31 params $wide_quick trigger lock at 1e-6 \
+    after {reference {{1e-6 low} {5e-6 run}} inject {1.5e-6 4.5e-6 -0.237e-6} returned 5e-6 relock 5.5e-6} \
+    stop 90e-6 expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
+lappend plan [dict create name return_fast40 n 31 params $wide_quick trigger lock at 1e-6 \
+    after {reference {{1e-6 low} {5e-6 run}} inject {1.5e-6 4.5e-6 0.610e-6} returned 5e-6 relock 5.5e-6} \
+    stop 90e-6 expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
 
 # a reference phase jump that puts its edge before the window
-lappend plan [dict create name phase_jump n 31 params $nominal after lock at 1e-6 \
-    reference {{0 shift -10e-9}} returned 0 locked_after 1e-6 stop 8e-6 \
+lappend plan [dict create name phase_jump n 31 params $quick trigger lock at 1e-6 \
+    after {reference {{1e-6 shift -10e-9}} returned 1e-6 relock 2e-6 end 8e-6} stop 60e-6 \
     expect {state LOCKED locked 1 seen ACQUIRE relock_us 5}]
 
-# a new C while locked, then the band override
-lappend plan [dict create name write_c n 31 params $nominal after lock at 1e-6 \
-    writes {{0 0x00}} returned 0 locked_after 1e-6 stop 42e-6 \
+# a new C while locked, then the band override from the start
+lappend plan [dict create name write_c n 31 params $quick trigger lock at 1e-6 \
+    after {write {1e-6 0x00} returned 1e-6 relock 2e-6} stop 80e-6 \
     expect {state LOCKED locked 1 code 0 seen SEARCH relock_us 40}]
 lappend plan [dict create name band_override n 31 params $nominal \
     writes {{0.6e-6 0x2f}} stop $stop_cold until_locked 1 \
     expect {state LOCKED locked 1 band 5 lock_us 40}]
-
-# lock and ACQUIRE times of a cold start, once for each parameter set
-set timings {}
-proc timing {n params} {
-    global timings work cpu
-    set key [list $n $params]
-    if {![dict exists $timings $key]} {
-        set name base_[dict size $timings]
-        set result [closed::run [dict create name $name n $n stop 42e-6 until_locked 1] $params $work]
-        set cpu [expr {$cpu + [dict get $result cpu_s]}]
-        if {[dict get $result lock_us] < 0} {
-            dict set timings $key {}
-            return {}
-        }
-        set acquire {}
-        foreach state [dict get $result states] t [dict get $result entries] {
-            if {$state eq "ACQUIRE"} {
-                set acquire $t
-            }
-        }
-        dict set timings $key [list [expr {$closed::release + [dict get $result lock_us] * 1e-6}] $acquire]
-    }
-    return [dict get $timings $key]
-}
-
-# times in a case are relative to its event
-proc shifted {list offset} {
-    set out {}
-    foreach item $list {
-        lset item 0 [expr {[lindex $item 0] + $offset}]
-        lappend out $item
-    }
-    return $out
-}
 
 proc check {name expect result event} {
     set missed {}
@@ -246,42 +215,25 @@ proc check {name expect result event} {
     return $missed
 }
 
+# cases named on the command line, or all
 foreach case $plan {
     set name [dict get $case name]
+    if {[llength $argv] && $name ni $argv} {
+        continue
+    }
     incr cases
     set status [catch {
+        set result [closed::run $case [dict get $case params] $work]
+        set cpu [expr {$cpu + [dict get $result cpu_s]}]
         set event 0.0
-        set params [dict get $case params]
-        if {[dict exists $case after]} {
-            set times [timing [dict get $case n] $params]
-            if {$times eq {}} {
-                fail $name "the cold start that times its event did not lock"
+        if {[dict exists $case trigger]} {
+            if {[dict get $result event] eq {}} {
+                fail $name "its trigger ([dict get $case trigger]) never came, states\
+                    [join [dict get $result states] { }]"
                 continue
             }
-            lassign $times lock acquire
-            set base [expr {[dict get $case after] eq "lock" ? $lock : $acquire}]
-            set event [expr {$base + [dict get $case at]}]
-            foreach key {reference writes} {
-                if {[dict exists $case $key]} {
-                    dict set case $key [shifted [dict get $case $key] $event]
-                }
-            }
-            if {[dict exists $case inject]} {
-                lassign [dict get $case inject] from to current
-                dict set case inject [list [expr {$from + $event}] [expr {$to + $event}] $current]
-            }
-            foreach key {returned} {
-                if {[dict exists $case $key]} {
-                    dict set case $key [expr {[dict get $case $key] + $event}]
-                }
-            }
-            if {[dict exists $case locked_after]} {
-                dict set case locked_after [expr {[dict get $case locked_after] + $event}]
-            }
-            dict set case stop [expr {[dict get $case stop] + $event}]
+            set event [expr {[dict get $result event] + [dict get $case at]}]
         }
-        set result [closed::run $case $params $work]
-        set cpu [expr {$cpu + [dict get $result cpu_s]}]
         set missed [check $name [dict get $case expect] $result $event]
     } message]
     if {$status == 4} {

@@ -10,7 +10,7 @@ cphase_ok phase_ok vss 2f
 crst_n rst_n vss 2f
 ccfg_write cfg_write vss 2f
 
-* bridges in
+* bridges in, with no unknown band: an x between two levels is a clock edge to the logic
 ain [%vd(clk_div vss) %vd(ref_in vss) %vd(phase_ok vss) %vd(rst_n vss) %vd(cfg_write vss)
 + %vd(cfg_addr1 vss) %vd(cfg_addr0 vss)
 + %vd(cfg_wdata7 vss) %vd(cfg_wdata6 vss) %vd(cfg_wdata5 vss) %vd(cfg_wdata4 vss)
@@ -18,7 +18,7 @@ ain [%vd(clk_div vss) %vd(ref_in vss) %vd(phase_ok vss) %vd(rst_n vss) %vd(cfg_w
 + [clk_div_d ref_in_d phase_ok_d rst_n_d cfg_write_d cfg_addr1_d cfg_addr0_d
 + cfg_wdata7_d cfg_wdata6_d cfg_wdata5_d cfg_wdata4_d cfg_wdata3_d cfg_wdata2_d cfg_wdata1_d cfg_wdata0_d]
 + adc_control
-.model adc_control adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1e-12 fall_delay=1e-12)
+.model adc_control adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 
 * logic, compiled from rtl/ with the wrapper benches/logic_cosim.sv
 acore [clk_div_d ref_in_d phase_ok_d rst_n_d cfg_write_d cfg_addr1_d cfg_addr0_d

@@ -36,8 +36,13 @@ module arete_tick_control (
     logic [2:0] override_band;
     logic restart;
 
-    // the regulator is enabled in reset, before clk_div can run
-    assign ldo_en = 1'b1;
+    // The regulator is enabled in reset, before clk_div can run. A flop set by
+    // the reset, in place of a constant, so that a simulator reports the level.
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n)
+            ldo_en <= 1'b1;
+        else
+            ldo_en <= 1'b1;
 
     // reset, asserted at once and released on clk_div
     always_ff @(posedge clk_div or negedge rst_n)
