@@ -326,23 +326,30 @@ proc closed::deck {case params osdi table} {
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
 
-    # end of the run: lock, lock after a time since the trigger, or a time since the trigger
+    # End of the run: lock, lock after a time since the trigger, or a time since
+    # the trigger. A lock ends the run about 100 ns late, so that the samples
+    # show it.
     set stops {}
     set saved [concat $outputs clk_div]
+    set watch {}
     if {[dict exists $case until_locked] && [dict get $case until_locked]} {
-        lappend stops "v(locked) > [expr {0.5 * $vdd}]"
+        set watch "v(locked)"
     }
     if {$trigger} {
         lappend saved since
         if {[dict exists $after relock]} {
-            lappend lines "bwatch lock_watch 0 v = v(locked) * [step v(since) [expr {[dict get $after relock] * 1e6}] 2e-4]"
-            lappend lines "rlock_watch lock_watch 0 1meg"
-            lappend saved lock_watch
-            lappend stops "v(lock_watch) > [expr {0.5 * $vdd}]"
+            set watch "v(locked) * [step v(since) [expr {[dict get $after relock] * 1e6}] 2e-4]"
         }
         if {[dict exists $after end]} {
             lappend stops "v(since) > [expr {[dict get $after end] * 1e6}]"
         }
+    }
+    if {$watch ne {}} {
+        lappend lines "bwatch lock_watch 0 v = $watch"
+        lappend lines "rlock_watch lock_watch lock_late 100k"
+        lappend lines "clock_late lock_late 0 1p"
+        lappend saved lock_late
+        lappend stops "v(lock_late) > [expr {0.5 * $vdd}]"
     }
     lappend lines ""
     lappend lines ".control"
