@@ -146,7 +146,7 @@ proc closed::pwl_lines {name node points} {
 
 # smooth step of a B-source expression, 0 below at and 1 one width above it
 proc closed::step {expression at width} {
-    return "min(max(($expression - $at) / $width, 0), 1)"
+    return "min(max(($expression - ($at)) / $width, 0), 1)"
 }
 
 # Events after a trigger (lock, or the entry to ACQUIRE) are made in the deck

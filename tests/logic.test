@@ -117,4 +117,34 @@ test logic-4.2 {C outside 4 to 7 is refused} -body {
     message {closed::deck {name x stop 1e-6 n 32} {} {} x.txt}
 } -result {deck: N = 32 is outside 28 to 31}
 
+# end of the run and trigger
+test logic-5.1 {samples after the stop are dropped} -body {
+    set table [closed::truncate [states_table] 45e-6]
+    list [lindex [dict get $table time] end] [llength [dict get $table locked]]
+} -result {4.50000000e-05 10}
+
+test logic-5.2 {trigger time from the microseconds since it} -body {
+    set table [dict create time {0 1e-6 2e-6 3e-6} since {0 0 0.5 1.5}]
+    near [closed::trigger_time $table] 1.5e-6 1e-12
+} -result 1
+
+test logic-5.3 {no trigger} -body {
+    closed::trigger_time [dict create time {0 1e-6} since {0 0}]
+} -result {}
+
+test logic-5.4 {stuck high after the trigger holds the reference at vdd} -body {
+    lassign [closed::triggered {trigger lock after {reference {{1e-6 high} {3e-6 run}}}}] text shifted
+    list $shifted [regexp {\(min\(max\(\(v\(since\) - \(1\.0\)\) / 2e-4, 0\), 1\) - min\(max\(\(v\(since\) - \(3\.0\)\) / 2e-4, 0\), 1\)\) \* 1\.8} $text] \
+        [regexp {bsince 0 since i = \(v\(locked\) > 0\.9\)} $text]
+} -result {0 1 1}
+
+test logic-5.5 {a phase jump takes the shifted copy over} -body {
+    lassign [closed::triggered {trigger acquire after {reference {{1e-6 shift -10e-9}}}}] text shifted
+    list $shifted [regexp {bjump 0 jump i = \(v\(since\) > 1\.0+ } $text] [regexp {v\(state2\) < 0\.9} $text]
+} -result {-10e-9 1 1}
+
+test logic-5.6 {unknown trigger} -body {
+    message {closed::triggered {trigger sideways after {}}}
+} -result {triggered: unknown trigger "sideways"}
+
 cleanupTests
