@@ -303,12 +303,25 @@ a write of C, the band override and the read-back.
 
 The ``logic`` bench (``benches/logic.tcl``) runs both, and then the cases below
 on the behavioural model ``arete_tick_model`` closed by ``arete_tick_control``
-through ``benches/closed_model.tcl``. Each case sets the model's band
-frequencies itself, and counts a failure when its end state, flags or time bound
-is missed. Cases that act after lock take their event time from a cold start
-with the same parameters. The bench prints ``failures``, ``cases`` and
+through ``benches/closed_model.tcl``, one ngspice run a case. Each case sets the
+model's band frequencies itself, and counts a failure when its end state, flags
+or time bound is missed. A case that cannot run also counts as a failure, and
+the bench then exits non-zero. The bench prints ``failures``, ``cases`` and
 ``reset_unknowns``, and the Icarus counts as ``sequencer_cases`` and
-``sequencer_failures``, which are included in ``failures``.
+``sequencer_failures``, which are included in ``failures``. Named cases can be
+run alone (``tclsh benches/logic.tcl phase_jump``).
+
+Events after lock or after the entry to ``ACQUIRE`` are made inside the deck,
+because their time is not known before the run. A node ``since`` starts to
+integrate at the trigger (1 V a microsecond), and the reference, the register
+write and the drift current follow it through behavioural sources with
+0.2 ns edges. A phase jump switches to a shifted copy of the reference while
+both copies are low, so no runt is made. A run that waits for a lock ends
+100 ns after ``locked`` rises. The cases that act after a trigger start the
+regulator in 0.5 µs (``treg``) to save run time. The hold cases use a six times
+larger ``kt`` and ``cloop``, which leaves the loop gain and the trickle step as
+at the defaults and lets a current into the loop capacitor move the line by
+40 % within the control range.
 
 .. list-table:: Cases on the model
    :header-rows: 1
@@ -328,16 +341,17 @@ with the same parameters. The bench prints ``failures``, ``cases`` and
      - every band at least 15 % slow
      - ``FAILED`` within 15 µs, output on the reference
    * - ``stuck_high_locked``, ``stuck_low_locked``
-     - reference stops 1 µs after lock
+     - reference stops 1 µs after lock, run ends 2 µs later
      - ``HOLD`` within 1 µs straight from ``LOCKED``, ``ref_lost``,
-       ``clk_div`` running
+       ``sel_line``, ``clk_div`` running
    * - ``stuck_high_acquire``, ``stuck_low_acquire``
      - reference stops 40 ns after the entry to ``ACQUIRE`` (before the
        realign), and 1 µs after it
      - ``HOLD`` within 1 µs, no ``LOCKED`` after the stop, no realign after
        the early stop, ``clk_div`` running
    * - ``return_slow10``, ``return_fast40``
-     - 4 µs hold, V_ctrl pulled until the line is 10 % slow or 40 % fast
+     - reference stops 1 µs after lock and returns 4 µs later; from 0.5 to
+       3.5 µs into the hold a current moves the line 10 % slow or 40 % fast
      - ``LOCKED`` within 40 µs of the return
    * - ``phase_jump``
      - reference edges 10 ns earlier, 1 µs after lock
