@@ -258,6 +258,7 @@ foreach case $plan {
     } else {
         puts "case $name: pass, $summary"
     }
+    flush stdout
 }
 
 puts "sequencer_cases = $sequencer_cases"
