@@ -177,6 +177,11 @@ module logic_sequencer;
         start(1.05, 0.021);
         expect_state("cold 5 % fast", LOCKED, 40);
 
+        // the band above 64 is nearer 65 than the one below
+        start(0.9008, 0.15);
+        expect_state("search ends at 66", LOCKED, 40);
+        expect_true("search ends at 66 band", band == 3'd5);
+
         // no band reaches
         start(0.75, 0.021);
         expect_state("search fails", FAILED, 20);

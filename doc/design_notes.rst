@@ -336,3 +336,9 @@ asynchronous reset saw no falling edge, and no ``clk_div`` came before the
 regulator was up, so every flop stayed unknown until the first clock. The
 ``d_cosim`` wrapper now passes ``rst_n`` through a 5 ps delay, which starts it
 from x and gives the edge. Silicon resets on the level.
+
+Around the model, a search whose last trial was rejected at 66 counts ended in
+``FAILED``. The band choice compared the kept band with the rejection made one
+step earlier (75 counts), because the rejection of the same cycle was not yet
+in its register. The last reading is now passed to the choice directly, and the
+sequencer bench has a case with bands 15 % apart that ends on 66.

@@ -3,12 +3,9 @@
 + ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost
 + locked search_failed state2 state1 state0 vdd vss
 
-* input pins, a standard cell gate each
-cclk_div clk_div vss 3f
-cref_in ref_in vss 3f
-cphase_ok phase_ok vss 2f
-crst_n rst_n vss 2f
-ccfg_write cfg_write vss 2f
+* The inputs carry no pin capacitance. Behind the model's 100 ohm drivers a few fF
+* make sub-picosecond time constants that cost a quarter of the run time, and
+* the model's edges do not depend on them.
 
 * bridges in, with no unknown band: an x between two levels is a clock edge to the logic
 ain [%vd(clk_div vss) %vd(ref_in vss) %vd(phase_ok vss) %vd(rst_n vss) %vd(cfg_write vss)

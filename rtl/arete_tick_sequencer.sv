@@ -184,7 +184,7 @@ module arete_tick_sequencer #(
                         if (override) begin
                             finish_search(count);
                         end else if (base_pending) begin
-                            choose_band(3'd0, count);
+                            choose_band(3'd0, count, rejected, rejected_count);
                         end else begin
                             if (count <= TARGET_COUNT) begin
                                 kept_next = 1'b1;
@@ -199,9 +199,9 @@ module arete_tick_sequencer #(
                                 bit_index_next = bit_index - 2'd1;
                                 fresh_next = 2'd1;
                             end else if (count <= TARGET_COUNT) begin
-                                choose_band(kept_band, count);
+                                choose_band(kept_band, count, rejected, rejected_count);
                             end else if (kept) begin
-                                choose_band(kept_band, kept_count);
+                                choose_band(kept_band, kept_count, 1'b1, count);
                             end else begin
                                 base_pending_next = 1'b1;
                                 fresh_next = 2'd1;
@@ -376,11 +376,12 @@ module arete_tick_sequencer #(
     endtask
 
     // of the bands either side of a count of 64, take the one nearer 65
-    task automatic choose_band(input logic [2:0] slow_band, input logic [7:0] slow_count);
-        if (rejected && slow_band != 3'd7 && rejected_count <= COUNT_MAX
-                && (slow_count + rejected_count < 2 * FINE_COUNT || slow_count < COUNT_MIN)) begin
+    task automatic choose_band(input logic [2:0] slow_band, input logic [7:0] slow_count,
+                               input logic have_fast, input logic [7:0] fast_count);
+        if (have_fast && slow_band != 3'd7 && fast_count <= COUNT_MAX
+                && (slow_count + fast_count < 2 * FINE_COUNT || slow_count < COUNT_MIN)) begin
             band_next = slow_band + 3'd1;
-            finish_search(rejected_count);
+            finish_search(fast_count);
         end else begin
             band_next = slow_band;
             finish_search(slow_count);
