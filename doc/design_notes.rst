@@ -300,3 +300,45 @@ pattern that repeats every reference period tilts that line, and with two
 reference periods of a 2 ps modulation the first sideband read 1.4 dB low. The
 slope is now fitted for each edge position within the reference period and
 pooled.
+
+Control logic
+-------------
+
+The first ``FINE`` took one reading every 64 reference cycles and trimmed on
+every reading that was not 65. Around the ideal loop of the sequencer bench
+it ended by time-out in three of its five cold starts. Two consecutive readings of 65 need
+the line within 64.5 to 65.5 counts, because their sum is the count over 128
+reference cycles, and a pulse on each reading of 64 or 66, which the gate's own
+quantisation gives at random near that range, pushed the line out again. The
+reading is now made at every toggle of the gate bit over the last 64 reference
+cycles, a reading one count off is trimmed only when the previous one agrees,
+and the search ends on whichever of its two last bands lies nearer 65. A sweep
+of 160 cold starts in the same loop, run once outside the bench with bands
+2.1 % apart, the line from 7 % slow to 6.7 % fast and trickle steps from 0.11 to
+0.38 count a cycle, locked 158 times, 156 of them without a return to
+``SEARCH``. The two misses were at the smallest step.
+
+The sequencer first assigned each output twice in a cycle, once to clear it on
+leaving a state and once to set it on entering the next. Synthesis keeps the
+last assignment, but Icarus applies both, and ``inj_en`` showed a zero-width
+low pulse on the entry to ``LOCKED`` that the testbench took as a falling
+edge. ``d_cosim`` would have passed it to the model. The sequencer now computes
+every next value in one combinational block and registers each output once.
+
+A stand-in loop written in Verilog and run in a second ``d_cosim`` instance
+stopped ngspice with "This VVP simulation has already run and can not be
+reused": one process can host one Icarus simulation. The control subcircuit
+takes that instance, so the model closed around it must not use Icarus.
+
+In the first closed deck the sequencer left ``REGULATE`` on the first edge of
+``clk_div`` and searched from band 0. ``rst_n`` was low from time zero, so the
+asynchronous reset saw no falling edge, and no ``clk_div`` came before the
+regulator was up, so every flop stayed unknown until the first clock. The
+``d_cosim`` wrapper now passes ``rst_n`` through a 5 ps delay, which starts it
+from x and gives the edge. Silicon resets on the level.
+
+Around the model, a search whose last trial was rejected at 66 counts ended in
+``FAILED``. The band choice compared the kept band with the rejection made one
+step earlier (75 counts), because the rejection of the same cycle was not yet
+in its register. The last reading is now passed to the choice directly, and the
+sequencer bench has a case with bands 15 % apart that ends on 66.
