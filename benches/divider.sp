@@ -33,7 +33,7 @@ rref refs ref 200
 
 * divider under test
 xpre tap mc hold pout vddiv 0 prescaler
-xcnt pout c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vddiv 0 counter
+xcnt pout c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vddiv 0 counter
 
 * sel load, the real delay line running on its own at mid control
 vctl vctl 0 0.8
@@ -96,10 +96,6 @@ while k lt 4
   let inside = (later gt tfall1) * (later le tfall2)
   let counted = rising * (rising gt 0) * inside
   let ncount[k] = mean(counted)*length(counted)
-  if k eq 3
-    meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel2
-    let timeout_ns = (tout - tsel2)*1e9
-  end
   let k = k + 1
 end
 let n_c4 = ncount[0]
@@ -110,10 +106,23 @@ echo "n_c4 = $&n_c4"
 echo "n_c5 = $&n_c5"
 echo "n_c6 = $&n_c6"
 echo "n_c7 = $&n_c7"
+
+* timeout, c = 7, with the line stand-in stopped after the fb fall that opens the first window
+* The line is held by the mux while it waits for the reference, so no fb edge comes until the timeout.
+let vline_level = v(vline)[0]
+alter @vclk[pulse] = [ 0 $&vline_level 0.5n 60p 60p 0.44n 1n 33 ]
+reset
+tran 50p 50n
+meas tran tsel when v(sel)=0.9 rise=2
+meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel
+let timeout_ns = (tout - tsel)*1e9
+let timeout_periods = timeout_ns*0.775
 echo "timeout_ns = $&timeout_ns"
+echo "timeout_periods = $&timeout_periods"
 
 * power at 775 mhz over one counter cycle, c = 7
 alterparam per=1.2903n
+alter @vclk[pulse] = [ 0 $&vline_level 0.5n 60p 60p 0.5851n 1.2903n ]
 reset
 tran 50p 135n
 meas tran ta when v(sel)=0.9 rise=3

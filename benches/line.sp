@@ -1,25 +1,5 @@
 delay line tuning bench
 
-* level-restoring input of a 1.8 V block, standing in for the prescaler and counter until they are cells
-.subckt level_standin in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends level_standin
-
-* The clock switch and detector are stood in by copies of their input stages. Their kit flip-flops
-* would make the bench two to three times slower and do not change the figures.
-.subckt switch_input in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp2 out2 out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn2 out2 out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends switch_input
-
-.subckt detector_input in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-.ends detector_input
-
 xdut ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
 
 * supplies
@@ -43,12 +23,9 @@ rb1 b1src band1 1k
 vb0 b0src 0 0
 rb0 b0src band0 1k
 
-* next stages: counter on fb, prescaler and clock switch on tap, detector on ref_pd and fb_pd
-xlfb fb lfb vdd 0 level_standin
-xlpre tap lpre vdd 0 level_standin
-xlsw tap lsw vdd 0 switch_input
-xlrpd ref_pd lrpd vdd 0 detector_input
-xlfpd fb_pd lfpd vdd 0 detector_input
+* next stages: clock switch on fb, prescaler and counter on tap, detector on ref_pd and fb_pd
+.include benches/line_loads.spice
+xloads fb tap ref_pd fb_pd vdd 0 delay_line_loads
 
 * start the ring away from its metastable point
 .ic v(xdut.mux)=0
@@ -121,6 +98,18 @@ meas tran tslow trig v(fb) val=0.8 td=6n rise=1 targ v(fb) val=0.8 td=6n rise=3
 let fslow = 2e-6/tslow
 destroy
 
+* period drift over 1 us at band 5 and mid control, from 100 ns on
+alter vb2 dc = 1.8
+alter vb1 dc = 0
+alter vb0 dc = 1.8
+alter vctl dc = 0.825
+save v(fb)
+tran 5p 1.02u 0 5p
+meas tran tearly trig v(fb) val=0.8 td=100n rise=1 targ v(fb) val=0.8 td=100n rise=17
+meas tran tlate trig v(fb) val=0.8 td=1.0u rise=1 targ v(fb) val=0.8 td=1.0u rise=17
+let drift = 1e12*abs(tlate - tearly)/16
+destroy
+
 * tuning table, MHz at vctrl 0.45 0.6 0.75 0.9 1.05 1.2 V
 foreach band 0 1 2 3 4 5 6 7
   let row = floor(ftab[$band*6]+0.5)
@@ -163,6 +152,7 @@ echo "kt_ps_per_v = $&kt"
 echo "duty_pct = $&duty"
 echo "i_line_ua = $&iline"
 echo "f_vctrl0_mhz = $&fslow"
+echo "drift_1us_ps = $&drift"
 set lo = _lo_mhz
 set hi = _hi_mhz
 set ktunit = _ps_per_v

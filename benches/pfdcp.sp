@@ -1,33 +1,23 @@
 pfdcp: detector, charge pump and the matched nand pair of the line
 
-* fb input of the counter, the same gates as its level restore and window clock
-.subckt counter_fb_input fb vdd vss
-xmp1 restore fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn1 restore fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xmp2 clock fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmn2 clock fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-c1 restore vss 2f
-c2 clock vss 2f
-.ends counter_fb_input
-
 vsupply vdd 0 {vdd}
 vline vreg 0 {vreg}
 
-* reference, low phase shortened by 5 ps every cycle
-* ref falls with x and rises with y, whose period is 5 ps shorter. The line turns the fall into the rise of fb,
-* so fb arrives 5 ps later against the next rise of ref at every event.
-vx x_src 0 pulse({vdd} 0 4n 80p 80p 2.84n 5n)
-rx x_src x 1k
-vy y_src 0 pulse({vdd} 0 3n 80p 80p 2.42n 5n)
-ry y_src y 1k
-xor x y 0 0 vdd vdd ref_in sky130_fd_sc_hd__or2_1
+* reference through the reference buffer, its edges set in the control block
+vref ref_src 0 pwl(0 0 2n 0 2.06n {vdd} 4n {vdd} 4.06n 0)
+rref ref_src ref_in 100
 xrefbuf ref_in ref vdd 0 refbuf
 cw_ref ref 0 20f
 
-* line with the window held open
+* window from a copy of the counter's sel driver, set in the control block
+vseln seln_src 0 pwl(0 {vdd} 1n {vdd})
+rseln seln_src seln 1k
+xmps sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmns sel seln 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_sel sel 0 4f
+
+* line, running free between windows
 * The line runs from its own held control voltage, so the charge of one event does not move the next offset.
-vsel sel_src 0 {vdd}
-rsel sel_src sel 1k
 vband2 band2_src 0 {vdd}
 rband2 band2_src band2 1k
 vband1 band1 0 0
@@ -35,18 +25,14 @@ vband0 band0 0 0
 vlinectrl line_ctrl_src 0 0.825
 rlinectrl line_ctrl_src line_ctrl 100k
 xline ref sel line_ctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
+.include benches/line_loads.spice
+xnext fb tap vdd 0 delay_line_output_loads
 cw_ref_pd ref_pd 0 3f
 cw_fb_pd fb_pd 0 3f
-cw_fb fb 0 4f
-cw_tap tap 0 8f
-
-* counter, prescaler and switch inputs
-xcounterin fb vdd 0 counter_fb_input
-xprescalerin tap 0 0 vdd vdd prescaler_in sky130_fd_sc_hd__inv_1
-xswitchin tap 0 0 vdd vdd switch_in sky130_fd_sc_hd__inv_1
+.ic v(xline.mux)=0
 
 * detector, cleared until the first event
-vclear clear_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vclear clear_src 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 rclear clear_src clear 1k
 cw_clear clear 0 5f
 xpfd ref_pd fb_pd clear up dn phase_ok vdd 0 pfd
@@ -60,7 +46,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vhold hold 0 0
 vfll fll 0 0
-vpreset preset_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vpreset preset_src 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 rpreset preset_src preset 1k
 xpump up dn fll fll en hold preset vcm ibias vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
@@ -126,22 +112,55 @@ echo "trickle_dn_ua = $&trickle_dn_ua"
 alter vfdndc dc = 0
 alter vholddc dc = 0
 
-* the third event at a fixed low phase sets the vernier start to -100 ps
-* Offsets are taken from ref as it enters the mux nand gates (xline.ref_vreg), because the line's
-* reference buffer adds a fixed latency that is no phase error. The measures write to /dev/null, so that only
-* the figures are printed.
-tran 2p 17n 0 20p
-meas tran ref_third when v(xline.ref_vreg)=$half_line rise=3 > /dev/null
-meas tran fb_third when v(fb)=$half_line rise=3 > /dev/null
-let width = 2.42n + (fb_third - ref_third) + 110p
-set width = "$&width"
-alter @vy[pulse] = [ $supply 0 3n 80p 80p $width 4.995n ]
+* free line, its period and the reference's delay to the mux
+tran 2p 12n 0 20p
+meas tran ref_in_edge when v(ref_in)=$half_ref rise=1 > /dev/null
+meas tran ref_mux_edge when v(xline.ref_vreg)=$half_line rise=1 > /dev/null
+meas tran fall_first when v(fb)=$half_line fall=1 td=8n > /dev/null
+meas tran own_first when v(fb)=$half_line rise=1 td=$&fall_first > /dev/null
+meas tran own_fifth when v(fb)=$half_line rise=5 td=$&fall_first > /dev/null
+let period = (own_fifth - own_first)/4
+let ref_delay = ref_mux_edge - ref_in_edge
+let periods = floor(5n/period + 0.5)
 
-* sweep, one event every 5 ns, the first two left out
+* events about 5 ns apart, each a whole number of line periods after the last injected edge
+* The own edge follows the last injected edge by that many periods, so the reference edge is set at the
+* wanted offset from it: -80 ps for two events, then 5 ps later at every event. The window opens 150 ps
+* after the fb fall ahead of the own edge and closes 480 ps after the own edge.
+let own = own_first
+let previous_fall = fall_first
+set ref_pwl = "0 0"
+set sel_pwl = "0 $supply"
+let k = 0
+while k lt 36
+  let offset = -80p
+  if k gt 1
+    let offset = -80p + 5p*(k - 2)
+  end
+  let at_mux = own - offset
+  let ref_up = at_mux - ref_delay
+  let ref_up_end = ref_up + 60p
+  let ref_down = ref_up + 2.5n
+  let ref_down_end = ref_down + 60p
+  let sel_on = own - period/2 + 150p
+  let sel_on_end = sel_on + 60p
+  let sel_off = own + 480p
+  let sel_off_end = sel_off + 60p
+  set ref_pwl = "$ref_pwl $&ref_up 0 $&ref_up_end $supply $&ref_down $supply $&ref_down_end 0"
+  set sel_pwl = "$sel_pwl $&sel_on $supply $&sel_on_end 0 $&sel_off 0 $&sel_off_end $supply"
+  let own = at_mux + periods*period
+  let k = k + 1
+end
+alter @vref[pwl] = [ $ref_pwl ]
+alter @vseln[pwl] = [ $sel_pwl ]
+
+* sweep, the first two events left out
 * A step of 5 ps moves vctrl by only 0.25 mV, so the sweep runs at reltol 1e-5. At 1e-4 the steps carried
 * about 0.15 mV of numerical noise.
 option reltol=1e-5
-tran 2p 182n 0 20p
+let t_stop = own + 1n
+set t_stop = "$&t_stop"
+tran 2p $t_stop 0 20p
 wrdata wave.txt v(xline.ref_vreg) v(fb) v(vctrl) v(up) v(dn) v(vdd) v(vreg)
 quit
 .endc

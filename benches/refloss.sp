@@ -1,12 +1,18 @@
 refloss bench, line, divider, detector and pump with the reference stuck high, stuck low and returning at 8 phases
 
-* band and control preset near 775 mhz, picked from the corner supply
+* bands near 775 mhz (n = 31) and 700 mhz (n = 28), picked from the corner supply
+* The control presets are set in the control block from the corner's own lock points.
 .param ff_corner = {vdd > 1.85 ? 1 : 0}
 .param ss_corner = {vdd < 1.75 ? 1 : 0}
-.param band2_level = {ff_corner ? 0 : vdd}
-.param band1_level = {(ss_corner + ff_corner) * vdd}
-.param band0_level = {vdd}
-.param vctrl_start = {ss_corner ? 1.075 : (ff_corner ? 0.655 : 1.0)}
+.param band_n31 = {ss_corner ? 7 : (ff_corner ? 3 : 5)}
+.param band_n28 = {band_n31 - 2}
+.param n28_case = 0
+.param band_code = {n28_case ? band_n28 : band_n31}
+.param band2_level = {floor(band_code/4) * vdd}
+.param band1_level = {(floor(band_code/2) - 2*floor(band_code/4)) * vdd}
+.param band0_level = {(band_code - 2*floor(band_code/2)) * vdd}
+.param vctrl_start = 0.8
+.param inj_level = 1
 
 * supplies
 vsup vdd 0 {vdd}
@@ -19,11 +25,11 @@ vb0 b0s 0 {band0_level}
 rb2 b2s band2 1k
 rb1 b1s band1 1k
 rb0 b0s band0 1k
-vc1 c1s 0 {vdd}
+vc1 c1s 0 {n28_case ? 0 : vdd}
 rc1 c1s c1 1k
-vc0 c0s 0 {vdd}
+vc0 c0s 0 {n28_case ? 0 : vdd}
 rc0 c0s c0 1k
-vinj injs 0 {vdd}
+vinj injs 0 {inj_level * vdd}
 rinj injs inj_en 1k
 ven ens 0 {vdd}
 ren ens en 1k
@@ -94,13 +100,91 @@ cout switched 0 10f
 .control
 set num_threads=1
 option method=trap
-tran 20p 660n
-
-* waveforms for tcl/post_refloss.tcl
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+
+* line frequency at three control levels with injection off, in the n = 31 and the n = 28 band
+* The pump is held while injection is off, so vctrl keeps its start value.
+alterparam inj_level = 0
+set levels = "0.6 0.85 1.1"
+set freq_n31 = ""
+set freq_n28 = ""
+foreach band_case 0 1
+  alterparam n28_case = $band_case
+  foreach level $levels
+    alterparam vctrl_start = $level
+    reset
+    tran 20p 40n
+    meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
+    let f = 8/period
+    if $band_case = 0
+      set freq_n31 = "$freq_n31 $&f"
+    else
+      set freq_n28 = "$freq_n28 $&f"
+    end
+    destroy
+  end
+end
+compose levels values $levels
+compose freq_n31 values $freq_n31
+compose freq_n28 values $freq_n28
+echo "f_n31_mhz: $freq_n31"
+echo "f_n28_mhz: $freq_n28"
+
+* control presets: lock at n = 31, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28
+compose targets values 775e6 798.25e6 763.375e6 721e6
+compose presets values 0 0 0 0
+let k = 0
+while k lt 4
+  let freq = freq_n31
+  if k eq 3
+    let freq = freq_n28
+  end
+  let target = targets[k]
+  let j = 0
+  if target > freq[1]
+    let j = 1
+  end
+  let presets[k] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
+  let k = k + 1
+end
+let vctrl_lock_v = presets[0]
+let vctrl_fast_v = presets[1]
+let vctrl_slow_v = presets[2]
+let vctrl_fast28_v = presets[3]
+echo "vctrl_lock_v = $&vctrl_lock_v"
+echo "vctrl_fast_v = $&vctrl_fast_v"
+echo "vctrl_slow_v = $&vctrl_slow_v"
+echo "vctrl_fast28_v = $&vctrl_fast28_v"
+set preset_lock = "$&vctrl_lock_v"
+set preset_fast = "$&vctrl_fast_v"
+set preset_slow = "$&vctrl_slow_v"
+set preset_fast28 = "$&vctrl_fast28_v"
+
+* the four cases, waveforms for tcl/post_refloss.tcl
+alterparam inj_level = 1
+alterparam n28_case = 0
+alterparam vctrl_start = $preset_lock
+reset
+tran 20p 660n
 wrdata wave.txt v(fb) v(timeout) v(up) v(dn)
+destroy
+alterparam vctrl_start = $preset_fast
+reset
+tran 20p 660n
+wrdata wave_fast.txt v(fb) v(timeout) v(up) v(dn)
+destroy
+alterparam vctrl_start = $preset_slow
+reset
+tran 20p 660n
+wrdata wave_slow.txt v(fb) v(timeout) v(up) v(dn)
+destroy
+alterparam n28_case = 1
+alterparam vctrl_start = $preset_fast28
+reset
+tran 20p 660n
+wrdata wave_fast28.txt v(fb) v(timeout) v(up) v(dn)
 quit
 .endc
 .end

@@ -10,7 +10,7 @@ xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg vss delay_line
 
 * divider and window
 xprescaler tap mc hold prescaled vdd vss prescaler
-xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd vss counter
+xcounter prescaled c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vdd vss counter
 
 * detector and pump
 xpfd ref_pd fb_pd timeout up dn phase_ok vdd vss pfd
@@ -18,14 +18,14 @@ xpump up dn fll_up fll_dn cp_en timeout preset vcm ibias_cp vctrl vdd vss charge
 xcap vctrl vss loop_cap
 
 * output
-xswitch ref tap sel_line switched vdd vss clock_switch
+xswitch ref fb sel_line switched vdd vss clock_switch
 xout switched clk_out vdd vss output_buffer
 
 * wiring between blocks
 cw_ref ref vss 20f $ refbuf to mux, counter and switch, about 150 um
 cw_sel sel vss 4f $ counter to mux, about 30 um
-cw_fb fb vss 4f $ line to counter, about 30 um
-cw_tap tap vss 8f $ line to prescaler and switch, about 60 um
+cw_fb fb vss 4f $ line to the clock switch, about 30 um
+cw_tap tap vss 8f $ line to prescaler and counter, about 60 um
 cw_ref_pd ref_pd vss 3f $ matched detector inputs, equal routes
 cw_fb_pd fb_pd vss 3f $ matched detector inputs, equal routes
 cw_vctrl vctrl vss 5f $ pump to line

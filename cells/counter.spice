@@ -102,16 +102,15 @@ xnt4 nt3 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 * retime on fb
 xs1 fbr tcn tcs vdd vss counter_flop
 xs2 fbr tcs tcdb vdd vss counter_flop
-xpd1 pd1 tcs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with the hold term, 2x minimum
-xpd2 pd1 tcdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with the hold term, 2x minimum
-xpd3 pd1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with the hold term, 2x minimum
-xpd4 dwn sel pd1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series, 2x minimum
+* the window is armed for one fb period only, so it opens at most once a count cycle
+xpd1 dwn tcs vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three-input nand, minimum
+xpd2 dwn tcdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three-input nand, minimum
+xpd3 dwn refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three-input nand, minimum
 xnd1 dwn tcs nd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series, lvt for the half-period setup
 xnd2 nd1 tcdb nd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series, lvt for the half-period setup
 xnd3 nd2 refb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ three in series, lvt for the half-period setup
-xnd4 dwn sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the window set until a reset
 
-* window arm and hold
+* window flop
 xw ckw dwn win wrst vdd vss counter_window
 
 * window reset
@@ -133,26 +132,26 @@ xps1 ps1 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xps2 seln hold ps1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, 3x minimum
 xns1 seln win vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt for clock to sel
 xns2 seln hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
-xps3 sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the mux, detector nands and wire, switches once a reference period
+xps3 sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the line's window latch, detector nands and wire, switches once a reference period
 xns3 sel seln vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pmos
 
 * replica delay
-* poly rc sets the delay, so it moves less over the corners than a gate chain would.
-xpy1 y1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xny1 y1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xry1 y1 r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.6 $ 19 kohm, about 0.6 ns a stage with the 18 ff below
+* poly rc sets the delay, about 3.4 ns at ff and 6.3 ns at ss. The hold of the ring at ss and the capture of a fast ring at ff leave little room around that spread.
+xpy1 y1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
+xny1 y1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
+xry1 y1 r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ about 58 kohm, 0.8 to 1.4 ns a stage with the 18 ff below
 xcy1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 ff, small mim that keeps the resistor short
-xpy2 y2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xny2 y2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xry2 y2 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.6 $ as xry1
+xpy2 y2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
+xny2 y2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
+xry2 y2 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
 xcy2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
-xpy3 y3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xny3 y3 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xry3 y3 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.6 $ as xry1
+xpy3 y3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
+xny3 y3 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
+xry3 y3 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
 xcy3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
-xpy4 y4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xny4 y4 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the rc sets the delay, minimum
-xry4 y4 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.6 $ as xry1
+xpy4 y4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
+xny4 y4 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
+xry4 y4 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
 xcy4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
 xpy5 y5 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up the slow rc edge
 xny5 y5 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up the slow rc edge

@@ -22,28 +22,47 @@ if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
 
+# the lock case first, then the line 3 % fast and 1.5 % slow at n = 31 and 3 % fast at n = 28
+set cases {lock wave.txt fast wave_fast.txt slow wave_slow.txt fast28 wave_fast28.txt}
+
 if {[catch {
-    set table [measure::read_table [file join $env(SIGNOFF_DIR) wave.txt]]
-    set time [measure::column $table time]
-    set fb [measure::column $table v(fb)]
-    set timeout [measure::column $table v(timeout)]
-    set pump [list [measure::column $table v(up)] [measure::column $table v(dn)]]
+    set min_phase {}
+    set max_gap {}
+    set pumping 0
+    set lines {}
+    foreach {name file} $cases {
+        set table [measure::read_table [file join $env(SIGNOFF_DIR) $file]]
+        set time [measure::column $table time]
+        set fb [measure::column $table v(fb)]
+        set timeout [measure::column $table v(timeout)]
+        set pump [list [measure::column $table v(up)] [measure::column $table v(dn)]]
 
-    # fb phases and gaps
-    set rises [edges_after $start $time $fb $fb_level rise]
-    set falls [edges_after $start $time $fb $fb_level fall]
-    set min_phase [measure::shortest_phase $rises $falls]
-    set max_gap [measure::longest_gap $rises $start [lindex $time end]]
+        # fb phases and gaps
+        set rises [edges_after $start $time $fb $fb_level rise]
+        set falls [edges_after $start $time $fb $fb_level fall]
+        set phase [measure::shortest_phase $rises $falls]
+        set gap [measure::longest_gap $rises $start [lindex $time end]]
 
-    # pump state after each timeout
-    set timeouts [edges_after $start $time $timeout $logic_level rise]
-    set pumping [measure::asserted_after $timeouts $pump_delay $time \
-        $logic_level $pump]
+        # pump state after each timeout
+        set timeouts [edges_after $start $time $timeout $logic_level rise]
+        set held [measure::asserted_after $timeouts $pump_delay $time \
+            $logic_level $pump]
+
+        lappend lines [format "case %s: shortest fb phase %.1f ps, longest gap %.3f ns, %d timeouts, %d with the pump on" \
+            $name [expr {$phase * 1e12}] [expr {$gap * 1e9}] [llength $timeouts] $held]
+        if {$min_phase eq {} || $phase < $min_phase} {
+            set min_phase $phase
+        }
+        if {$max_gap eq {} || $gap > $max_gap} {
+            set max_gap $gap
+        }
+        incr pumping $held
+    }
 } message]} {
     fail $message
 }
 
-puts "timeouts at $timeouts s"
+puts [join $lines \n]
 puts [format "refloss_min_phase_ps = %.3f" [expr {$min_phase * 1e12}]]
 puts [format "refloss_max_gap_ns = %.4f" [expr {$max_gap * 1e9}]]
 puts "refloss_updn_after_timeout = $pumping"

@@ -572,10 +572,13 @@ proc post {script files} {
 }
 set post_count 0
 
-test post_refloss-1 {synthetic fb, timeout and pump} -body {
-    lassign [post post_refloss.tcl {wave.txt refloss_wave.txt}] code output
-    list $code [lrange [split $output \n] 1 end]
-} -result {0 {{refloss_min_phase_ps = 600.000} {refloss_max_gap_ns = 9.1000} {refloss_updn_after_timeout = 1}}}
+set refloss_files {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
+    wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave.txt}
+
+test post_refloss-1 {synthetic fb, timeout and pump, four equal cases} -body {
+    lassign [post post_refloss.tcl $refloss_files] code output
+    list $code [lrange [split $output \n] 4 end]
+} -result {0 {{refloss_min_phase_ps = 600.000} {refloss_max_gap_ns = 9.1000} {refloss_updn_after_timeout = 4}}}
 
 test post_refloss-2 {no wave file} -body {
     post post_refloss.tcl {}
@@ -592,6 +595,23 @@ test post_refloss-4 {unparsable wave file} -body {
 test post_refloss-5 {wave file without the timeout} -body {
     post post_refloss.tcl {wave.txt wrdata_singlescale.txt}
 } -result {1 {post_refloss: column: no vector "v(timeout)" in the table, only time v(ref) v(fb)}}
+
+test post_refloss-6 {worst case last} -body {
+    lassign [post post_refloss.tcl {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
+        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave_short.txt}] code output
+    list $code [split $output \n]
+} -result {0 {{case lock: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case fast: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case slow: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case fast28: shortest fb phase 500.0 ps, longest gap 11.000 ns, 0 timeouts, 0 with the pump on} {refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 3}}}
+
+test post_refloss-7 {worst case first} -body {
+    lassign [post post_refloss.tcl {wave.txt refloss_wave_short.txt wave_fast.txt refloss_wave.txt
+        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave.txt}] code output
+    list $code [lrange [split $output \n] 4 end]
+} -result {0 {{refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 3}}}
+
+test post_refloss-8 {a case file missing} -body {
+    post post_refloss.tcl {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
+        wave_slow.txt refloss_wave.txt}
+} -match glob -result {1 {post_refloss: read_table: no such file *wave_fast28.txt"}}
 
 test post_outswitch-1 {synthetic switchover, 500 ps first line phase} -body {
     lassign [post post_outswitch.tcl {wave.txt outswitch_wave.txt}] code output
