@@ -59,11 +59,15 @@ xmsw1 bot1 keep1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xmsw2 bot2 keep2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its four units
 
 * off plates held at the plate level
-* each holder is about seven times 1/(wC) of its plates at 700 MHz, so the plate follows the stage and keeps its mean
-xmh0a bot0 band0 hold0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, about 0.7 Mohm against 95 kohm of one unit
-xmh0b hold0 band0 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two in series, the longest binned length is 20 um
-xmh1 bot1 band1 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.35 Mohm against two units
-xmh2 bot2 band2 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.18 Mohm against four units
+* a long channel would hold them with its own gate capacitance, so plain poly is used, sized where it loads
+* the stage least (0.9 % at band 7 against no holder), about three times 1/(wC) of its plates at 700 MHz.
+* The series switch opens the path for a bit whose capacitors are in, which keeps the plate level unloaded.
+xrh0 bot0 hold0 vss sky130_fd_pr__res_xhigh_po_0p35 l=36 $ about 260 kohm against 95 kohm of one unit
+xrh1 bot1 hold1 vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 130 kohm against two units
+xrh2 bot2 hold2 vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ about 90 kohm against four units
+xmh0 hold0 band0 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, far below the resistor
+xmh1 hold1 band1 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, far below the resistor
+xmh2 hold2 band2 plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, far below the resistor
 
 cw_out out vss 3f $ stage to stage and bank wiring
 .ends delay_line_stage
