@@ -72,13 +72,13 @@ set line_mhz = "$&line_mhz"
 set sel_on = "$&sel_on"
 set sel_on_end = "$&sel_on_end"
 
-* own edge late by 0 to 300 ps, aimed 40 ps later because sel's load moves the edge
+* own edge late by 0 to 300 ps, aimed 50 ps later because sel's load moves the edge
 * the counter's sel opens 120 ps after the fb fall and closes 1 ns after the own edge, both long before
 * and after the line's own close
 set margins = ""
 set dips = ""
 set lates = ""
-foreach late 40e-12 140e-12 240e-12 340e-12
+foreach late 50e-12 150e-12 250e-12 350e-12
   let ref_at = $town - $late - $ref_delay
   let ref_end = ref_at + 60p
   let ref_off = ref_at + 20n
