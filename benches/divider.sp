@@ -110,8 +110,9 @@ echo "n_c7 = $&n_c7"
 * timeout, c = 7, with the line stand-in stopped after the fb fall that opens the first window
 * The line is held by the mux while it waits for the reference, so no fb edge comes until the timeout.
 let vline_level = v(vline)[0]
-alter @vclk[pulse] = [ 0 $&vline_level 0.5n 60p 60p 0.44n 1n 33 ]
+set vline_level = "$&vline_level"
 reset
+alter @vclk[pulse] = [ 0 $vline_level 0.5n 60p 60p 0.44n 1n 33 ]
 tran 50p 50n
 meas tran tsel when v(sel)=0.9 rise=2
 meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel
@@ -122,7 +123,6 @@ echo "timeout_periods = $&timeout_periods"
 
 * power at 775 mhz over one counter cycle, c = 7
 alterparam per=1.2903n
-alter @vclk[pulse] = [ 0 $&vline_level 0.5n 60p 60p 0.5851n 1.2903n ]
 reset
 tran 50p 135n
 meas tran ta when v(sel)=0.9 rise=3

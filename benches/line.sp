@@ -104,7 +104,7 @@ alter vb1 dc = 0
 alter vb0 dc = 1.8
 alter vctl dc = 0.825
 save v(fb)
-tran 5p 1.02u 0 5p
+tran 10p 1.03u 0 10p
 meas tran tearly trig v(fb) val=0.8 td=100n rise=1 targ v(fb) val=0.8 td=100n rise=17
 meas tran tlate trig v(fb) val=0.8 td=1.0u rise=1 targ v(fb) val=0.8 td=1.0u rise=17
 let drift = 1e12*abs(tlate - tearly)/16
