@@ -108,6 +108,7 @@ tran 10p 1.03u 0 10p
 meas tran tearly trig v(fb) val=0.8 td=100n rise=1 targ v(fb) val=0.8 td=100n rise=17
 meas tran tlate trig v(fb) val=0.8 td=1.0u rise=1 targ v(fb) val=0.8 td=1.0u rise=17
 let drift = 1e12*abs(tlate - tearly)/16
+set drift = "$&drift"
 destroy
 
 * tuning table, MHz at vctrl 0.45 0.6 0.75 0.9 1.05 1.2 V
@@ -152,7 +153,7 @@ echo "kt_ps_per_v = $&kt"
 echo "duty_pct = $&duty"
 echo "i_line_ua = $&iline"
 echo "f_vctrl0_mhz = $&fslow"
-echo "drift_1us_ps = $&drift"
+echo "drift_1us_ps = $drift"
 set lo = _lo_mhz
 set hi = _hi_mhz
 set ktunit = _ps_per_v

@@ -33,10 +33,20 @@ xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 
 xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, three-high stack for the open
 .ends delay_line_make
 
-.subckt delay_line_inv a y vreg vss
-xmp y a vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, one gate load
+* on fb and ref_vreg, so kept small to spare the ring's speed
+.subckt delay_line_close a b c y vreg vss
+xmpa y a vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the rise is not timed
+xmpb y b vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the rise is not timed
+xmpc y c vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the rise is not timed
+xmna y a mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt, 2x minimum for the three-high stack
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt, 2x minimum for the three-high stack
+xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt, 2x minimum for the three-high stack
+.ends delay_line_close
+
+.subckt delay_line_sense a y vreg vss
+xmp y a vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a light load on fb and ref_vreg
 xmn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt minimum width
-.ends delay_line_inv
+.ends delay_line_sense
 
 .subckt delay_line_stage in out pbias nbias keep2 keep1 keep0 band2 band1 band0 plate vreg vss
 
@@ -99,10 +109,10 @@ xcpl plate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds the leve
 * injection mux
 * the counter opens the window on sel, and the latch below closes it once fb and ref_vreg are both high.
 * selb rises one gate before selm falls, so the mux never lets go of a high output.
-xfbn fb fbn vreg vss delay_line_inv
-xrefn ref_vreg refn vreg vss delay_line_inv
+xfbn fb fbn vreg vss delay_line_sense
+xrefn ref_vreg refn vreg vss delay_line_sense
 xopenn sel refn fbn setn vreg vss delay_line_nand3
-xclosen fb ref_vreg sel closen vreg vss delay_line_nand3
+xclosen fb ref_vreg sel closen vreg vss delay_line_close
 xselb closen selm sel selb vreg vss delay_line_make
 xselm selb setn selm vreg vss delay_line_nand2
 xfbsel fb selb fbgate vreg vss delay_line_nand2
@@ -117,18 +127,18 @@ xs4 s3 s4 pbias nbias keep2 keep1 keep0 band2 band1 band0 plate vreg vss delay_l
 
 * fb and tap drivers
 * tap feeds only the divider, whose load changes within the reference period, so that change stays off fb
-xmpfb fb s4 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the mux, detector and close gates and the switch input
-xmnfb fb s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fall matched to the rise
-xmptap tap s4 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the fb driver to stay in phase
-xmntap tap s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the fb driver to stay in phase
+xmpfb fb s4 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the mux, detector and close gates and the switch input, 4 % of fmax at ss over 2 um
+xmnfb fb s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, fall matched to the rise
+xmptap tap s4 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the divider inputs and wire, about 25 fF
+xmntap tap s4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, half the pmos
 
 * reference into the vreg domain
 * ref reaches its gates through a copy of the fb driver and fb load, so that its edge has the slope and
 * 1.6 V swing of fb. The copy adds about 120 ps ahead of the mux, a fixed latency that makes no spur.
-xmpri refb ref vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, its slow edge stands in for s4
-xmnri refb ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt minimum width
-xmprv ref_vreg refb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmpfb
-xmnrv ref_vreg refb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmnfb
+xmpri refb ref vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ its slow edge stands in for s4, scaled with the driver copy
+xmnri refb ref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ lvt, half the pmos
+xmprv ref_vreg refb vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xmpfb
+xmnrv ref_vreg refb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of xmnfb
 xmpsw switch_dummy ref_vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate of the switch's line input on fb, load copy
 xmnsw switch_dummy ref_vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of the switch's line input on fb, load copy
 
