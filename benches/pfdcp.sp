@@ -113,7 +113,7 @@ alter vfdndc dc = 0
 alter vholddc dc = 0
 
 * free line, its period and the reference's delay to the mux
-tran 2p 12n 0 20p
+tran 2p 20n 0 20p
 meas tran ref_in_edge when v(ref_in)=$half_ref rise=1 > /dev/null
 meas tran ref_mux_edge when v(xline.ref_vreg)=$half_line rise=1 > /dev/null
 meas tran fall_first when v(fb)=$half_line fall=1 td=8n > /dev/null
