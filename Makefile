@@ -31,3 +31,20 @@ plots/lock_transient.png: benches/loop.tcl tcl/measure.tcl tcl/plot_lock.tcl
 
 clean:
 	rm -rf build
+
+# runs kept out of CI, two benches at a time with make -j2
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
+
+.PHONY: hold crossings
+
+hold:
+	mkdir -p build/hold
+	signoff sim crossings/hold.toml hold --corner ss | tee build/hold/ss.log
+	signoff sim crossings/hold.toml hold --corner ff_hot | tee build/hold/ff_hot.log
+
+crossings: $(addprefix crossings-,$(CROSSINGS_BENCHES))
+
+crossings-%:
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $* 2>&1 | tee build/crossings/$*.log

@@ -5,9 +5,10 @@ vsup vdd 0 {vdd}
 vout vdd_out 0 {vdd}
 vreg vreg 0 {vreg}
 
-* reference, 100 ps edges through a source resistance
-vref_src ref_src 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
-rref ref_src ref_in 500
+* reference, 100 ps edges through a source resistance, stopping high at 1165 ns
+vref_src ref_src 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n 29)
+vref_stop ref_stuck ref_src pwl(0 0 1165n 0 1165.1n {vdd})
+rref ref_stuck ref_in 500
 xrefbuf ref_in ref vdd 0 refbuf
 cw_ref ref 0 20f $ refbuf to mux, counter and switch, about 150 um
 
@@ -47,11 +48,16 @@ xfpdn fpd_y fb_pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 
 * selection: up at four reference phases, down at four others
 vsel sel_src 0 pwl(0 0 85.5n 0 85.6n {vdd} 175.3n {vdd} 175.4n 0 265n 0 265.1n {vdd} 355.7n {vdd} 355.8n 0
-+ 450.2n 0 450.3n {vdd} 540.6n {vdd} 540.7n 0 665.1n 0 665.2n {vdd} 760.4n {vdd} 760.5n 0 857n 0 857.1n {vdd})
++ 450.2n 0 450.3n {vdd} 540.6n {vdd} 540.7n 0 665.1n 0 665.2n {vdd} 760.4n {vdd} 760.5n 0 857n 0 857.1n {vdd}
++ 985n {vdd} 985.1n 0 1285n 0 1285.1n {vdd})
 rsel sel_src sel_line 1k
 
+* reference loss as the logic reports it, three clk_div cycles after the last reference edge
+vlost lost_src 0 pwl(0 0 1285n 0 1285.1n {vdd})
+rlost lost_src ref_lost 1k
+
 * device under test
-xswitch ref tap sel_line switched vdd_out 0 clock_switch
+xswitch ref tap sel_line ref_lost switched vdd_out 0 clock_switch
 xout switched clk_out vdd_out 0 output_buffer
 cload clk_out 0 150f
 
@@ -162,14 +168,14 @@ alter vtune dc = $&vlast
 let line_mhz = flast/1e6
 echo "line at $&line_mhz MHz in band $&simband, vctrl $&vlast V"
 
-* switchover run
-tran 20p 980n
+* switchover and reference loss
+tran 20p 1400n
 
 * waveforms for tcl/post_outswitch.tcl
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt v(vdd) v(clk_out) v(tap) i(vout)
+wrdata wave.txt v(vdd) v(clk_out) v(tap) i(vout) v(ref)
 quit
 .endc
 

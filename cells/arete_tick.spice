@@ -1,4 +1,4 @@
-.subckt arete_tick ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line vdd vss
+.subckt arete_tick ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd vss
 
 * supply
 xbias ldo_en ibias_ldo ibias_cp vref vcm vdd vss bias
@@ -18,7 +18,7 @@ xpump up dn fll_up fll_dn cp_en timeout preset vcm ibias_cp vctrl vdd vss charge
 xcap vctrl vss loop_cap
 
 * output
-xswitch ref tap sel_line switched vdd vss clock_switch
+xswitch ref tap sel_line ref_lost switched vdd vss clock_switch
 xout switched clk_out vdd vss output_buffer
 
 * wiring between blocks

@@ -1,4 +1,4 @@
-.subckt clock_switch ref line sel_line out vdd vss
+.subckt clock_switch ref line sel_line ref_lost out vdd vss
 
 * line input, restored to 1.8 V
 xp1 line_b line vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hvt holds leakage down with the gate at 1.6 V, trip near 0.82 V
@@ -26,8 +26,11 @@ xsync_line line_b arm_line vss vss vdd vdd meta_line sky130_fd_sc_hd__dfxtp_1  $
 xhold_line line_b meta_line vss vss vdd vdd en_line sky130_fd_sc_hd__dfxtp_1  $ smallest kit flop, 0.3 ns clock to q at ss
 
 * reference side, on the falling edge of ref
-xsync_ref ref_b arm_ref vss vss vdd vdd meta_ref sky130_fd_sc_hd__dfxtp_1  $ first stage takes the asynchronous arm
-xhold_ref ref_b meta_ref vss vss vdd vdd en_ref sky130_fd_sc_hd__dfxtp_1  $ smallest kit flop
+* A dead reference leaves these flops without a clock, so ref_lost clears them through their
+* reset. Should the reference stop high while selected, the output then falls once and waits for the line side.
+xlost ref_lost vss vss vdd vdd ref_ok sky130_fd_sc_hd__inv_1  $ smallest kit inverter
+xsync_ref ref_b arm_ref ref_ok vss vss vdd vdd meta_ref sky130_fd_sc_hd__dfrtp_1  $ first stage takes the asynchronous arm, reset by ref_lost
+xhold_ref ref_b meta_ref ref_ok vss vss vdd vdd en_ref sky130_fd_sc_hd__dfrtp_1  $ smallest kit flop with a reset
 
 * gating and merge
 xp5 pass_line line_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ single pmos against a two-high stack
