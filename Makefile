@@ -32,7 +32,7 @@ plots/lock_transient.png: benches/loop.tcl tcl/measure.tcl tcl/plot_lock.tcl
 clean:
 	rm -rf build
 
-# runs kept out of CI, two benches at a time with make -j2
+# runs kept out of CI, two simulations at a time
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
 
@@ -47,4 +47,4 @@ crossings: $(addprefix crossings-,$(CROSSINGS_BENCHES))
 
 crossings-%:
 	mkdir -p build/crossings
-	signoff sim $(CROSSINGS_CONFIG) $* 2>&1 | tee build/crossings/$*.log
+	signoff sim $(CROSSINGS_CONFIG) $* -j 2 2>&1 | tee build/crossings/$*.log

@@ -300,3 +300,90 @@ pattern that repeats every reference period tilts that line, and with two
 reference periods of a 2 ps modulation the first sideband read 1.4 dB low. The
 slope is now fitted for each edge position within the reference period and
 pooled.
+
+Loop gain
+---------
+
+The loop gain is g = N K_T I_cp / C_loop. K_T is the slope of the line period
+against V_ctrl at the lock point of a band, taken from a three-point fit of the
+``line`` bench's periods around that point. I_cp and C_loop are the built
+values from the ``trickle`` bench at the same corner: I_cp is the mean of the up
+and down currents at V_ctrl = 0.8 V, and C_loop is the capacitance of the loop
+capacitor, the pump's output and the line's V-to-I gate together. A band is
+listed where its tuning range contains N x 25 MHz.
+
+With the first 2.14 pF loop capacitor g ranged from 0.18 (ss, band 7, N = 28)
+to 0.44 (ff, band 0, N = 28), so ss was outside the 0.2 to 0.6 window at every
+band that reaches lock. A pump current taken as a fixed fraction of the line's
+starving current was worked out from the same runs and a DC sweep of a replica
+of the line's bias branch. The line's current is mostly its minimum current
+(45 uA of 66 uA at 0.8 V, tt), and the stages are partly limited by their
+switching devices, so such a pump current does not cancel K_T. Over the ss
+and ff lock points it would have spread g by a factor of 3.6, against 2.4 with
+the bias current. The pump therefore keeps its 40 uA from the bias, and the loop
+capacitor was cut to 1.67 pF (1.72 pF with the gates), which centres the range
+on the window.
+
+.. list-table:: g at the lock points, schematic (``line`` and ``trickle``)
+   :header-rows: 1
+
+   * - Corner
+     - I_cp (uA)
+     - C_loop (pF)
+     - N
+     - Band
+     - V_ctrl (V)
+     - K_T (ps/V)
+     - g
+   * - tt
+     - 39.5
+     - 1.72
+     - 28
+     - 3, 4, 5
+     - 1.03, 0.84, 0.66
+     - 533, 630, 594
+     - 0.34, 0.41, 0.38
+   * - tt
+     - 39.5
+     - 1.72
+     - 31
+     - 4, 5, 6
+     - 1.11, 0.89, 0.67
+     - 408, 519, 527
+     - 0.29, 0.37, 0.38
+   * - ss
+     - 33.8
+     - 1.94
+     - 28
+     - 6, 7
+     - 0.93, 0.59
+     - 489, 456
+     - 0.24, 0.22
+   * - ss
+     - 33.8
+     - 1.94
+     - 31
+     - 7
+     - 0.87
+     - 425
+     - 0.23
+   * - ff
+     - 45.7
+     - 1.51
+     - 28
+     - 0, 1
+     - 0.71, 0.59
+     - 641, 430
+     - 0.54, 0.36
+   * - ff
+     - 45.7
+     - 1.51
+     - 31
+     - 0, 1, 2, 3
+     - 0.94, 0.82, 0.70, 0.52
+     - 529, 573, 553, 254
+     - 0.49, 0.54, 0.52, 0.24
+
+Over tt, ss and ff g lies between 0.22 and 0.54, about 10 % inside each end of
+the window. The low end comes from lock points near the bottom of the control
+range, where the minimum current sets the delay and K_T falls (ff, band 3).
