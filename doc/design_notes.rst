@@ -387,3 +387,64 @@ on the window.
 Over tt, ss and ff g lies between 0.22 and 0.54, about 10 % inside each end of
 the window. The low end comes from lock points near the bottom of the control
 range, where the minimum current sets the delay and K_T falls (ff, band 3).
+
+Frequency-lock trickle
+----------------------
+
+The ``trickle`` bench holds the main pump as ``FINE`` does (``hold`` high,
+``en`` high, no detector events) and pulses ``fll_up`` four times and then
+``fll_dn`` four times, each for one ``clk_div`` period (40 ns), through 1 kohm
+with 100 ps edges. V_ctrl is loaded by the loop capacitor and a copy of the
+line's V-to-I input. The step per pulse is compared with I_cp/100 x 40 ns /
+C_loop, where I_cp and C_loop are measured in the same run on a second pump
+whose output is forced. The ratio was 1.02 up and 1.02 down at tt, 0.82 and
+0.94 at ss, and 1.17 and 1.14 at ff, so the trickle passes the hold and follows
+I_cp/100 within the spread of its long, narrow mirror devices.
+
+Clock switch on a dead reference
+--------------------------------
+
+The reference-side flops of the clock switch are clocked by the reference. With
+the reference stopped while selected, they kept the reference side enabled and
+the line side never armed, so ``clk_out`` stopped (high or low, as the
+reference stopped) for the whole outage. Both flops now take ``ref_lost`` on
+their reset (``dfrtp``), which clears the reference side without a clock. In the
+``outswitch`` bench the reference stops high at 1165 ns while selected, and
+``ref_lost`` and ``sel_line`` rise 120 ns later as the logic would raise them.
+The output falls 0.5 ns after ``ref_lost`` and follows the line from the second
+line fall after that (tt). The longest time without an output edge was
+119.9 ns, and the shortest output phase of the whole run 639 ps (tt).
+
+Hold droop
+----------
+
+In ``HOLD`` the pump is disabled (``en`` low) and held (``hold`` high), and
+V_ctrl rests on the loop capacitor. The ``hold`` bench (``make hold``) releases
+the preset switch at 100 ns from 0.55, 0.8 and 1.1 V and takes the slope of
+V_ctrl from 5 to 20 us at 125 °C, with the bias running and the line's V-to-I
+input on V_ctrl. The frequency stays within 1 % while V_ctrl moves by less than
+0.01 T / K_T, which is 27 to 31 mV at the lock points of both corners.
+
+.. list-table:: Hold droop at 125 °C, schematic (``hold``, ``line``)
+   :header-rows: 1
+
+   * - Corner
+     - Droop from 0.55 / 0.8 / 1.1 V (mV/us)
+     - Smallest V_ctrl margin (mV)
+     - Time within 1 %
+   * - ss, 1.71 V
+     - -0.018 / -0.019 / -0.018
+     - 29.2 (N = 28, band 6)
+     - 1.5 ms
+   * - ff, 1.71 V
+     - -0.022 / -0.021 / +0.126
+     - 27.3 (N = 31, band 1)
+     - 210 us
+
+The time is taken at the worst droop over the control range and the smallest
+V_ctrl margin over the lock points. At ff the off up switch (``pfet_01v8_lvt``)
+leaks V_ctrl upwards once V_ctrl is near 1.1 V, where the droop rises to
+0.13 mV/us, and below 0.9 V the droop stays near 0.02 mV/us (about 1.2 ms). The
+datasheet can state that the output frequency stays within 1 % for 200 us after
+the reference is lost at 125 °C. The logic leaves ``HOLD`` for ``SEARCH`` after
+1250 ``clk_div`` cycles (50 us), well inside that time.
