@@ -77,7 +77,7 @@ xnrep rep_n ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the matching loop
 * The pump sources take pbias through a 0.5 us filter. The replica loop moves pbias for a few ns after every
 * vctrl step, and unfiltered this changed the up current of the next event by up to 15 %.
-xrfilter pbias pbias_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=85 $ about 500 kohm
+xrfilter pbias pbias_slow vss sky130_fd_pr__res_high_po_0p35 l=500 $ about 500 kohm, high_po because the xhigh_po body model overflowed in the operating point at ss and -40 C
 xcfilter pbias_slow vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, with xrfilter 0.5 us
 cw_pbias pbias_slow vss 4f $ about 40 um to the sources
 

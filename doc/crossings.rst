@@ -1,0 +1,248 @@
+Crossings
+=========
+
+The corners of the signoff configuration join slow devices with high
+resistance and capacitance, and fast devices with low. Before the corners
+count as closed, the shortest bench of each block is run once at four
+crossings of process, temperature, supply and passives. The configuration
+``crossings/crossings.toml`` holds these corners and the block benches, and
+``make crossings`` runs them two simulations at a time. It is kept out of CI.
+Its rows repeat the bounds of the signoff configuration, except that the
+static phase error is judged on the nominal sample only.
+
+.. list-table:: Crossing corners (VREG 1.6 V at each)
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply (V)
+     - Temperature (°C)
+     - Resistors and capacitors
+   * - ``ss_cold``
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ``ff_hot``
+     - ff
+     - 1.71
+     - 125
+     - low
+   * - ``ss_low_rc``
+     - ss
+     - 1.71
+     - 125
+     - low
+   * - ``ff_high_rc``
+     - ff
+     - 1.89
+     - -40
+     - high
+
+.. list-table:: Benches and the blocks they cover
+   :header-rows: 1
+
+   * - Bench
+     - Blocks
+   * - ``bias``
+     - ``bias``
+   * - ``ldo``
+     - ``ldo``, with the real bias and the running line
+   * - ``line``
+     - ``delay_line``
+   * - ``divider``
+     - ``prescaler``, ``counter``
+   * - ``pfdcp``
+     - ``pfd``, with the pump and the line's detector pair
+   * - ``trickle``
+     - ``charge_pump``, ``loop_cap``
+   * - ``outswitch``
+     - ``clock_switch``, ``output_buffer``, ``refbuf``
+
+Results
+-------
+
+Every figure below is from the schematic, run once by ``make crossings``
+(103 minutes of CPU in all, 56 minutes on two cores). A dash marks a run that
+gave no value.
+
+.. list-table:: Crossing results, schematic
+   :header-rows: 1
+
+   * - Figure (row)
+     - ``ss_cold``
+     - ``ff_hot``
+     - ``ss_low_rc``
+     - ``ff_high_rc``
+   * - VREF at -40 / 27 / 125 °C, V (0.788 to 0.812)
+     - 0.798 / 0.802 / 0.800
+     - 0.796 / 0.800 / 0.798
+     - 0.798 / 0.801 / 0.799
+     - 0.797 / 0.800 / 0.799
+   * - ``ldo.psrr_db`` (at least 30)
+     - 35.0
+     - 30.2
+     - 33.7
+     - 35.1
+   * - ``ldo.startup_us``
+     - 2.38
+     - 1.37
+     - 1.36
+     - 2.37
+   * - ``line.fmin_mhz`` (at most 700)
+     - 297
+     - 666
+     - 466
+     - 462
+   * - ``line.fmax_mhz`` (at least 775)
+     - 812
+     - 1253
+     - 880
+     - 1209
+   * - ``line.overlap_pct`` (at least 20)
+     - 55.7
+     - 60.0
+     - 67.5
+     - 40.7
+   * - ``divider.n_c4`` to ``n_c7`` (28 to 31)
+     - —
+     - 28 to 31
+     - 28 to 31
+     - 28 to 31
+   * - ``divider.power_uw`` (at most 130)
+     - —
+     - 116.7
+     - 113.1
+     - 137.1
+   * - ``divider.timeout_ns``
+     - —
+     - 1.94
+     - 2.77
+     - 2.86
+   * - ``pfdcp.spe_ps`` (at most 80, nominal)
+     - 3.34
+     - 1.06
+     - 4.75
+     - 2.05
+   * - ``pfdcp.updn_mismatch_pct``
+     - 1.35
+     - 0.28
+     - 0.70
+     - 0.40
+   * - ``trickle.trickle_ratio_up`` (0.7 to 1.4)
+     - 1.14
+     - 0.96
+     - 0.76
+     - 1.31
+   * - ``trickle.trickle_ratio_dn`` (0.7 to 1.4)
+     - 0.82
+     - 1.25
+     - 0.94
+     - 1.17
+   * - ``outswitch.min_phase_ps`` (at least 500)
+     - 624
+     - 620
+     - 633
+     - 634
+   * - ``outswitch.refstop_max_gap_ns`` (at most 130)
+     - 119.8
+     - 119.9
+     - 119.8
+     - 119.9
+
+Two rows are missed, one run failed and one budget is missed:
+
+* ``divider`` at ``ss_cold``: ``sel`` did not rise twice within 80 ns at the
+  1.0 GHz test clock, so no count or power was measured.
+* ``divider_power`` at ``ff_high_rc``: 137.1 uW against 130 uW, at 1.89 V.
+* ``pfdcp`` at ``ss_cold`` was voided by an ngspice error in the operating
+  point of its third DC sweep: the body model of the pump's ``xhigh_po``
+  filter resistor overflowed during gmin stepping. The filter resistor is now
+  a ``high_po`` resistor of the same value, and the ``ss_cold`` column gives
+  the rerun. Its up and down currents then differ by 1.35 %, against the 1 %
+  of the pump budget (no row). The trickle reads 0.43 uA up and 0.33 uA down
+  there.
+
+Loop gain at the crossings
+--------------------------
+
+g = N K_T I_cp / C_loop, with K_T from this run's ``line`` bench and I_cp and
+C_loop from its ``trickle`` bench, computed as in the design notes.
+
+.. list-table:: g at the lock points, schematic
+   :header-rows: 1
+
+   * - Corner
+     - I_cp (uA)
+     - C_loop (pF)
+     - N
+     - Band
+     - V_ctrl (V)
+     - K_T (ps/V)
+     - g
+   * - ``ss_cold``
+     - 36.8
+     - 1.93
+     - 28
+     - 6, 7
+     - 1.11, 0.82
+     - 514, 690
+     - 0.27, 0.37
+   * - ``ss_cold``
+     - 36.8
+     - 1.93
+     - 31
+     - 7
+     - 1.05
+     - 469
+     - 0.28
+   * - ``ff_hot``
+     - 41.6
+     - 1.53
+     - 28
+     - 0
+     - 0.61
+     - 503
+     - 0.38
+   * - ``ff_hot``
+     - 41.6
+     - 1.53
+     - 31
+     - 0, 1, 2
+     - 0.88, 0.74, 0.58
+     - 438, 472, 420
+     - 0.37, 0.40, 0.35
+   * - ``ss_low_rc``
+     - 45.0
+     - 1.53
+     - 28
+     - 3, 4, 5, 6
+     - 1.18, 0.97, 0.80, 0.62
+     - 306, 431, 507, 452
+     - 0.25, 0.36, 0.42, 0.37
+   * - ``ss_low_rc``
+     - 45.0
+     - 1.53
+     - 31
+     - 5, 6, 7
+     - 1.15, 0.91, 0.70
+     - 266, 381, 426
+     - 0.24, 0.35, 0.39
+   * - ``ff_high_rc``
+     - 34.3
+     - 1.93
+     - 28
+     - 2, 3, 4
+     - 1.10, 0.88, 0.67
+     - 517, 617, 591
+     - 0.26, 0.31, 0.29
+   * - ``ff_high_rc``
+     - 34.3
+     - 1.93
+     - 31
+     - 3, 4, 5
+     - 1.15, 0.90, 0.64
+     - 421, 530, 463
+     - 0.23, 0.29, 0.26
+
+g stays between 0.23 and 0.42 at every crossing.
