@@ -37,3 +37,20 @@ noise-plot: plots/noise_tt.png
 
 plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plot.py model/fit.tcl
 	tclsh noise/plot_tt.tcl $@
+
+# runs kept out of CI, two simulations at a time
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
+
+.PHONY: hold crossings
+
+hold:
+	mkdir -p build/hold
+	signoff sim crossings/hold.toml hold --corner ss | tee build/hold/ss.log
+	signoff sim crossings/hold.toml hold --corner ff_hot | tee build/hold/ff_hot.log
+
+crossings: $(addprefix crossings-,$(CROSSINGS_BENCHES))
+
+crossings-%:
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) $* -j 2 2>&1 | tee build/crossings/$*.log

@@ -342,3 +342,151 @@ Around the model, a search whose last trial was rejected at 66 counts ended in
 step earlier (75 counts), because the rejection of the same cycle was not yet
 in its register. The last reading is now passed to the choice directly, and the
 sequencer bench has a case with bands 15 % apart that ends on 66.
+
+Loop gain
+---------
+
+The loop gain is g = N K_T I_cp / C_loop. K_T is the slope of the line period
+against V_ctrl at the lock point of a band, taken from a three-point fit of the
+``line`` bench's periods around that point. I_cp and C_loop are the built
+values from the ``trickle`` bench at the same corner: I_cp is the mean of the up
+and down currents at V_ctrl = 0.8 V, and C_loop is the capacitance of the loop
+capacitor, the pump's output and the line's V-to-I gate together. A band is
+listed where its tuning range contains N x 25 MHz.
+
+With the first 2.14 pF loop capacitor g ranged from 0.18 (ss, band 7, N = 28)
+to 0.44 (ff, band 0, N = 28), so ss was outside the 0.2 to 0.6 window at every
+band that reaches lock. A pump current taken as a fixed fraction of the line's
+starving current was worked out from the same runs and a DC sweep of a replica
+of the line's bias branch. The line's current is mostly its minimum current
+(45 uA of 66 uA at 0.8 V, tt), and the stages are partly limited by their
+switching devices, so such a pump current does not cancel K_T. Over the ss
+and ff lock points it would have spread g by a factor of 3.6, against 2.4 with
+the bias current. The pump therefore keeps its 40 uA from the bias, and the loop
+capacitor was cut to 1.67 pF (1.72 pF with the gates), which centres the range
+on the window.
+
+.. list-table:: g at the lock points, schematic (``line`` and ``trickle``)
+   :header-rows: 1
+
+   * - Corner
+     - I_cp (uA)
+     - C_loop (pF)
+     - N
+     - Band
+     - V_ctrl (V)
+     - K_T (ps/V)
+     - g
+   * - tt
+     - 39.5
+     - 1.72
+     - 28
+     - 3, 4, 5
+     - 1.03, 0.84, 0.66
+     - 533, 630, 594
+     - 0.34, 0.41, 0.38
+   * - tt
+     - 39.5
+     - 1.72
+     - 31
+     - 4, 5, 6
+     - 1.11, 0.89, 0.67
+     - 408, 519, 527
+     - 0.29, 0.37, 0.38
+   * - ss
+     - 33.8
+     - 1.94
+     - 28
+     - 6, 7
+     - 0.93, 0.59
+     - 489, 456
+     - 0.24, 0.22
+   * - ss
+     - 33.8
+     - 1.94
+     - 31
+     - 7
+     - 0.87
+     - 425
+     - 0.23
+   * - ff
+     - 45.7
+     - 1.51
+     - 28
+     - 0, 1
+     - 0.71, 0.59
+     - 641, 430
+     - 0.54, 0.36
+   * - ff
+     - 45.7
+     - 1.51
+     - 31
+     - 0, 1, 2, 3
+     - 0.94, 0.82, 0.70, 0.52
+     - 529, 573, 553, 254
+     - 0.49, 0.54, 0.52, 0.24
+
+Over tt, ss and ff g lies between 0.22 and 0.54, about 10 % inside each end of
+the window. The low end comes from lock points near the bottom of the control
+range, where the minimum current sets the delay and K_T falls (ff, band 3).
+
+Frequency-lock trickle
+----------------------
+
+The ``trickle`` bench holds the main pump as ``FINE`` does (``hold`` high,
+``en`` high, no detector events) and pulses ``fll_up`` four times and then
+``fll_dn`` four times, each for one ``clk_div`` period (40 ns), through 1 kohm
+with 100 ps edges. V_ctrl is loaded by the loop capacitor and a copy of the
+line's V-to-I input. The step per pulse is compared with I_cp/100 x 40 ns /
+C_loop, where I_cp and C_loop are measured in the same run on a second pump
+whose output is forced. The ratio was 1.02 up and 1.02 down at tt, 0.82 and
+0.94 at ss, and 1.17 and 1.14 at ff, so the trickle passes the hold and follows
+I_cp/100 within the spread of its long, narrow mirror devices.
+
+Clock switch on a dead reference
+--------------------------------
+
+The reference-side flops of the clock switch are clocked by the reference. With
+the reference stopped while selected, they kept the reference side enabled and
+the line side never armed, so ``clk_out`` stopped (high or low, as the
+reference stopped) for the whole outage. Both flops now take ``ref_lost`` on
+their reset (``dfrtp``), which clears the reference side without a clock. In the
+``outswitch`` bench the reference stops high at 1165 ns while selected, and
+``ref_lost`` and ``sel_line`` rise 120 ns later as the logic would raise them.
+The output falls 0.5 ns after ``ref_lost`` and follows the line from the second
+line fall after that (tt). The longest time without an output edge was
+119.9 ns, and the shortest output phase of the whole run 639 ps (tt).
+
+Hold droop
+----------
+
+In ``HOLD`` the pump is disabled (``en`` low) and held (``hold`` high), and
+V_ctrl rests on the loop capacitor. The ``hold`` bench (``make hold``) releases
+the preset switch at 100 ns from 0.55, 0.8 and 1.1 V and takes the slope of
+V_ctrl from 5 to 20 us at 125 °C, with the bias running and the line's V-to-I
+input on V_ctrl. The frequency stays within 1 % while V_ctrl moves by less than
+0.01 T / K_T, which is 27 to 31 mV at the lock points of both corners.
+
+.. list-table:: Hold droop at 125 °C, schematic (``hold``, ``line``)
+   :header-rows: 1
+
+   * - Corner
+     - Droop from 0.55 / 0.8 / 1.1 V (mV/us)
+     - Smallest V_ctrl margin (mV)
+     - Time within 1 %
+   * - ss, 1.71 V
+     - -0.018 / -0.019 / -0.018
+     - 29.2 (N = 28, band 6)
+     - 1.5 ms
+   * - ff, 1.71 V
+     - -0.022 / -0.021 / +0.126
+     - 27.3 (N = 31, band 1)
+     - 210 us
+
+The time is taken at the worst droop over the control range and the smallest
+V_ctrl margin over the lock points. At ff the off up switch (``pfet_01v8_lvt``)
+leaks V_ctrl upwards once V_ctrl is near 1.1 V, where the droop rises to
+0.13 mV/us, and below 0.9 V the droop stays near 0.02 mV/us (about 1.2 ms). The
+datasheet can state that the output frequency stays within 1 % for 200 us after
+the reference is lost at 125 °C. The logic leaves ``HOLD`` for ``SEARCH`` after
+1250 ``clk_div`` cycles (50 us), well inside that time.
