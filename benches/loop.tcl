@@ -44,6 +44,8 @@ set vreg_nominal 1.6
 set threshold [expr {$vreg_nominal / 2.0}]
 set ref_edge 100e-12
 set t_first_edge 10e-9
+# the output switch moves to the line before the line starts, as it stands in lock
+set sel_line_at 2e-9
 set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
@@ -171,7 +173,7 @@ proc control_sources {band inj_en cp_en sel_line_at} {
     set text ""
     set bits [list [expr {($band >> 2) & 1}] [expr {($band >> 1) & 1}] [expr {$band & 1}]]
     set levels [dict create ldo_en 1 band2 [lindex $bits 0] band1 [lindex $bits 1] band0 [lindex $bits 2] \
-        c1 [lindex $::c_code 0] c0 [lindex $::c_code 1] cp_en $cp_en preset 0 fll_up 0 fll_dn 0]
+        c1 [lindex $::c_code 0] c0 [lindex $::c_code 1] cp_en $cp_en preset 0 fll_up 0 fll_dn 0 ref_lost 0]
     dict for {name level} $levels {
         append text "v_$name ${name}_src 0 [expr {$level * $::vdd}]\nr_$name ${name}_src $name 1k\n"
     }
@@ -195,7 +197,7 @@ proc control_sources {band inj_en cp_en sel_line_at} {
 # with the counter's timer chain at its idle levels, since its xhigh_po resistors otherwise
 # admit a solution at megavolts, and with 100 gohm from every node to ground (vref moves by about 30 uV)
 proc top_instance {} {
-    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
+    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
 }
 
 # tuning of the line alone, two control voltages a band
@@ -258,7 +260,7 @@ proc free_run {name band levels} {
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]
-    append deck [control_sources $band pulse 0 $t_stop]
+    append deck [control_sources $band pulse 0 $::sel_line_at]
     append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
     append deck [format ".tran 5p %.4e 0 %s\n" $t_stop $::max_step]
     append deck ".control\nsave v(xtop.fb)\nrun\n"
@@ -289,12 +291,14 @@ proc closed_run {name band vstart kt total shifts} {
     set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
     set first_stop [expr {$::t_first_edge + 2 * $::t_ref + 4e-9}]
     set second_stop [expr {$::t_first_edge + 3 * $::t_ref + 4e-9}]
-    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) i(vforce)"
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
-    append deck [control_sources $band 1 1 [expr {$::t_first_edge + 1.5 * $::t_ref}]]
+    append deck [control_sources $band 1 1 $::sel_line_at]
     append deck [format "vforce force 0 %.5f\nrforce force xtop.vctrl 100\n" $vstart]
+    # the pump's dummy node has a second operating point near ground; in lock it follows vctrl
+    append deck [format ".ic v(xtop.xpump.dummy)=%.5f\n" $vstart]
     append deck ".control\nsave $waves i(vsupply)\n"
     append deck [format "stop when time > %.4e\ntran 5p %.5e 0 %s\n" $first_stop $t_stop $::max_step]
     append deck [window_measures a 3]
