@@ -200,50 +200,6 @@ proc top_instance {} {
     return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
 }
 
-# tuning of the line alone, two control voltages a band
-proc line_bands {} {
-    set low 0.6
-    set high 1.05
-    set deck [deck_head "line bands"]
-    append deck "vline vreg 0 {vreg}\nvctrl vctrl 0 $low\nvref ref 0 0\nvsel sel 0 0\n"
-    append deck "vband2 band2 0 0\nvband1 band1 0 0\nvband0 band0 0 0\n"
-    append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
-    append deck ".ic v(xline.mux)=0\n.tran 5p 40n 0 $::max_step\n.control\nsave v(fb)\n"
-    for {set band 0} {$band < 8} {incr band} {
-        foreach {bit index} {band2 2 band1 1 band0 0} {
-            append deck "alter v$bit dc = [expr {(($band >> $index) & 1) * $::vdd}]\n"
-        }
-        foreach {name level} [list low $low high $high] {
-            append deck "alter vctrl dc = $level\nrun\n"
-            append deck "meas tran period trig v(fb) val=$::threshold rise=4 targ v(fb) val=$::threshold rise=12\n"
-            append deck "let f_${name}_$band = 8/period\necho \"f_${name}_$band = \$&f_${name}_$band\"\n"
-        }
-    }
-    append deck "quit\n.endc\n.end\n"
-    set values [log_values [run_spice bands $deck]]
-    set result [dict create]
-    for {set band 0} {$band < 8} {incr band} {
-        set f_low [need $values f_low_$band "line bands"]
-        set f_high [need $values f_high_$band "line bands"]
-        dict set result $band [list $low $f_low $high $f_high]
-    }
-    return $result
-}
-
-# band whose control voltage at the target lies nearest the middle of the range
-proc choose_band {bands} {
-    set centre 0.825
-    set best {}
-    dict for {band curve} $bands {
-        lassign $curve v0 f0 v1 f1
-        set estimate [expr {$v0 + ($::f_target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
-        if {$best eq {} || abs($estimate - $centre) < abs([lindex $best 1] - $centre)} {
-            set best [list $band $estimate]
-        }
-    }
-    return $best
-}
-
 # free-running frequency of the whole deck at forced control voltages, injection off
 # after a realign start
 proc free_run {name band levels} {
@@ -380,13 +336,55 @@ proc window_measures {tag edge} {
     return $text
 }
 
-# transistors at the corner
-set bands [line_bands]
-lassign [choose_band $bands] band vline_estimate
-lassign [dict get $bands $band] v0 f0 v1 f1
-set dvdf_line [expr {($v1 - $v0) / ($f1 - $f0)}]
-set kt_line [expr {1.0 / ($dvdf_line * $f_target * $f_target)}]
+# behavioural model fitted at the corner
+source [file join $root model fit.tcl]
+set params [fit::corner $workdir]
+set band [dict get $params band]
+set vline_estimate [dict get $params vctrl_lock]
+set kt_line [dict get $params kt_lock]
+set dvdf_line [expr {1.0 / ($kt_line * $f_target * $f_target)}]
+puts "fit_cpu_s = [format %.1f [dict get $params cpu_s]]"
 puts "band = $band"
+puts [format "model_vctrl_lock_v = %.5f" $vline_estimate]
+puts [format "model_kt_ps_per_v = %.2f" [expr {$kt_line * 1e12}]]
+foreach name {g g_min g_max} {
+    puts [format "%s = %.4f" $name [dict get $params $name]]
+}
+
+if {$mode eq "model"} {
+    set settle [model::settle $params [file join $workdir model] -n $n_div -band $band -start 100e-12 -windows 16]
+    puts "model_settle_ps: [lmap e $settle {ps $e}]"
+    puts [format "model_g_settle = %.4f" [model::g_fit $settle [dict get $params spe]]]
+
+    source [file join $root noise budget.tcl]
+    set noise [noise::budget $workdir $params]
+    dict for {name value} $noise {
+        puts "$name = $value"
+    }
+    puts "jitter: an estimate from .noise and the line's impulse sensitivity, not a transient noise run"
+
+    set cases [file join $root benches model_cases.tcl]
+    if {[file exists $cases]} {
+        source $cases
+        set cold [model_cases::cold_start $params [file join $workdir cases]]
+        set back [model_cases::relock $params [file join $workdir cases]]
+        puts "cold_start_cases: [dict get $cold cases]"
+        puts "relock_cases: [dict get $back cases]"
+        puts [format "cold_start_us = %.3f" [dict get $cold worst_us]]
+        puts [format "relock_us = %.3f" [dict get $back worst_us]]
+    } else {
+        puts "cold start and relock: no model cases in this build, rows left without a value"
+    }
+    puts [format "cpu_s = %.1f" [children_cpu]]
+    exit 0
+}
+
+# the loop settled on the model before the transistors start in lock
+if {$mode eq "loop"} {
+    set settle [model::settle $params [file join $workdir model] -n $n_div -band $band -start 100e-12 -windows 16]
+    puts "model_settle_ps: [lmap e $settle {ps $e}]"
+}
+
 set predicted_static 0.0
 
 # The forced windows need the ring inside its capture range, which is wider on the fast
@@ -415,7 +413,7 @@ puts [format "vctrl_lock_v = %.5f" $vlock]
 puts "predicted_spe_ps = [ps $predicted]"
 
 # line against deck at the lock point
-set f_line [expr {$f0 + ($vlock - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
+set f_line [expr {1.0 / [model::period $params $band $vlock]}]
 lassign [dict get $point periods] period_a period_b
 set va $vstart
 set vb [dict get $point vb]
@@ -470,9 +468,19 @@ if {$mode eq "loop"} {
     }
     puts "step_response_ps: [lmap e $response {ps $e}]"
     puts "step_peak_ps = [ps [lindex $response 0]]"
+
+    # the same step on the model, relative to the window before it
+    set modelled [model::step $params [file join $workdir model] -n $n_div -band $band \
+        -size [expr {$step_ps * 1e-12}] -lead 4 -hold $step_return -after $step_return]
+    set model_base [lindex $modelled 0]
+    set model_response [lmap e [lrange $modelled 1 [expr {2 * $step_return}]] {expr {$e - $model_base}}]
+    puts "model_step_response_ps: [lmap e $model_response {ps $e}]"
+    # the step's own window and the return's own window are left out
+    set error_pct [loopmeasure::model_error $response $model_response [list 0 $step_return]]
+    puts [format "model_error_pct = %.2f" $error_pct]
     lassign [loopmeasure::wrong_sign_corrections [lrange $errors [expr {$step_window - 1}] end] \
         [lrange [dict get $run steps] [expr {$step_window - 1}] end] $base 10e-12] wrong checked
     puts "wrong_sign_corrections = $wrong"
     puts "checked_corrections = $checked"
 }
-puts [format "cpu_s = %.1f" $cpu_seconds]
+puts [format "cpu_s = %.1f" [children_cpu]]
