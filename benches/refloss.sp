@@ -67,7 +67,7 @@ xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd 0
 xpfd ref_pd fb_pd timeout up dn phase_ok vdd 0 pfd
 xpump up dn fll fll en timeout preset vcm ibias vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
-xswitch ref tap 0 switched vdd 0 clock_switch
+xswitch ref tap 0 0 switched vdd 0 clock_switch
 
 * bias and preset level
 ibias vdd ibias 10u

@@ -490,3 +490,46 @@ leaks V_ctrl upwards once V_ctrl is near 1.1 V, where the droop rises to
 datasheet can state that the output frequency stays within 1 % for 200 us after
 the reference is lost at 125 °C. The logic leaves ``HOLD`` for ``SEARCH`` after
 1250 ``clk_div`` cycles (50 us), well inside that time.
+
+Two-run form
+------------
+
+The ``loop`` and ``step`` benches fit the model at their corner, settle the
+model, and then run the whole deck started near lock. The lock point is taken
+from forced windows: V_ctrl is forced through 100 ohm, the window error and the
+pump's charge are measured at two levels, and the deck moves the force to the
+point where the error equals the static error that the charge gives, then lets
+go. The deck does this in one run, with ``stop when``, ``alter`` and
+``resume`` in its control block. ngspice prints "condition met", "pause
+requested" and "simulation interrupted" at each stop, so the bench accepts
+exactly those lines right after each stop and fails on them anywhere else.
+
+In the first closed runs at tt the second forced window jumped by about
+100 ps. ``sel_line`` rose between the first and second window, and the output
+switch's first edges disturbed the ring. ``sel_line`` now rises at 2 ns, before
+the line starts, as it stands in lock.
+
+The pump's dummy node has a second operating point near ground (0.03 V), and
+from there it took about 50 ns to reach V_ctrl while the source nodes drifted
+for 250 ns. The charge per window at a fixed error fell from 11 to 1.4 fC over
+300 ns, and the lock point drifted with it. The deck now starts the dummy node
+at the forced level with ``.ic``.
+
+The CI run of this revision started the transistors 114 ps from lock at tt
+and 6 ps at ss, and the recorded cycles drifted by 52.9 and 49.0 ps (1.8 ps at
+ff). The deck's V_ctrl shows why: the control block moved the force to the
+lock point and released it (``rforce`` to 1e12) in the same pause, so V_ctrl
+never left the second forced level and the closed loop started from there. A
+run at tt that holds the force at the lock point for 5 ns before release
+(outside CI) swung by 500 ps, because the lock point taken from the two forced
+windows (0.64 V) was far from the fitted 0.70 V. The forced windows are the
+step to mend next.
+
+Earlier, after the pump and switch repairs, the start still missed. At tt the forced windows change the
+window error by 15 ps for a 7.7 mV step, where the line's K_T of 500 ps/V
+predicts about 120 ps, and the deck's own period between the windows gives
+70 ps/V. The lock point extrapolated from them lies too far, the closed run
+starts 88 ps from lock (78 ps at ss), and the ten recorded cycles drift by 45
+and 56 ps. The period's slow answer to a V_ctrl step (the regulator under the
+line's changing load is the first suspect) is not in the model yet, and the
+lock and its start error stay pending.

@@ -38,8 +38,9 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - Sampling a reference toggle on ``clk_div`` near 25 MHz aliases, so a
        slow band read as fast and the search failed.
      - A reference-clocked 6-bit counter gates every frequency count.
-     - Logic bench cold starts at 10 % and 30 % slow and 5 % fast. Not built
-       yet, listed as pending.
+     - Logic bench cold starts at 10 % and 30 % slow and 5 % fast around the
+       model. Two of six lock (N = 31 and 28 from 30 % slow, N = 28 from 5 %
+       fast); the others stop in ``REGULATE`` (pending).
    * - R4
      - serious
      - The search accepted 6 % while injection captures only within 1/(2N),
@@ -48,8 +49,10 @@ cases C1 to C6. Each finding has its test or run, or stands in
        back to ``SEARCH``, a third return ends in ``FAILED``. The window latch
        is set only while ``ref`` is low.
      - ``model`` from 4 % slow and fast at N = 28 and 31, and the logic bench
-       with final counts of 62 and 66. Not built yet, listed as pending. The
-       latch condition is in the ``counter`` cell.
+       with final counts of 62 and 66. The model bench does not run these
+       cases yet, and the logic bench's cases with counts 62 and 66 stop in
+       ``REGULATE`` (pending). The latch condition is in the ``counter``
+       cell.
    * - R5
      - serious
      - With the reference stuck high the window held the mux high, the ring
@@ -96,8 +99,12 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - minor
      - I_cp/C_loop from a beta multiplier spreads about 10 times over the
        crossings, wider than the g window.
-     - I_cp follows the line's starving current through a degenerated V-to-I.
-     - ``model`` prints g at every corner. Not built yet, listed as pending.
+     - The pump takes a fixed 40 uA from the bias and the loop capacitor is
+       1.67 pF. I_cp would become a fraction of the line's starving current
+       only if g left 0.2 to 0.6.
+     - ``model`` prints g, g_min and g_max of the fitted model at every
+       corner (rows ``g_min`` and ``g_max``). At tt g is 0.37 in band 6 and
+       0.29 to 0.41 over the bands that lock (model).
    * - R11
      - minor
      - The window latch was armed through the whole counter ripple, so the
@@ -122,8 +129,9 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - Reference loss takes priority over loss of ``phase_ok`` in the logic.
        A realign ends by itself after about two reference periods without an
        edge, through a delay that needs no clock (in ``counter``).
-     - ``refloss`` for the counter's part. The logic's part is not built yet
-       and is listed as pending.
+     - ``refloss`` for the counter's part. The logic gives reference loss
+       priority, but its cases with the reference stuck in ``LOCKED`` fail
+       around the model (pending).
    * - C2
      - serious
      - A missed reference edge left the detector's DN flip-flop set, so the
@@ -144,33 +152,150 @@ cases C1 to C6. Each finding has its test or run, or stands in
        ``FINE`` must end within 0.81 %.
      - Resolve a fraction of a ``clk_div`` cycle from the divide-by-8 state
        at both gate edges, or lengthen the gate within the 40 us limit.
-     - Logic bench and ``model``. Not built yet, listed as pending.
+     - Logic bench. ``FINE`` ends on a count of 65, and the three cold starts
+       that leave ``REGULATE`` lock (pending for the others).
    * - C5
      - serious
      - Through a long reference loss at 125 °C leakage moves V_ctrl out of
        range, and the line can stop.
      - The starved stages keep a minimum current at any V_ctrl, so the line
-       keeps running. A hold DAC for V_ctrl is not built yet.
-     - ``line`` prints the frequency at V_ctrl = 0. The hold DAC is listed as
-       pending.
+       keeps running. ``HOLD`` keeps V_ctrl on the loop capacitor.
+     - ``line`` prints the frequency at V_ctrl = 0. ``make hold`` measures the
+       droop at ss and ff at 125 °C (0.13 mV/us worst, 210 us within 1 %,
+       schematic). A hold DAC is a later mode.
    * - C6
      - serious
      - When a phase jump keeps the window from opening, ``phase_ok`` keeps its
        last value and loss of lock goes unseen.
      - Clear ``phase_ok`` once a counter cycle after the logic has read it.
-     - Logic bench case. Not built yet, listed as pending.
+     - Logic bench case ``phase_jump``. The counter clears ``phase_ok`` in
+       mid-cycle, but the case's jump does not take effect in the deck
+       (pending).
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as netlists and decks, and its waveforms
+at tt and ss were measured. The findings and the runs that answer them follow.
+
+.. list-table:: Findings on the first loop
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - serious
+     - At ss the window closed up to 131 ps after the ring's next ``fb``
+       fall, and the stretched low phase grew with the error, so the error
+       swung by about 300 ps.
+     - The close is made beside the mux in the VREG domain, with ``selb``
+       rising before ``sel`` falls.
+     - ``window`` at every corner with the own edge up to 300 ps late
+       (release margin 128.8 ps at ff, schematic); ``loop`` at ss.
+   * - D2
+     - serious
+     - The injected and the own edge took different inputs of the mux NAND,
+       19 ps apart, and the divider loaded the last stage at some counts,
+       so the spur was -25.6 dBc at tt.
+     - The divider takes its own tap driver and the detector sees both edges
+       through equal gates.
+     - ``loop`` prints ``period_pattern_ps`` (project row of 5 ps) and the
+       spur at every corner. Both are pending.
+   * - D3
+     - serious
+     - At ss the window opened twice while the reference was high and held
+       the ring for 18.75 ns.
+     - The window opens once a count cycle and never while the reference is
+       high at the mux. The preset comes from the corner's own lock point.
+     - ``refloss`` with the line 3 % fast and 1.5 % slow at every corner.
+   * - D4
+     - minor
+     - The review table said I_cp followed the line's current. The pump
+       takes a fixed 40 uA, and g was 0.19 at ss in band 7.
+     - The table states what is built (R10) and the loop capacitor is
+       1.67 pF.
+     - ``model`` rows ``g_min`` and ``g_max`` at every corner.
+   * - D5
+     - minor
+     - Floating off band plates drifted and moved the period by about 2 ps.
+     - The off plates are held at half of VREG through high-value poly and a
+       switch.
+     - ``line`` prints ``drift_1us_ps`` (row ``line_drift``, 0.2 ps). 0.56 ps
+       at ss before the last plate change, pending.
+   * - D6
+     - serious
+     - ``loop`` and ``step`` took 42 to 64 minutes of CPU a corner.
+     - The two-run form: the model fitted at the corner, then the whole deck
+       started at a lock point taken from forced windows, pre-rolled four
+       cycles and recorded for ten.
+     - ``.ci/run`` prints the CPU of ``model``, ``loop`` and ``step`` at each
+       corner and the total. ``loop`` and ``step`` still exceed 25 minutes
+       (pending ``cpu-budget``).
+   * - D7
+     - minor
+     - The deck ran 4 to 7 % slower than the line bench.
+     - The line is fitted with its next stages as loads.
+     - ``loop`` prints ``line_f_mhz``, ``deck_f_mhz`` and ``line_deck_pct``
+       (0.32 % at tt, 3.64 % at ss, pending at ss).
+   * - D8
+     - serious
+     - The timeout at ff was 1.45 line periods, shorter than the wait of a
+       ring 3.1 % fast.
+     - The timeout is at least 2.5 line periods at every corner.
+     - ``divider`` prints ``timeout_periods`` (2.65 at ff, schematic);
+       ``refloss`` takes the line 3 % fast at N = 28 and 31.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R12
+     - serious
+     - In ``FINE`` the pump is held, and the trickle had no way past the hold.
+     - The trickle is gated by ``en`` alone.
+     - ``trickle`` pulses ``fll_up`` and ``fll_dn`` with the pump held
+       (rows ``trickle_ratio_up`` and ``trickle_ratio_dn``).
+   * - R13
+     - serious
+     - A start from the model's V_ctrl would begin far from lock.
+     - The lock point comes from forced windows of the whole deck and the
+       charge of the script's own detector and pump, then a realign and four
+       cycles of pre-roll.
+     - ``loop`` prints ``start_error_ps``. The start still misses by about
+       80 ps, because the deck's period answers a V_ctrl step slowly
+       (pending ``review-R13``).
+   * - R14
+     - serious
+     - Loss of the reference was reported late, and a dead reference held the
+       output switch.
+     - Loss after 3 cycles without a toggle, and ``ref_lost`` clears the
+       switch's reference side.
+     - ``outswitch`` with the reference stopping while selected (row
+       ``refstop_max_gap``); logic cases with the reference stuck, pending.
+   * - R15
+     - serious
+     - Presence sampled on ``clk_div`` failed after a long hold.
+     - Presence from the divide-by-64 top bit toggling within 16 to 64
+       ``clk_div`` cycles.
+     - Logic cases ``return_slow10`` and ``return_fast40``, pending.
+   * - R16
+     - serious
+     - The mux output dipped at the close while the first stage switched.
+     - ``selb`` rises before ``sel`` falls.
+     - ``window`` at every corner (row ``window_dip``, 95.1 % at ff,
+       schematic).
 
 Status of the runs
 ------------------
 
-The ``pfdcp`` sweep is monotonic through zero at every corner, and its 10
-mismatch samples at tt stay within 37 ps against the 80 ps row (the 22 ps budget
-of R8 is missed and pending). The ``divider`` counts 28 to 31 at every corner
-(R11). The ``refloss`` bench meets its rows at tt and ff and leaves UP and DN
-low after every timeout (C2), but at ss it shows a 91 ps ``fb`` phase and an
-18.8 ns gap, so R5 stays pending at ss. VREF stays within 0.7966 to 0.8017 V
-over every corner and temperature (R6). The ``loop`` run takes
-42 to 46 minutes of CPU a corner on one core of this machine at 10 ps steps, and
-``step`` longer, so R9's 30-minute run limit is missed and the two-run form is
-planned with the model (listed as pending). All figures are from schematic runs; the README gives them with
-their benches.
+The figures of each run are in the README with their benches and corners, and
+every row not met stands in ``signoff/pending`` with its reason.

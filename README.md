@@ -35,56 +35,57 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/arete_tick.toml`
-made by `.ci/run` in a clean clone, on the schematic (transistors, with junction areas and estimated wire loads),
-at the corners tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
-(1.89 V, -40 °C, low R and C). No figure comes from the model or from an
-extracted layout yet. Rows marked pending stand in `signoff/pending`.
+The figures below come from the last whole run of `.ci/run` in a clean clone
+(84 minutes on 8 cores, SIGNOFF FAIL). Block benches and the closed loop are
+schematic runs (transistors, with junction areas and estimated wire loads) at
+tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
+low R and C). The `loop` and `step` figures come from the whole transistor deck
+started near lock (two-run form). The `model` figures come from the behavioural
+model fitted at each corner by the bench's own block simulations. No figure
+comes from an extracted layout. Rows marked pending stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 446.8 | 325.9 | 644.7 | `line` | met |
-| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 1022.6 | 844.4 | 1264.1 | `line` | met |
-| smallest band overlap | ≥ 20 % | 59.5 | 48.3 | 66.2 | `line` | met |
-| lock, drift over 10 locked cycles | ≤ 5 ps | 2.42 | 229.7 | 0.08 | `loop` | met at tt and ff, pending at ss |
-| output edges per reference period | 31 | 31 | 31 | 31 | `loop` | met |
-| static phase error, locked | ≤ 80 ps | 15.7 | 15.9 | 5.1 | `loop` | met |
-| reference spur | ≤ -35 dBc | -25.6 | -22.3 | -27.4 | `loop` | pending |
-| power from 1.8 V, locked | ≤ 9 mW | 1.31 | | | `loop` | met |
-| static phase error, 10 mismatch samples | ≤ 80 ps | 37.0 worst | | | `pfdcp` | met |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.8 | 33.4 | 36.6 | `ldo` | met |
-| shortest output phase across switchover | ≥ 500 ps | 638.5 | 632.4 | 634.4 | `outswitch` | met |
-| divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider` | met |
-| divider power at 775 MHz | ≤ 130 uW | 122.9 | 117.5 | 132.8 | `divider` | pending at ff |
-| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias` | met |
-| shortest fb phase, reference lost and returning | ≥ 500 ps | 642.7 | 91.3 | 516.9 | `refloss` | pending at ss |
-| longest gap between fb edges, same cases | ≤ 8 ns | 4.0 | 18.8 | 2.9 | `refloss` | pending at ss |
-| timeouts with UP or DN left high | 0 | 0 | 0 | 0 | `refloss` | met |
-| static phase error budget, 10 mismatch samples | ≤ 22 ps | 37.0 worst | | | `pfdcp` | pending |
-| model agreement on a phase step | ≤ 20 % | | | | `step` | pending, no fitted model |
-| jitter, 10 kHz to 12.5 MHz | ≤ 15 ps | | | | `model` | pending, not built |
-| cold start and relock | ≤ 40 us | | | | `model` | pending, not built |
-| logic bench, reset test and flow | | | | | `logic`, `flow` | pending, not built |
+| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | | worst 633.6 | | `line`, schematic | met |
+| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | | worst 806.3 | | `line`, schematic | met |
+| line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 52.9 | 49.0 | 1.79 | `loop`, transistors started near lock | fails at tt, pending at ss |
+| start error of the transistor run | | -114.3 | -6.1 | -15.6 | `loop`, transistors | |
+| output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
+| static phase error | ≤ 80 ps | 6.5 | 26.7 | 4.7 | `loop`, transistors | met |
+| reference spur | ≤ -35 dBc | -36.6 | -37.3 | -39.6 | `loop`, transistors | met, loop not settled at tt and ss |
+| period pattern within the reference period | ≤ 5 ps | 19.3 | 28.4 | 5.77 | `loop`, transistors | pending |
+| line bench against deck at the lock point | ±1 % | -2.34 | -0.17 | -0.05 | `loop`, transistors | pending at tt |
+| power from 1.8 V, locked | ≤ 9 mW | 1.28 | | | `loop`, transistors | met |
+| model against transistors, 100 ps step | ≤ 20 % | 90.6 | 88.0 | 37.1 | `step`, model and transistors | pending |
+| g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
+| g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.91 | 7.46 | 3.19 | `model`, noise budget | met |
+| cold start and relock | ≤ 40 us | | | | `model` | pending, not printed |
+| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 13, 18, 0 | | | `logic`, Icarus and model | failures pending |
+| static phase error, 10 mismatch samples | ≤ 22 ps budget | 36.6 worst | | | `pfdcp`, schematic | pending |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | | worst 33.4 | | `ldo`, schematic | met |
+| shortest output phase across switchover | ≥ 500 ps | | worst 636.8 | | `outswitch`, schematic | met |
+| output gap with the reference stopped | ≤ 130 ns | | worst 119.9 | | `outswitch`, schematic | met |
+| divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
+| divider power at 775 MHz | ≤ 130 uW | | worst 129.4 | | `divider`, schematic | met |
+| window release margin, own edge to 300 ps late | ≥ 0 ps | | worst 113.4 | | `window`, schematic | met |
+| mux output through close and release | ≥ 90 % | | worst 95.1 | | `window`, schematic | met |
+| trickle step against I_cp/100 | 0.7 to 1.4 | | 0.82 and 0.94 worst | | `trickle`, schematic | met |
+| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | | 0.7966 to 0.8017 | | `bias`, schematic | met |
+| `refloss` rows | | | | | `refloss`, schematic | no value in that run, pending |
 
-The loop starts from a realign with V_ctrl preset from its own line
-measurement, and at tt it settles to a static error of about -15 ps (the
-line's own edge early) with K_T = 452 ps/V at the lock point. The last
-cycles at tt still carry a tail of about 0.2 ps a cycle, which the design
-notes trace to the band plates. At ss it does not
-settle within the run and swings by about ±150 ps with a period of about 15
-reference cycles. The spur misses at every corner. Both are listed as pending.
-Each transistor loop run takes 42 to 46 minutes of CPU on one core of this
-machine (`cpu_s` of the `loop` bench), and the `step` bench 58 to 64 minutes, both
-above the 30 minutes a corner after which the specification's two-run form
-takes over. That form comes with the fitted model.
-
-![lock transient at tt](plots/lock_transient.png)
-
-The plot is made by `make plots` from the `loop` run at tt (`tcl/plot_lock.tcl`).
+The command benches print their CPU seconds. `loop` took 1972 to 2053 s a
+corner, `step` 2444 to 2587 s and `model` 172 to 208 s, so `loop` and `step`
+exceed the 25 minutes that the two-run form allows (pending). In that run the
+transistor deck was released from its force in the same step that moved the
+force to the computed lock point, so V_ctrl started at the second forced level
+and the loop at tt and ss was still settling through the recorded cycles. The
+design notes give the details.
 
 ## Tools
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog, Tcl 8.6 with tcllib,
+The project needs ngspice 45, OpenVAF, Icarus Verilog, Tcl 8.6 with tcllib, Python 3 with numpy (the noise budget; matplotlib for its plot only),
 the SKY130 PDK under `$PDK_ROOT/sky130A`, and the sign-off command `signoff`.
 `signoff run signoff/arete_tick.toml` runs every bench at the tt, ss and ff
 corners and holds each figure to the specification. Only a last line of
@@ -108,7 +109,9 @@ built yet with its reason. `gnuplot` is used by `make plots` only.
 | `cells/` | one SPICE subcircuit per block, and the top level `arete_tick.spice` |
 | `benches/` | ngspice decks of the block benches, and `loop.tcl` for `loop` and `step` |
 | `tcl/` | edge, phase-error, drift and spur measurement, the block bench post scripts and the plot script |
-| `model/` | behavioural line, divider, detector and pump |
+| `model/` | behavioural model, its fit at a corner and its runs |
+| `rtl/` | control logic in SystemVerilog |
+| `noise/` | jitter budget from .noise and the line's impulse sensitivity |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | measurement tests, their inputs in `tests/cases/` |
 | `doc/` | blocks, design review, design notes, model and measurement |
