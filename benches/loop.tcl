@@ -50,8 +50,8 @@ set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
 set step_ps 100.0
-set step_window 5
-set step_return 8
+set step_window 9
+set step_return 6
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -200,53 +200,48 @@ proc top_instance {} {
     return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
 }
 
-# free-running frequency of the whole deck at forced control voltages, injection off
-# after a realign start
-proc free_run {name band levels} {
-    set first_hold 35e-9
-    set hold 25e-9
+# Free-running periods of the whole deck at two forced control voltages, injection off after a
+# realign start. The line's own start moves its period by up to 2 ps for about 80 ns while the
+# regulator and the plate level settle, so the first level is held 110 ns and read over its last
+# 15 ns. The second level is aimed at the target period with the fitted K_T and read 23 ns after
+# its step; the two give the deck's own tuning line near lock.
+proc free_run {name band v1 t_target kt} {
+    set first_stop 112e-9
+    set t_stop 152e-9
     set periods 12
-    set count [llength $levels]
-    set t_stop [expr {$first_hold + ($count - 1) * $hold}]
-    set points [format "0 %.5f" [lindex $levels 0]]
-    for {set k 1} {$k < $count} {incr k} {
-        set t [expr {$first_hold + ($k - 1) * $hold}]
-        append points [format " %.4e %.5f %.4e %.5f" $t [lindex $levels [expr {$k - 1}]] [expr {$t + 0.5e-9}] [lindex $levels $k]]
-    }
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]
     append deck [control_sources $band pulse 0 $::sel_line_at]
-    append deck "vforce force 0 pwl($points)\nrforce force xtop.vctrl 100\n"
-    append deck [format ".tran 5p %.4e 0 %s\n" $t_stop $::max_step]
-    append deck ".control\nsave v(xtop.fb)\nrun\n"
-    for {set k 0} {$k < $count} {incr k} {
-        set to [expr {$first_hold + $k * $hold - 0.5e-9}]
-        set from [expr {$to - 17e-9}]
-        append deck [format "meas tran period%d trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
-            $k $::threshold $from $::threshold [expr {$periods + 1}] $from]
-        append deck "let f_free$k = $periods/period$k\necho \"f_free$k = \$&f_free$k\"\n"
-    }
+    append deck [format "vforce force 0 %.5f\nrforce force xtop.vctrl 100\n" $v1]
+    append deck ".control\nsave v(xtop.fb) v(xtop.vctrl)\n"
+    append deck [format "stop when time > %.4e\ntran 5p %.4e 0 %s\n" $first_stop $t_stop $::max_step]
+    append deck [format "meas tran pa trig v(xtop.fb) val=%s rise=1 td=95n targ v(xtop.fb) val=%s rise=%d td=95n\n" \
+        $::threshold $::threshold [expr {$periods + 1}]]
+    append deck "let pa = pa/$periods\n"
+    append deck [format "let v2 = %.6f + (pa - %.6e) / %.6e\n" $v1 $t_target $kt]
+    append deck [format "if abs(v2 - %.6f) < 3e-3\n  let v2 = %.6f - 5e-3\nend\n" $v1 $v1]
+    append deck "alter vforce dc = \$&v2\ndelete all\nresume\n"
+    append deck [format "meas tran pb trig v(xtop.fb) val=%s rise=1 td=135n targ v(xtop.fb) val=%s rise=%d td=135n\n" \
+        $::threshold $::threshold [expr {$periods + 1}]]
+    append deck "let pb = pb/$periods\n"
+    append deck "echo \"free_pa = \$&pa\"\necho \"free_pb = \$&pb\"\necho \"free_v2 = \$&v2\"\n"
     append deck "quit\n.endc\n.end\n"
-    set values [log_values [run_spice $name $deck]]
-    set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend result [need $values f_free$k "free run"]
-    }
-    return $result
+    set values [log_values [run_spice $name $deck 1]]
+    return [list [need $values free_pa "free run"] [need $values free_v2 "free run"] [need $values free_pb "free run"]]
 }
 
-# The closed run starts with the control voltage forced through 100 ohm, with injection
-# and pump on. Window 2 is taken at the estimate, window 3 at a second level a Newton step
-# toward lock, and the pump's charge in each. The static error is where the charge crosses
-# zero and the lock point where the error equals it. The deck then sets the force there,
-# lets go of it, and the loop runs closed.
-proc closed_run {name band vstart kt total shifts} {
+# The closed run starts by a realign with injection and pump on and the control voltage forced
+# through 100 ohm at the free-run estimate of lock. The force holds through the first windows,
+# whose errors come from the line's start from rest. After the last forced window the deck moves
+# the force by that window's error from the predicted static error over N K_T of the free run,
+# holds it 3 ns while vctrl settles, and lets go in a step of its own, so the loop starts closed.
+proc closed_run {name band vstart total shifts predicted kt} {
     set t_stop [expr {$::t_first_edge + ($total + 0.5) * $::t_ref}]
     set t_record [expr {$::t_first_edge + ($total - $::record_cycles) * $::t_ref}]
     set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
-    set first_stop [expr {$::t_first_edge + 2 * $::t_ref + 4e-9}]
-    set second_stop [expr {$::t_first_edge + 3 * $::t_ref + 4e-9}]
+    set t_correct [expr {$::t_first_edge + $::forced_windows * $::t_ref + 4e-9}]
+    set t_release [expr {$t_correct + 3e-9}]
     set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
@@ -256,25 +251,27 @@ proc closed_run {name band vstart kt total shifts} {
     # the pump's dummy node has a second operating point near ground; in lock it follows vctrl
     append deck [format ".ic v(xtop.xpump.dummy)=%.5f\n" $vstart]
     append deck ".control\nsave $waves i(vsupply)\n"
-    append deck [format "stop when time > %.4e\ntran 5p %.5e 0 %s\n" $first_stop $t_stop $::max_step]
-    append deck [window_measures a 3]
-    append deck [format "let vb = %.6f + (ea - %.4e) / (%d * %.5e)\n" $vstart $::predicted_static $::n_div $kt]
-    append deck [format "if abs(vb - %.6f) < 3e-3\n  let vb = %.6f + 3e-3\nend\n" $vstart $vstart]
-    append deck "alter vforce dc = \$&vb\ndelete all\n"
-    append deck [format "stop when time > %.4e\nresume\n" $second_stop]
-    append deck [window_measures b 4]
-    append deck [format "let dqde = (qb - qa) / (eb - ea)\nlet es = ea - qa / dqde\nlet dedv = (eb - ea) / (vb - %.6f)\n" $vstart]
-    append deck [format "let vlock = %.6f + (es - ea) / dedv\n" $vstart]
-    append deck "echo \"forced_vb = \$&vb\"\necho \"forced_es = \$&es\"\necho \"forced_vlock = \$&vlock\"\n"
-    append deck "alter vforce dc = \$&vlock\nalter rforce = 1e12\ndelete all\nresume\n"
+    append deck [format "stop when time > %.4e\ntran 5p %.5e 0 %s\n" $t_correct $t_stop $::max_step]
+    # the last forced window is reference rise forced_windows + 1, the first being the line's start
+    append deck [format "meas tran rlast when v(xtop.xline.ref_vreg)=%s rise=%d\n" $::threshold [expr {$::forced_windows + 1}]]
+    append deck "let flast_from = rlast - 0.6e-9\n"
+    append deck "meas tran flast when v(xtop.fb)=$::threshold rise=1 td=\$&flast_from\n"
+    append deck "let elast = flast - rlast\n"
+    append deck [format "let vrelease = %.6f - (%.5e - elast) / (%d * %.5e)\n" $vstart $predicted $::n_div $kt]
+    append deck [format "if abs(vrelease - %.6f) > 0.02\n  let vrelease = %.6f\nend\n" $vstart $vstart]
+    append deck "echo \"forced_error = \$&elast\"\necho \"vctrl_release = \$&vrelease\"\n"
+    append deck "alter vforce dc = \$&vrelease\ndelete all\n"
+    append deck [format "stop when time > %.4e\nresume\n" $t_release]
+    append deck "alter rforce = 1e12\ndelete all\nresume\n"
     append deck [format "meas tran isupply avg i(vsupply) from=%.5e to=%.5e\n" $t_record $t_record_end]
-    append deck "let power_w = -isupply*$::vdd\necho \"power_w = \$&power_w\"\n"
+    append deck [format "meas tran vlock avg v(xtop.vctrl) from=%.5e to=%.5e\n" $t_record $t_record_end]
+    append deck "let power_w = -isupply*$::vdd\necho \"power_w = \$&power_w\"\necho \"vctrl_record = \$&vlock\"\n"
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata [file join $::workdir wave.txt] $waves\n"
     append deck "quit\n.endc\n.end\n"
     set values [log_values [run_spice $name $deck 2]]
-    set vb [need $values forced_vb $name]
-    set vlock_deck [need $values forced_vlock $name]
+    puts [format "forced_error_ps = %.2f" [expr {[need $values forced_error $name] * 1e12}]]
+    puts [format "vctrl_release_v = %.5f" [need $values vctrl_release $name]]
 
     set table [measure::read_table [file join $::workdir wave.txt]]
     set time [dict get $table time]
@@ -289,27 +286,6 @@ proc closed_run {name band vstart kt total shifts} {
         fail "$name: only [llength $errors] injection windows found, $total expected"
     }
 
-    # the forced windows again, through the tested reductions
-    set charges [loopmeasure::window_charges $time [dict get $table i(vforce)] [lrange $windows 1 2] 1e-9 2.5e-9]
-    set point [loopmeasure::lock_point [list $vstart $vb] [lrange $errors 1 2] $charges]
-    if {abs([dict get $point vlock] - $vlock_deck) > 0.3e-3} {
-        fail "$name: the deck set the lock point at $vlock_deck V, the windows give [dict get $point vlock] V"
-    }
-    dict set point vb $vb
-
-    # free-running period between windows 2 and 3, and after window 3, for the line check
-    set periods {}
-    foreach w [lrange $windows 0 1] {
-        set inside {}
-        foreach edge $fbs {
-            if {$edge > $w + 5e-9 && $edge < $w + 30e-9} {
-                lappend inside $edge
-            }
-        }
-        lappend periods [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
-    }
-    dict set point periods $periods
-
     set before {}
     set after {}
     foreach r $windows {
@@ -322,18 +298,7 @@ proc closed_run {name band vstart kt total shifts} {
         lappend steps [expr {$b - $a}]
     }
     return [dict create errors $errors steps $steps windows $windows fbs $fbs outs $outs \
-        power_w [need $values power_w $name] point $point]
-}
-
-# window error and pump charge of reference rise number edge, in the deck's control language
-proc window_measures {tag edge} {
-    set text "meas tran r$tag when v(xtop.xline.ref_vreg)=$::threshold rise=$edge\n"
-    append text "let from$tag = r$tag - 0.6e-9\n"
-    append text "meas tran f$tag when v(xtop.fb)=$::threshold rise=1 td=\$&from$tag\n"
-    append text "let e$tag = f$tag - r$tag\n"
-    append text "let qfrom$tag = r$tag - 1e-9\nlet qto$tag = r$tag + 2.5e-9\n"
-    append text "meas tran q$tag integ i(vforce) from=\$&qfrom$tag to=\$&qto$tag\n"
-    return $text
+        power_w [need $values power_w $name] vctrl_record [need $values vctrl_record $name]]
 }
 
 # behavioural model fitted at the corner
@@ -342,7 +307,6 @@ set params [fit::corner $workdir]
 set band [dict get $params band]
 set vline_estimate [dict get $params vctrl_lock]
 set kt_line [dict get $params kt_lock]
-set dvdf_line [expr {1.0 / ($kt_line * $f_target * $f_target)}]
 puts "fit_cpu_s = [format %.1f [dict get $params cpu_s]]"
 puts "band = $band"
 puts [format "model_vctrl_lock_v = %.5f" $vline_estimate]
@@ -385,41 +349,41 @@ if {$mode eq "loop"} {
     puts "model_settle_ps: [lmap e $settle {ps $e}]"
 }
 
-set predicted_static 0.0
-
-# The forced windows need the ring inside its capture range, which is wider on the fast
-# side, so the first level is aimed 0.7 % fast from a free run of the whole deck.
-set free_f [lindex [free_run free $band [list $vline_estimate]] 0]
-set vstart [expr {$vline_estimate + ($f_target * 1.007 - $free_f) * $dvdf_line}]
-puts [format "free_run: %.3f MHz at %.4f V, first forced level %.4f V" [expr {$free_f / 1e6}] $vline_estimate $vstart]
+# Lock on transistors is where the own edge trails the reference by the static error that the
+# fitted detector and pump give, so the target free-running period is (T_ref + spe) / N.
+set predicted [dict get $params spe]
+set t_target [expr {($t_ref + $predicted) / $n_div}]
+lassign [free_run free $band $vline_estimate $t_target $kt_line] period_a v2 period_b
+if {abs($period_b - $period_a) < 0.05e-12} {
+    fail "free run: the period moved [ps [expr {$period_b - $period_a}]] ps between $vline_estimate and $v2 V"
+}
+set deck_kt [expr {($period_a - $period_b) / ($v2 - $vline_estimate)}]
+set vstart [expr {$vline_estimate + ($period_a - $t_target) / $deck_kt}]
+puts [format "free_run: %.2f ps at %.5f V, %.2f ps at %.5f V" [expr {$period_a * 1e12}] $vline_estimate [expr {$period_b * 1e12}] $v2]
+puts [format "kt_ps_per_v = %.2f" [expr {$deck_kt * 1e12}]]
+puts [format "vctrl_start_v = %.5f" $vstart]
 if {$vstart < 0.3 || $vstart > 1.35} {
     fail "band $band reaches [expr {$f_target / 1e6}] MHz only at $vstart V"
 }
 
 if {$mode eq "loop"} {
-    set total [expr {$preroll_cycles + $record_cycles}]
+    set total [expr {$forced_windows + $preroll_cycles + $record_cycles}]
     set shifts {}
 } else {
     set total [expr {$step_window - 1 + 2 * $step_return}]
     set shifts [list [list $step_window [expr {$step_ps * 1e-12}]] [list [expr {$step_window + $step_return}] 0.0]]
 }
-set run [closed_run $mode $band $vstart $kt_line $total $shifts]
-set point [dict get $run point]
-set vlock [dict get $point vlock]
-set predicted [dict get $point static_error]
+set run [closed_run $mode $band $vstart $total $shifts $predicted $deck_kt]
 set errors [dict get $run errors]
+set vlock [dict get $run vctrl_record]
 puts "phase_errors_ps: [lmap e $errors {ps $e}]"
-puts [format "vctrl_lock_v = %.5f" $vlock]
 puts "predicted_spe_ps = [ps $predicted]"
+puts [format "vctrl_lock_v = %.5f" $vlock]
 
-# line against deck at the lock point
+# line against deck at the transistors' lock point: the line's fitted period and the deck's
+# free-running period, each at the mean control voltage of the recorded cycles
 set f_line [expr {1.0 / [model::period $params $band $vlock]}]
-lassign [dict get $point periods] period_a period_b
-set va $vstart
-set vb [dict get $point vb]
-set period_lock [expr {$period_a + ($vlock - $va) * ($period_b - $period_a) / ($vb - $va)}]
-set f_deck [expr {1.0 / $period_lock}]
-puts [format "kt_ps_per_v = %.2f" [expr {($period_a - $period_b) / ($vb - $va) * 1e12}]]
+set f_deck [expr {1.0 / ($period_a - ($vlock - $vline_estimate) * $deck_kt)}]
 puts [format "line_f_mhz = %.3f" [expr {$f_line / 1e6}]]
 puts [format "deck_f_mhz = %.3f" [expr {$f_deck / 1e6}]]
 puts [format "line_deck_pct = %.3f" [expr {100.0 * ($f_line - $f_deck) / $f_deck}]]

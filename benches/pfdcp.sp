@@ -125,17 +125,17 @@ let periods = floor(5n/period + 0.5)
 
 * events about 5 ns apart, each a whole number of line periods after the last injected edge
 * The own edge follows the last injected edge by that many periods, so the reference edge is set at the
-* wanted offset from it: -80 ps for two events, then 5 ps later at every event. The window opens 150 ps
+* wanted offset from it: -80 ps for two events, then 10 ps later at every event, to +80 ps. The window opens 150 ps
 * after the fb fall ahead of the own edge and closes 480 ps after the own edge.
 let own = own_first
 let previous_fall = fall_first
 set ref_pwl = "0 0"
 set sel_pwl = "0 $supply"
 let k = 0
-while k lt 36
+while k lt 19
   let offset = -80p
   if k gt 1
-    let offset = -80p + 5p*(k - 2)
+    let offset = -80p + 10p*(k - 2)
   end
   let at_mux = own - offset
   let ref_up = at_mux - ref_delay
@@ -155,7 +155,7 @@ alter @vref[pwl] = [ $ref_pwl ]
 alter @vseln[pwl] = [ $sel_pwl ]
 
 * sweep, the first two events left out
-* A step of 5 ps moves vctrl by only 0.25 mV, so the sweep runs at reltol 1e-5. At 1e-4 the steps carried
+* A step of 10 ps moves vctrl by only 0.5 mV, so the sweep runs at reltol 1e-5. At 1e-4 the steps carried
 * about 0.15 mV of numerical noise.
 option reltol=1e-5
 let t_stop = own + 1n

@@ -97,6 +97,10 @@ cout switched 0 10f
 * the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
 .ic v(xcounter.r1)={vdd} v(xcounter.r2)=0 v(xcounter.r3)={vdd} v(xcounter.r4)=0 v(xcounter.rc)=0
 
+* The rows judge phases of 500 ps and gaps of ns. A 200 ns run at tt took 43147 iterations at
+* reltol 1e-3 against 48257 at the header's 1e-4, and the loop decks run at 1e-3 too.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 option method=trap
@@ -107,9 +111,9 @@ option numdgt=12
 * line frequency at three control levels with injection off, in the n = 31 and the n = 28 band
 * The pump is held while injection is off, so vctrl keeps its start value.
 alterparam inj_level = 0
-set levels = "0.6 0.85 1.1"
-set freq_n31 = ""
-set freq_n28 = ""
+set levels = ( 0.6 0.85 1.1 )
+set freq_n31 = ( )
+set freq_n28 = ( )
 foreach band_case 0 1
   alterparam n28_case = $band_case
   foreach level $levels
@@ -119,9 +123,9 @@ foreach band_case 0 1
     meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
     let f = 8/period
     if $band_case = 0
-      set freq_n31 = "$freq_n31 $&f"
+      set freq_n31 = ( $freq_n31 $&f )
     else
-      set freq_n28 = "$freq_n28 $&f"
+      set freq_n28 = ( $freq_n28 $&f )
     end
     destroy
   end

@@ -8,9 +8,10 @@ proc fail {message} {
 # pump currents are quoted at the detector's common-mode level
 set vcm 0.825
 
-# the sweep starts at the third reference rise
+# the sweep starts at the third reference rise and takes every rise after it whose settled
+# control voltage lies in the record, 17 or more
 set first_rise 2
-set events 33
+set min_events 17
 set sample_before 0.3e-9
 set sample_after 4.7e-9
 set edge_window 1e-9
@@ -41,9 +42,12 @@ if {[catch {
         [measure::column $table v(xline.ref_vreg)] $half_line rise]
     set fb_rises [measure::crossings $time [measure::column $table v(fb)] \
         $half_line rise]
-    set last_rise [expr {$first_rise + $events - 1}]
-    if {[llength $ref_rises] <= $last_rise} {
-        error "[llength $ref_rises] reference edges, [expr {$last_rise + 1}] needed"
+    set last_rise [expr {[llength $ref_rises] - 1}]
+    while {$last_rise >= 0 && [lindex $ref_rises $last_rise] + $sample_after > [lindex $time end]} {
+        incr last_rise -1
+    }
+    if {$last_rise < $first_rise + $min_events - 1} {
+        error "[expr {$last_rise + 1}] reference edges settled in the record, [expr {$first_rise + $min_events}] needed"
     }
     set ref_edges [lrange $ref_rises $first_rise $last_rise]
     set offsets [measure::phase_errors $ref_edges $fb_rises $edge_window]

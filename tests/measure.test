@@ -646,6 +646,22 @@ test post_pfdcp-1 {synthetic sweep, zero charge at 12 ps} -body {
     list $code [lsearch -all -inline [split $output \n] {* = *}]
 } -result {0 {{i_cp_ua = 20.5000} {updn_mismatch_pct = 0.24390} {monotonic = 1} {overlap_ps = 130.000} {spe_ps = 12.000}}}
 
+test post_pfdcp-5 {sweep cut short after 15 events} -setup {
+    set short [file join $scratch pfdcp_wave_short.txt]
+    set in [open [file join $cases pfdcp_wave.txt]]
+    set out [open $short w]
+    while {[gets $in line] >= 0} {
+        if {[string is double -strict [lindex $line 0]] && [lindex $line 0] > 90e-9} {
+            break
+        }
+        puts $out $line
+    }
+    close $in
+    close $out
+} -body {
+    post post_pfdcp.tcl [list pump.txt wrdata_sweep.txt wave.txt $short]
+} -match glob -result {1 {post_pfdcp: * reference edges settled in the record, 19 needed}}
+
 test post_pfdcp-2 {no pump file} -body {
     post post_pfdcp.tcl {wave.txt wrdata_singlescale.txt}
 } -match glob -result {1 {post_pfdcp: read_table: no such file *pump.txt"}}
