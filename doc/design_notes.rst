@@ -123,6 +123,13 @@ same size loads the pump in its place. At reltol 1e-4 the V_ctrl step of each
 event carried about 0.15 mV of numerical noise against 0.25 mV per 5 ps, which
 made two ff mismatch samples look non-monotonic. The sweep runs at reltol 1e-5.
 
+The ten mismatch samples of ``pfdcp`` took about 9 minutes of CPU each in CI.
+The sweep now steps by 10 ps from -80 to +80 ps (17 events, 0.5 mV of V_ctrl
+a step) instead of 5 ps to +85 ps (33 events); the zero crossing is
+interpolated between events as before. In the CI run of commit e8a5736 a
+sample took 156 to 196 s of wall time with every core busy, and the worst
+sample gave 37.8 ps (36.6 ps with the 5 ps sweep).
+
 Supply
 ------
 
@@ -515,21 +522,89 @@ for 250 ns. The charge per window at a fixed error fell from 11 to 1.4 fC over
 300 ns, and the lock point drifted with it. The deck now starts the dummy node
 at the forced level with ``.ic``.
 
-The CI run of this revision started the transistors 114 ps from lock at tt
-and 6 ps at ss, and the recorded cycles drifted by 52.9 and 49.0 ps (1.8 ps at
-ff). The deck's V_ctrl shows why: the control block moved the force to the
-lock point and released it (``rforce`` to 1e12) in the same pause, so V_ctrl
-never left the second forced level and the closed loop started from there. A
-run at tt that holds the force at the lock point for 5 ns before release
-(outside CI) swung by 500 ps, because the lock point taken from the two forced
-windows (0.64 V) was far from the fitted 0.70 V. The forced windows are the
-step to mend next.
+The CI run of the forced-window start (commit f0a757b) started the
+transistors 114 ps from lock at tt and 6 ps at ss, and the recorded cycles
+drifted by 52.9 and 49.0 ps (1.8 ps at ff). Two faults combined. The control
+block moved the force to the lock point and released it (``rforce`` to 1e12)
+in the same pause, so V_ctrl never left the second forced level. And the lock
+point from the two forced windows was wrong (0.644 V at tt, where the closed
+loop settled at 0.686 V): the window error at a fixed V_ctrl still moved by
+126 ps between the first two windows and by 6.5 ps a window after them, so
+the two levels measured the deck's start transient as much as its K_T (96 ps/V
+between the windows, 486 ps/V in a settled free run).
 
-Earlier, after the pump and switch repairs, the start still missed. At tt the forced windows change the
-window error by 15 ps for a 7.7 mV step, where the line's K_T of 500 ps/V
-predicts about 120 ps, and the deck's own period between the windows gives
-70 ps/V. The lock point extrapolated from them lies too far, the closed run
-starts 88 ps from lock (78 ps at ss), and the ten recorded cycles drift by 45
-and 56 ps. The period's slow answer to a V_ctrl step (the regulator under the
-line's changing load is the first suspect) is not in the model yet, and the
-lock and its start error stay pending.
+A free run of the whole deck at tt for 250 ns, injection off, V_ctrl forced
+(outside CI) shows the start transient: the period is 1281.6 to 1282.0 ps
+from 10 to 40 ns and 1279.7 ps from 80 ns on, while VREG dips by 1.6 mV and
+recovers over about 80 ns and the band plates' level climbs from 0.796 to
+0.817 V. The regulator's integrator (1.25 pF with 21 kohm) answering the
+line's load at its start is the slow state; the period no longer follows the
+plate level after 80 ns.
+
+The start now avoids the transient instead of measuring through it:
+
+1. The free run holds the first level (the fitted lock point) for 110 ns and
+   reads the period over its last 15 ns. The second level is aimed at the
+   target period (T_ref + static error of the fitted detector and pump) / N
+   with the fitted K_T, and read 23 ns after its step. The two give the deck's
+   own K_T, and the start level is the target on that line.
+2. The closed run holds V_ctrl at the start level for three windows. After
+   the third it moves the force by that window's error from the predicted
+   static error over N K_T, holds 3 ns while V_ctrl settles, and lets go in a
+   pause of its own.
+3. Four closed windows roll before the ten that are recorded.
+
+At tt (``signoff sim ... loop --corner tt``, schematic, outside CI) the
+second forced window still reads 141 ps where the first reads 6 ps, the third
+47 ps; the release level was 0.6851 V against 0.6859 V in lock, the first
+closed window was 12 ps from the predicted static error, and the ten recorded
+windows drifted by 1.85 ps (static error 4.1 ps, spur -41.6 dBc). The loop
+bench took 893 s of CPU there, with about six other runs on the machine.
+
+The CI run of that start (commit e8a5736, clean clone, 8 cores) met the lock
+at tt (1.85 ps) and ff (0.64 ps) and missed it at ss (22.0 ps). At ss the
+free run's second level lay only 5.3 mV from the first, the period moved by
+1.0 ps between them and the deck's K_T came out at 189 ps/V against 330 ps/V
+fitted, so the correction after the forced windows overshot and the first
+closed window read -64 ps. A rerun at ss with the second level at least
+15 mV from the first (``signoff sim``, outside CI) read 275 ps/V and started
+16.7 ps from the predicted static error, and still drifted by 48.9 ps: the
+error rose to +39 ps and then fell by about 6 ps a cycle through the ten
+recorded windows (+39 to -9.6 ps) while V_ctrl climbed steadily from 1.0445
+to 1.0531 V over 500 ns. At ss, in band 7, the line's period at a fixed
+V_ctrl still lengthens by about 3 ps over the first microsecond, and the loop
+follows it; the ``line`` bench's drift row (0.556 ps over 1 us at band 5, ss)
+sees the same slow state at a smaller scale. The pump's ``pbias_slow`` moved
+by only 0.17 mV over the run, so the pump's filter is not the cause; the
+plate level and the regulator are the suspects, as at tt, with time constants
+longer at ss. The 15 mV rule did not help and was not kept, since it was not
+run at ss and ff for ``step``. The lock at ss stays pending with these
+figures.
+
+Reference-loss deck
+-------------------
+
+In the CI run of commit f0a757b the ``refloss`` bench gave no value at any
+corner: ngspice had not finished after 30 minutes. The deck's control block
+wrote its list of control levels as one quoted string, so ``foreach`` ran
+once per band with the whole string as the level, the preset fit indexed a
+scalar, every preset came out as 0 V, and the four 660 ns cases ran with the
+line nearly stopped. The levels and the measured frequencies are now ngspice
+lists. At tt (``signoff sim ... refloss --corner tt``, schematic, outside CI)
+the presets came out at 0.996 V (lock), 1.080 V (3 % fast), 0.955 V (1.5 %
+slow) and 1.228 V (3 % fast at N = 28); the shortest fb phase was 562.8 ps and
+the longest gap 6.08 ns, both within their rows. The bench took about 20
+minutes there, so it now has 50 minutes and runs at reltol 1e-3.
+
+The same run misses ``refloss_detector_clear``. A 60 ns rerun of the 3 % fast
+case with ``sel`` and the detector inputs saved (outside CI) shows the
+sequence: the window opened at 48.78 ns, the ring's own edge came at
+49.12 ns and raised DN at 49.53 ns, the timeout rose at 50.12 ns and cleared
+DN, and the reference, which reached the mux at 50.29 ns, raised UP at
+50.72 ns, after the timeout, and UP stayed high until the next window. The
+timeout came 1.33 ns after the window opened, where the ``divider`` bench
+measures 2.65 line periods (3.4 ns) at ff with its line stand-in stopped
+after the fb fall that opens the window. In the loop the ring keeps running
+through the open window, which that bench does not cover; why the missed-edge
+latch sets that early with a running ring is not found yet, and the row is
+pending with this figure.

@@ -204,14 +204,20 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The divider takes its own tap driver and the detector sees both edges
        through equal gates.
      - ``loop`` prints ``period_pattern_ps`` (project row of 5 ps) and the
-       spur at every corner. Both are pending.
+       spur at every corner. In the CI run of commit e8a5736 (transistors
+       started in lock) the spur was -41.6, -42.4 and -39.7 dBc at tt, ss and
+       ff, met; the period pattern 5.24, 2.67 and 4.88 ps, pending at tt.
    * - D3
      - serious
      - At ss the window opened twice while the reference was high and held
        the ring for 18.75 ns.
      - The window opens once a count cycle and never while the reference is
        high at the mux. The preset comes from the corner's own lock point.
-     - ``refloss`` with the line 3 % fast and 1.5 % slow at every corner.
+     - ``refloss`` with the line 3 % fast and 1.5 % slow at every corner. In
+       the CI run of commit e8a5736 the longest gap was met at every corner
+       (7.94 ns worst, ss); the shortest fb phase was 437.2 ps at ff in the
+       slow case, and a timeout ended with the pump on in the fast cases at
+       tt and ff (both pending).
    * - D4
      - minor
      - The review table said I_cp followed the line's current. The pump
@@ -230,17 +236,20 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - serious
      - ``loop`` and ``step`` took 42 to 64 minutes of CPU a corner.
      - The two-run form: the model fitted at the corner, then the whole deck
-       started at a lock point taken from forced windows, pre-rolled four
-       cycles and recorded for ten.
+       started at a level from a settled free run of the deck, held for three
+       windows, corrected once and released, pre-rolled four cycles and
+       recorded for ten.
      - ``.ci/run`` prints the CPU of ``model``, ``loop`` and ``step`` at each
-       corner and the total. ``loop`` and ``step`` still exceed 25 minutes
-       (pending ``cpu-budget``).
+       corner and the busy CPU of the whole job (pending ``cpu-budget`` while
+       any is over its budget).
    * - D7
      - minor
      - The deck ran 4 to 7 % slower than the line bench.
      - The line is fitted with its next stages as loads.
      - ``loop`` prints ``line_f_mhz``, ``deck_f_mhz`` and ``line_deck_pct``
-       (0.32 % at tt, 3.64 % at ss, pending at ss).
+       against the deck's settled free run at the recorded V_ctrl: -0.82,
+       -0.15 and -0.03 % at tt, ss and ff in the CI run of commit e8a5736,
+       met.
    * - D8
      - serious
      - The timeout at ff was 1.45 line periods, shorter than the wait of a
@@ -267,12 +276,13 @@ at tt and ss were measured. The findings and the runs that answer them follow.
    * - R13
      - serious
      - A start from the model's V_ctrl would begin far from lock.
-     - The lock point comes from forced windows of the whole deck and the
-       charge of the script's own detector and pump, then a realign and four
-       cycles of pre-roll.
-     - ``loop`` prints ``start_error_ps``. The start still misses by about
-       80 ps, because the deck's period answers a V_ctrl step slowly
-       (pending ``review-R13``).
+     - The start level comes from free-running periods of the whole deck at
+       two levels, read after the regulator's start transient, aimed at the
+       static error of the script's own detector and pump; the deck then
+       holds it three windows, corrects it once by the last window's error
+       and releases it, and four cycles roll before the ten recorded.
+     - ``loop`` prints ``start_error_ps`` (-12.1 ps at tt, schematic, from
+       ``signoff sim`` outside CI) and ``lock_drift_ps`` (1.85 ps there).
    * - R14
      - serious
      - Loss of the reference was reported late, and a dead reference held the

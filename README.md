@@ -35,53 +35,62 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-The figures below come from the last whole run of `.ci/run` in a clean clone
-(84 minutes on 8 cores, SIGNOFF FAIL). Block benches and the closed loop are
+The figures below come from the whole run of `.ci/run` on a clean clone of
+commit e8a5736 (56 minutes on 8 cores, SIGNOFF FAIL on three stale rows of
+the pending list, since removed). Block benches and the closed loop are
 schematic runs (transistors, with junction areas and estimated wire loads) at
 tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
 low R and C). The `loop` and `step` figures come from the whole transistor deck
-started near lock (two-run form). The `model` figures come from the behavioural
-model fitted at each corner by the bench's own block simulations. No figure
-comes from an extracted layout. Rows marked pending stand in `signoff/pending`.
+started in lock (two-run form): the start level comes from settled free runs
+of the same deck, the deck holds it three windows, corrects it once and lets
+go, and four cycles roll before the ten recorded. The `model` figures come
+from the behavioural model fitted at each corner by the bench's own block
+simulations. No figure comes from an extracted layout. Rows marked pending
+stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | | worst 633.6 | | `line`, schematic | met |
-| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | | worst 806.3 | | `line`, schematic | met |
+| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.5 | 320.8 | 633.6 | `line`, schematic | met |
+| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 983.8 | 806.3 | 1221.9 | `line`, schematic | met |
 | line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 52.9 | 49.0 | 1.79 | `loop`, transistors started near lock | fails at tt, pending at ss |
-| start error of the transistor run | | -114.3 | -6.1 | -15.6 | `loop`, transistors | |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.85 | 22.0 | 0.64 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
+| start error of the transistor run | | -12.1 | -46.2 | 0.5 | `loop`, transistors | |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
-| static phase error | ≤ 80 ps | 6.5 | 26.7 | 4.7 | `loop`, transistors | met |
-| reference spur | ≤ -35 dBc | -36.6 | -37.3 | -39.6 | `loop`, transistors | met, loop not settled at tt and ss |
-| period pattern within the reference period | ≤ 5 ps | 19.3 | 28.4 | 5.77 | `loop`, transistors | pending |
-| line bench against deck at the lock point | ±1 % | -2.34 | -0.17 | -0.05 | `loop`, transistors | pending at tt |
+| static phase error | ≤ 80 ps | 4.08 | 1.16 | 4.99 | `loop`, transistors | met |
+| reference spur | ≤ -35 dBc | -41.6 | -42.4 | -39.7 | `loop`, transistors | met |
+| period pattern within the reference period | ≤ 5 ps | 5.24 | 2.67 | 4.88 | `loop`, transistors | pending at tt |
+| line bench against deck at the lock point | ±1 % | -0.82 | -0.15 | -0.03 | `loop`, transistors and line fit | met |
 | power from 1.8 V, locked | ≤ 9 mW | 1.28 | | | `loop`, transistors | met |
-| model against transistors, 100 ps step | ≤ 20 % | 90.6 | 88.0 | 37.1 | `step`, model and transistors | pending |
+| model against transistors, 100 ps step | ≤ 20 % | 16.5 | 81.0 | 20.5 | `step`, model and transistors | pending at ss and ff |
+| corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
 | jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.91 | 7.46 | 3.19 | `model`, noise budget | met |
 | cold start and relock | ≤ 40 us | | | | `model` | pending, not printed |
 | logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 13, 18, 0 | | | `logic`, Icarus and model | failures pending |
-| static phase error, 10 mismatch samples | ≤ 22 ps budget | 36.6 worst | | | `pfdcp`, schematic | pending |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | | worst 33.4 | | `ldo`, schematic | met |
-| shortest output phase across switchover | ≥ 500 ps | | worst 636.8 | | `outswitch`, schematic | met |
-| output gap with the reference stopped | ≤ 130 ns | | worst 119.9 | | `outswitch`, schematic | met |
+| static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.8 worst | | | `pfdcp`, schematic | met, budget pending |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.6 | 33.4 | 36.7 | `ldo`, schematic | met |
+| shortest output phase across switchover | ≥ 500 ps | 642.6 | 636.8 | 640.5 | `outswitch`, schematic | met |
+| output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
-| divider power at 775 MHz | ≤ 130 uW | | worst 129.4 | | `divider`, schematic | met |
-| window release margin, own edge to 300 ps late | ≥ 0 ps | | worst 113.4 | | `window`, schematic | met |
-| mux output through close and release | ≥ 90 % | | worst 95.1 | | `window`, schematic | met |
-| trickle step against I_cp/100 | 0.7 to 1.4 | | 0.82 and 0.94 worst | | `trickle`, schematic | met |
-| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | | 0.7966 to 0.8017 | | `bias`, schematic | met |
-| `refloss` rows | | | | | `refloss`, schematic | no value in that run, pending |
+| divider power at 775 MHz | ≤ 130 uW | 116.2 | 106.8 | 129.4 | `divider`, schematic | met |
+| timeout in line periods | | 3.69 | 4.99 | 2.65 | `divider`, schematic | |
+| window release margin, own edge to 300 ps late | ≥ 0 ps | 129.9 | 113.4 | 128.8 | `window`, schematic | met |
+| mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
+| trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
+| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
+| shortest fb phase, reference lost and returning | ≥ 500 ps | 562.7 | 602.2 | 437.2 | `refloss`, schematic | pending at ff |
+| longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.60 | `refloss`, schematic | met |
+| timeouts that end with the pump on | 0 | 1 | 0 | 2 | `refloss`, schematic | pending at tt and ff |
 
-The command benches print their CPU seconds. `loop` took 1972 to 2053 s a
-corner, `step` 2444 to 2587 s and `model` 172 to 208 s, so `loop` and `step`
-exceed the 25 minutes that the two-run form allows (pending). In that run the
-transistor deck was released from its force in the same step that moved the
-force to the computed lock point, so V_ctrl started at the second forced level
-and the loop at tt and ss was still settling through the recorded cycles. The
-design notes give the details.
+The command benches print their CPU seconds. In that run `loop` took 941 to
+968 s a corner, `step` 1035 to 1108 s and `model` 98 to 117 s, within the 25
+and 5 minutes that the two-run form allows. The whole job took 56 minutes on
+8 cores and 308 minutes of busy CPU, some of it from runs outside CI on the
+same machine; both are over their budgets (pending `cpu-budget`). At ss the
+line's period at a fixed V_ctrl still lengthens by about 3 ps over the first
+microsecond in band 7, and the loop follows it through the recorded cycles;
+the design notes give the details.
 
 ## Tools
 
