@@ -502,11 +502,12 @@ Two-run form
 ------------
 
 The ``loop`` and ``step`` benches fit the model at their corner, settle the
-model, and then run the whole deck started near lock. The lock point is taken
-from forced windows: V_ctrl is forced through 100 ohm, the window error and the
-pump's charge are measured at two levels, and the deck moves the force to the
-point where the error equals the static error that the charge gives, then lets
-go. The deck does this in one run, with ``stop when``, ``alter`` and
+model, and then run the whole deck started near lock. The first form took the
+lock point from forced windows: V_ctrl forced through 100 ohm, the window error
+and the pump's charge measured at two levels, and the force moved to the point
+where the error equals the static error that the charge gives, then let go.
+The start that replaced it is described at the end of this section. The deck
+does its steps in one run, with ``stop when``, ``alter`` and
 ``resume`` in its control block. ngspice prints "condition met", "pause
 requested" and "simulation interrupted" at each stop, so the bench accepts
 exactly those lines right after each stop and fails on them anywhere else.

@@ -85,12 +85,15 @@ stand in `signoff/pending`.
 
 The command benches print their CPU seconds. In that run `loop` took 941 to
 968 s a corner, `step` 1035 to 1108 s and `model` 98 to 117 s, within the 25
-and 5 minutes that the two-run form allows. The whole job took 56 minutes on
-8 cores and 308 minutes of busy CPU, some of it from runs outside CI on the
-same machine; both are over their budgets (pending `cpu-budget`). At ss the
-line's period at a fixed V_ctrl still lengthens by about 3 ps over the first
-microsecond in band 7, and the loop follows it through the recorded cycles;
-the design notes give the details.
+and 5 minutes that the two-run form allows. A second whole run of `.ci/run`, on
+a clean clone of commit 5842144 with nothing else on the machine, gave the
+same figures and SIGNOFF OPEN; it took 54 minutes on 8 cores and 304 minutes
+of busy CPU, with `loop` at 977 to 1007 s, `step` at 1192 to 1220 s and
+`model` at 108 to 120 s. Both the wall time and the CPU are over their
+budgets (pending `cpu-budget`). At ss the line's period at a fixed V_ctrl
+still lengthens by about 3 ps over the first microsecond in band 7, and the
+loop follows it through the recorded cycles; the design notes give the
+details.
 
 ## Tools
 
