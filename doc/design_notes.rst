@@ -582,6 +582,19 @@ longer at ss. The 15 mV rule did not help and was not kept, since it was not
 run at ss and ff for ``step``. The lock at ss stays pending with these
 figures.
 
+A free run of the whole deck at ss for 800 ns (band 7, V_ctrl forced at the
+fitted 1.0487 V, injection off after 30 ns, outside CI) places the slow
+state. The period reads 1287.2 ps at 150 ns, 1290.0 ps at 300 ns and
+1290.7 ps from 600 ns on. VREG is within 0.4 mV of its final value from
+150 ns on and the regulator's integrator node from 200 ns on, while the band
+plates' level climbs from about 0.78 V at 150 ns to about 0.805 V (half of
+VREG) by 500 ns. In band 7 every plate is an off plate held at that level, so
+the plate divider (two 0.36 Mohm xhigh_po resistors on 130 fF, slower at ss
+and 125 C) is the slow state, and the free run's level at 110 ns, 3 ps short
+of the settled period, puts the start about 90 ps a window from lock. The
+next step is a plate level that settles within the free run: a lower divider
+resistance or a smaller plate capacitor, held to the ``line_drift`` row.
+
 Reference-loss deck
 -------------------
 
