@@ -592,8 +592,11 @@ VREG) by 500 ns. In band 7 every plate is an off plate held at that level, so
 the plate divider (two 0.36 Mohm xhigh_po resistors on 130 fF, slower at ss
 and 125 C) is the slow state, and the free run's level at 110 ns, 3 ps short
 of the settled period, puts the start about 90 ps a window from lock. The
-next step is a plate level that settles within the free run: a lower divider
-resistance or a smaller plate capacitor, held to the ``line_drift`` row.
+divider is now two 90 kohm resistors (l = 12.5 um), a quarter of the time
+constant for 9 uA from VREG in place of 2 uA. The ``line`` bench at ss then
+gives 0.025 ps of drift over 1 us against 0.556 ps, with the band range
+unchanged (320.8 to 806.1 MHz), in ``signoff sim ... line --corner ss``
+outside CI.
 
 Reference-loss deck
 -------------------
