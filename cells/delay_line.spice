@@ -102,8 +102,8 @@ xmpk2 keep2 band2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xmnk2 keep2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum
 
 * plate level, half of vreg
-xrpl1 vreg plate vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ about 90 kohm, 9 uA through the pair; at 0.36 Mohm the level took 500 ns to settle at ss
-xrpl2 plate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ equal to xrpl1
+xrpl1 vreg plate vss sky130_fd_pr__res_xhigh_po_0p35 l=50 $ about 0.36 Mohm, 2 uA through the pair
+xrpl2 plate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=50 $ equal to xrpl1
 xcpl plate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds the level against the plates' swing
 
 * injection mux

@@ -592,11 +592,17 @@ VREG) by 500 ns. In band 7 every plate is an off plate held at that level, so
 the plate divider (two 0.36 Mohm xhigh_po resistors on 130 fF, slower at ss
 and 125 C) is the slow state, and the free run's level at 110 ns, 3 ps short
 of the settled period, puts the start about 90 ps a window from lock. The
-divider is now two 90 kohm resistors (l = 12.5 um), a quarter of the time
-constant for 9 uA from VREG in place of 2 uA. The ``line`` bench at ss then
-gives 0.025 ps of drift over 1 us against 0.556 ps, with the band range
-unchanged (320.8 to 806.1 MHz), in ``signoff sim ... line --corner ss``
-outside CI.
+divider was tried at two 90 kohm resistors (l = 12.5 um), a quarter of the
+time constant for 9 uA from VREG in place of 2 uA. In ``signoff sim`` runs
+outside CI the ``line`` bench at ss gave 0.025 ps of drift over 1 us against
+0.556 ps, with the band range unchanged (320.8 to 806.1 MHz), and the ``loop``
+bench at ss drifted by 2.08 ps. The part of a CI run on that change that
+finished before it was stopped gave 0.88 ps of drift at tt with a period
+pattern of 4.72 ps, but at ss the loop settled at a static error of 23.5 ps
+(1.2 ps before) and the spur rose to -32.5 dBc, over the -35 dBc row that is
+met today. The divider stays at 0.36 Mohm until the ss static error with the
+faster plate level is understood; the next step is that, held to the spur,
+``line_drift`` and lock rows together.
 
 Reference-loss deck
 -------------------

@@ -231,10 +231,9 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The off plates are held at half of VREG through high-value poly and a
        switch.
      - ``line`` prints ``drift_1us_ps`` (row ``line_drift``, 0.2 ps): 0.069,
-       0.556 and 0.0025 ps at tt, ss and ff in the CI run of commit 5842144.
-       An 800 ns free run of the whole deck at ss showed the plate divider
-       settling over about 500 ns; with the divider at 90 kohm the ``line``
-       bench at ss gives 0.025 ps.
+       0.556 and 0.0025 ps at tt, ss and ff in the CI run of commit 5842144,
+       pending at ss. An 800 ns free run of the whole deck at ss shows the
+       plate divider settling over about 500 ns.
    * - D6
      - serious
      - ``loop`` and ``step`` took 42 to 64 minutes of CPU a corner.
