@@ -258,7 +258,6 @@ proc closed_run {name band vstart total shifts predicted kt} {
     append deck "meas tran flast when v(xtop.fb)=$::threshold rise=1 td=\$&flast_from\n"
     append deck "let elast = flast - rlast\n"
     append deck [format "let vrelease = %.6f - (%.5e - elast) / (%d * %.5e)\n" $vstart $predicted $::n_div $kt]
-    append deck [format "if abs(vrelease - %.6f) > 0.02\n  let vrelease = %.6f\nend\n" $vstart $vstart]
     append deck "echo \"forced_error = \$&elast\"\necho \"vctrl_release = \$&vrelease\"\n"
     append deck "alter vforce dc = \$&vrelease\ndelete all\n"
     append deck [format "stop when time > %.4e\nresume\n" $t_release]
@@ -271,7 +270,12 @@ proc closed_run {name band vstart total shifts predicted kt} {
     append deck "quit\n.endc\n.end\n"
     set values [log_values [run_spice $name $deck 2]]
     puts [format "forced_error_ps = %.2f" [expr {[need $values forced_error $name] * 1e12}]]
-    puts [format "vctrl_release_v = %.5f" [need $values vctrl_release $name]]
+    set vrelease [need $values vctrl_release $name]
+    puts [format "vctrl_release_v = %.5f" $vrelease]
+    # a correction this large means the free run's line does not describe the closed deck
+    if {abs($vrelease - $vstart) > 0.02} {
+        fail "$name: the correction moved V_ctrl from $vstart to $vrelease V, more than 20 mV"
+    }
 
     set table [measure::read_table [file join $::workdir wave.txt]]
     set time [dict get $table time]

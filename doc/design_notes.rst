@@ -126,7 +126,8 @@ made two ff mismatch samples look non-monotonic. The sweep runs at reltol 1e-5.
 The ten mismatch samples of ``pfdcp`` took about 9 minutes of CPU each in CI.
 The sweep now steps by 10 ps from -80 to +80 ps (17 events, 0.5 mV of V_ctrl
 a step) instead of 5 ps to +85 ps (33 events); the zero crossing is
-interpolated between events as before. In the CI run of commit e8a5736 a
+interpolated between events as before. In the CI run of commit e8a5736
+(schematic) a
 sample took 156 to 196 s of wall time with every core busy, and the worst
 sample gave 37.8 ps (36.6 ps with the 5 ps sweep).
 
@@ -535,7 +536,7 @@ the two levels measured the deck's start transient as much as its K_T (96 ps/V
 between the windows, 486 ps/V in a settled free run).
 
 A free run of the whole deck at tt for 250 ns, injection off, V_ctrl forced
-(outside CI) shows the start transient: the period is 1281.6 to 1282.0 ps
+(schematic, outside CI) shows the start transient: the period is 1281.6 to 1282.0 ps
 from 10 to 40 ns and 1279.7 ps from 80 ns on, while VREG dips by 1.6 mV and
 recovers over about 80 ns and the band plates' level climbs from 0.796 to
 0.817 V. The regulator's integrator (1.25 pF with 21 kohm) answering the
@@ -562,13 +563,14 @@ closed window was 12 ps from the predicted static error, and the ten recorded
 windows drifted by 1.85 ps (static error 4.1 ps, spur -41.6 dBc). The loop
 bench took 893 s of CPU there, with about six other runs on the machine.
 
-The CI run of that start (commit e8a5736, clean clone, 8 cores) met the lock
+The CI run of that start (commit e8a5736, clean clone, 8 cores, schematic)
+met the lock
 at tt (1.85 ps) and ff (0.64 ps) and missed it at ss (22.0 ps). At ss the
 free run's second level lay only 5.3 mV from the first, the period moved by
 1.0 ps between them and the deck's K_T came out at 189 ps/V against 330 ps/V
 fitted, so the correction after the forced windows overshot and the first
 closed window read -64 ps. A rerun at ss with the second level at least
-15 mV from the first (``signoff sim``, outside CI) read 275 ps/V and started
+15 mV from the first (``signoff sim``, schematic, outside CI) read 275 ps/V and started
 16.7 ps from the predicted static error, and still drifted by 48.9 ps: the
 error rose to +39 ps and then fell by about 6 ps a cycle through the ten
 recorded windows (+39 to -9.6 ps) while V_ctrl climbed steadily from 1.0445
@@ -583,7 +585,7 @@ run at ss and ff for ``step``. The lock at ss stays pending with these
 figures.
 
 A free run of the whole deck at ss for 800 ns (band 7, V_ctrl forced at the
-fitted 1.0487 V, injection off after 30 ns, outside CI) places the slow
+fitted 1.0487 V, injection off after 30 ns, schematic, outside CI) places the slow
 state. The period reads 1287.2 ps at 150 ns, 1290.0 ps at 300 ns and
 1290.7 ps from 600 ns on. VREG is within 0.4 mV of its final value from
 150 ns on and the regulator's integrator node from 200 ns on, while the band
@@ -594,7 +596,7 @@ and 125 C) is the slow state, and the free run's level at 110 ns, 3 ps short
 of the settled period, puts the start about 90 ps a window from lock. The
 divider was tried at two 90 kohm resistors (l = 12.5 um), a quarter of the
 time constant for 9 uA from VREG in place of 2 uA. In ``signoff sim`` runs
-outside CI the ``line`` bench at ss gave 0.025 ps of drift over 1 us against
+(schematic, outside CI) the ``line`` bench at ss gave 0.025 ps of drift over 1 us against
 0.556 ps, with the band range unchanged (320.8 to 806.1 MHz), and the ``loop``
 bench at ss drifted by 2.08 ps. The part of a CI run on that change that
 finished before it was stopped gave 0.88 ps of drift at tt with a period
@@ -620,7 +622,7 @@ the longest gap 6.08 ns, both within their rows. The bench took about 20
 minutes there, so it now has 50 minutes and runs at reltol 1e-3.
 
 The same run misses ``refloss_detector_clear``. A 60 ns rerun of the 3 % fast
-case with ``sel`` and the detector inputs saved (outside CI) shows the
+case with ``sel`` and the detector inputs saved (schematic, outside CI) shows the
 sequence: the window opened at 48.78 ns, the ring's own edge came at
 49.12 ns and raised DN at 49.53 ns, the timeout rose at 50.12 ns and cleared
 DN, and the reference, which reached the mux at 50.29 ns, raised UP at

@@ -204,8 +204,8 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The divider takes its own tap driver and the detector sees both edges
        through equal gates.
      - ``loop`` prints ``period_pattern_ps`` (project row of 5 ps) and the
-       spur at every corner. In the CI run of commit e8a5736 (transistors
-       started in lock) the spur was -41.6, -42.4 and -39.7 dBc at tt, ss and
+       spur at every corner. In the CI run of commit e8a5736 (schematic,
+       transistors started in lock) the spur was -41.6, -42.4 and -39.7 dBc at tt, ss and
        ff, met; the period pattern 5.24, 2.67 and 4.88 ps, pending at tt.
    * - D3
      - serious
@@ -214,7 +214,7 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The window opens once a count cycle and never while the reference is
        high at the mux. The preset comes from the corner's own lock point.
      - ``refloss`` with the line 3 % fast and 1.5 % slow at every corner. In
-       the CI run of commit e8a5736 the longest gap was met at every corner
+       the CI run of commit e8a5736 (schematic) the longest gap was met at every corner
        (7.94 ns worst, ss); the shortest fb phase was 437.2 ps at ff in the
        slow case, and a timeout ended with the pump on in the fast cases at
        tt and ff (both pending).
@@ -232,7 +232,8 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        switch.
      - ``line`` prints ``drift_1us_ps`` (row ``line_drift``, 0.2 ps): 0.069,
        0.556 and 0.0025 ps at tt, ss and ff in the CI run of commit 5842144,
-       pending at ss. An 800 ns free run of the whole deck at ss shows the
+       pending at ss. An 800 ns free run of the whole deck at ss (schematic,
+       outside CI) shows the
        plate divider settling over about 500 ns.
    * - D6
      - serious
@@ -250,8 +251,8 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The line is fitted with its next stages as loads.
      - ``loop`` prints ``line_f_mhz``, ``deck_f_mhz`` and ``line_deck_pct``
        against the deck's settled free run at the recorded V_ctrl: -0.82,
-       -0.15 and -0.03 % at tt, ss and ff in the CI run of commit e8a5736,
-       met.
+       -0.15 and -0.03 % at tt, ss and ff in the CI run of commit e8a5736
+       (schematic), met.
    * - D8
      - serious
      - The timeout at ff was 1.45 line periods, shorter than the wait of a
