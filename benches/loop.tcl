@@ -50,8 +50,8 @@ set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
 set step_ps 100.0
-set step_window 9
-set step_return 6
+set step_window 5
+set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -374,6 +374,9 @@ if {$mode eq "loop"} {
     set total [expr {$forced_windows + $preroll_cycles + $record_cycles}]
     set shifts {}
 } else {
+    if {$step_window < $forced_windows + 2} {
+        fail "the step at window $step_window leaves no closed window before it"
+    }
     set total [expr {$step_window - 1 + 2 * $step_return}]
     set shifts [list [list $step_window [expr {$step_ps * 1e-12}]] [list [expr {$step_window + $step_return}] 0.0]]
 }
