@@ -43,20 +43,19 @@ vrea reas 0 pwl(0 0 0.5n 0 0.6n {vdd} 30n {vdd} 30.1n 0)
 rrea reas realign 1k
 
 * reference
-* three edges in lock, stuck high from 130 to 200 ns, stuck low to 290 ns, then edges 45 ns apart so that each comes 5 ns later in the line cycle than the one before
+* two edges in lock, stuck high from 90 to 160 ns, stuck low to 250 ns, then edges 45 ns apart so that each comes 5 ns later in the line cycle than the one before
 vref refs 0 pwl(0 0
 + 9.94n 0 10n {vdd} 29.94n {vdd} 30n 0
 + 49.94n 0 50n {vdd} 69.94n {vdd} 70n 0
-+ 89.94n 0 90n {vdd} 109.94n {vdd} 110n 0
-+ 129.94n 0 130n {vdd} 199.94n {vdd} 200n 0
-+ 289.94n 0 290n {vdd} 309.94n {vdd} 310n 0
-+ 334.94n 0 335n {vdd} 354.94n {vdd} 355n 0
-+ 379.94n 0 380n {vdd} 399.94n {vdd} 400n 0
-+ 424.94n 0 425n {vdd} 444.94n {vdd} 445n 0
-+ 469.94n 0 470n {vdd} 489.94n {vdd} 490n 0
-+ 514.94n 0 515n {vdd} 534.94n {vdd} 535n 0
-+ 559.94n 0 560n {vdd} 579.94n {vdd} 580n 0
-+ 604.94n 0 605n {vdd} 624.94n {vdd} 625n 0)
++ 89.94n 0 90n {vdd} 159.94n {vdd} 160n 0
++ 249.94n 0 250n {vdd} 269.94n {vdd} 270n 0
++ 294.94n 0 295n {vdd} 314.94n {vdd} 315n 0
++ 339.94n 0 340n {vdd} 359.94n {vdd} 360n 0
++ 384.94n 0 385n {vdd} 404.94n {vdd} 405n 0
++ 429.94n 0 430n {vdd} 449.94n {vdd} 450n 0
++ 474.94n 0 475n {vdd} 494.94n {vdd} 495n 0
++ 519.94n 0 520n {vdd} 539.94n {vdd} 540n 0
++ 564.94n 0 565n {vdd} 584.94n {vdd} 585n 0)
 rref refs ref_in 100
 
 * blocks
@@ -107,37 +106,59 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* Every step sits at this limit, so it sets the run time. At 40 ps the ss and ff figures moved with the step
+* (the reference lands within 100 ps of the ring's own edge there), so the cases keep 20 ps.
+set step = 20p
 
-* line frequency at three control levels with injection off, in the n = 31 and the n = 28 band
+* line frequency with injection off at the middle control level, then at each outer level that a preset below
+* interpolates to, in the n = 31 and the n = 28 band
 * The pump is held while injection is off, so vctrl keeps its start value.
 alterparam inj_level = 0
-set levels = ( 0.6 0.85 1.1 )
-set freq_n31 = ( )
-set freq_n28 = ( )
+compose levels values 0.6 0.85 1.1
+compose targets values 775e6 798.25e6 763.375e6 721e6
+compose freq_n31 values 0 0 0
+compose freq_n28 values 0 0 0
 foreach band_case 0 1
   alterparam n28_case = $band_case
-  foreach level $levels
-    alterparam vctrl_start = $level
-    reset
-    tran 20p 40n
-    meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
-    let f = 8/period
-    if $band_case = 0
-      set freq_n31 = ( $freq_n31 $&f )
-    else
-      set freq_n28 = ( $freq_n28 $&f )
+  let lowest = targets[2]
+  let highest = targets[1]
+  if $band_case = 1
+    let lowest = targets[3]
+    let highest = targets[3]
+  end
+  foreach k 1 0 2
+    let needed = 1
+    let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
+    if $k = 0
+      if lowest > middle
+        let needed = 0
+      end
     end
-    destroy
+    if $k = 2
+      if highest <= middle
+        let needed = 0
+      end
+    end
+    if needed = 1
+      let level = levels[$k]
+      alterparam vctrl_start = $&level
+      reset
+      tran $step 34n
+      meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
+      let f = 8/period
+      if $band_case = 0
+        let freq_n31[$k] = f
+      else
+        let freq_n28[$k] = f
+      end
+      destroy
+    end
   end
 end
-compose levels values $levels
-compose freq_n31 values $freq_n31
-compose freq_n28 values $freq_n28
-echo "f_n31_mhz: $freq_n31"
-echo "f_n28_mhz: $freq_n28"
+echo "f_n31_mhz: $&freq_n31"
+echo "f_n28_mhz: $&freq_n28"
 
 * control presets: lock at n = 31, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28
-compose targets values 775e6 798.25e6 763.375e6 721e6
 compose presets values 0 0 0 0
 let k = 0
 while k lt 4
@@ -149,6 +170,10 @@ while k lt 4
   let j = 0
   if target > freq[1]
     let j = 1
+  end
+  if freq[j]*freq[j+1] = 0
+    echo "error: no free run at a level that the preset needs"
+    quit 1
   end
   let presets[k] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
   let k = k + 1
@@ -171,23 +196,23 @@ alterparam inj_level = 1
 alterparam n28_case = 0
 alterparam vctrl_start = $preset_lock
 reset
-tran 20p 660n
+tran $step 620n
 wrdata wave.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam vctrl_start = $preset_fast
 reset
-tran 20p 660n
+tran $step 620n
 wrdata wave_fast.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam vctrl_start = $preset_slow
 reset
-tran 20p 660n
+tran $step 620n
 wrdata wave_slow.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam n28_case = 1
 alterparam vctrl_start = $preset_fast28
 reset
-tran 20p 660n
+tran $step 620n
 wrdata wave_fast28.txt v(fb) v(timeout) v(up) v(dn)
 quit
 .endc
