@@ -68,33 +68,39 @@ xpumpdc updc dndc fupdc fdndc en holddc 0 vcm ibiasdc vforced vdd 0 charge_pump
 .nodeset v(xpump.pbias_slow)=1.05 v(xpumpdc.pbias_slow)=1.05
 
 .control
+set num_threads=1
+option klu
+
 * waveforms for tcl/post_pfdcp.tcl
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* currents over the control range
-dc vforce 0.45 1.2 0.075
-let supply = v(vdd)[0]
+let supply = @vsupply[dc]
 let half_ref = supply / 2
-let half_line = v(vreg)[0] / 2
+let half_line = @vline[dc] / 2
 set supply = "$&supply"
 set half_ref = "$&half_ref"
 set half_line = "$&half_line"
+
+* net current over the control range
+* Every point of a dc sweep here ends in gmin stepping, about 1 s each, so only the net current is swept.
 alter vupdc dc = $supply
 alter vdndc dc = $supply
 dc vforce 0.45 1.2 0.075
-let net = vforce#branch
+let pump_net = vforce#branch
+wrdata pump.txt pump_net
+
+* each switch alone at vcm
 alter vdndc dc = 0
-dc vforce 0.45 1.2 0.075
+dc vforce 0.825 0.825 0.075
 let up_only = vforce#branch
 alter vupdc dc = 0
 alter vdndc dc = $supply
-dc vforce 0.45 1.2 0.075
+dc vforce 0.825 0.825 0.075
 let dn_only = -vforce#branch
-let pump_net = dc2.net
-let pump_up = dc3.up_only
-wrdata pump.txt pump_net pump_up dn_only
+let pump_up = dc2.up_only
+wrdata pump_vcm.txt pump_up dn_only
 
 * trickle with hold high, as in the frequency lock
 alter vupdc dc = 0
@@ -155,9 +161,9 @@ alter @vref[pwl] = [ $ref_pwl ]
 alter @vseln[pwl] = [ $sel_pwl ]
 
 * sweep, the first two events left out
-* A step of 10 ps moves vctrl by only 0.5 mV, so the sweep runs at reltol 1e-5. At 1e-4 the steps carried
-* about 0.15 mV of numerical noise.
-option reltol=1e-5
+* A step of 10 ps moves vctrl by only 0.2 mV. The noise that reltol 1e-4 alone left on the steps came from
+* long time steps across the detector's edges, so trtol 2 shortens those and the node tolerances stay.
+option trtol=2
 let t_stop = own + 1n
 set t_stop = "$&t_stop"
 tran 2p $t_stop 0 20p

@@ -21,15 +21,21 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 
 if {[catch {
-    # currents over the control range
-    set pump [measure::read_table [file join $env(SIGNOFF_DIR) pump.txt] v-sweep]
-    set sweep [measure::column $pump v-sweep]
-    set up_only [lindex [measure::values_at $sweep [measure::column $pump pump_up] $vcm] 0]
-    set dn_only [lindex [measure::values_at $sweep [measure::column $pump dn_only] $vcm] 0]
+    # each switch alone at vcm
+    set alone [measure::read_table [file join $env(SIGNOFF_DIR) pump_vcm.txt] v-sweep]
+    if {[llength [measure::column $alone v-sweep]] != 1
+            || abs([lindex [measure::column $alone v-sweep] 0] - $vcm) > 1e-9} {
+        error "pump_vcm.txt holds [measure::column $alone v-sweep] V, one point at $vcm V expected"
+    }
+    set up_only [lindex [measure::column $alone pump_up] 0]
+    set dn_only [lindex [measure::column $alone dn_only] 0]
     set i_cp [expr {($up_only + $dn_only) / 2.0}]
     if {$i_cp <= 0} {
         error "pump current at $vcm V is $i_cp A"
     }
+
+    # net current over the control range
+    set pump [measure::read_table [file join $env(SIGNOFF_DIR) pump.txt] v-sweep]
     set mismatch [expr {100.0 * [measure::largest_magnitude \
         [measure::column $pump pump_net]] / $i_cp}]
 

@@ -641,8 +641,8 @@ test post_outswitch-6 {unparsable wave file} -body {
 } -match glob -result {1 {post_outswitch: read_table: *line 5: 2 fields, the header has 3}}
 
 test post_pfdcp-1 {synthetic sweep, zero charge at 12 ps} -body {
-    lassign [post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt pfdcp_wave.txt}] \
-        code output
+    lassign [post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt
+        wave.txt pfdcp_wave.txt}] code output
     list $code [lsearch -all -inline [split $output \n] {* = *}]
 } -result {0 {{i_cp_ua = 20.5000} {updn_mismatch_pct = 0.24390} {monotonic = 1} {overlap_ps = 130.000} {spe_ps = 12.000}}}
 
@@ -659,28 +659,50 @@ test post_pfdcp-5 {sweep cut short after 15 events} -setup {
     close $in
     close $out
 } -body {
-    post post_pfdcp.tcl [list pump.txt wrdata_sweep.txt wave.txt $short]
+    post post_pfdcp.tcl [list pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt \
+        wave.txt $short]
 } -match glob -result {1 {post_pfdcp: * reference edges settled in the record, 19 needed}}
 
 test post_pfdcp-2 {no pump file} -body {
-    post post_pfdcp.tcl {wave.txt wrdata_singlescale.txt}
+    post post_pfdcp.tcl {pump_vcm.txt pfdcp_pump_vcm.txt wave.txt pfdcp_wave.txt}
 } -match glob -result {1 {post_pfdcp: read_table: no such file *pump.txt"}}
 
 test post_pfdcp-3 {no wave file} -body {
-    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt}
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt}
 } -match glob -result {1 {post_pfdcp: read_table: no such file *wave.txt"}}
 
 test post_pfdcp-4 {empty wave file} -body {
-    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt empty.txt}
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt
+        wave.txt empty.txt}
 } -match glob -result {1 {post_pfdcp: read_table: *wave.txt" is empty}}
 
 test post_pfdcp-5 {unparsable wave file} -body {
-    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt no_header.txt}
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt
+        wave.txt no_header.txt}
 } -match glob -result {1 {post_pfdcp: read_table: *line 1: no header line*}}
 
 test post_pfdcp-6 {transient file in place of the sweep} -body {
-    post post_pfdcp.tcl {pump.txt wrdata_singlescale.txt}
+    post post_pfdcp.tcl {pump.txt wrdata_singlescale.txt pump_vcm.txt pfdcp_pump_vcm.txt}
 } -match glob -result {1 {post_pfdcp: read_table: *first column is "time", expected "v-sweep"}}
+
+test post_pfdcp-7 {no file of the currents at vcm} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt wave.txt pfdcp_wave.txt}
+} -match glob -result {1 {post_pfdcp: read_table: no such file *pump_vcm.txt"}}
+
+test post_pfdcp-8 {currents at vcm taken at another voltage} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm_off.txt
+        wave.txt pfdcp_wave.txt}
+} -match glob -result {1 {post_pfdcp: pump_vcm.txt holds 9.000000000000e-01 V, one point at 0.825 V expected}}
+
+test post_pfdcp-9 {currents at vcm as a sweep of many points} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt wrdata_sweep.txt
+        wave.txt pfdcp_wave.txt}
+} -match glob -result {1 {post_pfdcp: pump_vcm.txt holds 4.5*1.2* V, one point at 0.825 V expected}}
+
+test post_pfdcp-10 {current at vcm not a number} -body {
+    post post_pfdcp.tcl {pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm_garbled.txt
+        wave.txt pfdcp_wave.txt}
+} -match glob -result {1 {post_pfdcp: read_table: *"-nan" in column "dn_only" is not a number}}
 
 file delete -force $scratch
 
