@@ -138,10 +138,10 @@ let previous_fall = fall_first
 set ref_pwl = "0 0"
 set sel_pwl = "0 $supply"
 let k = 0
-while k lt 19
+while k lt 18
   let offset = -80p
-  if k gt 1
-    let offset = -80p + 10p*(k - 2)
+  if k gt 0
+    let offset = -80p + 10p*(k - 1)
   end
   let at_mux = own - offset
   let ref_up = at_mux - ref_delay
@@ -160,11 +160,12 @@ end
 alter @vref[pwl] = [ $ref_pwl ]
 alter @vseln[pwl] = [ $sel_pwl ]
 
-* sweep, the first two events left out
+* sweep, the first event left out
 * A step of 10 ps moves vctrl by only 0.2 mV. The noise that reltol 1e-4 alone left on the steps came from
 * long time steps across the detector's edges, so trtol 2 shortens those and the node tolerances stay.
 option trtol=2
-let t_stop = own + 1n
+* the last event's control voltage is read 4.7 ns after its edge
+let t_stop = at_mux + 4.8n
 set t_stop = "$&t_stop"
 tran 2p $t_stop 0 20p
 wrdata wave.txt v(xline.ref_vreg) v(fb) v(vctrl) v(up) v(dn) v(vdd) v(vreg)

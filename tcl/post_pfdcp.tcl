@@ -8,9 +8,9 @@ proc fail {message} {
 # pump currents are quoted at the detector's common-mode level
 set vcm 0.825
 
-# the sweep starts at the third reference rise and takes every rise after it whose settled
+# the sweep starts at the second reference rise and takes every rise after it whose settled
 # control voltage lies in the record, 17 or more
-set first_rise 2
+set first_rise 1
 set min_events 17
 set sample_before 0.3e-9
 set sample_after 4.7e-9

@@ -661,7 +661,7 @@ test post_pfdcp-5 {sweep cut short after 15 events} -setup {
 } -body {
     post post_pfdcp.tcl [list pump.txt wrdata_sweep.txt pump_vcm.txt pfdcp_pump_vcm.txt \
         wave.txt $short]
-} -match glob -result {1 {post_pfdcp: * reference edges settled in the record, 19 needed}}
+} -match glob -result {1 {post_pfdcp: * reference edges settled in the record, 18 needed}}
 
 test post_pfdcp-2 {no pump file} -body {
     post post_pfdcp.tcl {pump_vcm.txt pfdcp_pump_vcm.txt wave.txt pfdcp_wave.txt}
