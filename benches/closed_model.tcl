@@ -149,10 +149,50 @@ proc closed::step {expression at width} {
     return "min(max(($expression - ($at)) / $width, 0), 1)"
 }
 
-# Events after a trigger (lock, or the entry to ACQUIRE) are made in the deck
-# from the node since, which holds the microseconds since the trigger.
+# Window in each reference period, as {delay width} in s, in which the running copy (shifted by
+# shift) rests at level, or both copies rest low across a jump to next. It opens 1 ns after the
+# edge and lasts at most 9 ns, so a change started in it ends well before the next edge.
+proc closed::safe_window {level shift {next 0.0}} {
+    variable ref_period
+    set half [expr {$ref_period / 2.0}]
+    switch -- $level {
+        high {
+            set start [expr {$half + $shift}]
+            set end [expr {$start + $half}]
+        }
+        low {
+            set start $shift
+            set end [expr {$start + $half}]
+        }
+        both {
+            if {abs($next - $shift) >= $half} {
+                error "safe_window: a jump of [expr {$next - $shift}] s leaves no time with both copies low"
+            }
+            set start [expr {max($shift, $next)}]
+            set end [expr {min($shift, $next) + $half}]
+        }
+        default {
+            error "safe_window: unknown level \"$level\""
+        }
+    }
+    set width [expr {min(9e-9, $end - $start - 2e-9)}]
+    if {$width < 1e-9} {
+        error "safe_window: the $level window is [format %.3g [expr {$end - $start}]] s long"
+    }
+    set delay [expr {fmod($start + 1e-9, $ref_period)}]
+    if {$delay < 0} {
+        set delay [expr {$delay + $ref_period}]
+    }
+    return [list $delay $width]
+}
+
+# Events after a trigger (lock, or the entry to ACQUIRE) are made in the deck from the node
+# since, which holds the microseconds since the trigger. Every reference event is a latch that
+# sets only inside a window in which the reference keeps its level through the change, so the
+# model sees no edge but the sources' own, which are breakpoints.
 proc closed::triggered {case} {
     variable vdd
+    variable ref_period
     set after [dict get $case after]
     set half [expr {0.5 * $vdd}]
     set lines {}
@@ -172,51 +212,69 @@ proc closed::triggered {case} {
     lappend lines "csince since 0 1p"
     lappend lines "rsince since 0 1e12"
 
-    # reference, one level expression for each interval between events
+    # reference, one level for each interval between events
     set events {}
     if {[dict exists $after reference]} {
         set events [lsort -real -index 0 [dict get $after reference]]
     }
-    set shifted 0
-    foreach event $events {
-        if {[lindex $event 1] eq "shift"} {
-            set shifted [lindex $event 2]
-            set jump_at [expr {[lindex $event 0] * 1e6}]
-        }
-    }
-    if {$shifted != 0} {
-        # the shifted copy is taken over while both copies are low, so no runt is made
-        lappend lines "bjump 0 jump i = (v(since) > $jump_at && v(ref_source) < $half\
-            && v(ref_shifted) < $half) || v(jump) > 0.5 ? 1e-3 : 0"
-        lappend lines "cjump jump 0 1p"
-        lappend lines "rjump jump 0 1e12"
-        set running "(v(ref_source) * (1 - [step v(jump) 0.5 0.01]) + v(ref_shifted) * [step v(jump) 0.5 0.01])"
-    } else {
-        set running "v(ref_source)"
-    }
-    set terms {}
-    set from -1.0
     set mode run
-    foreach event [concat $events [list [list 1e3 run]]] {
-        set to [expr {[lindex $event 0] * 1e6}]
-        switch -- $mode {
-            run - shift {
-                set level $running
+    set shift 0.0
+    set shifted 0
+    set levels [list "v(ref_source)"]
+    set flags {}
+    set index 0
+    foreach event $events {
+        lassign $event at kind value
+        incr index
+        switch -- $kind {
+            high - low {
+                if {$mode ne "run"} {
+                    error "triggered: the reference goes $kind from $mode, which makes an edge"
+                }
+                set window [safe_window $kind $shift]
+                lappend levels [expr {$kind eq "high" ? $vdd : 0}]
             }
-            high {
-                set level $vdd
+            run {
+                if {$mode eq "run"} {
+                    error "triggered: the reference runs already at $at s"
+                }
+                set window [safe_window $mode $shift]
+                lappend levels [expr {$shift == 0 ? "v(ref_source)" : "v(ref_shifted)"}]
             }
-            low {
-                set level 0
+            shift {
+                if {$mode ne "run" || $shifted != 0} {
+                    error "triggered: one jump while the reference runs, not at $at s"
+                }
+                set window [safe_window both $shift [expr {$shift + $value}]]
+                set shift [expr {$shift + $value}]
+                set shifted $value
+                lappend levels "v(ref_shifted)"
             }
             default {
-                error "triggered: unknown event \"$mode\""
+                error "triggered: unknown event \"$kind\""
             }
         }
-        set window "([step v(since) $from 2e-4] - [step v(since) $to 2e-4])"
+        if {$kind ne "shift"} {
+            set mode $kind
+        }
+        lassign $window delay width
+        set flag event$index
+        lappend lines "* $kind at [expr {$at * 1e6}] us, once the window opens"
+        lappend lines [format "vsafe$index safe$index 0 pulse(0 1 %.6e 10p 10p %.6e %.6e)" \
+            $delay [expr {$width - 10e-12}] $ref_period]
+        lappend lines "b$flag 0 $flag i = ((v(since) > [expr {$at * 1e6}] && v(safe$index) > 0.5)\
+            || v($flag) > 0.4) && v($flag) < 1 ? 1e-3 : 0"
+        lappend lines "c$flag $flag 0 1p"
+        lappend lines "r$flag $flag 0 1e12"
+        lappend flags $flag
+    }
+    set terms {}
+    foreach level $levels from [concat {{}} $flags] to [concat $flags {{}}] {
+        set window [expr {$from eq {} ? "1" : [step v($from) 0.5 0.01]}]
+        if {$to ne {}} {
+            set window "($window - [step v($to) 0.5 0.01])"
+        }
         lappend terms "$window * $level"
-        set from $to
-        set mode [lindex $event 1]
     }
     lappend lines "* reference after the trigger"
     lappend lines "bref ref_gated 0 v = [join $terms " + "]"
@@ -537,4 +595,95 @@ proc closed::run {case params work} {
         dict set result clk_div_last 0.0
     }
     return $result
+}
+
+# model parameters of a fit with every band's frequency scaled by ratio
+proc closed::scaled_line {params ratio} {
+    if {![namespace exists ::model]} {
+        source [file join $closed::root model run.tcl]
+    }
+    set merged [model::parameters $params]
+    for {set band 0} {$band < 8} {incr band} {
+        dict set merged f0_b$band [expr {[dict get $merged f0_b$band] * $ratio}]
+    }
+    return $merged
+}
+
+# cases as name and value pairs, the worst value and the summed cpu, from name value cpu triples
+proc closed::summary {results} {
+    if {[llength $results] == 0 || [llength $results] % 3} {
+        error "summary: [llength $results] fields, not name, value and cpu of each case"
+    }
+    foreach {name value cpu_s} $results {
+        if {![string is double -strict $value] || ![string is double -strict $cpu_s]} {
+            error "summary: case $name has \"$value\" and \"$cpu_s\""
+        }
+    }
+    set worst -1.0
+    set cpu 0.0
+    set cases {}
+    foreach {name value cpu_s} $results {
+        lappend cases $name [format %.2f $value]
+        set worst [expr {max($worst, $value)}]
+        set cpu [expr {$cpu + $cpu_s}]
+    }
+    return [dict create cases $cases worst_us $worst cpu_s $cpu]
+}
+
+# Cold starts of the model bench: the fitted line 4 % slow and 4 % fast at N = 28 and 31, each
+# from reset to LOCKED. Returns the cases' lock times, the worst and the cpu, in us and s. A case
+# that does not lock is an error.
+proc closed::cold_starts {params work args} {
+    set options [dict merge {-n {28 31} -offset 0.04 -stop 42e-6} $args]
+    set results {}
+    foreach n [dict get $options -n] {
+        foreach {label sign} {slow -1 fast 1} {
+            set name cold_n${n}_$label
+            set ratio [expr {1.0 + $sign * [dict get $options -offset]}]
+            set case [dict create name $name n $n stop [dict get $options -stop] until_locked 1]
+            set result [run $case [scaled_line $params $ratio] $work]
+            if {[dict get $result state] ne "LOCKED" || [dict get $result lock_us] < 0} {
+                error "cold_starts: $name ended in [dict get $result state], states\
+                    [join [dict get $result states] { }]"
+            }
+            lappend results $name [dict get $result lock_us] [dict get $result cpu_s]
+        }
+    }
+    return [summary $results]
+}
+
+# Relocks of the model bench: lock, then the reference stopped (-level low or high) for 4 us,
+# during which a current into the loop capacitor moves the line 4 % slow or fast in the band that
+# the fit predicts, then the reference back. Returns the times from the return to LOCKED, as
+# cold_starts does.
+proc closed::relocks {params work args} {
+    set options [dict merge {-n {28 31} -offset 0.04 -stop 80e-6 -level low} $args]
+    set level [dict get $options -level]
+    if {![namespace exists ::model]} {
+        source [file join $closed::root model run.tcl]
+    }
+    set merged [model::parameters $params]
+    set results {}
+    foreach n [dict get $options -n] {
+        set band [model::pick_band $merged $n]
+        set period [expr {1.0 / ($n * 25e6)}]
+        set vlock [model::lock_vctrl $merged $band $n]
+        foreach {label sign} {slow 1 fast -1} {
+            set name relock_n${n}_${label}_$level
+            set target [expr {$period * (1.0 + $sign * [dict get $options -offset])}]
+            set swing [expr {[model::vctrl_for_period $merged $band $target] - $vlock}]
+            set current [format %.4e [expr {[dict get $merged cloop] * $swing / 3e-6}]]
+            set case [dict create name $name n $n stop [dict get $options -stop] trigger lock \
+                after [dict create reference [list [list 1e-6 $level] {5e-6 run}] inject [list 1.5e-6 4.5e-6 $current] \
+                returned 5e-6 relock 5.5e-6]]
+            set result [run $case $merged $work]
+            if {[dict get $result state] ne "LOCKED" || [dict get $result relock_us] < 0
+                    || "HOLD" ni [dict get $result states]} {
+                error "relocks: $name ended in [dict get $result state], states\
+                    [join [dict get $result states] { }]"
+            }
+            lappend results $name [dict get $result relock_us] [dict get $result cpu_s]
+        }
+    }
+    return [summary $results]
 }

@@ -119,6 +119,12 @@ module logic_sequencer;
     string trail;
     realtime entered;
 
+    // reference loss declared while the reference runs
+    int false_losses = 0;
+    always @(posedge ref_lost)
+        if (ref_mode == 0)
+            false_losses++;
+
     always @(state) begin
         trail = {trail, $sformatf(" %0d", state)};
         entered = $realtime;
@@ -248,6 +254,8 @@ module logic_sequencer;
         #200 expect_true("BAND read", cfg_rdata == 8'd5);
         cfg_addr = 2'd1;
         #200 expect_true("STATUS read", cfg_rdata == {2'b00, LOCKED, 1'b0, 1'b0, 1'b1});
+
+        expect_true("no loss while the reference runs", false_losses == 0);
 
         $display("sequencer_cases = %0d", cases);
         $display("sequencer_failures = %0d", failures);

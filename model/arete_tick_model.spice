@@ -5,7 +5,7 @@
 + icp=40e-6 mdn=1 itrickle=0.4e-6 cloop=0.744e-12 vcm=0.8 vctrl0=0.8 rpreset=1e3 ileak=0
 + trst=100e-12 spe=0 tok=120e-12 nto=2.5 trealign=80e-9 treg=3e-6 line_out=0
 
-nphase ref_in clk_out_drive clk_div_drive phase_ok_drive ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset
+nphase ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset
 + fll_up fll_dn sel_line ref_lost vctrl err sel timeout vdd vss arete_tick_phase_model
 .model arete_tick_phase_model arete_tick_phase
 + f0_b0={f0_b0} f0_b1={f0_b1} f0_b2={f0_b2} f0_b3={f0_b3} f0_b4={f0_b4} f0_b5={f0_b5} f0_b6={f0_b6} f0_b7={f0_b7}
@@ -14,10 +14,6 @@ nphase ref_in clk_out_drive clk_div_drive phase_ok_drive ldo_en band2 band1 band
 + vctrl0={vctrl0} rpreset={rpreset} ileak={ileak} trst={trst} spe={spe} tok={tok} nto={nto}
 + trealign={trealign} treg={treg} line_out={line_out}
 
-* outputs through a driver resistance, so that a load never sits on a model source
-rclk_out clk_out_drive clk_out 100
-rclk_div clk_div_drive clk_div 100
-rphase_ok phase_ok_drive phase_ok 100
 .ends arete_tick_model
 
 * The phase counters need far more relative accuracy than the default reltol gives: a Newton

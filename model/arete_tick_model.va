@@ -72,6 +72,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real wo = 0.02 from (0:0.1];
     parameter integer line_out = 0 from [0:1];
     parameter real wv = 0.05 from (0:inf);
+    parameter real rout = 100 from (0:inf);
 
     real init, vsupply, v, lref, lreg, linj, lrealign, lcp, lpreset, lup, ldn, lsel_line, llost;
     real b0, b1, b2, t0, ktb, tperiod, f, nn, spf, trf, rr, ref_low;
@@ -469,10 +470,13 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         out_level = clip(q_er * rr + q_el * line_level);
 
         // outputs
+        // The loaded outputs drive through rout as a conductance. As voltage sources, the counters'
+        // rounding (about 2e-10 cycles under their charge offset) moved the branch current into a
+        // load by more than abstol, and Newton stalled at the start of an edge.
         hold_out = max(max(q_tmo, q_ra), 1 - linj);
-        V(clk_out, vss) <+ vsupply * out_level;
-        V(clk_div, vss) <+ vsupply * div_level * (1 - max(q_ra, q_rls)) * lreg;
-        V(phase_ok, vss) <+ vsupply * q_ok;
+        I(clk_out, vss) <+ (V(clk_out, vss) - vsupply * out_level) / rout;
+        I(clk_div, vss) <+ (V(clk_div, vss) - vsupply * div_level * (1 - max(q_ra, q_rls)) * lreg) / rout;
+        I(phase_ok, vss) <+ (V(phase_ok, vss) - vsupply * q_ok) / rout;
         V(sel, vss) <+ vsupply * max(q_win, q_ra);
         V(timeout, vss) <+ vsupply * hold_out;
         V(err, vss) <+ V(error_held, vss);

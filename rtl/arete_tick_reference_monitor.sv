@@ -17,6 +17,7 @@ module arete_tick_reference_monitor #(
     logic [1:0] quiet;
     logic [6:0] half;
     logic [1:0] good;
+    logic [1:0] filled;
 
     logic quarter_toggle;
     logic half_in_range;
@@ -32,13 +33,17 @@ module arete_tick_reference_monitor #(
             quiet <= 2'd0;
             half <= 7'd0;
             good <= 2'd0;
+            filled <= 2'd0;
             ref_lost <= 1'b0;
         end else begin
             quarter_last <= quarter;
             gate_last <= gate;
 
-            // loss, from the divide-by-4 toggle
-            if (quarter_toggle)
+            // Loss, from the divide-by-4 toggle. The first three comparisons after reset
+            // see the synchroniser's reset value and are not counted as quiet.
+            if (filled != 2'd3)
+                filled <= filled + 2'd1;
+            if (quarter_toggle || filled != 2'd3)
                 quiet <= 2'd0;
             else if (quiet != 2'd3)
                 quiet <= quiet + 2'd1;

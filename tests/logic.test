@@ -132,19 +132,89 @@ test logic-5.3 {no trigger} -body {
     closed::trigger_time [dict create time {0 1e-6} since {0 0}]
 } -result {}
 
-test logic-5.4 {stuck high after the trigger holds the reference at vdd} -body {
+test logic-5.4 {stuck high after the trigger sets in a high window and holds the reference at vdd} -body {
     lassign [closed::triggered {trigger lock after {reference {{1e-6 high} {3e-6 run}}}}] text shifted
-    list $shifted [regexp {\(min\(max\(\(v\(since\) - \(1\.0\)\) / 2e-4, 0\), 1\) - min\(max\(\(v\(since\) - \(3\.0\)\) / 2e-4, 0\), 1\)\) \* 1\.8} $text] \
+    list $shifted [regexp {vsafe1 safe1 0 pulse\(0 1 2\.100000e-08 } $text] \
+        [regexp {bevent1 0 event1 i = \(\(v\(since\) > 1\.0 && v\(safe1\) > 0\.5\)} $text] \
+        [regexp {vsafe2 safe2 0 pulse\(0 1 2\.100000e-08 } $text] \
+        [regexp {\(min\(max\(\(v\(event1\) - \(0\.5\)\) / 0\.01, 0\), 1\) - min\(max\(\(v\(event2\) - \(0\.5\)\) / 0\.01, 0\), 1\)\) \* 1\.8 } $text] \
         [regexp {bsince 0 since i = \(v\(locked\) > 0\.9\)} $text]
-} -result {0 1 1}
+} -result {0 1 1 1 1 1}
 
-test logic-5.5 {a phase jump takes the shifted copy over} -body {
+test logic-5.5 {a phase jump takes the shifted copy over while both copies are low} -body {
     lassign [closed::triggered {trigger acquire after {reference {{1e-6 shift -10e-9}}}}] text shifted
-    list $shifted [regexp {bjump 0 jump i = \(v\(since\) > 1\.0+ } $text] [regexp {v\(state2\) < 0\.9} $text]
-} -result {-10e-9 1 1}
+    list $shifted [regexp {vsafe1 safe1 0 pulse\(0 1 1\.000000e-09 10p 10p 7\.990000e-09 } $text] \
+        [regexp {min\(max\(\(v\(event1\) - \(0\.5\)\) / 0\.01, 0\), 1\) \* v\(ref_shifted\)$} $text] \
+        [regexp {v\(state2\) < 0\.9} $text]
+} -result {-10e-9 1 1 1}
+
+test logic-5.7 {stuck low from a stop that leaves no edge} -body {
+    message {closed::triggered {trigger lock after {reference {{1e-6 high} {2e-6 low}}}}}
+} -result {triggered: the reference goes low from high, which makes an edge}
+
+test logic-5.8 {a second jump is refused} -body {
+    message {closed::triggered {trigger lock after {reference {{1e-6 shift -5e-9} {2e-6 shift -5e-9}}}}}
+} -result {triggered: one jump while the reference runs, not at 2e-6 s}
+
+# windows in which the reference keeps its level
+test logic-6.1 {high and low windows begin 1 ns after the edge} -body {
+    list [closed::safe_window high 0.0] [closed::safe_window low 0.0]
+} -result {{2.1e-8 9e-9} {1e-9 9e-9}}
+
+test logic-6.2 {a copy 10 ns early moves the windows 10 ns earlier, wrapped into the period} -body {
+    set high [closed::safe_window high -10e-9]
+    set low [closed::safe_window low -10e-9]
+    list [near [lindex $high 0] 11e-9 1e-15] [near [lindex $low 0] 31e-9 1e-15] [lindex $low 1]
+} -result {1 1 9e-9}
+
+test logic-6.3 {both copies low after a jump either way} -body {
+    set early [closed::safe_window both 0.0 -10e-9]
+    set late [closed::safe_window both 0.0 10e-9]
+    list [near [lindex $early 0] 1e-9 1e-15] [near [lindex $early 1] 8e-9 1e-15] \
+        [near [lindex $late 0] 11e-9 1e-15] [near [lindex $late 1] 8e-9 1e-15]
+} -result {1 1 1 1}
+
+test logic-6.4 {a jump of half a period leaves no window} -body {
+    message {closed::safe_window both 0.0 20e-9}
+} -result {safe_window: a jump of 2e-8 s leaves no time with both copies low}
+
+test logic-6.5 {a jump that leaves under 3 ns fails} -body {
+    message {closed::safe_window both 0.0 -18e-9}
+} -match glob -result {safe_window: the both window is 2* s long}
+
+test logic-6.6 {unknown level} -body {
+    message {closed::safe_window middle 0.0}
+} -result {safe_window: unknown level "middle"}
 
 test logic-5.6 {unknown trigger} -body {
     message {closed::triggered {trigger sideways after {}}}
 } -result {triggered: unknown trigger "sideways"}
+
+# model bench cases
+test logic-7.1 {a slow line scales every band, a fast one the other way} -body {
+    set slow [closed::scaled_line {f0_b0 700e6 f0_b7 800e6 band 3} 0.96]
+    set fast [closed::scaled_line {f0_b0 700e6 f0_b7 800e6} 1.04]
+    list [near [dict get $slow f0_b0] 672e6 1] [near [dict get $slow f0_b7] 768e6 1] \
+        [near [dict get $fast f0_b0] 728e6 1] [dict exists $slow band]
+} -result {1 1 1 0}
+
+test logic-7.2 {a garbled fitted frequency fails} -body {
+    message {closed::scaled_line {f0_b0 abc} 0.96}
+} -match glob -result {*f0_b0 is not a number*}
+
+test logic-7.3 {worst of unequal values in either order} -body {
+    list [dict get [closed::summary {a 20.5 10 b 27.25 12}] worst_us] \
+        [dict get [closed::summary {b 27.25 12 a 20.5 10}] worst_us] \
+        [dict get [closed::summary {a 20.5 10 b 27.25 12}] cpu_s] \
+        [dict get [closed::summary {a 20.5 10 b 27.25 12}] cases]
+} -result {27.25 27.25 22.0 {a 20.50 b 27.25}}
+
+test logic-7.4 {no cases fail} -body {
+    message {closed::summary {}}
+} -result {summary: 0 fields, not name, value and cpu of each case}
+
+test logic-7.5 {a garbled time fails} -body {
+    message {closed::summary {a 20.5 10 b none 12}}
+} -result {summary: case b has "none" and "12"}
 
 cleanupTests
