@@ -62,6 +62,11 @@ set num_threads=1
 option method=trap
 
 * fb rising edges between the fb falls that open the first two windows after the realign
+* Each run is paused 1 ns after the third sel rise, at 58.4 ns plus 2 ns a step of C at every
+* corner, and is repeated in full where that rise is missing. ngspice may log the pause as a
+* convergence failure, but the points before it are those of a full run. The C = 7 run stops
+* the line stand-in after the fb fall that opens the second window and runs on to 80 ns, for
+* the timeout below.
 let ncount = vector(4)
 let k = 0
 while k lt 4
@@ -82,7 +87,21 @@ while k lt 4
     alterparam c0code=1
   end
   reset
+  let tend = 59.5n + 2n*k
+  if k eq 3
+    let vline_level = @vclk[pulse][1]
+    alter @vclk[pulse] = [ 0 $&vline_level 0.5n 60p 60p 0.44n 1n 64 ]
+    let tend = 80n
+  end
+  stop when time > $&tend
   tran 50p 80n
+  delete all
+  let above = v(sel) gt 0.9
+  let last = length(above) - 1
+  if mean((above[1,last] - above[0,last-1]) gt 0)*last lt 2.5
+    destroy
+    tran 50p 80n
+  end
   meas tran tsel1 when v(sel)=0.9 rise=2
   meas tran tsel2 when v(sel)=0.9 rise=3
   let from1 = tsel1 - 0.5n
@@ -107,24 +126,27 @@ echo "n_c5 = $&n_c5"
 echo "n_c6 = $&n_c6"
 echo "n_c7 = $&n_c7"
 
-* timeout, c = 7, with the line stand-in stopped after the fb fall that opens the first window
+* timeout, c = 7, from the second window of the run above
 * The line is held by the mux while it waits for the reference, so no fb edge comes until the timeout.
-let vline_level = v(vline)[0]
-set vline_level = "$&vline_level"
-reset
-alter @vclk[pulse] = [ 0 $vline_level 0.5n 60p 60p 0.44n 1n 33 ]
-tran 50p 50n
-meas tran tsel when v(sel)=0.9 rise=2
-meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel
-let timeout_ns = (tout - tsel)*1e9
+meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel2
+let timeout_ns = (tout - tsel2)*1e9
 let timeout_periods = timeout_ns*0.775
 echo "timeout_ns = $&timeout_ns"
 echo "timeout_periods = $&timeout_periods"
 
-* power at 775 mhz over one counter cycle, c = 7
+* power at 775 mhz over one counter cycle, c = 7, paused 1 ns after the fourth sel rise
 alterparam per=1.2903n
 reset
+let tend = 124n
+stop when time > $&tend
 tran 50p 135n
+delete all
+let above = v(sel) gt 0.9
+let last = length(above) - 1
+if mean((above[1,last] - above[0,last-1]) gt 0)*last lt 3.5
+  destroy
+  tran 50p 135n
+end
 meas tran ta when v(sel)=0.9 rise=3
 meas tran tb when v(sel)=0.9 rise=4
 meas tran idiv avg i(vdiv) from=ta to=tb

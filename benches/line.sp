@@ -41,6 +41,11 @@ let iline = 0
 let fslow = 0
 
 * tuning curves
+* Each run is paused 0.3 ns after the fourth fb rise expected from the last slower run, and
+* is repeated in full where that rise is missing. K_T is the difference of the 0.75 V and
+* 0.9 V periods and keeps 5 ps steps there. The other levels take 10 ps, which moves their
+* frequencies by less than 0.15 % at every corner.
+let tband = 0
 foreach band 0 1 2 3 4 5 6 7
   let bit2 = floor($band/4)
   let bit1 = floor($band/2) - 2*bit2
@@ -52,15 +57,31 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb1 dc = $&vbit1
   alter vb0 dc = $&vbit0
   let step = 0
+  let tend = 20n
+  if tband > 0
+    let tend = 4.3n + 4*tband
+  end
   foreach vc 0.45 0.6 0.75 0.9 1.05 1.2
     alter vctl dc = $vc
-    tran 5p 20n 0 5p
+    let tmax = 10p - 5p*((step eq 2) + (step eq 3))
+    stop when time > $&tend
+    tran $&tmax 20n 0 $&tmax
+    delete all
+    let above = v(fb) gt 0.8
+    let last = length(above) - 1
+    let rising = (above[1,last] - above[0,last-1]) gt 0
+    if mean(rising*(time[1,last] gt 4n))*last < 3.5
+      destroy
+      tran $&tmax 20n 0 $&tmax
+    end
     meas tran tper trig v(fb) val=0.8 td=4n rise=1 targ v(fb) val=0.8 td=4n rise=4
     let idx = $band*6 + step
     let ttab[idx] = tper/3
     let ftab[idx] = 3e-6/tper
     let fnow = 3e-6/tper
+    let tend = 4.3n + tper*4/3
     if step = 0
+      let tband = tper/3
       let flo[$band] = fnow
       let fhi[$band] = fnow
     end
@@ -75,12 +96,22 @@ foreach band 0 1 2 3 4 5 6 7
   end
 end
 
-* duty cycle and supply current, band 4 at mid range
+* duty cycle and supply current, band 4 at mid range, ending as the sweep's runs
 alter vb2 dc = 1.8
 alter vb1 dc = 0
 alter vb0 dc = 0
 alter vctl dc = 0.825
+let tend = 4.3n + 4*ttab[26]
+stop when time > $&tend
 tran 5p 20n 0 5p
+delete all
+let above = v(fb) gt 0.8
+let last = length(above) - 1
+let rising = (above[1,last] - above[0,last-1]) gt 0
+if mean(rising*(time[1,last] gt 4n))*last < 3.5
+  destroy
+  tran 5p 20n 0 5p
+end
 meas tran trise1 when v(fb)=0.8 rise=1 td=4n
 meas tran tfall1 when v(fb)=0.8 fall=1 td=trise1
 meas tran trise2 when v(fb)=0.8 rise=2 td=4n
@@ -93,7 +124,17 @@ destroy
 * slowest band with vctrl at 0 V, as after a reference loss
 alter vb2 dc = 0
 alter vctl dc = 0
+let tend = 6.3n + 3.3*ttab[0]
+stop when time > $&tend
 tran 5p 20n 0 5p
+delete all
+let above = v(fb) gt 0.8
+let last = length(above) - 1
+let rising = (above[1,last] - above[0,last-1]) gt 0
+if mean(rising*(time[1,last] gt 6n))*last < 2.5
+  destroy
+  tran 5p 20n 0 5p
+end
 meas tran tslow trig v(fb) val=0.8 td=6n rise=1 targ v(fb) val=0.8 td=6n rise=3
 let fslow = 2e-6/tslow
 destroy
