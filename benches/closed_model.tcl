@@ -654,23 +654,30 @@ proc closed::cold_starts {params work args} {
 
 # Relocks of the model bench: lock, then the reference stopped (-level low or high) for 4 us,
 # during which a current into the loop capacitor moves the line 4 % slow or fast in the band that
-# the fit predicts, then the reference back. Returns the times from the return to LOCKED, as
-# cold_starts does.
+# the fit predicts, then the reference back. With -cold 1 each case starts from the line already
+# 4 % off in the same direction, so its first lock is a cold start too. Returns the times from the
+# return to LOCKED, as cold_starts does, and with -cold 1 also the cold starts' summary.
 proc closed::relocks {params work args} {
-    set options [dict merge {-n {28 31} -offset 0.04 -stop 80e-6 -level low} $args]
+    set options [dict merge {-n {28 31} -offset 0.04 -stop 80e-6 -level low -cold 0} $args]
     set level [dict get $options -level]
+    set offset [dict get $options -offset]
+    set cold [dict get $options -cold]
     if {![namespace exists ::model]} {
         source [file join $closed::root model run.tcl]
     }
-    set merged [model::parameters $params]
     set results {}
+    set starts {}
     foreach n [dict get $options -n] {
-        set band [model::pick_band $merged $n]
-        set period [expr {1.0 / ($n * 25e6)}]
-        set vlock [model::lock_vctrl $merged $band $n]
         foreach {label sign} {slow 1 fast -1} {
+            set merged [model::parameters $params]
+            if {$cold} {
+                set merged [scaled_line $params [expr {1.0 - $sign * $offset}]]
+            }
+            set band [model::pick_band $merged $n]
+            set period [expr {1.0 / ($n * 25e6)}]
+            set vlock [model::lock_vctrl $merged $band $n]
             set name relock_n${n}_${label}_$level
-            set target [expr {$period * (1.0 + $sign * [dict get $options -offset])}]
+            set target [expr {$period * (1.0 + $sign * $offset)}]
             set swing [expr {[model::vctrl_for_period $merged $band $target] - $vlock}]
             set current [format %.4e [expr {[dict get $merged cloop] * $swing / 3e-6}]]
             set case [dict create name $name n $n stop [dict get $options -stop] trigger lock \
@@ -683,7 +690,11 @@ proc closed::relocks {params work args} {
                     [join [dict get $result states] { }]"
             }
             lappend results $name [dict get $result relock_us] [dict get $result cpu_s]
+            lappend starts cold_n${n}_$label [dict get $result lock_us] 0.0
         }
+    }
+    if {$cold} {
+        return [dict create relock [summary $results] cold [summary $starts]]
     }
     return [summary $results]
 }

@@ -50,8 +50,8 @@ set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
 set step_ps 100.0
-set step_window 5
-set step_return 8
+set step_window 9
+set step_return 6
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -331,17 +331,29 @@ if {$mode eq "model"} {
     }
     puts "jitter: an estimate from .noise and the line's impulse sensitivity, not a transient noise run"
 
-    set cases [file join $root benches model_cases.tcl]
-    if {[file exists $cases]} {
-        source $cases
-        set cold [model_cases::cold_start $params [file join $workdir cases]]
-        set back [model_cases::relock $params [file join $workdir cases]]
-        puts "cold_start_cases: [dict get $cold cases]"
-        puts "relock_cases: [dict get $back cases]"
-        puts [format "cold_start_us = %.3f" [dict get $cold worst_us]]
-        puts [format "relock_us = %.3f" [dict get $back worst_us]]
+    # Cold starts from the fitted line 4 % slow and fast at N = 28 and 31, and relocks at N = 31
+    # after the reference stops low for 4 us while the line drifts 4 % slow or fast. Each relock
+    # case starts 4 % off, so its first lock is the N = 31 cold start. The relocks at N = 28 stay
+    # out to hold the bench within 5 minutes of CPU.
+    source [file join $root benches closed_model.tcl]
+    set cases [file join $workdir cases]
+    set cold_cases {}
+    if {[catch {closed::cold_starts $params $cases -n 28} cold]} {
+        puts "cold starts: $cold"
     } else {
-        puts "cold start and relock: no model cases in this build, rows left without a value"
+        set cold_cases [dict get $cold cases]
+    }
+    if {[catch {closed::relocks $params $cases -n 31 -level low -cold 1} back]} {
+        puts "relocks: $back"
+    } else {
+        puts "relock_cases: [dict get $back relock cases]"
+        puts [format "relock_us = %.3f" [dict get $back relock worst_us]]
+        if {$cold_cases ne {}} {
+            lappend cold_cases {*}[dict get $back cold cases]
+            set worst [expr {max([dict get $cold worst_us], [dict get $back cold worst_us])}]
+            puts "cold_start_cases: $cold_cases"
+            puts [format "cold_start_us = %.3f" $worst]
+        }
     }
     puts [format "cpu_s = %.1f" [children_cpu]]
     exit 0

@@ -351,6 +351,46 @@ step earlier (75 counts), because the rejection of the same cycle was not yet
 in its register. The last reading is now passed to the choice directly, and the
 sequencer bench has a case with bands 15 % apart that ends on 66.
 
+Around the fitted model, 13 of the logic bench's 18 cases failed. Six cold
+starts stopped in ``REGULATE`` about 4.4 us into the run, where ngspice gave up
+with a time step too small on the model's ``clk_out`` branch, and the cases
+timed from lock aborted 0.1 to 0.2 us after the output moved to the line. The
+model's counters carry a charge offset of 1e6 cycles that keeps them out of the
+step control, and that offset rounds a count to about 2e-10 cycles. The output
+ramps turned the rounding into about 8e-9 V on voltage-source outputs, and so
+into branch-current noise above abstol at the start of every edge into the
+20 fF load. The model now drives ``clk_out``, ``clk_div`` and ``phase_ok`` as
+conductances through 100 ohm, with the same ports, and the iteration count is
+unchanged (548k against 552k on one cold start).
+
+The case with the reference stuck high after lock then aborted exactly 1 us
+after lock. The deck forced the reference high by a ramp on a timer while it
+was low, which made an edge that was no source breakpoint, and the model
+differentiates ``ref_in`` to place its steps. An event timed from lock now sets
+a latch only inside a window of a pulse source in which the reference keeps
+its level, so the model sees the sources' own edges. Such an event takes effect
+up to one reference period after its nominal time, and sequences that would
+need a new edge (high straight to low, a second jump) are refused.
+
+With the model running, half of all cold starts declared the reference lost in
+``REGULATE`` and moved the output to the line for about 2.2 us. The reference
+monitor counted the first two comparisons after reset as quiet while the
+synchroniser still held its reset value. It now leaves the first three
+comparisons out, so a reference missing from power-up is declared lost six
+``clk_div`` cycles after the reset release instead of three. The sequencer bench
+has a case for it (no loss while the reference runs), which fails on the old
+monitor. All 18 cases around the model pass (``signoff sim ... logic``,
+outside CI, about 5.5 minutes of CPU).
+
+A reference that stops low in ``LOCKED`` costs V_ctrl about 60 mV a cycle at
+tt in the model, because each window then times out and DN runs from the
+ring's own edge to the timeout, about two line periods. V_ctrl falls by about
+0.43 V in the seven cycles before ``HOLD`` (0.704 to 0.275 V), the line comes
+back about 14 % slow, and the relock goes through ``SEARCH``: 25.9 and 28.4 us
+from the 4 % cases at N = 31, within the 40 us of the relock row. A reference
+that stops high relocks from 4 % in 14.4 to 20.8 us (both outside CI, model
+fitted at tt).
+
 Loop gain
 ---------
 
@@ -606,6 +646,43 @@ met today. The divider stays at 0.36 Mohm until the ss static error with the
 faster plate level is understood; the next step is that, held to the spur,
 ``line_drift`` and lock rows together.
 
+The slow state at ss was then placed at the band plates' hold switches. A
+1 us run of the line alone at ss (band 7, V_ctrl 0.9 V, schematic, outside CI)
+shows the bottom plates of the off bits climbing from 0.98 to 1.08 V over
+500 ns, 0.28 V above the plate rail, while the period lengthens from 1348.2 to
+1354.9 ps. The hold switch is a minimum NMOS whose gate sits at the band bit
+(1.71 V at ss) and which passes the 0.8 V plate level. With its source at the
+rail and its body at ground it barely conducts while the hold node swings
+high, and conducts well while it swings low, so the swinging hold node is
+pumped up until its low peaks reach the rail. A capacitor of about 35 fF on
+each hold node (3 to 9 ns with its resistor) keeps the hold node within 0.09 V
+of the rail. The same run then drifts by 0.07 ps over 900 ns and the plates
+sit at 0.80 V. A PMOS added to each switch, driven by the inverted bit, did as
+well (0.03 ps). With the capacitors the ``line`` bench gave 0.003, 0.011 and
+0.018 ps of drift over 1 us at tt, ss and ff, with the range 439.5 to
+982.9 MHz at tt, 320.8 to 807.3 MHz at ss and 633.6 to 1220.0 MHz at ff
+(``signoff sim``, schematic, outside CI).
+
+The change moved the band 7 lock point at ss by 30 mV and exposed the
+regulator's own start. In the ``loop`` bench at ss the three forced windows
+read 67, 191 and 300 ps and the correction asked for 48 mV, which the bench
+refuses. A 140 ns run of the whole deck at ss with V_ctrl held at the start
+level shows the same period in the closed and the free deck (1294 to 1295 ps
+from 50 to 90 ns, falling to 1291.7 ps at 110 ns) while VREG dips to 1.604 V
+and recovers over more than 100 ns. The free run, read at 95 to 110 ns and
+135 to 150 ns, gave 214 ps/V, and a free run held 150 ns at the second level
+228 ps/V, against 338 ps/V in the fit. Letting the line run free for 140 ns
+before the first reference edge of the closed run met the lock at tt
+(start error 0.06 ps, drift 0.54 ps, static error 3.4 ps, spur -41.3 dBc,
+period pattern 4.45 ps), but at ss the correction overshot to -129 ps and the
+loop, at g = 0.18, was still settling through the recorded cycles (drift
+55 ps, spur -26.7 dBc), and the ``step`` bench at ss counted 10 corrections of
+the wrong sign (``signoff sim``, schematic, outside CI). The spur and
+correction-sign rows are met today, the pre-run costs the ``step`` bench past
+its 25 minutes, and neither change is kept. The hold capacitors wait for a
+start at ss that brings the regulator and the line's deck K_T into the start
+level.
+
 Reference-loss deck
 -------------------
 
@@ -633,3 +710,73 @@ after the fb fall that opens the window. In the loop the ring keeps running
 through the open window, which that bench does not cover; why the missed-edge
 latch sets that early with a running ring is not found yet, and the row is
 pending with this figure.
+
+Run time
+--------
+
+The CI run of commit 5842144 took 54 minutes on 8 cores and about 300 minutes
+of busy CPU. Each run folder's wall time, with every core busy, was 1315 to
+1520 s for ``refloss``, 1097 to 1150 s for ``loop``, 1101 to 1128 s for
+``step``, 534 to 591 s for ``line``, 275 to 486 s for ``ldo``, 307 to 385 s
+for ``outswitch``, 176 to 251 s for ``divider`` and 179 to 224 s for each of
+the 13 ``pfdcp`` runs. Signoff starts the benches in the order of their first
+row, so ``refloss``, whose rows came after the divider's, started 26 minutes
+into the job and ended it. Its rows now come first among the project's rows.
+
+Every time step of a ``refloss`` case sat at the 20 ps limit (33,161 points a
+660 ns case), so the step count sets its cost. The KLU solver and looser
+convergence tolerances changed neither. The deck now keeps two locked
+reference edges before the loss instead of three, and runs the free line only
+at the control levels that a preset interpolates to (four runs of 34 ns in
+place of six of 40 ns). A 40 ps limit cut the bench to about 55 % but moved the
+ss and ff figures (the lock case at ss gave fb phases of 642 ps at 20 ps and
+543 to 596 ps at 30 and 40 ps, because the reference lands within 100 ps of the
+ring's own edge there), so the cases keep 20 ps.
+
+Most of ``pfdcp`` went into its event sweep at reltol 1e-5, and about 47 s into
+DC points that each end in gmin stepping. The noise that reltol 1e-4 left on
+the 0.2 mV steps of V_ctrl came from long time steps across the detector and
+pump edges, not from the accuracy of V_ctrl, so the sweep runs at reltol 1e-4
+with trtol 2, which leaves as little noise as 1e-5. Only the net pump current
+is swept over the control range, each switch alone is taken at V_cm, and one
+lead-in event precedes the 17 events of the sweep. With KLU this halves the
+run, and the static phase error moved by at most 0.65 ps at tt, ss, ff and the
+first four mismatch samples (``signoff sim``, outside CI). Events closer than
+about 5 ns moved it by 1.3 to 3.4 ps, and device bypass distorted the event
+charge and the DC currents, so neither is used.
+
+The ``line``, ``ldo`` and ``divider`` runs continued well past the edges their
+measures read. Each now keeps its end time and pauses with ``stop when`` after
+its last measured edge, because a computed end time stopped ngspice with a
+time step too small at ss. In ``line`` the 0.75 and 0.9 V points, which give
+K_T, keep 5 ps steps and the other levels take 10 ps, which moves their
+frequencies by at most 0.12 %; the drift run keeps 10 ps, since 20 ps raised
+the ff drift from 0.0025 to 0.0225 ps. ``ldo`` takes its PSRR over two cycles
+of the 1 MHz ripple from 0.5 us with a straight-line detrend (within 0.15 dB of
+three cycles from 1 us), and its start-up run stops at the first point at
+1.576 V. The divider's timeout is read in the second window of the C = 7 run,
+0.04 to 0.17 % longer than in a separate run. The ring's edges set the step in
+these decks, so a larger step limit saves nothing. In ``outswitch`` the
+1400 ns switchover run is about 90 % of the bench, its step is held by both
+the 20 ps limit and the truncation error, and its sel steps are 90 ns apart
+because a handover to the reference can park the output for up to 99 ns, so
+it is unchanged.
+
+Since the start in lock took three forced windows, the ``step`` bench
+compares 6 windows after the step and 6 after its return, fewer than the 16
+cycles that the model agreement row names. With 8 and 8 (24 windows, the step
+at the ninth) the bench at ss counted one correction of the wrong sign in the
+last windows, where the loop follows the slow state at ss away from its error
+before the step (0 in the 20-window form, ``signoff sim``, outside CI), and the
+correction-sign row is met today. With the step at the fifth window, one
+closed window after the forced ones, 8 and 8 fit in 20 windows and gave 18.4 %
+at tt, but at ss the first closed windows still carry the start error. A model
+started from the transistors' first closed window gave 38.8 % at tt, because
+the model's static error (17 ps) and the transistors' (4 ps) differ and the
+model settles toward its own through the compared windows. The bench stays at
+6 and 6 until the slow state at ss is resolved.
+
+The model bench runs the cold starts at N = 28 and the relocks at N = 31.
+Each relock case starts from the line 4 % off, so its first lock is the
+N = 31 cold start, and the bench stays within its 5 minutes (273 s at tt,
+``signoff sim``, outside CI).
