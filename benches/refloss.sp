@@ -43,19 +43,20 @@ vrea reas 0 pwl(0 0 0.5n 0 0.6n {vdd} 30n {vdd} 30.1n 0)
 rrea reas realign 1k
 
 * reference
-* two edges in lock, stuck high from 90 to 160 ns, stuck low to 250 ns, then edges 45 ns apart so that each comes 5 ns later in the line cycle than the one before
+* three edges in lock, stuck high from 130 to 200 ns, stuck low to 290 ns, then edges 45 ns apart so that each comes 5 ns later in the line cycle than the one before
 vref refs 0 pwl(0 0
 + 9.94n 0 10n {vdd} 29.94n {vdd} 30n 0
 + 49.94n 0 50n {vdd} 69.94n {vdd} 70n 0
-+ 89.94n 0 90n {vdd} 159.94n {vdd} 160n 0
-+ 249.94n 0 250n {vdd} 269.94n {vdd} 270n 0
-+ 294.94n 0 295n {vdd} 314.94n {vdd} 315n 0
-+ 339.94n 0 340n {vdd} 359.94n {vdd} 360n 0
-+ 384.94n 0 385n {vdd} 404.94n {vdd} 405n 0
-+ 429.94n 0 430n {vdd} 449.94n {vdd} 450n 0
-+ 474.94n 0 475n {vdd} 494.94n {vdd} 495n 0
-+ 519.94n 0 520n {vdd} 539.94n {vdd} 540n 0
-+ 564.94n 0 565n {vdd} 584.94n {vdd} 585n 0)
++ 89.94n 0 90n {vdd} 109.94n {vdd} 110n 0
++ 129.94n 0 130n {vdd} 199.94n {vdd} 200n 0
++ 289.94n 0 290n {vdd} 309.94n {vdd} 310n 0
++ 334.94n 0 335n {vdd} 354.94n {vdd} 355n 0
++ 379.94n 0 380n {vdd} 399.94n {vdd} 400n 0
++ 424.94n 0 425n {vdd} 444.94n {vdd} 445n 0
++ 469.94n 0 470n {vdd} 489.94n {vdd} 490n 0
++ 514.94n 0 515n {vdd} 534.94n {vdd} 535n 0
++ 559.94n 0 560n {vdd} 579.94n {vdd} 580n 0
++ 604.94n 0 605n {vdd} 624.94n {vdd} 625n 0)
 rref refs ref_in 100
 
 * blocks
@@ -196,23 +197,23 @@ alterparam inj_level = 1
 alterparam n28_case = 0
 alterparam vctrl_start = $preset_lock
 reset
-tran $step 620n
+tran $step 660n
 wrdata wave.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam vctrl_start = $preset_fast
 reset
-tran $step 620n
+tran $step 660n
 wrdata wave_fast.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam vctrl_start = $preset_slow
 reset
-tran $step 620n
+tran $step 660n
 wrdata wave_slow.txt v(fb) v(timeout) v(up) v(dn)
 destroy
 alterparam n28_case = 1
 alterparam vctrl_start = $preset_fast28
 reset
-tran $step 620n
+tran $step 660n
 wrdata wave_fast28.txt v(fb) v(timeout) v(up) v(dn)
 quit
 .endc

@@ -725,13 +725,17 @@ into the job and ended it. Its rows now come first among the project's rows.
 
 Every time step of a ``refloss`` case sat at the 20 ps limit (33,161 points a
 660 ns case), so the step count sets its cost. The KLU solver and looser
-convergence tolerances changed neither. The deck now keeps two locked
-reference edges before the loss instead of three, and runs the free line only
+convergence tolerances changed neither. The deck now runs the free line only
 at the control levels that a preset interpolates to (four runs of 34 ns in
-place of six of 40 ns). A 40 ps limit cut the bench to about 55 % but moved the
-ss and ff figures (the lock case at ss gave fb phases of 642 ps at 20 ps and
-543 to 596 ps at 30 and 40 ps, because the reference lands within 100 ps of the
-ring's own edge there), so the cases keep 20 ps.
+place of six of 40 ns), which gives the same presets. Two locked reference
+edges before the loss in place of three took 40 ns off each case, but the
+returning edges then sampled other points of the line's cycle, and at ff the
+slow case's shortest phase went from 437.2 to 642.0 ps (``signoff sim``,
+outside CI), so the worst case was no longer hit and the three edges stay. A
+40 ps limit cut the bench to about 55 % but moved the ss and ff figures (the
+lock case at ss gave fb phases of 642 ps at 20 ps and 543 to 596 ps at 30 and
+40 ps, because the reference lands within 100 ps of the ring's own edge
+there), so the cases keep 20 ps.
 
 Most of ``pfdcp`` went into its event sweep at reltol 1e-5, and about 47 s into
 DC points that each end in gmin stepping. The noise that reltol 1e-4 left on

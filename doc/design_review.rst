@@ -39,8 +39,8 @@ cases C1 to C6. Each finding has its test or run, or stands in
        slow band read as fast and the search failed.
      - A reference-clocked 6-bit counter gates every frequency count.
      - Logic bench cold starts at 10 % and 30 % slow and 5 % fast around the
-       model. Two of six lock (N = 31 and 28 from 30 % slow, N = 28 from 5 %
-       fast); the others stop in ``REGULATE`` (pending).
+       model. All six lock, in 23.7 to 31.5 us (``signoff sim ... logic``,
+       outside CI).
    * - R4
      - serious
      - The search accepted 6 % while injection captures only within 1/(2N),
@@ -48,11 +48,11 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - ``FINE`` frequency lock to 1/(4N) with a trickle current, time-outs
        back to ``SEARCH``, a third return ends in ``FAILED``. The window latch
        is set only while ``ref`` is low.
-     - ``model`` from 4 % slow and fast at N = 28 and 31, and the logic bench
-       with final counts of 62 and 66. The model bench does not run these
-       cases yet, and the logic bench's cases with counts 62 and 66 stop in
-       ``REGULATE`` (pending). The latch condition is in the ``counter``
-       cell.
+     - ``model`` cold starts from 4 % slow and fast at N = 28 and 31 and
+       relocks at N = 31 (27.6 and 28.4 us at tt, ``signoff sim``, outside
+       CI; some ss and ff cases end in ``FAILED``, pending). The logic bench
+       cases with final counts of 62 and 66 lock in 30.1 and 27.7 us. The
+       latch condition is in the ``counter`` cell.
    * - R5
      - serious
      - With the reference stuck high the window held the mux high, the ring
@@ -129,9 +129,9 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - Reference loss takes priority over loss of ``phase_ok`` in the logic.
        A realign ends by itself after about two reference periods without an
        edge, through a delay that needs no clock (in ``counter``).
-     - ``refloss`` for the counter's part. The logic gives reference loss
-       priority, but its cases with the reference stuck in ``LOCKED`` fail
-       around the model (pending).
+     - ``refloss`` for the counter's part. Logic bench cases with the
+       reference stuck high and low in ``LOCKED`` and ``ACQUIRE`` reach
+       ``HOLD`` without a realign.
    * - C2
      - serious
      - A missed reference edge left the detector's DN flip-flop set, so the
@@ -152,8 +152,8 @@ cases C1 to C6. Each finding has its test or run, or stands in
        ``FINE`` must end within 0.81 %.
      - Resolve a fraction of a ``clk_div`` cycle from the divide-by-8 state
        at both gate edges, or lengthen the gate within the 40 us limit.
-     - Logic bench. ``FINE`` ends on a count of 65, and the three cold starts
-       that leave ``REGULATE`` lock (pending for the others).
+     - Logic bench. ``FINE`` ends on a count of 65, and all six cold starts
+       around the model lock.
    * - C5
      - serious
      - Through a long reference loss at 125 °C leakage moves V_ctrl out of
@@ -169,8 +169,8 @@ cases C1 to C6. Each finding has its test or run, or stands in
        last value and loss of lock goes unseen.
      - Clear ``phase_ok`` once a counter cycle after the logic has read it.
      - Logic bench case ``phase_jump``. The counter clears ``phase_ok`` in
-       mid-cycle, but the case's jump does not take effect in the deck
-       (pending).
+       mid-cycle, and the case leaves ``LOCKED`` through ``ACQUIRE`` and
+       relocks in 3.2 us.
 
 Review of the first loop
 ------------------------
@@ -232,9 +232,12 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        switch.
      - ``line`` prints ``drift_1us_ps`` (row ``line_drift``, 0.2 ps): 0.069,
        0.556 and 0.0025 ps at tt, ss and ff in the CI run of commit 5842144,
-       pending at ss. An 800 ns free run of the whole deck at ss (schematic,
-       outside CI) shows the
-       plate divider settling over about 500 ns.
+       pending at ss. A 1 us run of the line alone at ss (schematic,
+       outside CI) places the slow state at the minimum NMOS hold switches,
+       which pump the off plates 0.28 V above the rail over 500 ns. A 35 fF
+       capacitor on each hold node gave 0.003, 0.011 and 0.018 ps at tt, ss
+       and ff, but the loop's start at ss then failed, so it is not kept
+       (design notes, Two-run form).
    * - D6
      - serious
      - ``loop`` and ``step`` took 42 to 64 minutes of CPU a corner.
@@ -293,13 +296,15 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - Loss after 3 cycles without a toggle, and ``ref_lost`` clears the
        switch's reference side.
      - ``outswitch`` with the reference stopping while selected (row
-       ``refstop_max_gap``); logic cases with the reference stuck, pending.
+       ``refstop_max_gap``), and the logic bench cases with the reference
+       stuck high and low.
    * - R15
      - serious
      - Presence sampled on ``clk_div`` failed after a long hold.
      - Presence from the divide-by-64 top bit toggling within 16 to 64
        ``clk_div`` cycles.
-     - Logic cases ``return_slow10`` and ``return_fast40``, pending.
+     - Logic cases ``return_slow10`` and ``return_fast40``, which relock in
+       27.3 and 28.5 us.
    * - R16
      - serious
      - The mux output dipped at the close while the first stage switched.
