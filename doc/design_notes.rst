@@ -677,9 +677,9 @@ before the first reference edge of the closed run met the lock at tt
 period pattern 4.45 ps), but at ss the correction overshot to -129 ps and the
 loop, at g = 0.18, was still settling through the recorded cycles (drift
 55 ps, spur -26.7 dBc), and the ``step`` bench at ss counted 10 corrections of
-the wrong sign (``signoff sim``, schematic, outside CI). The spur and
-correction-sign rows are met today, the pre-run costs the ``step`` bench past
-its 25 minutes, and neither change is kept. The hold capacitors wait for a
+the wrong sign (``signoff sim``, schematic, outside CI), where it took 1468 s
+of CPU against its 25 minutes. The spur and correction-sign rows are met
+today, so neither change is kept. The hold capacitors wait for a
 start at ss that brings the regulator and the line's deck K_T into the start
 level.
 
@@ -784,3 +784,11 @@ The model bench runs the cold starts at N = 28 and the relocks at N = 31.
 Each relock case starts from the line 4 % off, so its first lock is the
 N = 31 cold start, and the bench stays within its 5 minutes (273 s at tt,
 ``signoff sim``, outside CI).
+
+The CI run of commit 4cdb819, with these changes, took 47.8 minutes on 8 cores
+and 259 minutes of busy CPU, against 54 and about 300 before. ``pfdcp`` took
+71 to 99 s a run, ``line`` 310 to 317 s, ``ldo`` 161 to 264 s and ``divider``
+156 to 217 s, while ``refloss`` still took 1419 to 1649 s a corner. It starts
+after every bench that a row of the specification names, about 19 minutes
+into the job, and for its last 22 minutes it runs alone on three of the eight
+cores. Both budgets stay pending.

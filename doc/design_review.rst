@@ -245,9 +245,11 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        started at a level from a settled free run of the deck, held for three
        windows, corrected once and released, pre-rolled four cycles and
        recorded for ten.
-     - ``.ci/run`` prints the CPU of ``model``, ``loop`` and ``step`` at each
-       corner and the busy CPU of the whole job (pending ``cpu-budget`` while
-       any is over its budget).
+     - ``.ci/run`` prints the CPU of ``model``, ``loop``, ``step`` and
+       ``logic`` at each corner and the busy CPU of the whole job. In the CI
+       run of commit 4cdb819 ``loop`` took 862 to 907 s, ``step`` 1007 to
+       1068 s and ``model`` 200 to 260 s; the job took 47.8 minutes and 259
+       minutes of busy CPU, over 45 and 200 (pending ``cpu-budget``).
    * - D7
      - minor
      - The deck ran 4 to 7 % slower than the line bench.

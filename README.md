@@ -36,22 +36,22 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit e8a5736 (56 minutes on 8 cores, SIGNOFF FAIL on three stale rows of
-the pending list, since removed). Block benches and the closed loop are
-schematic runs (transistors, with junction areas and estimated wire loads) at
-tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C,
-low R and C). The `loop` and `step` figures come from the whole transistor deck
-started in lock (two-run form): the start level comes from settled free runs
-of the same deck, the deck holds it three windows, corrects it once and lets
-go, and four cycles roll before the ten recorded. The `model` figures come
-from the behavioural model fitted at each corner by the bench's own block
-simulations. No figure comes from an extracted layout. Rows marked pending
-stand in `signoff/pending`.
+commit 4cdb819 (48 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
+closed loop are schematic runs (transistors, with junction areas and estimated
+wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
+(1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
+whole transistor deck started in lock (two-run form): the start level comes
+from settled free runs of the same deck, the deck holds it three windows,
+corrects it once and lets go, and four cycles roll before the ten recorded.
+The `model` figures come from the behavioural model fitted at each corner by
+the bench's own block simulations, with the control logic in Icarus for the
+cold starts and relocks. No figure comes from an extracted layout. Rows marked
+pending stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.5 | 320.8 | 633.6 | `line`, schematic | met |
-| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 983.8 | 806.3 | 1221.9 | `line`, schematic | met |
+| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.4 | 320.8 | 633.4 | `line`, schematic | met |
+| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 982.9 | 805.8 | 1220.4 | `line`, schematic | met |
 | line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
 | lock, drift over 10 recorded cycles | ≤ 5 ps | 1.85 | 22.0 | 0.64 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
 | start error of the transistor run | | -12.1 | -46.2 | 0.5 | `loop`, transistors | |
@@ -66,10 +66,11 @@ stand in `signoff/pending`.
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
 | jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.91 | 7.46 | 3.19 | `model`, noise budget | met |
-| cold start and relock | ≤ 40 us | | | | `model` | pending, not printed |
-| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 13, 18, 0 | | | `logic`, Icarus and model | failures pending |
-| static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.8 worst | | | `pfdcp`, schematic | met, budget pending |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.6 | 33.4 | 36.7 | `ldo`, schematic | met |
+| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 27.6 | | | `model`, fitted model and logic | met at tt; at ss and ff a case ends in SEARCH, FINE or FAILED, pending |
+| relock after the reference stops low, N = 31 | ≤ 40 us | 28.4 | | 29.7 | `model`, fitted model and logic | met at tt and ff; at ss the 4 % slow line is out of range, pending |
+| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | `logic`, Icarus and model | met |
+| static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.5 worst | | | `pfdcp`, schematic | met, budget pending |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.7 | 33.5 | 36.6 | `ldo`, schematic | met |
 | shortest output phase across switchover | ≥ 500 ps | 642.6 | 636.8 | 640.5 | `outswitch`, schematic | met |
 | output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
@@ -79,20 +80,19 @@ stand in `signoff/pending`.
 | mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
 | trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
 | VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
-| shortest fb phase, reference lost and returning | ≥ 500 ps | 562.7 | 602.2 | 437.2 | `refloss`, schematic | pending at ff |
+| shortest fb phase, reference lost and returning | ≥ 500 ps | 562.7 | 602.2 | 437.4 | `refloss`, schematic | pending at ff |
 | longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.60 | `refloss`, schematic | met |
 | timeouts that end with the pump on | 0 | 1 | 0 | 2 | `refloss`, schematic | pending at tt and ff |
 
-The command benches print their CPU seconds. In that run `loop` took 941 to
-968 s a corner, `step` 1035 to 1108 s and `model` 98 to 117 s, within the 25
-and 5 minutes that the two-run form allows. A second whole run of `.ci/run`, on
-a clean clone of commit 5842144 with nothing else on the machine, gave the
-same figures and SIGNOFF OPEN; it took 54 minutes on 8 cores and 304 minutes
-of busy CPU, with `loop` at 977 to 1007 s, `step` at 1192 to 1220 s and
-`model` at 108 to 120 s. Both the wall time and the CPU are over their
-budgets (pending `cpu-budget`). At ss the line's period at a fixed V_ctrl
-still lengthens by about 3 ps over the first microsecond in band 7, and the
-loop follows it through the recorded cycles; the design notes give the
+The command benches print their CPU seconds. In that run `loop` took 862 to
+907 s a corner, `step` 1007 to 1068 s, `model` 200 to 260 s and `logic`
+328 s, within the 25 and 5 minutes that the two-run form allows. The job took
+47.8 minutes on 8 cores and 259 minutes of busy CPU, both over their budgets
+of 45 and 200 (pending `cpu-budget`). `refloss`, 1419 to 1649 s a corner,
+starts about 19 minutes into the job, after the benches whose rows the
+specification lists first, and ends it. At ss the line's period at a fixed
+V_ctrl still lengthens by about 3 ps over the first microsecond in band 7, and
+the loop follows it through the recorded cycles; the design notes give the
 details.
 
 ## Tools
