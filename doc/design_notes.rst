@@ -792,3 +792,12 @@ and 259 minutes of busy CPU, against 54 and about 300 before. ``pfdcp`` took
 after every bench that a row of the specification names, about 19 minutes
 into the job, and for its last 22 minutes it runs alone on three of the eight
 cores. Both budgets stay pending.
+
+Since ``refloss`` ended the job alone, its four cases now run as two benches
+from one deck body: ``refloss`` takes the lock case and the line 1.5 % slow,
+``refloss_fast`` the line 3 % fast at N = 31 and at N = 28. Each case is the
+same 660 ns run as before. The three rows of the reference-loss cases became
+six, the ``refloss`` rows for the first two cases and the ``refloss_fast``
+rows, with the same limits, for the other two, so every case is still judged
+against every limit.
+

@@ -138,7 +138,8 @@ cases C1 to C6. Each finding has its test or run, or stands in
        pump ran at full current as soon as the logic released it.
      - ``timeout`` clears both detector flip-flops and holds them clear while
        high, and ``timeout`` is high while ``inj_en`` is low.
-     - ``refloss`` checks that UP and DN are low after a timeout.
+     - ``refloss`` and ``refloss_fast`` check that UP and DN are low after a
+       timeout.
    * - C3
      - serious
      - The pump ran while realign waited for the reference, and moved the
@@ -213,11 +214,12 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        the ring for 18.75 ns.
      - The window opens once a count cycle and never while the reference is
        high at the mux. The preset comes from the corner's own lock point.
-     - ``refloss`` with the line 3 % fast and 1.5 % slow at every corner. In
-       the CI run of commit e8a5736 (schematic) the longest gap was met at every corner
-       (7.94 ns worst, ss); the shortest fb phase was 437.2 ps at ff in the
-       slow case, and a timeout ended with the pump on in the fast cases at
-       tt and ff (both pending).
+     - ``refloss`` with the line at lock and 1.5 % slow, ``refloss_fast``
+       with it 3 % fast, at every corner. In the CI run of commit 4cdb819
+       (schematic) the longest gap was met at every corner (7.94 ns worst,
+       ss); the shortest fb phase was 437.4 ps at ff in the slow case and
+       492.2 ps in the 3 % fast case, and a timeout ended with the pump on
+       in the fast cases at tt and ff (pending).
    * - D4
      - minor
      - The review table said I_cp followed the line's current. The pump
@@ -264,7 +266,7 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        ring 3.1 % fast.
      - The timeout is at least 2.5 line periods at every corner.
      - ``divider`` prints ``timeout_periods`` (2.65 at ff, schematic);
-       ``refloss`` takes the line 3 % fast at N = 28 and 31.
+       ``refloss_fast`` takes the line 3 % fast at N = 28 and 31.
 
 .. list-table:: Findings on the changed plan
    :header-rows: 1

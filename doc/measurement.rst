@@ -147,7 +147,9 @@ a vector it needs is absent.
    * - Figure
      - Computed as
    * - ``refloss_min_phase_ps``
-     - ``shortest_phase`` of ``fb`` crossing 0.8 V after 11 ns
+     - ``shortest_phase`` of ``fb`` crossing 0.8 V after 11 ns, over the
+       cases named on the post script's command line (``refloss`` and
+       ``refloss_fast`` each run two)
    * - ``refloss_max_gap_ns``
      - ``longest_gap`` of the ``fb`` rises from 11 ns to the end of the record
    * - ``refloss_updn_after_timeout``

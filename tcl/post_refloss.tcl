@@ -22,8 +22,18 @@ if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
 
-# the lock case first, then the line 3 % fast and 1.5 % slow at n = 31 and 3 % fast at n = 28
-set cases {lock wave.txt fast wave_fast.txt slow wave_slow.txt fast28 wave_fast28.txt}
+# cases named on the command line: the lock case, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28
+set files {lock wave.txt fast wave_fast.txt slow wave_slow.txt fast28 wave_fast28.txt}
+if {[llength $argv] == 0} {
+    fail "no case named"
+}
+set cases {}
+foreach name $argv {
+    if {![dict exists $files $name]} {
+        fail "unknown case \"$name\", not one of [dict keys $files]"
+    }
+    lappend cases $name [dict get $files $name]
+}
 
 if {[catch {
     set min_phase {}

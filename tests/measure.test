@@ -552,7 +552,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
     measure_test_[pid]]
 
 # runs a post script on a run folder holding the given case files
-proc post {script files} {
+proc post {script files {arguments {}}} {
     global cases scratch tcl_dir
     set folder [file join $scratch [incr ::post_count]]
     file mkdir $folder
@@ -561,7 +561,7 @@ proc post {script files} {
     }
     set ::env(SIGNOFF_DIR) $folder
     set status [catch {exec [info nameofexecutable] \
-        [file join $tcl_dir $script] 2>@1} output options]
+        [file join $tcl_dir $script] {*}$arguments 2>@1} output options]
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output {} output
@@ -572,46 +572,65 @@ proc post {script files} {
 }
 set post_count 0
 
+set all_cases {lock fast slow fast28}
 set refloss_files {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
     wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave.txt}
 
 test post_refloss-1 {synthetic fb, timeout and pump, four equal cases} -body {
-    lassign [post post_refloss.tcl $refloss_files] code output
+    lassign [post post_refloss.tcl $refloss_files $all_cases] code output
     list $code [lrange [split $output \n] 4 end]
 } -result {0 {{refloss_min_phase_ps = 600.000} {refloss_max_gap_ns = 9.1000} {refloss_updn_after_timeout = 4}}}
 
 test post_refloss-2 {no wave file} -body {
-    post post_refloss.tcl {}
+    post post_refloss.tcl {} $all_cases
 } -match glob -result {1 {post_refloss: read_table: no such file *wave.txt"}}
 
 test post_refloss-3 {empty wave file} -body {
-    post post_refloss.tcl {wave.txt empty.txt}
+    post post_refloss.tcl {wave.txt empty.txt} $all_cases
 } -match glob -result {1 {post_refloss: read_table: *wave.txt" is empty}}
 
 test post_refloss-4 {unparsable wave file} -body {
-    post post_refloss.tcl {wave.txt non_numeric.txt}
+    post post_refloss.tcl {wave.txt non_numeric.txt} $all_cases
 } -match glob -result {1 {post_refloss: read_table: *line 4: "9.0000000oe-01" in column "v(fb)" is not a number}}
 
 test post_refloss-5 {wave file without the timeout} -body {
-    post post_refloss.tcl {wave.txt wrdata_singlescale.txt}
+    post post_refloss.tcl {wave.txt wrdata_singlescale.txt} $all_cases
 } -result {1 {post_refloss: column: no vector "v(timeout)" in the table, only time v(ref) v(fb)}}
 
 test post_refloss-6 {worst case last} -body {
     lassign [post post_refloss.tcl {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
-        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave_short.txt}] code output
+        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave_short.txt} $all_cases] code output
     list $code [split $output \n]
 } -result {0 {{case lock: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case fast: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case slow: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case fast28: shortest fb phase 500.0 ps, longest gap 11.000 ns, 0 timeouts, 0 with the pump on} {refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 3}}}
 
 test post_refloss-7 {worst case first} -body {
     lassign [post post_refloss.tcl {wave.txt refloss_wave_short.txt wave_fast.txt refloss_wave.txt
-        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave.txt}] code output
+        wave_slow.txt refloss_wave.txt wave_fast28.txt refloss_wave.txt} $all_cases] code output
     list $code [lrange [split $output \n] 4 end]
 } -result {0 {{refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 3}}}
 
 test post_refloss-8 {a case file missing} -body {
     post post_refloss.tcl {wave.txt refloss_wave.txt wave_fast.txt refloss_wave.txt
-        wave_slow.txt refloss_wave.txt}
+        wave_slow.txt refloss_wave.txt} $all_cases
 } -match glob -result {1 {post_refloss: read_table: no such file *wave_fast28.txt"}}
+
+test post_refloss-9 {the lock and slow cases alone, worst in the slow case} -body {
+    lassign [post post_refloss.tcl {wave.txt refloss_wave.txt wave_slow.txt refloss_wave_short.txt} {lock slow}] code output
+    list $code [split $output \n]
+} -result {0 {{case lock: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on} {case slow: shortest fb phase 500.0 ps, longest gap 11.000 ns, 0 timeouts, 0 with the pump on} {refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 1}}}
+
+test post_refloss-10 {the fast cases alone, worst in the first} -body {
+    lassign [post post_refloss.tcl {wave_fast.txt refloss_wave_short.txt wave_fast28.txt refloss_wave.txt} {fast fast28}] code output
+    list $code [lrange [split $output \n] 2 end]
+} -result {0 {{refloss_min_phase_ps = 500.000} {refloss_max_gap_ns = 11.0000} {refloss_updn_after_timeout = 1}}}
+
+test post_refloss-11 {no case named} -body {
+    post post_refloss.tcl $refloss_files
+} -result {1 {post_refloss: no case named}}
+
+test post_refloss-12 {unknown case} -body {
+    post post_refloss.tcl $refloss_files {lock fast29}
+} -result {1 {post_refloss: unknown case "fast29", not one of lock fast slow fast28}}
 
 test post_outswitch-1 {synthetic switchover, 500 ps first line phase} -body {
     lassign [post post_outswitch.tcl {wave.txt outswitch_wave.txt}] code output

@@ -80,9 +80,12 @@ pending stand in `signoff/pending`.
 | mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
 | trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
 | VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
-| shortest fb phase, reference lost and returning | ≥ 500 ps | 562.7 | 602.2 | 437.4 | `refloss`, schematic | pending at ff |
-| longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.60 | `refloss`, schematic | met |
-| timeouts that end with the pump on | 0 | 1 | 0 | 2 | `refloss`, schematic | pending at tt and ff |
+| shortest fb phase, reference lost and returning, lock and 1.5 % slow | ≥ 500 ps | 576.0 | 602.2 | 437.4 | `refloss`, schematic | pending at ff |
+| longest fb gap, same cases | ≤ 8 ns | 6.03 | 7.85 | 4.60 | `refloss`, schematic | met |
+| timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss`, schematic | met |
+| shortest fb phase, line 3 % fast at N = 31 and 28 | ≥ 500 ps | 562.7 | 604.9 | 492.2 | `refloss_fast`, schematic | pending at ff |
+| longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.55 | `refloss_fast`, schematic | met |
+| timeouts that end with the pump on, same cases | 0 | 1 | 0 | 2 | `refloss_fast`, schematic | pending at tt and ff |
 
 The command benches print their CPU seconds. In that run `loop` took 862 to
 907 s a corner, `step` 1007 to 1068 s, `model` 200 to 260 s and `logic`
