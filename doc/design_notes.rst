@@ -801,3 +801,8 @@ six, the ``refloss`` rows for the first two cases and the ``refloss_fast``
 rows, with the same limits, for the other two, so every case is still judged
 against every limit.
 
+In the CI run of commit c9873e2 the two benches took 871 to 1028 s each, and
+the job took 44.1 minutes on 8 cores. The busy CPU was 302 minutes, with every
+bench 10 to 25 % slower than in the run of commit 4cdb819 (``step`` 1285 to
+1301 s against 1007 to 1068 s), and ``model`` at ff took 310 s against its
+5 minutes. The CPU budget stays pending.

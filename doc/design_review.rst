@@ -249,9 +249,9 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        recorded for ten.
      - ``.ci/run`` prints the CPU of ``model``, ``loop``, ``step`` and
        ``logic`` at each corner and the busy CPU of the whole job. In the CI
-       run of commit 4cdb819 ``loop`` took 862 to 907 s, ``step`` 1007 to
-       1068 s and ``model`` 200 to 260 s; the job took 47.8 minutes and 259
-       minutes of busy CPU, over 45 and 200 (pending ``cpu-budget``).
+       run of commit c9873e2 ``loop`` took 913 to 991 s, ``step`` 1285 to
+       1301 s and ``model`` 243 to 310 s; the job took 44.1 minutes and 302
+       minutes of busy CPU, over the 200 (pending ``cpu-budget``).
    * - D7
      - minor
      - The deck ran 4 to 7 % slower than the line bench.

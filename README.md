@@ -36,7 +36,7 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 4cdb819 (48 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
+commit c9873e2 (44 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -87,13 +87,13 @@ pending stand in `signoff/pending`.
 | longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.55 | `refloss_fast`, schematic | met |
 | timeouts that end with the pump on, same cases | 0 | 1 | 0 | 2 | `refloss_fast`, schematic | pending at tt and ff |
 
-The command benches print their CPU seconds. In that run `loop` took 862 to
-907 s a corner, `step` 1007 to 1068 s, `model` 200 to 260 s and `logic`
-328 s, within the 25 and 5 minutes that the two-run form allows. The job took
-47.8 minutes on 8 cores and 259 minutes of busy CPU, both over their budgets
-of 45 and 200 (pending `cpu-budget`). `refloss`, 1419 to 1649 s a corner,
-starts about 19 minutes into the job, after the benches whose rows the
-specification lists first, and ends it. At ss the line's period at a fixed
+The command benches print their CPU seconds. In that run `loop` took 913 to
+991 s a corner, `step` 1285 to 1301 s, `model` 243 to 310 s and `logic`
+372 s; `model` at ff is over its 5 minutes. The job took 44.1 minutes on 8
+cores, within 45, and 302 minutes of busy CPU, over 200 (pending
+`cpu-budget`). The same benches took 10 to 25 % less CPU in the run of commit
+4cdb819 (259 minutes in all), where the reference-loss cases still ran in one
+bench and ended the job at 47.8 minutes. At ss the line's period at a fixed
 V_ctrl still lengthens by about 3 ps over the first microsecond in band 7, and
 the loop follows it through the recorded cycles; the design notes give the
 details.
