@@ -696,7 +696,8 @@ lists. At tt (``signoff sim ... refloss --corner tt``, schematic, outside CI)
 the presets came out at 0.996 V (lock), 1.080 V (3 % fast), 0.955 V (1.5 %
 slow) and 1.228 V (3 % fast at N = 28); the shortest fb phase was 562.8 ps and
 the longest gap 6.08 ns, both within their rows. The bench took about 20
-minutes there, so it now has 50 minutes and runs at reltol 1e-3.
+minutes there, so it runs at reltol 1e-3. Its cases now run as two benches
+with 40 minutes each (see Run time).
 
 The same run misses ``refloss_detector_clear``. A 60 ns rerun of the 3 % fast
 case with ``sel`` and the detector inputs saved (schematic, outside CI) shows the
