@@ -110,85 +110,100 @@ option numdgt=12
 set step = 20p
 
 * line frequency with injection off at the middle control level, then at each outer level that a preset below
-* interpolates to, in the n = 31 and the n = 28 band
+* interpolates to; the lock and slow cases need the n = 31 band only, the fast cases the upper side of n = 31 and
+* the n = 28 band
 * The pump is held while injection is off, so vctrl keeps its start value.
 alterparam inj_level = 0
 compose levels values 0.6 0.85 1.1
 compose targets values 775e6 798.25e6 763.375e6 721e6
 compose freq_n31 values 0 0 0
 compose freq_n28 values 0 0 0
+let last_band = fast_cases
 foreach band_case 0 1
-  alterparam n28_case = $band_case
-  let lowest = targets[2]
-  let highest = targets[1]
-  if $band_case = 1
-    let lowest = targets[3]
-    let highest = targets[3]
-  end
-  foreach k 1 0 2
-    let needed = 1
-    let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
-    if $k = 0
-      if lowest > middle
-        let needed = 0
-      end
+  if $band_case <= last_band
+    alterparam n28_case = $band_case
+    let lowest = targets[2]
+    let highest = targets[0]
+    if fast_cases = 1
+      let lowest = targets[1]
+      let highest = targets[1]
     end
-    if $k = 2
-      if highest <= middle
-        let needed = 0
-      end
+    if $band_case = 1
+      let lowest = targets[3]
+      let highest = targets[3]
     end
-    if needed = 1
-      let level = levels[$k]
-      alterparam vctrl_start = $&level
-      reset
-      tran $step 34n
-      meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
-      let f = 8/period
-      if $band_case = 0
-        let freq_n31[$k] = f
-      else
-        let freq_n28[$k] = f
+    foreach k 1 0 2
+      let needed = 1
+      let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
+      if $k = 0
+        if lowest > middle
+          let needed = 0
+        end
       end
-      destroy
+      if $k = 2
+        if highest <= middle
+          let needed = 0
+        end
+      end
+      if needed = 1
+        let level = levels[$k]
+        alterparam vctrl_start = $&level
+        reset
+        tran $step 34n
+        meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
+        let f = 8/period
+        if $band_case = 0
+          let freq_n31[$k] = f
+        else
+          let freq_n28[$k] = f
+        end
+        destroy
+      end
     end
   end
 end
 echo "f_n31_mhz: $&freq_n31"
 echo "f_n28_mhz: $&freq_n28"
 
-* control presets: lock at n = 31, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28
+* control presets: lock at n = 31, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28, each bench
+* its own two
 compose presets values 0 0 0 0
 let k = 0
 while k lt 4
-  let freq = freq_n31
-  if k eq 3
-    let freq = freq_n28
+  let mine = (fast_cases eq 0)*((k eq 0) + (k eq 2)) + (fast_cases eq 1)*((k eq 1) + (k eq 3))
+  if mine > 0
+    let freq = freq_n31
+    if k eq 3
+      let freq = freq_n28
+    end
+    let target = targets[k]
+    let j = 0
+    if target > freq[1]
+      let j = 1
+    end
+    if freq[j]*freq[j+1] = 0
+      echo "error: no free run at a level that the preset needs"
+      quit 1
+    end
+    let presets[k] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
   end
-  let target = targets[k]
-  let j = 0
-  if target > freq[1]
-    let j = 1
-  end
-  if freq[j]*freq[j+1] = 0
-    echo "error: no free run at a level that the preset needs"
-    quit 1
-  end
-  let presets[k] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
   let k = k + 1
 end
-let vctrl_lock_v = presets[0]
-let vctrl_fast_v = presets[1]
-let vctrl_slow_v = presets[2]
-let vctrl_fast28_v = presets[3]
-echo "vctrl_lock_v = $&vctrl_lock_v"
-echo "vctrl_fast_v = $&vctrl_fast_v"
-echo "vctrl_slow_v = $&vctrl_slow_v"
-echo "vctrl_fast28_v = $&vctrl_fast28_v"
-set preset_lock = "$&vctrl_lock_v"
-set preset_fast = "$&vctrl_fast_v"
-set preset_slow = "$&vctrl_slow_v"
-set preset_fast28 = "$&vctrl_fast28_v"
+if fast_cases = 0
+  let vctrl_lock_v = presets[0]
+  let vctrl_slow_v = presets[2]
+  echo "vctrl_lock_v = $&vctrl_lock_v"
+  echo "vctrl_slow_v = $&vctrl_slow_v"
+  set preset_lock = "$&vctrl_lock_v"
+  set preset_slow = "$&vctrl_slow_v"
+else
+  let vctrl_fast_v = presets[1]
+  let vctrl_fast28_v = presets[3]
+  echo "vctrl_fast_v = $&vctrl_fast_v"
+  echo "vctrl_fast28_v = $&vctrl_fast28_v"
+  set preset_fast = "$&vctrl_fast_v"
+  set preset_fast28 = "$&vctrl_fast28_v"
+end
 
 * the cases of this deck, waveforms for tcl/post_refloss.tcl
 * The lock and slow cases run in one bench and the two fast cases in another, so that they use two cores.

@@ -786,6 +786,16 @@ Each relock case starts from the line 4 % off, so its first lock is the
 N = 31 cold start, and the bench stays within its 5 minutes (273 s at tt,
 ``signoff sim``, outside CI).
 
+At ff the N = 28 cold start from the line 4 % fast ends in ``FAILED``. The
+search stepped from band 4 down to band 0 and ended there with a count of
+about 69. The fitted ff line gives 723 MHz in band 0 at the search's control
+level of 0.825 V (``fit/tuning.log`` of the model bench in the CI run of
+commit c9873e2), so 4 % fast it runs at 752 MHz, 7.5 % above the 700 MHz that
+N = 28 needs, beyond the search's 6 % window. Band 0 reaches 700 MHz near
+0.7 V, inside the control range, so the range itself holds and the miss is the
+band's centre at ff. The drawn line is resized from its extracted figures, and
+the band centres are set again then.
+
 The CI run of commit 4cdb819, with these changes, took 47.8 minutes on 8 cores
 and 259 minutes of busy CPU, against 54 and about 300 before. ``pfdcp`` took
 71 to 99 s a run, ``line`` 310 to 317 s, ``ldo`` 161 to 264 s and ``divider``
@@ -807,3 +817,18 @@ the job took 44.1 minutes on 8 cores. The busy CPU was 302 minutes, with every
 bench 10 to 25 % slower than in the run of commit 4cdb819 (``step`` 1285 to
 1301 s against 1007 to 1068 s), and ``model`` at ff took 310 s against its
 5 minutes. The CPU budget stays pending.
+
+The step limit of the closed-loop decks was tried again at ff (``loop``,
+``signoff sim``, outside CI). At 20 ps the bench took 497 s of CPU against
+991 s in CI, but the locked error moved by up to 7.8 ps from cycle to cycle
+(lock drift 7.76 ps against 0.64 ps, spur -39.4 dBc, period pattern 6.01 ps).
+With 20 ps and trtol 1 the truncation error shortens the steps at every edge,
+and the run took 703 s and drifted 20.5 ps. In both the pump's charge per event
+follows the placement of the steps, so the decks keep 10 ps.
+
+Each reference-loss bench now measures the free line only in the bands and at
+the levels that its own two presets interpolate to. At ss the lock and slow
+bench runs two of its former four 34 ns free runs, and its presets and figures
+are unchanged (602.19 ps, 7.85 ns and 0, ``signoff sim``, outside CI). The
+impulse sensitivity of the noise budget takes 20 kicks in place of 24, which
+shortens its transient from 70 to 59 ns.

@@ -2,7 +2,7 @@ Noise budget
 ============
 
 The random jitter of the locked output is an estimate. ngspice devices are silent in
-transient, so ``noise/budget.py`` takes the line's impulse sensitivity from 24 charge
+transient, so ``noise/budget.py`` takes the line's impulse sensitivity from 20 charge
 kicks of 0.2 fC into the first stage output in one transient, and the noise sources
 from ``.noise`` at their bias points. The locked loop is then run in time, one sample a
 line period over 16384 reference periods. Each cycle starts at the reference edge and

@@ -379,7 +379,7 @@ def budget(context, params, folder, cycles=16384, seed=1):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
     period = 1.0 / (params["n"] * FREF)
-    kicks = 24
+    kicks = 20
     charge = 0.2e-15
 
     print("noise: line impulse sensitivity", flush=True)
