@@ -478,6 +478,37 @@ Over tt, ss and ff g lies between 0.22 and 0.54, about 10 % inside each end of
 the window. The low end comes from lock points near the bottom of the control
 range, where the minimum current sets the delay and K_T falls (ff, band 3).
 
+The fitted model later gave g = 0.178 at ss in band 7 at N = 31, below the
+window, because the pump's fixed bias current falls to 34 uA at ss while K_T
+is lowest there. A pump that follows only the variable part of the line's
+current was built and measured (``signoff sim``, outside CI, not kept). Its
+unit sink took an eighth of a quarter-size copy of ``xmvi`` over four times
+``xrvi`` at the same V_ctrl, plus a 7 uA floor from the bias, and the sinks took
+that reference through a copy of the sources' 0.5 us filter. Without the
+filter the down current followed V_ctrl 0.5 us ahead of the up current and the
+locked error crept. The model fitted I_cp as a quadratic in V_ctrl at every
+lock point (within 2.6 %). g then spanned 0.282 to 0.416 at tt, 0.214 to 0.242
+at ss and 0.412 to 0.560 at ff, so the g rows were met, and the ``loop`` figures
+stayed within their rows at tt and ff (lock drift 2.46 and 0.58 ps, spur -41.7
+and -39.7 dBc). The ``step`` bench at ss then counted one correction of the
+wrong sign. Its window lay 11 ps below the error before the step while the
+loop, moved by the slow state at ss, was still about 36 ps from its static
+point, so the correction was toward that point but against the pre-step
+error. The correction-sign row is met with the bias current, so the pump keeps
+it until the slow state at ss is removed. The same pump gave 21.8 % model
+agreement at tt against 16.5 %, because the transistors' largest error fell
+with the lower g at tt.
+
+Capacitors of about 10 and 20 fF on the plate hold nodes (in place of the
+35 fF tried before) gave a line drift over 1 us at ss of 0.214 and 0.031 ps
+(``line``, ``signoff sim``, outside CI). With either, the free runs of the
+``step`` deck at ss gave a K_T of 210 to 213 ps/V against 332 to 336 ps/V
+fitted, the forced windows ended about 300 ps from the prediction, and the
+start correction exceeded its 20 mV guard. The plates' level then settles
+through the plate divider over about 100 ns, longer than the free run's
+reading, so the start in lock needs a settled line before the hold
+capacitors can be used.
+
 Frequency-lock trickle
 ----------------------
 

@@ -225,8 +225,12 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The review table said I_cp followed the line's current. The pump
        takes a fixed 40 uA, and g was 0.19 at ss in band 7.
      - The table states what is built (R10) and the loop capacitor is
-       1.67 pF.
-     - ``model`` rows ``g_min`` and ``g_max`` at every corner.
+       1.67 pF. A pump reference copied from the line's V-to-I met g at ss
+       (0.214) but made the ss step count a wrong-sign correction, so it is
+       not kept and ``g_min`` is pending.
+     - ``model`` rows ``g_min`` and ``g_max`` at every corner; the copied
+       reference in ``model``, ``loop``, ``step`` and ``pfdcp``
+       (``signoff sim``, outside CI).
    * - D5
      - minor
      - Floating off band plates drifted and moved the period by about 2 ps.
