@@ -863,3 +863,10 @@ bench runs two of its former four 34 ns free runs, and its presets and figures
 are unchanged (602.19 ps, 7.85 ns and 0, ``signoff sim``, outside CI). The
 impulse sensitivity of the noise budget takes 20 kicks in place of 24, which
 shortens its transient from 70 to 59 ns.
+
+The CI run of commit 4a8c35b, with these changes, took 29.6 minutes on 8 cores
+and 210 minutes of busy CPU. ``loop`` took 715 to 739 s a corner, ``step`` 790
+to 817 s and ``model`` 162 to 215 s. Every bench was 25 to 40 % cheaper than
+in the run of commit c9873e2, far more than the cuts above explain, so the
+machine's speed between runs still sets much of the total. The CPU budget
+stays pending.

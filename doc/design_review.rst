@@ -253,8 +253,8 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        recorded for ten.
      - ``.ci/run`` prints the CPU of ``model``, ``loop``, ``step`` and
        ``logic`` at each corner and the busy CPU of the whole job. In the CI
-       run of commit c9873e2 ``loop`` took 913 to 991 s, ``step`` 1285 to
-       1301 s and ``model`` 243 to 310 s; the job took 44.1 minutes and 302
+       run of commit 4a8c35b ``loop`` took 715 to 739 s, ``step`` 790 to
+       817 s and ``model`` 162 to 215 s; the job took 29.6 minutes and 210
        minutes of busy CPU, over the 200 (pending ``cpu-budget``).
    * - D7
      - minor

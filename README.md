@@ -36,7 +36,7 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit c9873e2 (44 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
+commit 4a8c35b (30 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -65,7 +65,7 @@ pending stand in `signoff/pending`.
 | corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.91 | 7.46 | 3.19 | `model`, noise budget | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.90 | 6.79 | 3.22 | `model`, noise budget | met |
 | cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 27.6 | | | `model`, fitted model and logic | met at tt; at ss and ff a case ends in SEARCH, FINE or FAILED, pending |
 | relock after the reference stops low, N = 31 | ≤ 40 us | 28.4 | | 29.7 | `model`, fitted model and logic | met at tt and ff; at ss the 4 % slow line is out of range, pending |
 | logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | `logic`, Icarus and model | met |
@@ -87,16 +87,14 @@ pending stand in `signoff/pending`.
 | longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.55 | `refloss_fast`, schematic | met |
 | timeouts that end with the pump on, same cases | 0 | 1 | 0 | 2 | `refloss_fast`, schematic | pending at tt and ff |
 
-The command benches print their CPU seconds. In that run `loop` took 913 to
-991 s a corner, `step` 1285 to 1301 s, `model` 243 to 310 s and `logic`
-372 s; `model` at ff is over its 5 minutes. The job took 44.1 minutes on 8
-cores, within 45, and 302 minutes of busy CPU, over 200 (pending
-`cpu-budget`). The same benches took 10 to 25 % less CPU in the run of commit
-4cdb819 (259 minutes in all), where the reference-loss cases still ran in one
-bench and ended the job at 47.8 minutes. At ss the line's period at a fixed
-V_ctrl still lengthens by about 3 ps over the first microsecond in band 7, and
-the loop follows it through the recorded cycles; the design notes give the
-details.
+The command benches print their CPU seconds. In that run `loop` took 715 to
+739 s a corner, `step` 790 to 817 s, `model` 162 to 215 s and `logic` 281 s.
+The job took 29.6 minutes on 8 cores, within 45, and 210 minutes of busy CPU,
+over 200 (pending `cpu-budget`). The same benches took 25 to 40 % more CPU in
+the run of commit c9873e2 (302 minutes in all), so the machine's speed varies
+between runs. At ss the line's period at a fixed V_ctrl still lengthens by
+about 3 ps over the first microsecond in band 7, and the loop follows it
+through the recorded cycles; the design notes give the details.
 
 ## Tools
 
