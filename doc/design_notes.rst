@@ -481,7 +481,8 @@ range, where the minimum current sets the delay and K_T falls (ff, band 3).
 The fitted model later gave g = 0.178 at ss in band 7 at N = 31, below the
 window, because the pump's fixed bias current falls to 34 uA at ss while K_T
 is lowest there. A pump that follows only the variable part of the line's
-current was built and measured (``signoff sim``, outside CI, not kept). Its
+current was built and measured on the schematic (``signoff sim``, outside CI,
+not kept). Its
 unit sink took an eighth of a quarter-size copy of ``xmvi`` over four times
 ``xrvi`` at the same V_ctrl, plus a 7 uA floor from the bias, and the sinks took
 that reference through a copy of the sources' 0.5 us filter. Without the
@@ -501,7 +502,7 @@ with the lower g at tt.
 
 Capacitors of about 10 and 20 fF on the plate hold nodes (in place of the
 35 fF tried before) gave a line drift over 1 us at ss of 0.214 and 0.031 ps
-(``line``, ``signoff sim``, outside CI). With either, the free runs of the
+(``line``, schematic, ``signoff sim``, outside CI). With either, the free runs of the
 ``step`` deck at ss gave a K_T of 210 to 213 ps/V against 332 to 336 ps/V
 fitted, the forced windows ended about 300 ps from the prediction, and the
 start correction exceeded its 20 mV guard. The plates' level then settles
@@ -850,7 +851,7 @@ bench 10 to 25 % slower than in the run of commit 4cdb819 (``step`` 1285 to
 5 minutes. The CPU budget stays pending.
 
 The step limit of the closed-loop decks was tried again at ff (``loop``,
-``signoff sim``, outside CI). At 20 ps the bench took 497 s of CPU against
+schematic, ``signoff sim``, outside CI). At 20 ps the bench took 497 s of CPU against
 991 s in CI, but the locked error moved by up to 7.8 ps from cycle to cycle
 (lock drift 7.76 ps against 0.64 ps, spur -39.4 dBc, period pattern 6.01 ps).
 With 20 ps and trtol 1 the truncation error shortens the steps at every edge,
@@ -860,7 +861,8 @@ follows the placement of the steps, so the decks keep 10 ps.
 Each reference-loss bench now measures the free line only in the bands and at
 the levels that its own two presets interpolate to. At ss the lock and slow
 bench runs two of its former four 34 ns free runs, and its presets and figures
-are unchanged (602.19 ps, 7.85 ns and 0, ``signoff sim``, outside CI). The
+are unchanged (602.19 ps, 7.85 ns and 0, schematic, ``signoff sim``, outside
+CI), as are the fast bench's at ff (492.19 ps, 4.55 ns and 2). The
 impulse sensitivity of the noise budget takes 20 kicks in place of 24, which
 shortens its transient from 70 to 59 ns.
 

@@ -36,3 +36,8 @@ high-pass filtered near g f_ref / 2 pi. The jitter is integrated from 10 kHz to
      - 2.99, 3.34, 0.32, 0.37, 0.09, 0.007
    * - total
      - 4.53
+
+The table and ``plots/noise_tt.png`` were made with 24 kicks, before the budget
+took 20, and have not been made again. The ``model`` bench of the CI run of
+commit 4a8c35b, with 20 kicks, gives 3.90, 6.79 and 3.22 ps at tt, ss and ff
+(noise budget on the schematic blocks, the loop's own band at each corner).
