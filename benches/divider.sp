@@ -65,9 +65,17 @@ option method=trap
 * Each run is paused 1 ns after the third sel rise, at 58.4 ns plus 2 ns a step of C at every
 * corner, and is repeated in full where that rise is missing. ngspice may log the pause as a
 * convergence failure, but the points before it are those of a full run. The C = 7 run stops
-* the line stand-in after the fb fall that opens the second window and runs on to 80 ns, for
-* the timeout below.
+* the line stand-in after the fb fall that opens the second window, as the mux holds a ring
+* whose reference is missing, and runs on to 80 ns for the timeout below.
+let line_period = 1n
 let ncount = vector(4)
+let clk_div_at = vector(4)
+let pulse_at = vector(4)
+let sample_after = vector(4)
+let clear_after = vector(4)
+let ripple_start = vector(4)
+let ripple_end = vector(4)
+let sel_delay = vector(4)
 let k = 0
 while k lt 4
   if k eq 0
@@ -104,8 +112,8 @@ while k lt 4
   end
   meas tran tsel1 when v(sel)=0.9 rise=2
   meas tran tsel2 when v(sel)=0.9 rise=3
-  let from1 = tsel1 - 0.5n
-  let from2 = tsel2 - 0.5n
+  let from1 = tsel1 - 0.9n
+  let from2 = tsel2 - 0.9n
   meas tran tfall1 when v(fb)=0.8 fall=1 td=$&from1
   meas tran tfall2 when v(fb)=0.8 fall=1 td=$&from2
   let high = v(fb) gt 0.8
@@ -115,6 +123,25 @@ while k lt 4
   let inside = (later gt tfall1) * (later le tfall2)
   let counted = rising * (rising gt 0) * inside
   let ncount[k] = mean(counted)*length(counted)
+  let sel_delay[k] = (tsel1 - tfall1)*1e12
+
+  * the cycle after the first window, with the line running through the wrap
+  meas tran tedge when v(fb)=0.8 rise=1 td=$&tsel1
+  meas tran tdiv when v(clk_div)=0.9 rise=1 td=$&tsel1
+  meas tran tpulse when v(timeout)=0.9 rise=1 td=$&tsel1
+  let clk_div_at[k] = (tdiv - tsel1)/line_period
+  let pulse_at[k] = (tpulse - tsel1)/line_period
+  let sample_after[k] = (tdiv - tedge)/line_period
+  let clear_after[k] = (tpulse - tdiv)/line_period
+
+  * the wrap passes 110 one toggle after the clock edge, so the count 6 decode needs clkb low
+  * from before o0 rises until after p1 falls
+  meas tran tclock when v(xcnt.clkb)=0.9 fall=1 td=$&tsel1
+  meas tran tclock_end when v(xcnt.clkb)=0.9 rise=1 td=$&tclock
+  meas tran tbit0 when v(xcnt.o0)=0.9 rise=1 td=$&tsel1
+  meas tran tbit1 when v(xcnt.p1)=0.9 fall=1 td=$&tsel1
+  let ripple_start[k] = (tbit0 - tclock)*1e12
+  let ripple_end[k] = (tclock_end - tbit1)*1e12
   let k = k + 1
 end
 let n_c4 = ncount[0]
@@ -126,8 +153,25 @@ echo "n_c5 = $&n_c5"
 echo "n_c6 = $&n_c6"
 echo "n_c7 = $&n_c7"
 
-* timeout, c = 7, from the second window of the run above
+* window opening and positions after sel in periods of the 1.0 ghz line, worst over C
+let sel_delay_ps = vecmax(sel_delay)
+echo "sel_delay_ps = $&sel_delay_ps"
+let clk_div_periods = vecmin(clk_div_at)
+let pulse_periods = vecmin(pulse_at)
+let sample_periods = vecmin(sample_after)
+let clear_periods = vecmin(clear_after)
+let ripple_start_ps = vecmin(ripple_start)
+let ripple_end_ps = vecmin(ripple_end)
+echo "clk_div_periods = $&clk_div_periods"
+echo "pulse_periods = $&pulse_periods"
+echo "sample_periods = $&sample_periods"
+echo "clear_periods = $&clear_periods"
+echo "ripple_start_ps = $&ripple_start_ps"
+echo "ripple_end_ps = $&ripple_end_ps"
+
+* missed-edge timeout, c = 7, from the second window of the run above
 * The line is held by the mux while it waits for the reference, so no fb edge comes until the timeout.
+* The replica delay is a fixed time, so it is also given in periods of the 775 mhz line.
 meas tran tout when v(timeout)=0.9 rise=1 td=$&tsel2
 let timeout_ns = (tout - tsel2)*1e9
 let timeout_periods = timeout_ns*0.775

@@ -76,7 +76,7 @@ diode-connected NMOS in the block that receives them. Each is 10 uA nominal.
    * - ``timeout``
      - ``counter``
      - ``pfd`` (``clear``), ``charge_pump`` (``hold``)
-     - high after a missed reference edge and through every realign
+     - high after a missed reference edge, through every realign, and in the low clock phase of count 6 of every cycle, which clears ``phase_ok`` after the logic has sampled it
    * - ``hold``
      - ``counter``
      - ``prescaler`` (``rst``)
@@ -84,7 +84,7 @@ diode-connected NMOS in the block that receives them. Each is 10 uA nominal.
    * - ``clk_div``
      - ``counter``
      - logic
-     - buffered top bit of the divide-by-8, one cycle per N line periods
+     - top bit of the divide-by-8, one cycle per N line periods. It rises on entry to count 4, 16 line periods after the wrap, falls at the wrap and is low through a realign. The logic samples ``phase_ok`` on its rising edge.
    * - ``up``, ``dn``
      - ``pfd``
      - ``charge_pump``

@@ -84,6 +84,41 @@ With realign already high in the operating point, ``hold`` never asserted,
 because the realign limit capacitor is charged in DC and the limit has already
 expired. Every bench raises realign after the operating point.
 
+In every locked cycle ``timeout`` pulsed shortly after the window opened, as
+well as at count 4 where it was meant to. A copy of the ``divider`` bench whose
+line ran on through the wrap (C = 7, 1.0 GHz stand-in, schematic, ``signoff
+sim``, outside CI) showed the pulse 1.17 ns after ``sel`` for 247 ps at tt and
+1.39 ns after it for 353 ps at ss. The count-4 decode NAND(p2, o1, o0) was not
+gated by the counter clock, and a ripple counter passes 110 and 100 on its way
+from 7 to 0, so the decode fell 0.97 ns after ``sel`` for 266 ps at tt. The
+bench had not shown it, because its line stopped after the window and the
+counter never wrapped. The mid-cycle pulse now comes from count 6, decoded as
+NAND(p2, p1, o0, clkb) like the terminal count, so it lasts for the low clock
+phase of count 6 and no ripple state reaches it. In the same run the first
+``timeout`` after the window is then that pulse, 25.8 ns after ``sel`` at tt
+and 26.0 ns at ss.
+
+``clk_div`` was buffered through one inverter from p2, so it followed the
+inverse of the top bit. It rose at the wrap, about 1 ns after the detector's
+event and together with the pulse above, and stayed high through a realign,
+while the behavioural divider rose at count 16 of the line and was low in
+realign. ``clk_div`` is now the top bit, buffered without inversion. It rises
+on entry to count 4, 16 line periods after the wrap for every C, falls at the
+wrap and is low while realign holds the counter at zero. The clear at count 6
+then comes 6 to 8 line periods after the sampling edge.
+
+At ss and -40 °C the divider did not count at the 1.0 GHz test clock, because
+the window was never armed. The first retiming flop's output rose only to
+0.86 V in its half ``fb`` period, since its W = 0.64 um pull-up was too weak
+against the L = 1 um keeper at that corner, and the keeper pulled it back. The
+pull-up is now W = 0.84 um, as in the toggle flops.
+
+At the same corner the divider then drew 176.4 uW. After every realign the
+minimum PMOS that returns ``seenb`` high met the keeper of the realign release
+flop and settled at 0.55 V, which held a static current through both and would
+have kept the next realign from holding the counter. That PMOS is now
+W = 1.26 um, and the power there is 104.2 uW (``signoff sim``, outside CI).
+
 Detector and charge pump
 ------------------------
 
