@@ -63,8 +63,9 @@ Results
 -------
 
 Every figure below is from the schematic, run once by ``make crossings``
-(103 minutes of CPU in all, 56 minutes on two cores). A dash marks a run that
-gave no value.
+(103 minutes of CPU in all, 56 minutes on two cores). The ``divider`` rows come
+from a later run of ``make crossings-divider`` alone, after the counter was
+mended for ``ss_cold`` (15 minutes of CPU, 8 minutes on two cores).
 
 .. list-table:: Crossing results, schematic
    :header-rows: 1
@@ -105,20 +106,35 @@ gave no value.
      - 67.5
      - 40.7
    * - ``divider.n_c4`` to ``n_c7`` (28 to 31)
-     - —
+     - 28 to 31
      - 28 to 31
      - 28 to 31
      - 28 to 31
    * - ``divider.power_uw`` (at most 130)
-     - —
-     - 116.7
-     - 113.1
-     - 137.1
+     - 104.2
+     - 115.3
+     - 107.0
+     - 127.0
    * - ``divider.timeout_ns``
-     - —
-     - 1.94
-     - 2.77
-     - 2.86
+     - 7.38
+     - 3.47
+     - 3.98
+     - 5.80
+   * - ``divider.sample_periods``
+     - 15.8
+     - 15.9
+     - 16.5
+     - 15.9
+   * - ``divider.clear_periods``
+     - 7.02
+     - 7.60
+     - 7.38
+     - 7.54
+   * - ``divider.ripple_end_ps``
+     - 65.5
+     - 601
+     - 396
+     - 541
    * - ``pfdcp.spe_ps`` (at most 80, nominal)
      - 3.34
      - 1.06
@@ -150,11 +166,17 @@ gave no value.
      - 119.8
      - 119.9
 
-Two rows are missed, one run failed and one budget is missed:
+In the first run two rows were missed. At ``ss_cold`` the divider did not
+count at the 1.0 GHz test clock (``sel`` did not rise twice within 80 ns), and
+at ``ff_high_rc`` it drew 137.1 uW against 130 uW. The design notes give the
+causes and the fixes. With them every ``divider`` row is met at the four
+crossings. At ``ss_cold`` the counter clock's high phase at the wrap covers the
+ripple with 65.5 ps to spare at the 1.0 GHz test clock, and ``sel`` rises
+520 ps after the ``fb`` fall that opens the window, which is after the ring's
+own edge at 1.0 GHz and 125 ps before it at 775 MHz.
 
-* ``divider`` at ``ss_cold``: ``sel`` did not rise twice within 80 ns at the
-  1.0 GHz test clock, so no count or power was measured.
-* ``divider_power`` at ``ff_high_rc``: 137.1 uW against 130 uW, at 1.89 V.
+One run failed and one budget is missed:
+
 * ``pfdcp`` at ``ss_cold`` was voided by an ngspice error in the operating
   point of its third DC sweep: the body model of the pump's ``xhigh_po``
   filter resistor overflowed during gmin stepping. The filter resistor is now
