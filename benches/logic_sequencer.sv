@@ -3,8 +3,8 @@
 module logic_sequencer;
     localparam real REF_PERIOD = 40.0;
     localparam real VMID = 0.8;
-    localparam real TUNING = 0.1;
-    localparam real TRICKLE_RATE = 0.000625;
+    localparam real VMIN = 0.2;
+    localparam real VMAX = 1.6;
 
     localparam logic [2:0] REGULATE = 3'd0;
     localparam logic [2:0] SEARCH = 3'd1;
@@ -43,6 +43,8 @@ module logic_sequencer;
     // plant: line frequency per band and control voltage, ideal capture
     real band_step = 0.021;
     real line_scale = 1.0;
+    real tuning = 0.1;
+    real gain = 0.25;
     real drift = 1.0;
     real vctrl = VMID;
     real error = 0.0;
@@ -54,7 +56,16 @@ module logic_sequencer;
     function automatic real line_frequency();
         real f;
         f = 25.0e-3 * 31 * line_scale * (1.0 + band_step * ($itor(band) - 4.0));
-        return f * drift * (1.0 + TUNING * (vctrl - VMID));
+        return f * drift * (1.0 + tuning * (vctrl - VMID));
+    endfunction
+
+    // One trickle cycle of 40 ns moves the line by g/100.
+    function automatic real trickle_rate();
+        return gain / (100.0 * tuning * 40.0);
+    endfunction
+
+    function automatic real line_count();
+        return 64.0 * line_frequency() / (ratio() * 25.0e-3);
     endfunction
 
     function automatic int ratio();
@@ -78,13 +89,13 @@ module logic_sequencer;
             drift = 1.0;
         end
         else if (cp_en && fll_up)
-            vctrl = vctrl + TRICKLE_RATE;
+            vctrl = vctrl + trickle_rate();
         else if (cp_en && fll_dn)
-            vctrl = vctrl - TRICKLE_RATE;
-        if (vctrl > 1.8)
-            vctrl = 1.8;
-        if (vctrl < 0.0)
-            vctrl = 0.0;
+            vctrl = vctrl - trickle_rate();
+        if (vctrl > VMAX)
+            vctrl = VMAX;
+        if (vctrl < VMIN)
+            vctrl = VMIN;
         error = line_frequency() / (ratio() * 25.0e-3) - 1.0;
     end
 
@@ -99,7 +110,7 @@ module logic_sequencer;
         in_lock = inj_en && aligned && ref_mode == 0
             && error > -0.5 / ratio() && error < 1.5 / ratio();
         if (in_lock && cp_en)
-            vctrl = vctrl - 0.25 * error / TUNING;
+            vctrl = vctrl - gain * error / tuning;
     end
 
     initial forever begin
@@ -130,13 +141,76 @@ module logic_sequencer;
         entered = $realtime;
     end
 
+    // extremes of the line count while in FINE
+    real fine_low = 1.0e9;
+    real fine_high = 0.0;
+    always @(posedge clk_div)
+        if (state == FINE) begin
+            if (line_count() < fine_low)
+                fine_low = line_count();
+            if (line_count() > fine_high)
+                fine_high = line_count();
+        end
+
+    // FINE entries and their time, the longest stay and the latest timer value in FINE
+    realtime fine_entered;
+    real fine_longest = 0.0;
+    int fine_timer = 0;
+    always @(state)
+        if (state == FINE)
+            fine_entered = $realtime;
+        else if ($realtime - fine_entered > fine_longest && fine_entered > 0.0)
+            fine_longest = $realtime - fine_entered;
+
+    always @(negedge clk_div)
+        if (state == FINE && dut.sequencer.timer > fine_timer)
+            fine_timer = dut.sequencer.timer;
+
+    // clk_div edges while the reference is stopped
+    realtime last_clk_div;
+    real clk_div_gap = 0.0;
+    always @(posedge clk_div) begin
+        if ($realtime - last_clk_div > clk_div_gap)
+            clk_div_gap = $realtime - last_clk_div;
+        last_clk_div = $realtime;
+    end
+
     task automatic start(input real scale, input real step);
         #1 rst_n = 1'b0;
         ref_mode = 0;
         line_scale = scale;
         band_step = step;
+        tuning = 0.1;
+        gain = 0.25;
         trail = "";
         #100 rst_n = 1'b1;
+    endtask
+
+    // A cold start at N = 31 whose search ends on count, at g, with the band's tuning given.
+    task automatic start_at(input real count, input real step, input int at_band, input real g,
+                            input real slope);
+        #1 rst_n = 1'b0;
+        ref_mode = 0;
+        band_step = step;
+        line_scale = count / 64.0 / (1.0 + step * (at_band - 4));
+        tuning = slope;
+        gain = g;
+        trail = "";
+        fine_low = 1.0e9;
+        fine_high = 0.0;
+        fine_entered = 0.0;
+        fine_longest = 0.0;
+        fine_timer = 0;
+        #100 rst_n = 1'b1;
+    endtask
+
+    // FINE from below stays under 66, from above over 64, and never returns to SEARCH
+    task automatic expect_fine(input string name, input real count, input int at_band);
+        expect_state(name, ACQUIRE, 40);
+        expect_true({name, " band"}, band == at_band);
+        expect_true({name, " no return"}, trail == " 0 1 2 3");
+        expect_true({name, " not past 65"}, count < 65.0 ? fine_high < 66.0 : fine_low > 64.0);
+        $display("  FINE %0.2f us, line count %0.2f to %0.2f", fine_longest / 1000.0, fine_low, fine_high);
     endtask
 
     task automatic write(input logic [1:0] address, input logic [7:0] data);
@@ -170,6 +244,8 @@ module logic_sequencer;
             $display("case %s: pass", name);
     endtask
 
+    real gains[2] = '{0.214, 0.560};
+
     initial begin
         // cold start at N = 31, nominal and with the line off at band 4
         start(1.0, 0.021);
@@ -187,6 +263,28 @@ module logic_sequencer;
         start(0.9008, 0.15);
         expect_state("search ends at 66", LOCKED, 40);
         expect_true("search ends at 66 band", band == 3'd5);
+
+        // FINE from the counts that SEARCH takes, at the lowest and the highest g
+        foreach (gains[i]) begin
+            start_at(61.05, 0.15, 4, gains[i], 0.1);
+            expect_fine($sformatf("fine from 61 at g %0.3f", gains[i]), 61.05, 4);
+            start_at(64.05, 0.15, 4, gains[i], 0.1);
+            expect_fine($sformatf("fine from 64 at g %0.3f", gains[i]), 64.05, 4);
+
+            // end bands, 7.5 % off with a reach 10 % beyond the target
+            start_at(68.8, 0.05, 0, gains[i], 0.3);
+            expect_fine($sformatf("band 0 7.5 %% fast at g %0.3f", gains[i]), 68.8, 0);
+            start_at(59.2, 0.05, 7, gains[i], 0.3);
+            expect_fine($sformatf("band 7 7.5 %% slow at g %0.3f", gains[i]), 59.2, 7);
+        end
+
+        // band 7 12 % slow, beyond the reach: V_ctrl stops at its end and FINE leaves early
+        start_at(56.3, 0.05, 7, 0.214, 0.05);
+        expect_state("out of reach", FAILED, 80);
+        expect_true("out of reach leaves FINE early", fine_timer > 0
+            && fine_timer < dut.sequencer.FINE_CYCLES - 40);
+        expect_true("out of reach returns", trail == " 0 1 2 1 2 1 2 6");
+        $display("  longest FINE %0.2f us, %0d cycles, states%s", fine_longest / 1000.0, fine_timer, trail);
 
         // no band reaches
         start(0.75, 0.021);
@@ -239,6 +337,31 @@ module logic_sequencer;
         aligned = 1'b0;
         expect_state("phase jump", ACQUIRE, 1);
         expect_state("relock after jump", LOCKED, 12);
+
+        // reference lost in the middle of SEARCH
+        start(1.0, 0.021);
+        expect_state("reach SEARCH", SEARCH, 5);
+        #4000 ref_mode = 2;
+        trail = "";
+        expect_state("lost in SEARCH", HOLD, 1);
+        expect_true("lost in SEARCH flags", ref_lost && sel_line);
+        #10000 ref_mode = 0;
+        expect_state("search again after the loss", LOCKED, 40);
+        expect_true("search again from SEARCH", trail.substr(0, 3) == " 5 1");
+
+        // a write of C in HOLD waits for the reference
+        expect_true("lock before the write in HOLD", state == LOCKED);
+        ref_mode = 2;
+        expect_state("hold for the write", HOLD, 1);
+        trail = "";
+        clk_div_gap = 0.0;
+        write(2'd0, 8'h01);
+        #50000;
+        expect_true("write in HOLD stays in HOLD", trail == "" && state == HOLD && sel_line && c == 2'd3);
+        expect_true("clk_div runs in HOLD", clk_div_gap < 100.0);
+        ref_mode = 0;
+        expect_state("write in HOLD acted on", LOCKED, 40);
+        expect_true("write in HOLD searched with C = 5", trail.substr(0, 3) == " 1 2" && c == 2'd1);
 
         // new C while locked
         trail = "";

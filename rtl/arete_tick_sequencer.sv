@@ -12,9 +12,12 @@ module arete_tick_sequencer #(
     parameter int FINE_COUNT = 65,
     parameter int COUNT_MIN = 61,
     parameter int COUNT_MAX = 67,
-    parameter int TRICKLE_PER_COUNT = 4,
-    parameter int TRICKLE_NEAR = 3,
-    parameter int TRICKLE_MAX = 30
+    parameter int END_REACH = 8,
+    parameter int STEP_FIRST = 10,
+    parameter int STEP_MAX = 64,
+    parameter int PUSH_MAX = 63,
+    parameter int SHORT_PUSH = 8,
+    parameter int STALL_CYCLES = 48
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -58,7 +61,16 @@ module arete_tick_sequencer #(
     logic base_pending;
     logic last_valid;
     logic [7:0] last_count;
-    logic [4:0] trickle;
+    logic [5:0] trickle;
+    logic [6:0] step;
+    logic [7:0] pushed;
+    logic [7:0] start_count;
+    logic push_up;
+    logic pushing;
+    logic [7:0] stall_count;
+    logic [7:0] stalled;
+    logic resume_search;
+    logic pending;
     logic [6:0] ok_run;
     logic [2:0] miss_run;
     logic [1:0] returns;
@@ -78,7 +90,16 @@ module arete_tick_sequencer #(
     logic base_pending_next;
     logic last_valid_next;
     logic [7:0] last_count_next;
-    logic [4:0] trickle_next;
+    logic [5:0] trickle_next;
+    logic [6:0] step_next;
+    logic [7:0] pushed_next;
+    logic [7:0] start_count_next;
+    logic push_up_next;
+    logic pushing_next;
+    logic [7:0] stall_count_next;
+    logic [7:0] stalled_next;
+    logic resume_search_next;
+    logic pending_next;
     logic [6:0] ok_run_next;
     logic [2:0] miss_run_next;
     logic [1:0] returns_next;
@@ -98,7 +119,11 @@ module arete_tick_sequencer #(
     logic reading_valid;
     logic [7:0] count;
     logic [7:0] count_error;
-    logic [7:0] trickle_length;
+    logic [7:0] fine_low;
+    logic [7:0] fine_high;
+    logic [7:0] moved;
+    logic [9:0] step_estimate;
+    logic [6:0] step_used;
     logic [2:0] kept_band;
 
     // count over the last 64 reference cycles, read at every toggle of the gate
@@ -106,8 +131,19 @@ module arete_tick_sequencer #(
     assign reading_valid = gate_toggle && fresh == 2'd2;
 
     assign count_error = count > FINE_COUNT ? count - FINE_COUNT : FINE_COUNT - count;
-    assign trickle_length = count_error * TRICKLE_PER_COUNT >= TRICKLE_MAX + TRICKLE_PER_COUNT / 2
-        ? TRICKLE_MAX[7:0] : count_error * TRICKLE_PER_COUNT - TRICKLE_PER_COUNT / 2;
+
+    // An end band tunes one way only, so its window reaches END_REACH counts on that side.
+    assign fine_low = band == 3'd7 ? TARGET_COUNT - END_REACH : COUNT_MIN;
+    assign fine_high = band == 3'd0 ? TARGET_COUNT + END_REACH : COUNT_MAX;
+
+    // Trickle cycles per count, in quarter cycles, learnt from the cycles pushed and the
+    // counts moved since the first push of one direction. The estimate pushed / (moved + 1)
+    // errs on the short side, so a push of the count error times the step ends short of 65.
+    assign moved = push_up ? (count > start_count ? count - start_count : 8'd0)
+                           : (count < start_count ? start_count - count : 8'd0);
+    assign step_estimate = {pushed, 2'b00} / {2'b00, moved + 8'd1};
+    assign step_used = step_estimate > STEP_MAX ? STEP_MAX[6:0]
+        : step_estimate > step ? step_estimate[6:0] : step;
 
     // band left by the last search step
     assign kept_band = count <= TARGET_COUNT ? band : band & 3'b110;
@@ -127,6 +163,15 @@ module arete_tick_sequencer #(
         last_valid_next = last_valid;
         last_count_next = last_count;
         trickle_next = trickle;
+        step_next = step;
+        pushed_next = pushed;
+        start_count_next = start_count;
+        push_up_next = push_up;
+        pushing_next = pushing;
+        stall_count_next = stall_count;
+        stalled_next = stalled;
+        resume_search_next = resume_search;
+        pending_next = pending;
         ok_run_next = ok_run;
         miss_run_next = miss_run;
         returns_next = returns;
@@ -149,24 +194,30 @@ module arete_tick_sequencer #(
         if (timer != 12'hfff)
             timer_next = timer + 12'd1;
 
+        // a reading counts only halves that begin after the last trickle cycle
         if (gate_toggle) begin
             previous_half_next = half;
             half_next = 7'd1;
-            if (fresh != 2'd2)
+            if (fll_up || fll_dn)
+                fresh_next = 2'd0;
+            else if (fresh != 2'd2)
                 fresh_next = fresh + 2'd1;
         end else if (half != 7'h7f) begin
             half_next = half + 7'd1;
         end
 
-        if (trickle != 5'd0) begin
-            trickle_next = trickle - 5'd1;
+        if (trickle != 6'd0) begin
+            trickle_next = trickle - 6'd1;
         end else begin
             fll_up_next = 1'b0;
             fll_dn_next = 1'b0;
         end
 
-        // write to CTRL, or software restart
-        if (restart && state != REGULATE) begin
+        // A write to CTRL while the reference is lost waits for its return, because SEARCH
+        // would move the output to the dead reference and its gate would never close.
+        if (restart && state != REGULATE && (state == HOLD || ref_lost)) begin
+            pending_next = 1'b1;
+        end else if (restart && state != REGULATE) begin
             enter_search();
             returns_next = 2'd0;
         end else
@@ -179,7 +230,8 @@ module arete_tick_sequencer #(
                 SEARCH: begin
                     c_next = code;
                     if (ref_lost) begin
-                        enter_search();
+                        enter_hold();
+                        resume_search_next = 1'b1;
                     end else if (reading_valid) begin
                         if (override) begin
                             finish_search(count);
@@ -217,17 +269,22 @@ module arete_tick_sequencer #(
                     end else if (timer == FINE_CYCLES - 1) begin
                         give_up();
                     end else if (reading_valid) begin
+                        last_valid_next = 1'b1;
+                        last_count_next = count;
                         if (count == FINE_COUNT && last_valid && last_count == FINE_COUNT) begin
                             enter_acquire();
-                        end else if (count < COUNT_MIN || count > COUNT_MAX) begin
+                        end else if (count < fine_low || count > fine_high) begin
                             give_up();
-                        end else if (count_error >= 8'd2) begin
-                            push(trickle_length[4:0]);
-                        end else if (count_error == 8'd1 && last_valid && last_count == count) begin
-                            push(TRICKLE_NEAR[4:0]);
+                        end else if (stalled >= STALL_CYCLES && (push_up
+                                ? count < stall_count + 8'd2 : count + 8'd2 > stall_count)) begin
+                            // V_ctrl at an end of its range
+                            give_up();
+                        end else if (count_error >= 8'd2
+                                || (count_error == 8'd1 && last_valid && last_count == count)) begin
+                            push(count, count_error, step_used,
+                                 pushed != 8'd0 && push_up == (count < FINE_COUNT));
                         end else begin
-                            last_valid_next = 1'b1;
-                            last_count_next = count;
+                            pushing_next = 1'b0;
                         end
                     end
 
@@ -263,15 +320,22 @@ module arete_tick_sequencer #(
                         miss_run_next = miss_run + 3'd1;
                     end
 
+                // writes made in the hold, and a hold from SEARCH, search again
                 HOLD:
                     if (!ref_lost) begin
-                        if (timer < HOLD_CYCLES)
-                            enter_fine(2'd0);
-                        else
+                        if (pending) begin
                             enter_search();
+                            returns_next = 2'd0;
+                        end else if (resume_search || timer >= HOLD_CYCLES) begin
+                            enter_search();
+                        end else begin
+                            enter_fine(2'd0);
+                        end
                     end
 
-                FAILED: ;
+                FAILED:
+                    if (pending && !ref_lost)
+                        enter_search();
 
                 default:
                     enter_search();
@@ -293,7 +357,16 @@ module arete_tick_sequencer #(
             base_pending <= 1'b0;
             last_valid <= 1'b0;
             last_count <= 8'd0;
-            trickle <= 5'd0;
+            trickle <= 6'd0;
+            step <= STEP_FIRST[6:0];
+            pushed <= 8'd0;
+            start_count <= 8'd0;
+            push_up <= 1'b0;
+            pushing <= 1'b0;
+            stall_count <= 8'd0;
+            stalled <= 8'd0;
+            resume_search <= 1'b0;
+            pending <= 1'b0;
             ok_run <= 7'd0;
             miss_run <= 3'd0;
             returns <= 2'd0;
@@ -324,6 +397,15 @@ module arete_tick_sequencer #(
             last_valid <= last_valid_next;
             last_count <= last_count_next;
             trickle <= trickle_next;
+            step <= step_next;
+            pushed <= pushed_next;
+            start_count <= start_count_next;
+            push_up <= push_up_next;
+            pushing <= pushing_next;
+            stall_count <= stall_count_next;
+            stalled <= stalled_next;
+            resume_search <= resume_search_next;
+            pending <= pending_next;
             ok_run <= ok_run_next;
             miss_run <= miss_run_next;
             returns <= returns_next;
@@ -354,7 +436,12 @@ module arete_tick_sequencer #(
         ok_run_next = 7'd0;
         miss_run_next = 3'd0;
         realigned_next = 1'b0;
-        trickle_next = 5'd0;
+        trickle_next = 6'd0;
+        step_next = STEP_FIRST[6:0];
+        pushed_next = 8'd0;
+        pushing_next = 1'b0;
+        stalled_next = 8'd0;
+        resume_search_next = 1'b0;
         fll_up_next = 1'b0;
         fll_dn_next = 1'b0;
         inj_en_next = 1'b0;
@@ -363,6 +450,7 @@ module arete_tick_sequencer #(
 
     task automatic enter_search();
         leave();
+        pending_next = 1'b0;
         state_next = SEARCH;
         band_next = override ? override_band : 3'd4;
         bit_index_next = 2'd2;
@@ -388,15 +476,21 @@ module arete_tick_sequencer #(
         end
     endtask
 
+    // An end band is taken whenever FINE can tune toward 65 within the band's reach.
     task automatic finish_search(input logic [7:0] final_count);
-        if (final_count < COUNT_MIN || final_count > COUNT_MAX) begin
+        if ((final_count >= COUNT_MIN && final_count <= COUNT_MAX)
+                || (band_next == 3'd0 && final_count > TARGET_COUNT
+                    && final_count <= TARGET_COUNT + END_REACH)
+                || (band_next == 3'd7 && final_count < TARGET_COUNT
+                    && final_count >= TARGET_COUNT - END_REACH)) begin
+            enter_fine(2'd1);
+            first_push(final_count);
+        end else begin
             leave();
             state_next = FAILED;
             preset_next = 1'b1;
             cp_en_next = 1'b0;
             search_failed_next = 1'b1;
-        end else begin
-            enter_fine(2'd1);
         end
     endtask
 
@@ -408,11 +502,58 @@ module arete_tick_sequencer #(
         cp_en_next = 1'b1;
     endtask
 
-    task automatic push(input logic [4:0] length);
-        trickle_next = length - 5'd1;
-        fll_up_next = count < FINE_COUNT;
-        fll_dn_next = count > FINE_COUNT;
-        fresh_next = 2'd1;
+    // The first push of FINE uses the final count of SEARCH, taken at the preset level.
+    task automatic first_push(input logic [7:0] final_count);
+        if (final_count == FINE_COUNT) begin
+            last_valid_next = 1'b1;
+            last_count_next = final_count;
+        end else begin
+            start_count_next = final_count;
+            pushed_next = 8'd0;
+            stall_count_next = final_count;
+            stalled_next = 8'd0;
+            start_trickle(final_count < FINE_COUNT, final_count < FINE_COUNT
+                ? FINE_COUNT - final_count : final_count - FINE_COUNT, STEP_FIRST[6:0]);
+        end
+    endtask
+
+    // A push the other way starts a new estimate of the step. The task takes every value it
+    // reads as an argument, so that always_comb sees them all.
+    task automatic push(input logic [7:0] reading, input logic [7:0] error, input logic [6:0] learnt,
+                        input logic continuing);
+        if (!continuing || (push_up ? reading >= stall_count + 8'd2 : reading + 8'd2 <= stall_count)) begin
+            stall_count_next = reading;
+            stalled_next = 8'd0;
+        end
+        if (!continuing) begin
+            start_count_next = reading;
+            pushed_next = 8'd0;
+            start_trickle(reading < FINE_COUNT, error, step);
+        end else begin
+            step_next = learnt;
+            start_trickle(reading < FINE_COUNT, error, learnt);
+        end
+    endtask
+
+    task automatic start_trickle(input logic up, input logic [7:0] error,
+                                 input logic [6:0] quarter_cycles);
+        logic [14:0] length;
+        length = ({7'd0, error} * {8'd0, quarter_cycles}) >> 2;
+        if (length > PUSH_MAX)
+            length = PUSH_MAX;
+        if (length == 15'd0)
+            length = 15'd1;
+        trickle_next = length[5:0] - 6'd1;
+        fll_up_next = up;
+        fll_dn_next = !up;
+        push_up_next = up;
+        pushing_next = 1'b1;
+        pushed_next = {1'b0, pushed_next} + {3'b000, length[5:0]} > 9'd255
+            ? 8'd255 : pushed_next + {2'b00, length[5:0]};
+        stalled_next = {1'b0, stalled_next} + {3'b000, length[5:0]} > 9'd255
+            ? 8'd255 : stalled_next + {2'b00, length[5:0]};
+        // A short push ends early in the half that it starts, which then still counts.
+        fresh_next = length > SHORT_PUSH ? 2'd0 : 2'd1;
         last_valid_next = 1'b0;
     endtask
 
