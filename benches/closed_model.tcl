@@ -383,6 +383,16 @@ proc closed::deck {case params osdi table} {
         ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost\
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
+    set gap [expr {[dict exists $case gap] && [dict get $case gap]}]
+    if {$gap} {
+        lappend lines "* longest high and low phase of clk_out, 1 V a microsecond"
+        foreach {node level} {out_low "1 - " out_high ""} {
+            set share "$level min(max((v(clk_out) - 0.6) / 0.6, 0), 1)"
+            lappend lines "b$node 0 $node i = 1e-6 * ($share) - 1e-2 * v($node) * (1 - ($share))"
+            lappend lines "c$node $node 0 1p"
+            lappend lines "r$node $node 0 1e12"
+        }
+    }
 
     # End of the run: lock, lock after a time since the trigger, or a time since
     # the trigger. A lock ends the run about 100 ns late, so that the samples
@@ -421,6 +431,10 @@ proc closed::deck {case params osdi table} {
     }
     lappend lines "tran $sample $stop"
     lappend lines "meas tran clk_div_last when v(clk_div)=[expr {0.5 * $vdd}] rise=last"
+    if {$gap} {
+        lappend lines "meas tran out_low_max max v(out_low) from=[expr {$release + 0.5e-6}]"
+        lappend lines "meas tran out_high_max max v(out_high) from=[expr {$release + 0.5e-6}]"
+    }
     lappend lines "let stopped_at = time\[length(time) - 1\]"
     lappend lines "print stopped_at"
     set written [expr {$trigger ? [concat $outputs since] : $outputs}]
@@ -587,6 +601,18 @@ proc closed::run {case params work} {
     dict set result event $event
     dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
     dict set result stopped_at $stopped
+
+    # longest output phase in us, from both integrators
+    if {[dict exists $case gap] && [dict get $case gap]} {
+        set phases {}
+        foreach name {out_low_max out_high_max} {
+            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+                error "run: case $name printed no $name (log in $log)"
+            }
+            lappend phases $value
+        }
+        dict set result gap_us [tcl::mathfunc::max {*}$phases]
+    }
 
     # last clk_div edge, zero when the clock never ran
     if {[regexp -line {^clk_div_last\s*=\s*(\S+)} $text -> last] && [string is double -strict $last]} {

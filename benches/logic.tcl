@@ -128,6 +128,13 @@ lappend plan [dict create name return_fast40 n 31 params $wide_quick trigger loc
     after {reference {{1e-6 low} {5e-6 run}} inject {1.5e-6 4.5e-6 0.610e-6} returned 5e-6 relock 5.5e-6} \
     stop 90e-6 expect {state LOCKED locked 1 ref_lost 0 seen HOLD relock_us 40}]
 
+# C written 4 us into a 50 us loss of the reference: the hold keeps the line on the output
+# until the reference returns, and the search runs then
+lappend plan [dict create name write_c_hold n 31 params $quick trigger lock at 1e-6 \
+    after {reference {{1e-6 low} {51e-6 run}} write {5e-6 0x01} returned 51e-6 relock 51.5e-6} \
+    gap 1 stop 140e-6 \
+    expect {state LOCKED locked 1 code 1 seen SEARCH stays {HOLD 1e-6 50e-6} relock_us 40 gap_us 0.2}]
+
 # a reference phase jump that puts its edge before the window
 lappend plan [dict create name phase_jump n 31 params $quick trigger lock at 1e-6 \
     after {reference {{1e-6 shift -10e-9}} returned 1e-6 relock 2e-6 end 8e-6} stop 60e-6 \
@@ -200,6 +207,26 @@ proc check {name expect result event} {
                     if {$t >= $event} {
                         lappend missed "realign raised at $t"
                     }
+                }
+            }
+            stays {
+                lassign $want target from to
+                set held {}
+                foreach state $states t $entries {
+                    if {$t <= $event + $from} {
+                        set held $state
+                    } elseif {$t <= $event + $to} {
+                        lappend missed "$state entered at $t, within the $target from\
+                            [expr {$event + $from}] to [expr {$event + $to}]"
+                    }
+                }
+                if {$held ne $target} {
+                    lappend missed "in $held at [expr {$event + $from}], expected $target"
+                }
+            }
+            gap_us {
+                if {![dict exists $result gap_us] || [dict get $result gap_us] > $want} {
+                    lappend missed "output phase of [dict get $result gap_us] us, bound $want"
                 }
             }
             alive {

@@ -61,7 +61,10 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real trealign = 80e-9 from (0:inf);
     parameter real treg = 3e-6 from (0:inf);
     parameter real ndiv = 16;
-    parameter real nclear = 20;
+    // Counter count 6 begins at line count 22, 23 or 24 for C = 4, 5 and 6 or 7, and the cell
+    // clears phase_ok in the low phase of its clock, 2 line periods later. A positive nclear
+    // replaces that count.
+    parameter real nclear = -1;
 
     // numerics
     parameter real tau = 100e-12 from (0:inf);
@@ -82,7 +85,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     real q_win, q_dec, q_opn, q_refd, q_tmo, q_ra, q_rarm, q_ralow, q_rls, q_started, q_ok, q_er, q_el;
     real q_p, q_runa, q_runb, e_sec, up, dn, rst, head, foot, ipump, itr;
     real div_level, line_level, la, lb, out_level, line_low, hold_out, sample;
-    real h, target, ha, hb, hr, hx;
+    real h, target, ha, hb, hr, hx, ncl;
 
     analog function real clip;
         input x;
@@ -244,6 +247,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         b1 = clip((V(band1, vss) - 0.5 * vsupply) / wv + 0.5);
         b2 = clip((V(band2, vss) - 0.5 * vsupply) / wv + 0.5);
         nn = 28 + 2 * clip((V(c1, vss) - 0.5 * vsupply) / wv + 0.5) + clip((V(c0, vss) - 0.5 * vsupply) / wv + 0.5);
+        ncl = nclear > 0 ? nclear : min(nn - 4, 26);
 
         // The reference edge counts between 30 and 70 % of its swing. A source edge is linear
         // there and the step lands on both corners, so the counter that it starts reads exactly
@@ -300,8 +304,8 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         own_x = wa * ramp(a - nn, wx) + wb * ramp(b - nn, wx);
         dn_x = wa * ramp(a - (nn - spf), wx) + wb * ramp(b - (nn - spf), wx);
         timeout_x = wa * ramp(a - (nn - 0.5 + nto), wx) + wb * ramp(b - (nn - 0.5 + nto), wx);
-        clear_cycle = wa * ramp(a - nclear, wx) * (1 - ramp(a - nclear - 0.5, wx))
-                    + wb * ramp(b - nclear, wx) * (1 - ramp(b - nclear - 0.5, wx));
+        clear_cycle = wa * ramp(a - ncl, wx) * (1 - ramp(a - ncl - 0.5, wx))
+                    + wb * ramp(b - ncl, wx) * (1 - ramp(b - ncl - 0.5, wx));
         div_level = wa * ramp(a - ndiv, wx) * (1 - ramp(a - nn, wx)) + wb * ramp(b - ndiv, wx) * (1 - ramp(b - nn, wx));
         late_new = wa * ramp(a - 2.5, wx) * (1 - ramp(a - 3.5, wx)) + wb * ramp(b - 2.5, wx) * (1 - ramp(b - 3.5, wx));
 
@@ -489,9 +493,9 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         hb = 1;
         hr = 1;
         if (q_runa > 1e-9 || ev_a > 1e-9)
-            ha = corner(a, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(ga, 1e-3));
+            ha = corner(a, nn, spf, trf, nto, ndiv, ncl, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(ga, 1e-3));
         if (q_runb > 1e-9 || ev_b > 1e-9)
-            hb = corner(b, nn, spf, trf, nto, ndiv, nclear, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(gb, 1e-3));
+            hb = corner(b, nn, spf, trf, nto, ndiv, ncl, wx, wo, line_out * max(lsel_line, q_el), max(q_opn, q_win), q_win) / (f * max(gb, 1e-3));
         if (V(ref_slope) > 1e-3 && V(ref_in, vss) < 0.7 * vsupply - 1e-6) begin
             if (V(ref_in, vss) < 0.3 * vsupply - 1e-6)
                 hr = (0.3 * vsupply - V(ref_in, vss)) / V(ref_slope) * 1e-9;

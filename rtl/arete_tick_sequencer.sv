@@ -2,7 +2,7 @@
 
 module arete_tick_sequencer #(
     parameter int REGULATE_CYCLES = 64,
-    parameter int FINE_CYCLES = 400,
+    parameter int FINE_CYCLES = 480,
     parameter int ACQUIRE_CYCLES = 250,
     parameter int HOLD_CYCLES = 1250,
     parameter int REALIGN_AT = 8,
@@ -137,11 +137,12 @@ module arete_tick_sequencer #(
     assign fine_high = band == 3'd0 ? TARGET_COUNT + END_REACH : COUNT_MAX;
 
     // Trickle cycles per count, in quarter cycles, learnt from the cycles pushed and the
-    // counts moved since the first push of one direction. The estimate pushed / (moved + 1)
-    // errs on the short side, so a push of the count error times the step ends short of 65.
+    // counts moved since the first push of one direction. Each reading is within one count
+    // of the line, so the line moved less than moved + 2 counts, and a push of the count
+    // error times pushed / (moved + 2) cycles a count ends short of 65.
     assign moved = push_up ? (count > start_count ? count - start_count : 8'd0)
                            : (count < start_count ? start_count - count : 8'd0);
-    assign step_estimate = {pushed, 2'b00} / {2'b00, moved + 8'd1};
+    assign step_estimate = {pushed, 2'b00} / {2'b00, moved > 8'd1 ? moved + 8'd1 : moved + 8'd2};
     assign step_used = step_estimate > STEP_MAX ? STEP_MAX[6:0]
         : step_estimate > step ? step_estimate[6:0] : step;
 
