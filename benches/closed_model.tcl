@@ -602,16 +602,8 @@ proc closed::run {case params work} {
     dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
     dict set result stopped_at $stopped
 
-    # longest output phase in us, from both integrators
     if {[dict exists $case gap] && [dict get $case gap]} {
-        set phases {}
-        foreach name {out_low_max out_high_max} {
-            if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-                error "run: case $name printed no $name (log in $log)"
-            }
-            lappend phases $value
-        }
-        dict set result gap_us [tcl::mathfunc::max {*}$phases]
+        dict set result gap_us [longest_phase $text]
     }
 
     # last clk_div edge, zero when the clock never ran
@@ -621,6 +613,18 @@ proc closed::run {case params work} {
         dict set result clk_div_last 0.0
     }
     return $result
+}
+
+# longest high or low phase of clk_out in us, from the two measures in an ngspice log
+proc closed::longest_phase {text} {
+    set phases {}
+    foreach name {out_low_max out_high_max} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "longest_phase: no number for $name in the log"
+        }
+        lappend phases $value
+    }
+    return [expr {double([tcl::mathfunc::max {*}$phases])}]
 }
 
 # model parameters of a fit with every band's frequency scaled by ratio

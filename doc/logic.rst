@@ -11,6 +11,14 @@ and so do ``rst_n`` and ``cfg_write``. No other signal crosses. ``phase_ok`` is
 made by the detector and cleared by the counter in mid-cycle, so it is already
 timed to ``clk_div`` and is taken by one flip-flop.
 
+``clk_div`` is the top bit of the divider's counter, buffered without
+inversion. It rises at counter count 4, which is line count 16 after the wrap
+for every C, falls at the wrap, and is low through a realign. The detector's
+event comes at the wrap, so ``phase_ok`` has settled about 16 line periods
+before the rising edge that samples it. The counter clears ``phase_ok`` in
+counter count 6 (line count 22, 23 or 24 for C = 4, 5 and 6 or 7), during the
+low phase of its clock, after that edge and before the next window.
+
 ``rst_n`` clears every flip-flop asynchronously and is released on ``clk_div``
 through its own two flops. The reset state asserts ``ldo_en`` and holds the
 preset without a clock, because ``clk_div`` only starts once the regulator is
@@ -124,12 +132,15 @@ States
    * - 1
      - ``SEARCH``
      - preset, pump off, injection off, ``c`` takes the written C
-     - ``FINE``, or ``FAILED`` if the final count is outside 61 to 67
+     - ``FINE`` if the final count is within 61 to 67, or within 65 to 72 at
+       band 0 or 56 to 63 at band 7, else ``FAILED``; ``HOLD`` on reference
+       loss
    * - 2
      - ``FINE``
      - preset off, ``cp_en``, trickle pulses, injection off
      - ``ACQUIRE`` on two consecutive readings of 65; ``SEARCH`` on a reading
-       outside 61 to 67 or after 400 cycles
+       outside the window that ``SEARCH`` took, once V_ctrl has reached an end
+       of its range, or after 480 cycles; ``HOLD`` on reference loss
    * - 3
      - ``ACQUIRE``
      - output on the reference, ``cp_en``; ``realign`` and ``inj_en`` rise at
@@ -143,20 +154,25 @@ States
        without ``phase_ok``
    * - 5
      - ``HOLD``
-     - ``sel_line``, ``ref_lost``, pump off, injection off, band and V_ctrl held
-     - once the reference is present, ``FINE`` if the hold was shorter than 1250
-       cycles, else ``SEARCH``
+     - ``sel_line``, ``ref_lost``, pump off, injection off, band and V_ctrl held,
+       a write to ``CTRL`` stored
+     - once the reference is present, ``SEARCH`` after a stored write, a hold
+       entered from ``SEARCH`` or a hold of 1250 cycles or more, else ``FINE``
    * - 6
      - ``FAILED``
      - ``search_failed``, preset, output on the reference
-     - reset, or a write to ``CTRL``
+     - reset, or a write to ``CTRL`` once the reference is present
 
 Every return to ``SEARCH`` from ``FINE`` or ``ACQUIRE`` is counted, and the
 third goes to ``FAILED`` instead. The count is cleared in ``LOCKED`` and by a
-write to ``CTRL``. ``FINE``, ``ACQUIRE`` and ``LOCKED`` go to ``HOLD`` as soon as
-the reference is lost, before any phase or time-out rule, so a realign is
-never started on a dead reference. ``SEARCH`` starts again from band 4 while the
-reference is lost. ``sel_line`` is high in ``LOCKED`` and ``HOLD`` and in any
+write to ``CTRL``. ``SEARCH``, ``FINE``, ``ACQUIRE`` and ``LOCKED`` go to
+``HOLD`` as soon as the reference is lost, before any phase or time-out rule, so
+a realign is never started on a dead reference and no gate waits for a
+reference edge that does not come. A hold entered from ``SEARCH`` searches again
+from band 4 once the reference is present. A write to ``CTRL`` made while the
+reference is lost is stored and acted on once it is present again, because
+``SEARCH`` would move the output to the dead reference and stop ``clk_out``.
+``sel_line`` is high in ``LOCKED`` and ``HOLD`` and in any
 state while ``ref_lost`` is high, because the clock switch clears its reference
 side on ``ref_lost`` and must then take the line. The realign waits 8 cycles
 after the entry to ``ACQUIRE``, by which time the switch has moved to the
@@ -183,15 +199,48 @@ was kept, band 0 is measured once more. With the band override the search
 measures the override band once. The final count must lie within 61 to 67
 (6 % of 64).
 
-``FINE`` trims V_ctrl with trickle pulses of whole ``clk_div`` cycles. A reading
-two or more counts from 65 gets ``4e - 2`` cycles (at most 30) in the direction
-of 65, where ``e`` is the count's distance from 65. A reading one count off is
-trimmed by 3 cycles only when the previous reading was the same, because a
-single such reading may be the gate's own quantisation. Two consecutive
-readings of 65 with no pulse between them end ``FINE``. Their sum over 128
-reference cycles is then 130, so the line is 0.8 to 2.3 % fast, inside the
-fast-side capture. With the plan's trickle of I_cp/100, one cycle of trickle
-moves the count by 64·g/100, 0.16 at g = 0.25.
+``FINE`` never changes band, and at an end band it can tune only one way: band 0
+down and band 7 up. An end band is therefore also taken when its count lies on
+the side from which ``FINE`` tunes toward 65, up to ``END_REACH`` = 8 counts
+(12.5 %) from 64: band 0 with 65 to 72 and band 7 with 56 to 63. The bound is
+the reach of an end band from the preset level toward the end of the control
+range (at ff band 0 runs at 723 MHz at the preset level and at 633 MHz at
+0.45 V, 12.4 % lower, in the ``line`` bench, schematic). A band whose reach
+falls short is left by the early exit of ``FINE``.
+
+``FINE`` trims V_ctrl with trickle pulses of whole ``clk_div`` cycles toward 65.
+One cycle of trickle (I_cp/100) moves the count by 64·g/100, 0.137 at
+g = 0.214 and 0.358 at g = 0.560, and the logic does not know g. A push lasts
+``e·s`` cycles, where ``e`` is the count's distance from 65 and ``s`` a step in
+cycles a count, and at most 63 cycles. The step starts at 2.5, which moves the
+line by 0.9·e at g = 0.560, so the first push never carries it past 65. The
+first push is made on entry from the final count of ``SEARCH``. After each
+later push in the same direction the step becomes the larger of its last value
+and ``P/(M + 2)``, or ``P/(M + 1)`` once ``M`` is 2 or more, at most 16, where
+``P`` is the number of cycles pushed and ``M`` the counts moved since the first
+push in that direction. A reading lies within one count of the line, so the line
+has moved less than ``M + 2`` counts and the estimate errs on the short side. A
+push the other way starts a new estimate from the step reached. A reading one
+count off is trimmed only when the previous reading was the same, because a
+single such reading may be the gate's own quantisation.
+
+A reading used by ``FINE`` counts only halves of the gate that begin after the
+last trickle cycle, because a reading taken over a long pulse lags the line and
+the next push would overshoot. A push of 8 cycles or fewer ends early in the
+half in which it starts, and that half still counts. Two consecutive readings of
+65 with no pulse between them end ``FINE``. Their sum over 128 reference cycles
+is then 130, so the line is 0.8 to 2.3 % fast, inside the fast-side capture.
+
+``FINE`` leaves early, as a return to ``SEARCH`` that counts toward ``FAILED``,
+only once V_ctrl has reached an end of its range. The logic takes this from the
+count: 48 cycles of trickle pushed one way since the reading last moved 2 counts
+that way, and the reading still less than 2 counts on. At g = 0.178 those
+cycles move a free V_ctrl by 5.5 counts, which a reading within one count of the
+line cannot hide, so a slow creep is never taken for the end of the range.
+
+The timer of ``FINE`` is 480 cycles (19.2 µs). From a count of 59 at band 7 at
+g = 0.214, the farthest start in the sequencer bench, ``FINE`` took 16.6 µs, and
+16.2 µs did not suffice.
 
 Reference loss and presence
 ---------------------------
@@ -214,8 +263,9 @@ toggle is synchronised, and the address and data are taken on the cycle after
 the change is seen, so they must be held for 4 cycles of ``clk_div`` (160 ns)
 after the toggle. Only ``CTRL`` is written. A write that changes C, the
 override enable or the override band, or that sets restart, sends the
-sequencer to ``SEARCH`` from any state but ``REGULATE``. That switches the
-output back to the reference. ``c`` follows the register while in ``SEARCH``
+sequencer to ``SEARCH`` from any state but ``REGULATE``, and that switches the
+output back to the reference. While the reference is lost the write is stored
+and the output stays on the line until the reference is present again. ``c`` follows the register while in ``SEARCH``
 only.
 
 .. list-table:: Registers
@@ -254,8 +304,11 @@ All counts are ``clk_div`` cycles, and the times assume 25 MHz.
      - 64
      - 2.56 µs
    * - ``FINE`` time-out
-     - 400
-     - 16 µs
+     - 480
+     - 19.2 µs
+   * - trickle pushed one way without progress, early exit from ``FINE``
+     - 48
+     - 1.9 µs
    * - ``ACQUIRE`` time-out
      - 250
      - 10 µs
@@ -278,8 +331,8 @@ All counts are ``clk_div`` cycles, and the times assume 25 MHz.
      - below 1250
      - 50 µs
    * - trickle pulse
-     - 3, or 4e − 2 up to 30
-     - 120 ns to 1.2 µs
+     - e·s, 1 to 63
+     - 40 ns to 2.5 µs
 
 The hold limit of 1250 cycles stands for the time within which the line stays
 within 1 % in ``HOLD``. It is a parameter of the sequencer (``HOLD_CYCLES``) and
@@ -299,7 +352,15 @@ number of output bits that were ever x or z.
 period slow to one and a half fast, ``phase_ok`` within 120 ps) and runs cold
 starts, a failed search, stuck references in ``LOCKED`` and ``ACQUIRE``, a
 phase jump, holds with the line drifted 40 % fast and 10 % slow, a long hold,
-a write of C, the band override and the read-back.
+a write of C, the band override and the read-back. ``FINE`` is run at g = 0.214
+and 0.560 from counts of 61 and 64 at band 4, from band 0 7.5 % fast and band 7
+7.5 % slow with a reach of 10 % beyond the target (counts 68.8 and 59.2), each
+to ``ACQUIRE`` without a return and without the line passing 65, and with
+band 7 12 % slow beyond its reach, where ``FINE`` must leave early three times
+and end in ``FAILED``. The reference is lost in the middle of ``SEARCH`` (to
+``HOLD`` within 1 µs, then a new search and lock), and C is written 50 µs into
+a hold (``HOLD`` kept with ``clk_div`` running until the return, then lock at
+the new C).
 
 The ``logic`` bench (``benches/logic.tcl``) runs both, and then the cases below
 on the behavioural model ``arete_tick_model`` closed by ``arete_tick_control``
@@ -353,6 +414,11 @@ at the defaults and lets a current into the loop capacitor move the line by
      - reference stops 1 µs after lock and returns 4 µs later; from 0.5 to
        3.5 µs into the hold a current moves the line 10 % slow or 40 % fast
      - ``LOCKED`` within 40 µs of the return
+   * - ``write_c_hold``
+     - reference stops low 1 µs after lock and returns 50 µs later, C = 5
+       written 4 µs into the hold
+     - ``HOLD`` kept until the return, every ``clk_out`` phase below 0.2 µs,
+       ``SEARCH`` after the return and ``LOCKED`` with C = 5 within 40 µs of it
    * - ``phase_jump``
      - reference edges 10 ns earlier, 1 µs after lock
      - ``ACQUIRE``, then ``LOCKED`` within 5 µs of the jump

@@ -217,4 +217,20 @@ test logic-7.5 {a garbled time fails} -body {
     message {closed::summary {a 20.5 10 b none 12}}
 } -result {summary: case b has "none" and "12"}
 
+test logic-4.1 {longest output phase, low phase the longer} -body {
+    closed::longest_phase "out_low_max          =  5.000000e-02 at=  3.0e-05\nout_high_max         =  2.000000e-02 at=  1.0e-05\n"
+} -result 0.05
+
+test logic-4.2 {longest output phase, high phase the longer} -body {
+    closed::longest_phase "out_low_max          =  2.000000e-02 at=  3.0e-05\nout_high_max         =  5.000000e-02 at=  1.0e-05\n"
+} -result 0.05
+
+test logic-4.3 {longest output phase, a measure missing} -body {
+    message {closed::longest_phase "out_low_max          =  2.000000e-02 at=  3.0e-05\n"}
+} -result {longest_phase: no number for out_high_max in the log}
+
+test logic-4.4 {longest output phase, a failed measure} -body {
+    message {closed::longest_phase "out_low_max = failed\nout_high_max = 2.0e-02\n"}
+} -result {longest_phase: no number for out_low_max in the log}
+
 cleanupTests
