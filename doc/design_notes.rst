@@ -872,3 +872,49 @@ to 817 s and ``model`` 162 to 215 s. Every bench was 25 to 40 % cheaper than
 in the run of commit c9873e2, far more than the cuts above explain, so the
 machine's speed between runs still sets much of the total. The CPU budget
 stays pending.
+
+Band search at the end bands, and writes during reference loss
+--------------------------------------------------------------
+
+At ff and N = 28 the search read band 0 at 723 MHz at the preset level, 752 MHz
+with the line 4 % fast, a count of 68.8. That lies outside the 6 % window, so
+the cold start ended in ``FAILED``, although band 0 reaches 633 MHz at 0.45 V.
+``FINE`` can tune an end band only one way, so the search now also takes band 0
+with a count of 65 to 72 and band 7 with 56 to 63. With this change the cold
+starts at ff lock in 18.5 to 24.9 µs and the relocks in 23.3 µs (``model``
+bench, fitted model and logic in Icarus, ``signoff sim``, outside CI).
+
+``FINE`` had pushed ``4e - 2`` trickle cycles a reading. With I_cp tracking the
+line the trickle moves the count 2.6 times further at g = 0.560 than at 0.214,
+so no fixed length suits both ends: at g = 0.560 it carried the line past 65,
+and at g = 0.214 it left ``FINE`` short of 65 at its timer. The step in cycles a
+count is now learnt from the cycles pushed and the counts moved, starting from
+a value safe at g = 0.560. The first form divided by the counts moved plus one.
+In the ``model`` bench at tt (relock at N = 31, line 4 % fast) a first push of
+5 cycles read no move, the step doubled, and the second push carried the count
+from 63 to 67; ``FINE`` then returned to ``SEARCH`` twice. A reading lies within
+one count of the line, so the divisor is now the counts moved plus two while
+they are below 2. With that divisor the start from band 7 7.5 % slow at
+g = 0.214 needed 16.6 µs, beyond the 16 µs timer, so the timer is now 480
+cycles (Icarus sequencer bench). A study of earlier forms of the rule, with
+the quantisation's phase taken at random (a short script, not kept), missed the
+timer in some starts at g = 0.214, so the trim time at low g has little margin.
+The final form was run only in the Icarus sequencer bench and the ``model``
+bench.
+
+Readings that ``FINE`` used had included the trickle pulse in their first half.
+Such a reading lags the line, and after a long push the next push overshot in
+the same study. A reading now counts only halves that begin after the last
+trickle cycle, except after a push of 8 cycles or fewer.
+
+An early exit from ``FINE`` after two gates without progress would fire
+during the normal creep at low g. ``FINE`` leaves early only after 48
+cycles pushed one way without 2 counts of progress, which at g = 0.178 would
+have moved a free line by 5.5 counts. A line beyond the reach of band 7 leaves
+``FINE`` at cycle 350 of 480 and ends in ``FAILED`` after three returns
+(Icarus sequencer bench).
+
+In ``HOLD`` a write of C sent the sequencer to ``SEARCH``, whose gate is clocked
+by the dead reference, and ``SEARCH`` restarted itself while the reference was
+lost. ``SEARCH`` now goes to ``HOLD`` on reference loss, and a write to ``CTRL``
+made while the reference is lost is stored and acted on when it returns.
