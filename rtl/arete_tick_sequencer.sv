@@ -142,7 +142,7 @@ module arete_tick_sequencer #(
     // error times pushed / (moved + 2) cycles a count ends short of 65.
     assign moved = push_up ? (count > start_count ? count - start_count : 8'd0)
                            : (count < start_count ? start_count - count : 8'd0);
-    assign step_estimate = {pushed, 2'b00} / {2'b00, moved > 8'd1 ? moved + 8'd1 : moved + 8'd2};
+    assign step_estimate = {pushed, 2'b00} / {2'b00, moved > 8'd2 ? moved + 8'd1 : moved + 8'd2};
     assign step_used = step_estimate > STEP_MAX ? STEP_MAX[6:0]
         : step_estimate > step ? step_estimate[6:0] : step;
 
