@@ -893,14 +893,18 @@ a value safe at g = 0.560. The first form divided by the counts moved plus one.
 In the ``model`` bench at tt (relock at N = 31, line 4 % fast) a first push of
 5 cycles read no move, the step doubled, and the second push carried the count
 from 63 to 67; ``FINE`` then returned to ``SEARCH`` twice. A reading lies within
-one count of the line, so the divisor is now the counts moved plus two while
-they are below 2. With that divisor the start from band 7 7.5 % slow at
-g = 0.214 needed 16.6 µs, beyond the 16 µs timer, so the timer is now 480
-cycles (Icarus sequencer bench). A study of earlier forms of the rule, with
-the quantisation's phase taken at random (a short script, not kept), missed the
-timer in some starts at g = 0.214, so the trim time at low g has little margin.
-The final form was run only in the Icarus sequencer bench and the ``model``
-bench.
+one count of the line, so the line may have moved up to 2 counts more than the
+readings show. With the counts moved plus two as the divisor in every case the
+start from band 7 7.5 % slow at g = 0.214 missed the 16 µs timer in the Icarus
+sequencer bench. The divisor is now the counts moved plus two up to a move of 2
+counts and plus one beyond, and the timer is 480 cycles (19.2 µs). A
+cycle-level study in a short script (not kept), with the gate's quantisation
+phase drawn at random, checked the three divisors over 300 starts each from
+counts 56.2 to 71.9: plus two throughout timed out in up to 87 % of the starts
+from 71.9 at g = 0.178 and 13 % at g = 0.214, plus one from a move of 2 counts
+passed 65 in 12 % of the starts from 71.9 at g = 0.178 and 0.214, and the rule kept
+reached 65 in every start at g = 0.214 and 0.560 without passing it, within
+438 cycles. At g = 0.178 it still passes 65 from 71.9 in 13 % of the starts.
 
 Readings that ``FINE`` used had included the trickle pulse in their first half.
 Such a reading lags the line, and after a long push the next push overshot in

@@ -216,10 +216,11 @@ cycles a count, and at most 63 cycles. The step starts at 2.5, which moves the
 line by 0.9·e at g = 0.560, so the first push never carries it past 65. The
 first push is made on entry from the final count of ``SEARCH``. After each
 later push in the same direction the step becomes the larger of its last value
-and ``P/(M + 2)``, or ``P/(M + 1)`` once ``M`` is 2 or more, at most 16, where
+and ``P/(M + 2)``, or ``P/(M + 1)`` once ``M`` is 3 or more, at most 16, where
 ``P`` is the number of cycles pushed and ``M`` the counts moved since the first
 push in that direction. A reading lies within one count of the line, so the line
-has moved less than ``M + 2`` counts and the estimate errs on the short side. A
+has moved less than ``M + 2`` counts, and the estimate errs on the short side
+while the move is small. A
 push the other way starts a new estimate from the step reached. A reading one
 count off is trimmed only when the previous reading was the same, because a
 single such reading may be the gate's own quantisation.
@@ -238,9 +239,12 @@ that way, and the reading still less than 2 counts on. At g = 0.178 those
 cycles move a free V_ctrl by 5.5 counts, which a reading within one count of the
 line cannot hide, so a slow creep is never taken for the end of the range.
 
-The timer of ``FINE`` is 480 cycles (19.2 µs). From a count of 59 at band 7 at
-g = 0.214, the farthest start in the sequencer bench, ``FINE`` took 16.6 µs, and
-16.2 µs did not suffice.
+The timer of ``FINE`` is 480 cycles (19.2 µs). A cycle-level study of this rule,
+with the phase of the gate's quantisation drawn at random in 300 starts each,
+reached two readings of 65 from every start between 56.2 and 71.9 at g = 0.214
+and 0.560 without the line passing 65. The longest took 438 cycles (from 71.9 at
+g = 0.214), and from 61 it took at most 418. At g = 0.178 some starts from 71.9
+passed 65.
 
 Reference loss and presence
 ---------------------------
