@@ -384,21 +384,15 @@ proc closed::deck {case params osdi table} {
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
     set gap [expr {[dict exists $case gap] && [dict get $case gap]}]
-    if {$gap} {
-        lappend lines "* longest high and low phase of clk_out, 1 V a microsecond"
-        foreach {node level} {out_low "1 - " out_high ""} {
-            set share "$level min(max((v(clk_out) - 0.6) / 0.6, 0), 1)"
-            lappend lines "b$node 0 $node i = 1e-6 * ($share) - 1e-2 * v($node) * (1 - ($share))"
-            lappend lines "c$node $node 0 1p"
-            lappend lines "r$node $node 0 1e12"
-        }
-    }
 
     # End of the run: lock, lock after a time since the trigger, or a time since
     # the trigger. A lock ends the run about 100 ns late, so that the samples
     # show it.
     set stops {}
     set saved [concat $outputs clk_div]
+    if {$gap} {
+        lappend saved clk_out
+    }
     set watch {}
     if {[dict exists $case until_locked] && [dict get $case until_locked]} {
         set watch "v(locked)"
@@ -431,13 +425,12 @@ proc closed::deck {case params osdi table} {
     }
     lappend lines "tran $sample $stop"
     lappend lines "meas tran clk_div_last when v(clk_div)=[expr {0.5 * $vdd}] rise=last"
-    if {$gap} {
-        lappend lines "meas tran out_low_max max v(out_low) from=[expr {$release + 0.5e-6}]"
-        lappend lines "meas tran out_high_max max v(out_high) from=[expr {$release + 0.5e-6}]"
-    }
     lappend lines "let stopped_at = time\[length(time) - 1\]"
     lappend lines "print stopped_at"
     set written [expr {$trigger ? [concat $outputs since] : $outputs}]
+    if {$gap} {
+        lappend written clk_out
+    }
     lappend lines "linearize [join $written { }]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
@@ -603,7 +596,16 @@ proc closed::run {case params work} {
     dict set result stopped_at $stopped
 
     if {[dict exists $case gap] && [dict get $case gap]} {
-        dict set result gap_us [longest_phase $text]
+        set from [expr {$closed::release + 0.5e-6}]
+        set times {}
+        set levels {}
+        foreach t [measure::column $samples time] v [measure::column $samples clk_out] {
+            if {$t >= $from} {
+                lappend times $t
+                lappend levels $v
+            }
+        }
+        dict set result gap_us [expr {[longest_phase $times $levels] * 1e6}]
     }
 
     # last clk_div edge, zero when the clock never ran
@@ -615,16 +617,28 @@ proc closed::run {case params work} {
     return $result
 }
 
-# longest high or low phase of clk_out in us, from the two measures in an ngspice log
-proc closed::longest_phase {text} {
-    set phases {}
-    foreach name {out_low_max out_high_max} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            error "longest_phase: no number for $name in the log"
-        }
-        lappend phases $value
+# Longest time in s for which a sampled clock stays on one side of vdd / 2, from the first
+# sample to the last. The samples are 10 ns apart, so a phase is known to one sample.
+proc closed::longest_phase {times values} {
+    variable vdd
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "longest_phase: [llength $times] times and [llength $values] values"
     }
-    return [expr {double([tcl::mathfunc::max {*}$phases])}]
+    set longest 0.0
+    set since [lindex $times 0]
+    set level [expr {[lindex $values 0] > 0.5 * $vdd}]
+    foreach t $times value $values {
+        if {![string is double -strict $value]} {
+            error "longest_phase: sample \"$value\" at $t"
+        }
+        set now [expr {$value > 0.5 * $vdd}]
+        if {$now != $level} {
+            set longest [expr {max($longest, $t - $since)}]
+            set since $t
+            set level $now
+        }
+    }
+    return [expr {max($longest, [lindex $times end] - $since)}]
 }
 
 # model parameters of a fit with every band's frequency scaled by ratio

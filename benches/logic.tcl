@@ -279,6 +279,9 @@ foreach case $plan {
     if {[dict exists $result relock_us] && [dict get $result relock_us] >= 0} {
         append summary [format ", relock %.2f us" [dict get $result relock_us]]
     }
+    if {[dict exists $result gap_us]} {
+        append summary [format ", longest output phase %.3f us" [dict get $result gap_us]]
+    }
     append summary [format ", band %d, cpu %.1f s" [dict get $result band] [dict get $result cpu_s]]
     if {[llength $missed]} {
         fail $name "[join $missed {; }] ($summary)"

@@ -217,20 +217,27 @@ test logic-7.5 {a garbled time fails} -body {
     message {closed::summary {a 20.5 10 b none 12}}
 } -result {summary: case b has "none" and "12"}
 
-test logic-4.1 {longest output phase, low phase the longer} -body {
-    closed::longest_phase "out_low_max          =  5.000000e-02 at=  3.0e-05\nout_high_max         =  2.000000e-02 at=  1.0e-05\n"
-} -result 0.05
+# longest phase of a sampled clock
+test logic-9.1 {longest output phase, a long low phase} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9} \
+        {1.8 0 0 0 0 1.8 1.8 0}] 40e-9 1e-15
+} -result 1
 
-test logic-4.2 {longest output phase, high phase the longer} -body {
-    closed::longest_phase "out_low_max          =  2.000000e-02 at=  3.0e-05\nout_high_max         =  5.000000e-02 at=  1.0e-05\n"
-} -result 0.05
+test logic-9.2 {longest output phase, a long high phase} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9} \
+        {0 1.8 1.8 1.8 1.8 0 0 1.8}] 40e-9 1e-15
+} -result 1
 
-test logic-4.3 {longest output phase, a measure missing} -body {
-    message {closed::longest_phase "out_low_max          =  2.000000e-02 at=  3.0e-05\n"}
-} -result {longest_phase: no number for out_high_max in the log}
+test logic-9.3 {longest output phase, stopped to the end} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9} {0 1.8 0 0 0}] 20e-9 1e-15
+} -result 1
 
-test logic-4.4 {longest output phase, a failed measure} -body {
-    message {closed::longest_phase "out_low_max = failed\nout_high_max = 2.0e-02\n"}
-} -result {longest_phase: no number for out_low_max in the log}
+test logic-9.4 {longest output phase, lists of unequal length} -body {
+    message {closed::longest_phase {0 10e-9 20e-9} {0 1.8}}
+} -result {longest_phase: 3 times and 2 values}
+
+test logic-9.5 {longest output phase, a garbled sample} -body {
+    message {closed::longest_phase {0 10e-9 20e-9} {0 x 1.8}}
+} -result {longest_phase: sample "x" at 10e-9}
 
 cleanupTests
