@@ -220,10 +220,9 @@ and ``P/(M + 2)``, or ``P/(M + 1)`` once ``M`` is 3 or more, at most 16, where
 ``P`` is the number of cycles pushed and ``M`` the counts moved since the first
 push in that direction. A reading lies within one count of the line, so the line
 has moved less than ``M + 2`` counts, and the estimate errs on the short side
-while the move is small. A
-push the other way starts a new estimate from the step reached. A reading one
-count off is trimmed only when the previous reading was the same, because a
-single such reading may be the gate's own quantisation.
+while the move is small. A push the other way starts a new estimate from the
+step reached. A reading one count off is trimmed only when the previous reading
+was the same, because a single such reading may be the gate's own quantisation.
 
 A reading used by ``FINE`` counts only halves of the gate that begin after the
 last trickle cycle, because a reading taken over a long pulse lags the line and
@@ -269,7 +268,8 @@ after the toggle. Only ``CTRL`` is written. A write that changes C, the
 override enable or the override band, or that sets restart, sends the
 sequencer to ``SEARCH`` from any state but ``REGULATE``, and that switches the
 output back to the reference. While the reference is lost the write is stored
-and the output stays on the line until the reference is present again. ``c`` follows the register while in ``SEARCH``
+and the output stays on the line until the reference is present again. ``c``
+follows the register while in ``SEARCH``
 only.
 
 .. list-table:: Registers
@@ -362,9 +362,9 @@ and 0.560 from counts of 61 and 64 at band 4, from band 0 7.5 % fast and band 7
 to ``ACQUIRE`` without a return and without the line passing 65, and with
 band 7 12 % slow beyond its reach, where ``FINE`` must leave early three times
 and end in ``FAILED``. The reference is lost in the middle of ``SEARCH`` (to
-``HOLD`` within 1 µs, then a new search and lock), and C is written 50 µs into
-a hold (``HOLD`` kept with ``clk_div`` running until the return, then lock at
-the new C).
+``HOLD`` within 1 µs, then a new search and lock), and C is written at the start
+of a 50 µs hold (``HOLD`` kept with ``clk_div`` running until the return, then
+lock at the new C).
 
 The ``logic`` bench (``benches/logic.tcl``) runs both, and then the cases below
 on the behavioural model ``arete_tick_model`` closed by ``arete_tick_control``
@@ -421,7 +421,8 @@ at the defaults and lets a current into the loop capacitor move the line by
    * - ``write_c_hold``
      - reference stops low 1 µs after lock and returns 50 µs later, C = 5
        written 4 µs into the hold
-     - ``HOLD`` kept until the return, every ``clk_out`` phase below 0.2 µs,
+     - ``HOLD`` kept until the return, every ``clk_out`` phase below 0.2 µs
+       (sampled every 10 ns),
        ``SEARCH`` after the return and ``LOCKED`` with C = 5 within 40 µs of it
    * - ``phase_jump``
      - reference edges 10 ns earlier, 1 µs after lock
