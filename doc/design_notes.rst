@@ -922,3 +922,12 @@ In ``HOLD`` a write of C sent the sequencer to ``SEARCH``, whose gate is clocked
 by the dead reference, and ``SEARCH`` restarted itself while the reference was
 lost. ``SEARCH`` now goes to ``HOLD`` on reference loss, and a write to ``CTRL``
 made while the reference is lost is stored and acted on when it returns.
+
+The case with C written during a 50 µs loss of the reference first judged the
+output from two integrators of the ``clk_out`` phases in the deck. Their
+operating point sat at 1 MV, since the ramp current had only the 1 TΩ leak, and
+with the ramps gated after time zero the case took 125 s of CPU against about
+20 s for a 40 µs case. The output is now judged from its samples every 10 ns,
+and the case takes 62 s. The whole ``logic`` bench took 381.8 s of CPU
+(``signoff sim``, outside CI, 79 sequencer checks and 19 model cases), against
+281 s in the CI run of commit 4a8c35b with 18 model cases.
