@@ -383,12 +383,16 @@ proc closed::deck {case params osdi table} {
         ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost\
         locked search_failed state2 state1 state0 vdd 0 arete_tick_control"
     lappend lines "cclk_out clk_out 0 20f"
+    set gap [expr {[dict exists $case gap] && [dict get $case gap]}]
 
     # End of the run: lock, lock after a time since the trigger, or a time since
     # the trigger. A lock ends the run about 100 ns late, so that the samples
     # show it.
     set stops {}
     set saved [concat $outputs clk_div]
+    if {$gap} {
+        lappend saved clk_out
+    }
     set watch {}
     if {[dict exists $case until_locked] && [dict get $case until_locked]} {
         set watch "v(locked)"
@@ -424,6 +428,9 @@ proc closed::deck {case params osdi table} {
     lappend lines "let stopped_at = time\[length(time) - 1\]"
     lappend lines "print stopped_at"
     set written [expr {$trigger ? [concat $outputs since] : $outputs}]
+    if {$gap} {
+        lappend written clk_out
+    }
     lappend lines "linearize [join $written { }]"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
@@ -588,6 +595,19 @@ proc closed::run {case params work} {
     dict set result cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
     dict set result stopped_at $stopped
 
+    if {[dict exists $case gap] && [dict get $case gap]} {
+        set from [expr {$closed::release + 0.5e-6}]
+        set times {}
+        set levels {}
+        foreach t [measure::column $samples time] v [measure::column $samples clk_out] {
+            if {$t >= $from} {
+                lappend times $t
+                lappend levels $v
+            }
+        }
+        dict set result gap_us [expr {[longest_phase $times $levels] * 1e6}]
+    }
+
     # last clk_div edge, zero when the clock never ran
     if {[regexp -line {^clk_div_last\s*=\s*(\S+)} $text -> last] && [string is double -strict $last]} {
         dict set result clk_div_last $last
@@ -595,6 +615,30 @@ proc closed::run {case params work} {
         dict set result clk_div_last 0.0
     }
     return $result
+}
+
+# Longest time in s for which a sampled clock stays on one side of vdd / 2, from the first
+# sample to the last. The samples are 10 ns apart, so a phase is known to one sample.
+proc closed::longest_phase {times values} {
+    variable vdd
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "longest_phase: [llength $times] times and [llength $values] values"
+    }
+    set longest 0.0
+    set since [lindex $times 0]
+    set level [expr {[lindex $values 0] > 0.5 * $vdd}]
+    foreach t $times value $values {
+        if {![string is double -strict $value]} {
+            error "longest_phase: sample \"$value\" at $t"
+        }
+        set now [expr {$value > 0.5 * $vdd}]
+        if {$now != $level} {
+            set longest [expr {max($longest, $t - $since)}]
+            set since $t
+            set level $now
+        }
+    }
+    return [expr {max($longest, [lindex $times end] - $since)}]
 }
 
 # model parameters of a fit with every band's frequency scaled by ratio

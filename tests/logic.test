@@ -217,4 +217,27 @@ test logic-7.5 {a garbled time fails} -body {
     message {closed::summary {a 20.5 10 b none 12}}
 } -result {summary: case b has "none" and "12"}
 
+# longest phase of a sampled clock
+test logic-9.1 {longest output phase, a long low phase} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9} \
+        {1.8 0 0 0 0 1.8 1.8 0}] 40e-9 1e-15
+} -result 1
+
+test logic-9.2 {longest output phase, a long high phase} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9} \
+        {0 1.8 1.8 1.8 1.8 0 0 1.8}] 40e-9 1e-15
+} -result 1
+
+test logic-9.3 {longest output phase, stopped to the end} -body {
+    near [closed::longest_phase {0 10e-9 20e-9 30e-9 40e-9} {0 1.8 0 0 0}] 20e-9 1e-15
+} -result 1
+
+test logic-9.4 {longest output phase, lists of unequal length} -body {
+    message {closed::longest_phase {0 10e-9 20e-9} {0 1.8}}
+} -result {longest_phase: 3 times and 2 values}
+
+test logic-9.5 {longest output phase, a garbled sample} -body {
+    message {closed::longest_phase {0 10e-9 20e-9} {0 x 1.8}}
+} -result {longest_phase: sample "x" at 10e-9}
+
 cleanupTests
