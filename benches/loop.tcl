@@ -58,6 +58,8 @@ set step_return 6
 set max_step 10p
 
 set cpu_seconds 0.0
+set transistor_seconds 0.0
+set measure_failed 0
 
 proc children_cpu {} {
     set stat [split [string trim [exec cat /proc/[pid]/stat]]]
@@ -75,7 +77,7 @@ proc write_file {path text} {
 
 # A run with stops prints each as "condition met", then "pause requested" or the last
 # solver message and "simulation interrupted". Those lines are expected exactly there.
-proc run_spice {name deck {stops 0}} {
+proc run_spice {name deck simulated {stops 0}} {
     set deck_path [file join $::workdir $name.sp]
     set log_path [file join $::workdir $name.log]
     write_file $deck_path $deck
@@ -83,6 +85,7 @@ proc run_spice {name deck {stops 0}} {
     set status [catch {exec ngspice -b $deck_path > $log_path 2>@1} message]
     set used [expr {[children_cpu] - $before}]
     set ::cpu_seconds [expr {$::cpu_seconds + $used}]
+    set ::transistor_seconds [expr {$::transistor_seconds + $simulated}]
     puts [format "run %s: %.1f s of CPU" $name $used]
     set channel [open $log_path]
     set log [read $channel]
@@ -227,7 +230,7 @@ proc free_run {name band v1 t_target kt} {
     append deck "let pb = pb/$periods\n"
     append deck "echo \"free_pa = \$&pa\"\necho \"free_pb = \$&pb\"\necho \"free_v2 = \$&v2\"\n"
     append deck "quit\n.endc\n.end\n"
-    set values [log_values [run_spice $name $deck 1]]
+    set values [log_values [run_spice $name $deck $t_stop 1]]
     return [list [need $values free_pa "free run"] [need $values free_v2 "free run"] [need $values free_pb "free run"]]
 }
 
@@ -242,7 +245,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
     set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
     set t_correct [expr {$::t_first_edge + $::forced_windows * $::t_ref + 4e-9}]
     set t_release [expr {$t_correct + 3e-9}]
-    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce)"
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
@@ -268,7 +271,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "wrdata [file join $::workdir wave.txt] $waves\n"
     append deck "quit\n.endc\n.end\n"
-    set values [log_values [run_spice $name $deck 2]]
+    set values [log_values [run_spice $name $deck $t_stop 2]]
     puts [format "forced_error_ps = %.2f" [expr {[need $values forced_error $name] * 1e12}]]
     set vrelease [need $values vctrl_release $name]
     puts [format "vctrl_release_v = %.5f" $vrelease]
@@ -302,7 +305,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
         lappend steps [expr {$b - $a}]
     }
     return [dict create errors $errors steps $steps windows $windows fbs $fbs outs $outs \
-        power_w [need $values power_w $name] vctrl_record [need $values vctrl_record $name]]
+        power_w [need $values power_w $name] vctrl_record [need $values vctrl_record $name] table $table]
 }
 
 # behavioural model fitted at the corner
@@ -318,6 +321,8 @@ puts [format "model_kt_ps_per_v = %.2f" [expr {$kt_line * 1e12}]]
 foreach name {g g_min g_max} {
     puts [format "%s = %.4f" $name [dict get $params $name]]
 }
+puts [format "fit_timeout_ns = %.3f" [expr {[dict get $params timeout_s] * 1e9}]]
+puts [format "model_timeout_periods = %.3f" [dict get $params nto]]
 
 if {$mode eq "model"} {
     set settle [model::settle $params [file join $workdir model] -n $n_div -band $band -start 100e-12 -windows 16]
@@ -443,6 +448,34 @@ if {$mode eq "loop"} {
     puts "wrong_sign_corrections = $wrong"
     puts "checked_corrections = $checked"
     puts [format "power_mw = %.3f" [expr {[dict get $run power_w] * 1e3}]]
+
+    # counter and detector timing of the recorded cycles, in mean line periods of the record
+    set table [dict get $run table]
+    set record_fbs [loopmeasure::between [dict get $run fbs] $first $last]
+    set line_period [expr {([lindex $record_fbs end] - [lindex $record_fbs 0]) / ([llength $record_fbs] - 1)}]
+    set columns {sel v(xtop.sel) timeout v(xtop.timeout) up v(xtop.up) dn v(xtop.dn) clk_div v(clk_div) phase_ok v(phase_ok)}
+    if {[catch {loopmeasure::counter_timing $table $columns [expr {$vdd / 2.0}] $line_period \
+            [expr {$first - 2.0 * $line_period}] $last $record_cycles} timing]} {
+        puts stderr "loop: counter timing: $timing"
+        set measure_failed 1
+    } else {
+        puts "extra_timeouts = [dict get $timing extra]"
+        puts "timeout_clears_missing = [dict get $timing missing]"
+        puts [format "phase_ok_setup_periods = %.3f" [dict get $timing setup]]
+        puts [format "phase_ok_hold_periods = %.3f" [dict get $timing hold]]
+        puts "phase_ok_low_samples = [dict get $timing low]"
+        puts "phase_ok_setups: [lmap value [dict get $timing setups] {format %.3f $value}]"
+        puts "phase_ok_holds: [lmap value [dict get $timing holds] {format %.3f $value}]"
+    }
+    set time [dict get $table time]
+    set fb_wave [dict get $table v(xtop.fb)]
+    if {[catch {loopmeasure::shortest_phase_between [measure::crossings $time $fb_wave $threshold rise] \
+            [measure::crossings $time $fb_wave $threshold fall] $first $last} shortest]} {
+        puts stderr "loop: fb phase: $shortest"
+        set measure_failed 1
+    } else {
+        puts "min_fb_phase_ps = [ps $shortest]"
+    }
 } else {
     set base [lindex $errors [expr {$step_window - 2}]]
     set response {}
@@ -466,4 +499,9 @@ if {$mode eq "loop"} {
     puts "wrong_sign_corrections = $wrong"
     puts "checked_corrections = $checked"
 }
+puts [format "transistor_ns = %.1f" [expr {$transistor_seconds * 1e9}]]
+puts [format "cpu_s_per_ns = %.3f" [expr {$cpu_seconds / ($transistor_seconds * 1e9)}]]
 puts [format "cpu_s = %.1f" [children_cpu]]
+if {$measure_failed} {
+    exit 1
+}

@@ -380,6 +380,78 @@ proc fit::event_deck {vlock} {
     return $deck
 }
 
+# Missed-edge timeout of the divider at N = 31. The line stand-in runs at the lock period
+# through the wrap, so a count decode that sees the ripple shows here as an early timeout.
+# The reference releases a realign at 3 ns and then stays low, and the first window after
+# the release times out. The model counts its timeout from the fb fall that opens the window.
+proc fit::timeout_deck {} {
+    variable fref
+    set period [expr {1.0 / (31 * $fref)}]
+    set deck [deck_head "divider timeout, reference stuck low"]
+    append deck "vvdd vdd 0 {vdd}\nvline vline 0 {vreg}\n"
+
+    # line stand-in
+    append deck [format "vclk clk_src 0 pulse(0 {vreg} 0.5n 60p 60p %.5e %.5e)\n" [expr {$period / 2 - 60e-12}] $period]
+    append deck "rclk clk_src lin 200\n"
+    foreach {name in out} {1 lin lb 2 lb fb 3 lb tap} {
+        append deck "xpl$name $out $in vline vline sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        append deck "xnl$name $out $in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    }
+
+    # logic levels through 1 kohm, C = 7
+    append deck "vc1 c1_src 0 {vdd}\nrc1 c1_src c1 1k\nvc0 c0_src 0 {vdd}\nrc0 c0_src c0 1k\n"
+    append deck "vinj inj_src 0 pwl(0 0 0.5n 0 0.6n {vdd})\nrinj inj_src inj_en 1k\n"
+    append deck "vrealign realign_src 0 pwl(0 0 1n 0 1.1n {vdd} 8n {vdd} 8.1n 0)\nrrealign realign_src realign 1k\n"
+    append deck "vref ref_src 0 pwl(0 0 3n 0 3.06n {vdd} 5n {vdd} 5.06n 0)\nrref ref_src ref 200\n"
+
+    append deck "xpre tap mc hold count_clk vdd 0 prescaler\n"
+    append deck "xcnt count_clk c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vdd 0 counter\n"
+
+    # loads: the real line on sel, stand-ins of the detector clear, pump hold and logic clock
+    append deck "vctl vctl 0 0.8\nxline ref sel vctl 0 0 0 line_fb line_tap line_ref_pd line_fb_pd vline 0 delay_line\n"
+    append deck "cline_tap line_tap 0 10f\ncw_sel sel 0 4f\ncw_fb fb 0 4f\ncw_tap tap 0 8f\ncw_timeout timeout 0 5f\n"
+    append deck "xpt1 tl1 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+    append deck "xnt1 tl1 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
+    append deck "xpt2 tl2 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1\n"
+    append deck "xnt2 tl2 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86\n"
+    append deck "xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append deck "xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
+
+    # the realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
+    append deck ".ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
+    append deck ".csparam half_vdd={vdd / 2} half_line={vreg / 2}\n.control\nset num_threads=1\n"
+    append deck [format "tran 50p %.4e 0 50p\n" [expr {5e-9 + 36 * $period}]]
+    append deck "meas tran window when v(sel)=\$&half_vdd rise=2\n"
+    append deck [format "let from = window - %.5e\n" $period]
+    append deck "meas tran opened when v(tap)=\$&half_line fall=1 td=\$&from\n"
+    append deck "meas tran level find v(timeout) at=\$&window\n"
+    append deck "meas tran first when v(timeout)=\$&half_vdd rise=1 td=\$&window\n"
+    append deck "let timeout_s = first - window\nlet timeout_open_s = first - opened\n"
+    append deck "let timeout_start_low = level lt half_vdd\nlet open_to_sel = window - opened\n"
+    append deck "print timeout_s\nprint timeout_open_s\nprint timeout_start_low\nprint open_to_sel\n"
+    append deck "quit\n.endc\n.end\n"
+    return $deck
+}
+
+# the model's timeout in line periods from the fb fall that opens the window
+proc fit::timeout_periods {values period} {
+    if {![finite $period] || $period <= 0} {
+        error "fit::timeout_periods: period must be positive, got \"$period\""
+    }
+    if {[need $values timeout_start_low timeout] != 1} {
+        error "fit::timeout_periods: timeout is already high when the window opens"
+    }
+    set delay [need $values open_to_sel timeout]
+    if {$delay <= 0 || $delay >= $period} {
+        error "fit::timeout_periods: sel rises [expr {$delay * 1e12}] ps after the fb fall, not within one period"
+    }
+    set timeout [need $values timeout_open_s timeout]
+    if {$timeout <= $delay} {
+        error "fit::timeout_periods: timeout rises before sel"
+    }
+    return [expr {$timeout / $period}]
+}
+
 # regulator and bias enabled together, line current drawn by a resistor
 proc fit::regulator_deck {} {
     set deck [deck_head "regulator start-up"]
@@ -402,6 +474,7 @@ proc fit::corner {folder args} {
     variable offsets
     variable cpu
     variable root
+    variable fref
     set options [dict merge [dict create -header {} -netlist {}] $args]
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
@@ -460,10 +533,15 @@ proc fit::corner {folder args} {
         puts "fit: regulator start-up"
         set regulator [run $folder regulator [regulator_deck]]
 
+        puts "fit: divider timeout"
+        set divider [run $folder timeout [timeout_deck]]
+        set nto [timeout_periods $divider [expr {1.0 / (31 * $fref)}]]
+
         set result [dict create vmid $vmid icp $icp mdn [expr {$idn / $icp}] cloop $cloop \
             vcm [need $pump vcm_level pump] trst [need $events overlap events] spe $spe \
             itrickle [expr {0.5 * ([need $pump i_trickle_up pump] + [need $pump i_trickle_dn pump])}] \
-            treg [need $regulator treg regulator] icp_event $slope]
+            treg [need $regulator treg regulator] icp_event $slope \
+            nto $nto timeout_s [need $divider timeout_s timeout]]
         set band [dict get $gains band]
         for {set b 0} {$b < 8} {incr b} {
             lassign [lindex $curves $b] period kt kt2

@@ -1,9 +1,14 @@
 package require Tcl 8.6
 package provide loopmeasure 1.0
 
+if {![namespace exists ::measure]} {
+    source [file join [file dirname [info script]] measure.tcl]
+}
+
 namespace eval loopmeasure {
     namespace export period_pattern model_error lock_point window_charges \
-        wrong_sign_corrections
+        wrong_sign_corrections extra_timeouts phase_ok_margins counter_timing \
+        shortest_phase_between
 }
 
 proc loopmeasure::number {caller name value} {
@@ -258,4 +263,173 @@ proc loopmeasure::wrong_sign_corrections {errors steps staticError threshold} {
         }
     }
     return [list $wrong $checked]
+}
+
+# the edges of one list from start up to, not including, stop
+proc loopmeasure::between {edges start stop} {
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $start && $edge < $stop} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# the window's own fall, the first after its rise and before the next cycle
+proc loopmeasure::window_fall {caller selFalls start stop} {
+    set falls [between $selFalls $start $stop]
+    if {[llength $falls] == 0} {
+        error "$caller: sel does not fall between [format %.4e $start] and [format %.4e $stop] s"
+    }
+    return [lindex $falls 0]
+}
+
+proc loopmeasure::cycle_edges {caller selRises period} {
+    ascending $caller "sel rise list" $selRises
+    number $caller period $period
+    if {$period <= 0} {
+        error "$caller: period must be positive, got $period"
+    }
+    if {[llength $selRises] < 2} {
+        error "$caller: a cycle needs two sel rises, [llength $selRises] given"
+    }
+}
+
+# A cycle runs from one sel rise to the next. The mid-cycle clear is the first timeout
+# rise more than 2.5 line periods after the window closes; every other rise in the cycle
+# is extra. Returns the extra rises and the cycles without a clear.
+proc loopmeasure::extra_timeouts {selRises selFalls timeoutRises period} {
+    set caller extra_timeouts
+    cycle_edges $caller $selRises $period
+    ascending $caller "sel fall list" $selFalls
+    ascending $caller "timeout rise list" $timeoutRises
+    set extra 0
+    set missing 0
+    foreach start [lrange $selRises 0 end-1] stop [lrange $selRises 1 end] {
+        set close [window_fall $caller $selFalls $start $stop]
+        set rises [between $timeoutRises $start $stop]
+        set clears [between $rises [expr {$close + 2.5 * $period}] $stop]
+        if {[llength $clears] == 0} {
+            incr missing
+            incr extra [llength $rises]
+        } else {
+            incr extra [expr {[llength $rises] - 1}]
+        }
+    }
+    return [list $extra $missing]
+}
+
+# Timing of phase_ok about the clk_div rise that samples it, per cycle from one sel rise
+# to the next. The event ends at the last fall of up or dn between the sel rise and
+# 2.5 line periods after the window closes. Setup runs from there to the clk_div rise,
+# hold from that rise to the first fall of phase_ok after the event, both in line
+# periods and negative when the order is wrong. Returns the worst setup, the worst
+# hold, the cycles whose phase_ok is low at the rise, and the figures of every cycle.
+proc loopmeasure::phase_ok_margins {selRises selFalls eventFalls clockRises okFalls okAtClock level period} {
+    set caller phase_ok_margins
+    cycle_edges $caller $selRises $period
+    ascending $caller "sel fall list" $selFalls
+    ascending $caller "up and dn fall list" $eventFalls
+    ascending $caller "clk_div rise list" $clockRises
+    ascending $caller "phase_ok fall list" $okFalls
+    numbers $caller "phase_ok level" $okAtClock
+    number $caller level $level
+    set cycles [expr {[llength $selRises] - 1}]
+    if {[llength $okAtClock] != $cycles} {
+        error "$caller: [llength $okAtClock] phase_ok levels for $cycles cycles"
+    }
+
+    set setups {}
+    set holds {}
+    set clocks {}
+    set low 0
+    foreach start [lrange $selRises 0 end-1] stop [lrange $selRises 1 end] ok $okAtClock {
+        set close [window_fall $caller $selFalls $start $stop]
+        set events [between $eventFalls $start [expr {$close + 2.5 * $period}]]
+        if {[llength $events] == 0} {
+            error "$caller: no detector event in the cycle from [format %.4e $start] s"
+        }
+        set event [lindex $events end]
+        set rises [between $clockRises $start $stop]
+        if {[llength $rises] != 1} {
+            error "$caller: [llength $rises] clk_div rises in the cycle from [format %.4e $start] s, 1 expected"
+        }
+        set clock [lindex $rises 0]
+        set clears [between $okFalls [expr {$event + 1e-15}] $stop]
+        if {[llength $clears] == 0} {
+            error "$caller: phase_ok does not fall after the event at [format %.4e $event] s in its cycle"
+        }
+        lappend setups [expr {($clock - $event) / $period}]
+        lappend holds [expr {([lindex $clears 0] - $clock) / $period}]
+        lappend clocks $clock
+        if {$ok <= $level} {
+            incr low
+        }
+    }
+    return [dict create setup [tcl::mathfunc::min {*}$setups] hold [tcl::mathfunc::min {*}$holds] \
+        low $low setups $setups holds $holds clocks $clocks]
+}
+
+# Counter and detector timing of the cycles whose sel rises lie in [start, stop], from
+# a wrdata table. Columns names the vectors of sel, timeout, up, dn, clk_div and phase_ok,
+# all crossing the level. Fails unless exactly count cycles are found.
+proc loopmeasure::counter_timing {table columns level period start stop count} {
+    set caller counter_timing
+    foreach name {sel timeout up dn clk_div phase_ok} {
+        if {![dict exists $columns $name]} {
+            error "$caller: no column given for $name"
+        }
+    }
+    number $caller level $level
+    number $caller start $start
+    number $caller stop $stop
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$caller: count must be a positive integer, got \"$count\""
+    }
+    set time [measure::column $table time]
+    foreach name {sel timeout up dn clk_div phase_ok} {
+        set wave($name) [measure::column $table [dict get $columns $name]]
+        if {[llength $wave($name)] != [llength $time]} {
+            error "$caller: [dict get $columns $name] has [llength $wave($name)] points against [llength $time] times"
+        }
+    }
+    set edges {}
+    foreach {name edge} {sel rise sel fall timeout rise up fall dn fall clk_div rise phase_ok fall} {
+        dict set edges $name$edge [measure::crossings $time $wave($name) $level $edge]
+    }
+    set sel_rises [between [dict get $edges selrise] $start [expr {$stop + 1e-15}]]
+    if {[llength $sel_rises] != $count + 1} {
+        error "$caller: [llength $sel_rises] sel rises between $start and $stop s, [expr {$count + 1}] expected"
+    }
+
+    # the sampling edge of each cycle, for phase_ok's level there
+    set clocks {}
+    foreach first [lrange $sel_rises 0 end-1] next [lrange $sel_rises 1 end] {
+        set rises [between [dict get $edges clk_divrise] $first $next]
+        if {[llength $rises] != 1} {
+            error "$caller: [llength $rises] clk_div rises in the cycle from [format %.4e $first] s, 1 expected"
+        }
+        lappend clocks [lindex $rises 0]
+    }
+    set ok_at_clock [measure::values_at $time $wave(phase_ok) $clocks]
+
+    lassign [extra_timeouts $sel_rises [dict get $edges selfall] [dict get $edges timeoutrise] $period] extra missing
+    set event_falls [lsort -real [concat [dict get $edges upfall] [dict get $edges dnfall]]]
+    set margins [phase_ok_margins $sel_rises [dict get $edges selfall] $event_falls \
+        [dict get $edges clk_divrise] [dict get $edges phase_okfall] $ok_at_clock $level $period]
+    return [dict merge $margins [dict create extra $extra missing $missing]]
+}
+
+# shortest high or low phase of the edges from start up to stop
+proc loopmeasure::shortest_phase_between {rises falls start stop} {
+    set caller shortest_phase_between
+    number $caller start $start
+    number $caller stop $stop
+    if {$stop <= $start} {
+        error "$caller: window $start to $stop s is not an interval"
+    }
+    ascending $caller "rise list" $rises
+    ascending $caller "fall list" $falls
+    return [measure::shortest_phase [between $rises $start $stop] [between $falls $start $stop]]
 }

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl loopmeasure.tcl]
+source [file join $here .. model fit.tcl]
 
 proc near {expected actual tolerance} {
     expr {[string is double -strict $actual] && abs($actual - $expected) <= $tolerance}
@@ -160,5 +161,136 @@ test sign-static {the static error is the reference for the sign} -body {
 test sign-length {unequal lists fail} -body {
     message {loopmeasure::wrong_sign_corrections {1 2} {1} 0 0}
 } -match glob -result {wrong_sign_corrections: *}
+
+# counter and detector timing, line period 1 ns, sel rising at 1, 11 and 21 ns
+set columns {sel v(sel) timeout v(timeout) up v(up) dn v(dn) clk_div v(clk_div) phase_ok v(phase_ok)}
+set cases [file join $here cases]
+
+test timing-known {the known cycles give one extra pulse, setup 2.2 and hold 3.1 periods} -body {
+    set table [measure::read_table [file join $cases loop_counter_timing.txt]]
+    set result [loopmeasure::counter_timing $table $columns 0.9 1e-9 0.5e-9 21.5e-9 2]
+    list [dict get $result extra] [dict get $result missing] [dict get $result low] \
+        [near 2.2 [dict get $result setup] 1e-6] [near 3.1 [dict get $result hold] 1e-6] \
+        [near 3.25 [lindex [dict get $result setups] 0] 1e-6] [near 4.1 [lindex [dict get $result holds] 1] 1e-6]
+} -result {1 0 0 1 1 1 1}
+
+test timing-count {a record with fewer cycles than asked fails} -body {
+    set table [measure::read_table [file join $cases loop_counter_timing.txt]]
+    message {loopmeasure::counter_timing $table $columns 0.9 1e-9 0.5e-9 21.5e-9 3}
+} -match glob -result {counter_timing: 3 sel rises *}
+
+test timing-missing {a record without phase_ok fails} -body {
+    set table [measure::read_table [file join $cases loop_counter_timing_no_phase_ok.txt]]
+    message {loopmeasure::counter_timing $table $columns 0.9 1e-9 0.5e-9 21.5e-9 2}
+} -match glob -result {column: no vector "v(phase_ok)"*}
+
+test extra-early-pulse {a pulse 0.7 periods after the close is extra, the mid-cycle one is not} -body {
+    loopmeasure::extra_timeouts {0 10e-9 20e-9} {0.6e-9 10.6e-9} {1.3e-9 7e-9 17e-9} 1e-9
+} -result {1 0}
+
+test extra-boundary {a pulse 2.4 periods after the close is extra, at 2.6 it is the clear} -body {
+    list [loopmeasure::extra_timeouts {0 10e-9} {0.6e-9} {3.0e-9} 1e-9] \
+        [loopmeasure::extra_timeouts {0 10e-9} {0.6e-9} {3.2e-9} 1e-9]
+} -result {{1 1} {0 0}}
+
+test extra-two-late {two pulses late in one cycle count one extra} -body {
+    loopmeasure::extra_timeouts {0 10e-9} {0.6e-9} {6e-9 8e-9} 1e-9
+} -result {1 0}
+
+test extra-no-window-close {a cycle whose sel never falls fails} -body {
+    message {loopmeasure::extra_timeouts {0 10e-9} {12e-9} {6e-9} 1e-9}
+} -match glob -result {extra_timeouts: sel does not fall*}
+
+test extra-garbled {a garbled timeout edge fails} -body {
+    message {loopmeasure::extra_timeouts {0 10e-9} {0.6e-9} {6e-9 x} 1e-9}
+} -match glob -result {extra_timeouts: timeout rise list *}
+
+# two cycles of 10 ns, events ending at 1.8 and 11.7 ns
+proc margins {clocks clears levels} {
+    loopmeasure::phase_ok_margins {0 10e-9 20e-9} {0.6e-9 10.6e-9} {1.7e-9 1.8e-9 11.7e-9} \
+        $clocks $clears $levels 0.9 1e-9
+}
+
+test margins-worst-first {the smaller setup and hold are picked in the first cycle} -body {
+    set result [margins {4e-9 15e-9} {7e-9 19.5e-9} {1.8 1.8}]
+    list [near 2.2 [dict get $result setup] 1e-6] [near 3.0 [dict get $result hold] 1e-6] [dict get $result low]
+} -result {1 1 0}
+
+test margins-worst-last {the smaller setup and hold are picked in the second cycle} -body {
+    set result [margins {5e-9 13.9e-9} {9.5e-9 16.9e-9} {1.8 1.8}]
+    list [near 2.2 [dict get $result setup] 1e-6] [near 3.0 [dict get $result hold] 1e-6]
+} -result {1 1}
+
+test margins-period {a line period of half the length doubles the margins} -body {
+    set result [loopmeasure::phase_ok_margins {0 10e-9} {0.6e-9} {1.8e-9} {4e-9} {8e-9} {1.8} 0.9 0.5e-9]
+    list [near 4.4 [dict get $result setup] 1e-6] [near 8.0 [dict get $result hold] 1e-6]
+} -result {1 1}
+
+test margins-order {a clock before the event end and a clear before the clock read negative} -body {
+    set result [loopmeasure::phase_ok_margins {0 10e-9} {0.6e-9} {1.8e-9} {1.3e-9} {1.9e-9 8e-9} {0.2} 0.9 1e-9]
+    list [near -0.5 [dict get $result setup] 1e-6] [near 0.6 [dict get $result hold] 1e-6] [dict get $result low]
+} -result {1 1 1}
+
+test margins-two-clocks {two clk_div rises in one cycle fail} -body {
+    message {margins {4e-9 5e-9 14e-9} {8e-9 18e-9} {1.8 1.8}}
+} -match glob -result {phase_ok_margins: 2 clk_div rises *}
+
+test margins-no-clear {a phase_ok that never falls fails} -body {
+    message {margins {4e-9 14e-9} {8e-9} {1.8 1.8}}
+} -match glob -result {phase_ok_margins: phase_ok does not fall*}
+
+test margins-no-event {a cycle without a detector event fails} -body {
+    message {loopmeasure::phase_ok_margins {0 10e-9} {0.6e-9} {5e-9} {6e-9} {8e-9} {1.8} 0.9 1e-9}
+} -match glob -result {phase_ok_margins: no detector event*}
+
+test margins-garbled {a garbled level fails} -body {
+    message {margins {4e-9 14e-9} {8e-9 18e-9} {1.8 high}}
+} -match glob -result {phase_ok_margins: phase_ok level *}
+
+# fb phases
+test fb-phase-known {the 450 ps low phase inside the window is the shortest} -body {
+    near 450e-12 [loopmeasure::shortest_phase_between {0 1.3e-9 2.6e-9} {0.65e-9 2.15e-9 3.25e-9} 0 3e-9] 1e-18
+} -result 1
+
+test fb-phase-either-order {the short phase is found early or late in the window} -body {
+    list [near 300e-12 [loopmeasure::shortest_phase_between {0 1e-9 2e-9} {0.3e-9 1.5e-9} 0 2.5e-9] 1e-18] \
+        [near 300e-12 [loopmeasure::shortest_phase_between {0 1e-9 2e-9} {0.5e-9 1.3e-9} 0 2.5e-9] 1e-18]
+} -result {1 1}
+
+test fb-phase-outside {a short phase outside the window is left out} -body {
+    near 500e-12 [loopmeasure::shortest_phase_between {0 0.2e-9 1.2e-9} {0.1e-9 0.7e-9 1.7e-9} 0.15e-9 2e-9] 1e-18
+} -result 1
+
+test fb-phase-garbled {a garbled edge fails} -body {
+    message {loopmeasure::shortest_phase_between {0 abc} {0.5e-9} 0 2e-9}
+} -match glob -result {shortest_phase_between: rise list *}
+
+# divider timeout of the fit, line period 1.2903 ns
+proc fit_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return [fit::figures $text timeout]
+}
+
+test fit-timeout-known {4.906 ns from the opening fb fall is 3.802 line periods} -body {
+    near 3.80217 [fit::timeout_periods [fit_case fit_timeout.log] 1.2903e-9] 1e-4
+} -result 1
+
+test fit-timeout-period {half the line period doubles the periods} -body {
+    near 7.60434 [fit::timeout_periods [fit_case fit_timeout.log] 0.64515e-9] 1e-4
+} -result 1
+
+test fit-timeout-high {a timeout already high when the window opens fails} -body {
+    message {fit::timeout_periods [fit_case fit_timeout_high.log] 1.2903e-9}
+} -match glob -result {*already high*}
+
+test fit-timeout-missing {a run that printed no timeout fails} -body {
+    message {fit::timeout_periods [dict remove [fit_case fit_timeout.log] timeout_open_s] 1.2903e-9}
+} -match glob -result {fit: timeout printed no timeout_open_s}
+
+test fit-timeout-garbled {a garbled timeout figure fails} -body {
+    message {fit::figures "timeout_open_s = 4.9e-09x\n" timeout}
+} -match glob -result {*timeout_open_s is not a number*}
 
 cleanupTests
