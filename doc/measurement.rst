@@ -106,6 +106,61 @@ that starts there. Every count must equal N. ``drift`` and ``static_error``
 fail when fewer than ``COUNT`` errors are given, and ``edges_per_period``
 fails when fewer than ``COUNT + 1`` reference edges are given.
 
+Counter and detector timing
+---------------------------
+
+The ``loop`` bench also reads the counter's and the detector's edges in the
+10 recorded cycles, with the procedures of ``tcl/loopmeasure.tcl``. A cycle
+runs from one rise of ``sel`` to the next, and the bench passes the 11 rises
+from two line periods before the first recorded reference edge to the last
+one. Every signal is taken at vdd/2, and ``fb`` at vreg/2. Times are given in
+line periods, the mean ``fb`` period of the record.
+
+.. list-table:: Counter and detector figures
+   :header-rows: 1
+
+   * - Figure
+     - Computed as
+   * - ``extra_timeouts``
+     - ``timeout`` rises in every cycle other than its mid-cycle clear, which
+       is the first rise more than 2.5 line periods after ``sel`` falls
+   * - ``timeout_clears_missing``
+     - cycles without a mid-cycle clear (their every rise counts as extra)
+   * - ``phase_ok_setup_periods``
+     - smallest time from the end of the detector's event to the ``clk_div``
+       rise of the cycle
+   * - ``phase_ok_hold_periods``
+     - smallest time from that ``clk_div`` rise to the first fall of
+       ``phase_ok`` after the event
+   * - ``phase_ok_low_samples``
+     - cycles in which ``phase_ok`` is at or below vdd/2 at the ``clk_div``
+       rise
+   * - ``min_fb_phase_ps``
+     - ``shortest_phase`` of ``fb`` from the first recorded reference edge to
+       the last
+
+The event ends at the last fall of ``up`` or ``dn`` from the ``sel`` rise to
+2.5 line periods after ``sel`` falls. The clear is recognised by its place in
+the cycle, not by its count, so it moves with the counter's decode. Setup and
+hold are signed, negative when the order is wrong. A cycle fails the bench,
+without these figures, when ``sel`` does not fall in it, when it holds no
+detector event, when it has other than one ``clk_div`` rise, or when
+``phase_ok`` does not fall after the event.
+
+Both ``loop`` and ``step`` print ``transistor_ns``, the simulated time of their
+whole-deck runs, and ``cpu_s_per_ns``, the CPU of those runs over that time.
+
+The model's timeout ``nto`` is fitted in ``model/fit.tcl`` from a divider deck
+at the corner. The prescaler and the counter run at N = 31 from a line
+stand-in at the lock period, which keeps running through the wrap, with the
+real line as the load on ``sel``. A realign is released by one reference pulse
+at 3 ns, after which the reference stays low, and the first window times out.
+``nto`` is the time from the ``tap`` fall that opens that window to the
+``timeout`` rise, over the lock period, because the model counts its timeout
+from that fall. ``fit_timeout_ns`` is the time from the ``sel`` rise. The fit
+fails when ``timeout`` is already high as the window opens, or when ``sel``
+does not rise within one period of the fall.
+
 Reference spur
 --------------
 
@@ -247,8 +302,22 @@ file at 775 MHz with a 25 MHz reference (N = 31).
    * - ``pfdcp`` sweep of 33 events 5 ps apart from −100 ps, step zero at
        12 ps, pulses overlapping 130 ps at the zero-offset event
      - ``spe_ps`` 12, ``monotonic`` 1, ``overlap_ps`` 130, 20.5 uA, 0.2439 %
+   * - two cycles of 10 ns at a 1 ns line period, one early ``timeout`` pulse
+       in the first, events ending with ``dn`` and then with ``up``
+     - 1 extra, setup 2.2 (second cycle), hold 3.1 (first cycle), 0 low
+   * - smaller setup and hold in the first cycle, then in the second
+     - 2.2 and 3.0 in both orders, doubled at half the period
+   * - ``timeout`` 2.4 and 2.6 periods after the window closes
+     - extra, and the clear
+   * - ``clk_div`` before the event's end, ``phase_ok`` cleared before it
+     - setup −0.5, hold 0.6, one low sample
+   * - divider timeout 4.906 ns from the opening fall, 1.2903 ns period
+     - ``nto`` 3.802
    * - missing, empty, header-only, headerless, short-row, non-numeric file,
        46 edges, feedback edge outside the window, instant outside the record,
        two rises in a row, falling zero crossing, pulse without its fall,
-       post script without its file or vector
+       post script without its file or vector, a record without
+       ``phase_ok`` or with too few cycles, two ``clk_div`` rises in a cycle,
+       a cycle without an event or a ``phase_ok`` fall, a ``timeout`` already
+       high at the window
      - error with a message naming the cause

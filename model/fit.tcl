@@ -380,23 +380,22 @@ proc fit::event_deck {vlock} {
     return $deck
 }
 
-# Missed-edge timeout of the divider at N = 31. The line stand-in runs at the lock period
-# through the wrap, so a count decode that sees the ripple shows here as an early timeout.
-# The reference releases a realign at 3 ns and then stays low, and the first window after
-# the release times out. The model counts its timeout from the fb fall that opens the window.
-proc fit::timeout_deck {} {
+# Missed-edge timeout of the divider at N = 31, on the real line at the loop band's lock point.
+# The reference releases a realign at 3 ns and then stays low, so the first window waits with
+# the ring held by the mux until the timeout releases it, and the line then runs on through the
+# wrap. A free-running stand-in clocks the window flop again one period after it opens and
+# closes the window without a timeout. The model counts its timeout from the fb fall that
+# opens the window.
+proc fit::timeout_deck {band vctrl} {
     variable fref
     set period [expr {1.0 / (31 * $fref)}]
     set deck [deck_head "divider timeout, reference stuck low"]
-    append deck "vvdd vdd 0 {vdd}\nvline vline 0 {vreg}\n"
-
-    # line stand-in
-    append deck [format "vclk clk_src 0 pulse(0 {vreg} 0.5n 60p 60p %.5e %.5e)\n" [expr {$period / 2 - 60e-12}] $period]
-    append deck "rclk clk_src lin 200\n"
-    foreach {name in out} {1 lin lb 2 lb fb 3 lb tap} {
-        append deck "xpl$name $out $in vline vline sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        append deck "xnl$name $out $in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append deck "vvdd vdd 0 {vdd}\nvsup vsup 0 {vreg}\nrsup vsup vreg 0.5\ncdec vreg 0 2n\n"
+    append deck [format "vctl ctl_src 0 %.5f\nrctl ctl_src vctrl 1k\n" $vctrl]
+    foreach bit {2 1 0} {
+        append deck "vb$bit b${bit}_src 0 [expr {(($band >> $bit) & 1) ? {{vdd}} : 0}]\nrb$bit b${bit}_src band$bit 1k\n"
     }
+    append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
 
     # logic levels through 1 kohm, C = 7
     append deck "vc1 c1_src 0 {vdd}\nrc1 c1_src c1 1k\nvc0 c0_src 0 {vdd}\nrc0 c0_src c0 1k\n"
@@ -407,9 +406,17 @@ proc fit::timeout_deck {} {
     append deck "xpre tap mc hold count_clk vdd 0 prescaler\n"
     append deck "xcnt count_clk c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vdd 0 counter\n"
 
-    # loads: the real line on sel, stand-ins of the detector clear, pump hold and logic clock
-    append deck "vctl vctl 0 0.8\nxline ref sel vctl 0 0 0 line_fb line_tap line_ref_pd line_fb_pd vline 0 delay_line\n"
-    append deck "cline_tap line_tap 0 10f\ncw_sel sel 0 4f\ncw_fb fb 0 4f\ncw_tap tap 0 8f\ncw_timeout timeout 0 5f\n"
+    # the line's other loads as at the top level: switch input on fb, detector inputs, wires
+    append deck "xpsw sw1 fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append deck "xnsw sw1 fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
+    foreach node {ref_pd fb_pd} {
+        append deck "xp$node d_$node $node vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58\n"
+        append deck "xn$node d_$node $node 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08\n"
+        append deck "cw_$node $node 0 3f\n"
+    }
+    append deck "cw_sel sel 0 4f\ncw_fb fb 0 4f\ncw_tap tap 0 8f\ncw_timeout timeout 0 5f\ncw_ref ref 0 20f\n"
+
+    # detector clear, pump hold and logic clock inputs
     append deck "xpt1 tl1 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
     append deck "xnt1 tl1 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
     append deck "xpt2 tl2 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1\n"
@@ -417,10 +424,11 @@ proc fit::timeout_deck {} {
     append deck "xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
     append deck "xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
 
-    # the realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
-    append deck ".ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
+    # the ring starts held, and the realign timer at its idle levels, since its xhigh_po
+    # resistors otherwise admit a solution at megavolts
+    append deck ".ic v(xline.mux)=0 v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
     append deck ".csparam half_vdd={vdd / 2} half_line={vreg / 2}\n.control\nset num_threads=1\n"
-    append deck [format "tran 50p %.4e 0 50p\n" [expr {5e-9 + 36 * $period}]]
+    append deck [format "tran 20p %.4e 0 20p\n" [expr {5e-9 + 37 * $period}]]
     append deck "meas tran window when v(sel)=\$&half_vdd rise=2\n"
     append deck [format "let from = window - %.5e\n" $period]
     append deck "meas tran opened when v(tap)=\$&half_line fall=1 td=\$&from\n"
@@ -534,7 +542,7 @@ proc fit::corner {folder args} {
         set regulator [run $folder regulator [regulator_deck]]
 
         puts "fit: divider timeout"
-        set divider [run $folder timeout [timeout_deck]]
+        set divider [run $folder timeout [timeout_deck [dict get $gains band] [dict get $gains vctrl_lock]]]
         set nto [timeout_periods $divider [expr {1.0 / (31 * $fref)}]]
 
         set result [dict create vmid $vmid icp $icp mdn [expr {$idn / $icp}] cloop $cloop \
