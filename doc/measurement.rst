@@ -151,15 +151,20 @@ Both ``loop`` and ``step`` print ``transistor_ns``, the simulated time of their
 whole-deck runs, and ``cpu_s_per_ns``, the CPU of those runs over that time.
 
 The model's timeout ``nto`` is fitted in ``model/fit.tcl`` from a divider deck
-at the corner. The prescaler and the counter run at N = 31 from a line
-stand-in at the lock period, which keeps running through the wrap, with the
-real line as the load on ``sel``. A realign is released by one reference pulse
-at 3 ns, after which the reference stays low, and the first window times out.
+at the corner. The real line runs at the loop band's fitted lock point and
+clocks the prescaler and the counter at N = 31, with the top level's loads on
+its outputs. A realign is released by one reference pulse at 3 ns, after which
+the reference stays low. The first window then waits with the ring held by the
+mux until the timeout closes it, and the line runs on through the wrap.
 ``nto`` is the time from the ``tap`` fall that opens that window to the
-``timeout`` rise, over the lock period, because the model counts its timeout
-from that fall. ``fit_timeout_ns`` is the time from the ``sel`` rise. The fit
-fails when ``timeout`` is already high as the window opens, or when ``sel``
-does not rise within one period of the fall.
+``timeout`` rise, over the lock period 1/(31·25 MHz), because the model counts
+its timeout from that fall. ``fit_timeout_ns`` is the time from the ``sel``
+rise. The fit fails when ``timeout`` is already high as the window opens, or
+when ``sel`` does not rise within one period of the fall.
+
+A line stand-in that runs free does not serve here. Its next ``fb`` fall
+clocks the window flop again one period after the window opens, which closes
+the window before the timeout.
 
 Reference spur
 --------------

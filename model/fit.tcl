@@ -424,9 +424,12 @@ proc fit::timeout_deck {band vctrl} {
     append deck "xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
     append deck "xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
 
-    # the ring starts held, and the realign timer at its idle levels, since its xhigh_po
-    # resistors otherwise admit a solution at megavolts
-    append deck ".ic v(xline.mux)=0 v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
+    # The ring and the prescaler start held at a rail, the realign timer at its idle levels, and
+    # every node has 100 gohm to ground, since the xhigh_po resistors otherwise admit an operating
+    # point at megavolts. Without them the ss operating point did not converge.
+    append deck ".options rshunt=1e11\n"
+    append deck ".ic v(xline.mux)=0 v(xpre.ya)={vdd} v(xpre.yb)=0\n"
+    append deck ".ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
     append deck ".csparam half_vdd={vdd / 2} half_line={vreg / 2}\n.control\nset num_threads=1\n"
     append deck [format "tran 20p %.4e 0 20p\n" [expr {5e-9 + 37 * $period}]]
     append deck "meas tran window when v(sel)=\$&half_vdd rise=2\n"
