@@ -84,6 +84,23 @@ With realign already high in the operating point, ``hold`` never asserted,
 because the realign limit capacitor is charged in DC and the limit has already
 expired. Every bench raises realign after the operating point.
 
+In the ``loop`` bench on the first counter at tt, ``timeout`` rose 1.318 ns
+after ``sel`` in each of the 10 recorded cycles, for 241 ps, besides the
+mid-cycle clear at 20.9 ns (10 extra pulses). The count-4 decode that drove it
+was not gated by the counter clock and saw the ripple pass through 100 as the
+counter wrapped from 7 to 0. ``clk_div`` rose at the wrap, 0.27 line periods
+after the end of the detector's event, and the early pulse cleared
+``phase_ok`` 0.18 periods after that edge, so the sample raced the clear
+(``loop``, transistors, ``signoff sim``, outside CI). The divider bench had
+missed the pulse, because its line stand-in stops after the window. The
+timeout is now decoded at count 6 and gated by the counter clock like the
+terminal count, and ``clk_div`` is the top bit itself. The bench now prints
+the extra pulses and both margins of ``phase_ok`` at every corner (see the
+measurement document). With that counter at tt it counts no extra pulse,
+``clk_div`` rises 15.3 line periods after the event and ``phase_ok`` is
+cleared 9.9 periods after that edge, because the count-6 pulse waits for the
+low phase of the counter clock, two periods into count 6 (same run form).
+
 Detector and charge pump
 ------------------------
 
@@ -308,6 +325,18 @@ pattern that repeats every reference period tilts that line, and with two
 reference periods of a 2 ps modulation the first sideband read 1.4 dB low. The
 slope is now fitted for each edge position within the reference period and
 pooled.
+
+The model's timeout was a fixed 2.5 line periods. It is now fitted at each
+corner from a divider deck in the model's fit, and on the first counter the
+fit read 1.32 ns from the ``sel`` rise, the early pulse above, where the
+corrected counter gives 4.75 ns at tt and 6.44 ns at ss (schematic, fit deck
+run alone, outside CI). The deck first clocked the counter from a line
+stand-in that ran free. Its next ``fb`` fall clocked the window flop again one
+line period after the window opened, which closed the window before any
+timeout, on both counters. The deck now runs the real line at the loop band's
+lock point, which the mux holds while the window waits, as in the loop. At ss
+its operating point did not converge until the prescaler was held at a rail
+and every node was given 100 Gohm to ground, as in the loop decks.
 
 Control logic
 -------------
