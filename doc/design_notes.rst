@@ -100,6 +100,7 @@ measurement document). With that counter at tt it counts no extra pulse,
 ``clk_div`` rises 15.3 line periods after the event and ``phase_ok`` is
 cleared 9.9 periods after that edge, because the count-6 pulse waits for the
 low phase of the counter clock, two periods into count 6 (same run form).
+At ss and ff the figures are 15.4 and 9.9, and 15.3 and 9.9 periods.
 
 Detector and charge pump
 ------------------------
