@@ -178,7 +178,7 @@ xnx7 missb o2 nx7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnx8 nx7 missed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch nand, minimum
 
 * timeout driver
-* count 6 adds a pulse of one low clock phase in mid-cycle, which clears phase_ok in the detector six to eight
+* count 6 adds a pulse of one low clock phase in mid-cycle, which clears phase_ok in the detector about ten
 * line periods after clk_div has sampled it. the decode takes clkb like the terminal count, because the wrap
 * ripples through 110 while the clock is still high.
 xpk4 count6n p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four-input nand, minimum

@@ -380,6 +380,89 @@ proc fit::event_deck {vlock} {
     return $deck
 }
 
+# Missed-edge timeout of the divider at N = 31, on the real line at the loop band's lock point.
+# The reference releases a realign at 3 ns and then stays low, so the first window waits with
+# the ring held by the mux until the timeout releases it, and the line then runs on through the
+# wrap. A free-running stand-in clocks the window flop again one period after it opens and
+# closes the window without a timeout. The model counts its timeout from the fb fall that
+# opens the window.
+proc fit::timeout_deck {band vctrl} {
+    variable fref
+    set period [expr {1.0 / (31 * $fref)}]
+    set deck [deck_head "divider timeout, reference stuck low"]
+    append deck "vvdd vdd 0 {vdd}\nvsup vsup 0 {vreg}\nrsup vsup vreg 0.5\ncdec vreg 0 2n\n"
+    append deck [format "vctl ctl_src 0 %.5f\nrctl ctl_src vctrl 1k\n" $vctrl]
+    foreach bit {2 1 0} {
+        append deck "vb$bit b${bit}_src 0 [expr {(($band >> $bit) & 1) ? {{vdd}} : 0}]\nrb$bit b${bit}_src band$bit 1k\n"
+    }
+    append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
+
+    # logic levels through 1 kohm, C = 7
+    append deck "vc1 c1_src 0 {vdd}\nrc1 c1_src c1 1k\nvc0 c0_src 0 {vdd}\nrc0 c0_src c0 1k\n"
+    append deck "vinj inj_src 0 pwl(0 0 0.5n 0 0.6n {vdd})\nrinj inj_src inj_en 1k\n"
+    append deck "vrealign realign_src 0 pwl(0 0 1n 0 1.1n {vdd} 8n {vdd} 8.1n 0)\nrrealign realign_src realign 1k\n"
+    append deck "vref ref_src 0 pwl(0 0 3n 0 3.06n {vdd} 5n {vdd} 5.06n 0)\nrref ref_src ref 200\n"
+
+    append deck "xpre tap mc hold count_clk vdd 0 prescaler\n"
+    append deck "xcnt count_clk c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vdd 0 counter\n"
+
+    # the line's other loads as at the top level: switch input on fb, detector inputs, wires
+    append deck "xpsw sw1 fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append deck "xnsw sw1 fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
+    foreach node {ref_pd fb_pd} {
+        append deck "xp$node d_$node $node vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58\n"
+        append deck "xn$node d_$node $node 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08\n"
+        append deck "cw_$node $node 0 3f\n"
+    }
+    append deck "cw_sel sel 0 4f\ncw_fb fb 0 4f\ncw_tap tap 0 8f\ncw_timeout timeout 0 5f\ncw_ref ref 0 20f\n"
+
+    # detector clear, pump hold and logic clock inputs
+    append deck "xpt1 tl1 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94\n"
+    append deck "xnt1 tl1 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
+    append deck "xpt2 tl2 timeout vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1\n"
+    append deck "xnt2 tl2 timeout 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86\n"
+    append deck "xpq1 ql clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    append deck "xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
+
+    # The ring and the prescaler start held at a rail, the realign timer at its idle levels, and
+    # every node has 100 gohm to ground, since the xhigh_po resistors otherwise admit an operating
+    # point at megavolts. Without them the ss operating point did not converge.
+    append deck ".options rshunt=1e11\n"
+    append deck ".ic v(xline.mux)=0 v(xpre.ya)={vdd} v(xpre.yb)=0\n"
+    append deck ".ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0\n"
+    append deck ".csparam half_vdd={vdd / 2} half_line={vreg / 2}\n.control\nset num_threads=1\n"
+    append deck [format "tran 20p %.4e 0 20p\n" [expr {5e-9 + 37 * $period}]]
+    append deck "meas tran window when v(sel)=\$&half_vdd rise=2\n"
+    append deck [format "let from = window - %.5e\n" $period]
+    append deck "meas tran opened when v(tap)=\$&half_line fall=1 td=\$&from\n"
+    append deck "meas tran level find v(timeout) at=\$&window\n"
+    append deck "meas tran first when v(timeout)=\$&half_vdd rise=1 td=\$&window\n"
+    append deck "let timeout_s = first - window\nlet timeout_open_s = first - opened\n"
+    append deck "let timeout_start_low = level lt half_vdd\nlet open_to_sel = window - opened\n"
+    append deck "print timeout_s\nprint timeout_open_s\nprint timeout_start_low\nprint open_to_sel\n"
+    append deck "quit\n.endc\n.end\n"
+    return $deck
+}
+
+# the model's timeout in line periods from the fb fall that opens the window
+proc fit::timeout_periods {values period} {
+    if {![finite $period] || $period <= 0} {
+        error "fit::timeout_periods: period must be positive, got \"$period\""
+    }
+    if {[need $values timeout_start_low timeout] != 1} {
+        error "fit::timeout_periods: timeout is already high when the window opens"
+    }
+    set delay [need $values open_to_sel timeout]
+    if {$delay <= 0 || $delay >= $period} {
+        error "fit::timeout_periods: sel rises [expr {$delay * 1e12}] ps after the fb fall, not within one period"
+    }
+    set timeout [need $values timeout_open_s timeout]
+    if {$timeout <= $delay} {
+        error "fit::timeout_periods: timeout rises before sel"
+    }
+    return [expr {$timeout / $period}]
+}
+
 # regulator and bias enabled together, line current drawn by a resistor
 proc fit::regulator_deck {} {
     set deck [deck_head "regulator start-up"]
@@ -402,6 +485,7 @@ proc fit::corner {folder args} {
     variable offsets
     variable cpu
     variable root
+    variable fref
     set options [dict merge [dict create -header {} -netlist {}] $args]
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
@@ -460,10 +544,15 @@ proc fit::corner {folder args} {
         puts "fit: regulator start-up"
         set regulator [run $folder regulator [regulator_deck]]
 
+        puts "fit: divider timeout"
+        set divider [run $folder timeout [timeout_deck [dict get $gains band] [dict get $gains vctrl_lock]]]
+        set nto [timeout_periods $divider [expr {1.0 / (31 * $fref)}]]
+
         set result [dict create vmid $vmid icp $icp mdn [expr {$idn / $icp}] cloop $cloop \
             vcm [need $pump vcm_level pump] trst [need $events overlap events] spe $spe \
             itrickle [expr {0.5 * ([need $pump i_trickle_up pump] + [need $pump i_trickle_dn pump])}] \
-            treg [need $regulator treg regulator] icp_event $slope]
+            treg [need $regulator treg regulator] icp_event $slope \
+            nto $nto timeout_s [need $divider timeout_s timeout]]
         set band [dict get $gains band]
         for {set b 0} {$b < 8} {incr b} {
             lassign [lindex $curves $b] period kt kt2
