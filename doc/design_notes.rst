@@ -806,9 +806,10 @@ DN, and the reference, which reached the mux at 50.29 ns, raised UP at
 timeout came 1.33 ns after the window opened, where the ``divider`` bench
 measures 2.65 line periods (3.4 ns) at ff with its line stand-in stopped
 after the fb fall that opens the window. In the loop the ring keeps running
-through the open window, which that bench does not cover; why the missed-edge
-latch sets that early with a running ring is not found yet, and the row is
-pending with this figure.
+through the open window, which that bench does not cover. The early timeout
+does not come from the missed-edge latch. It is the count-4 decode that drove
+``timeout`` without the counter clock's gating, so it pulsed as the ripple
+passed through 100 at the wrap from 7 to 0 (see Divider).
 
 Run time
 --------

@@ -320,6 +320,174 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - ``window`` at every corner (row ``window_dip``, 95.1 % at ff,
        schematic).
 
+Review of the corners
+---------------------
+
+The design was read again once the logic, the model and the corners were
+built. The whole CI job was rerun on a clean clone, the ``loop`` waveforms at
+tt and ss were measured edge by edge, and the ``line`` bench was run at ss with
+its wire estimates doubled and tripled. The findings and the runs that answer
+them follow. E3, E4, E5 and E7 belong to the line's resizing for its drawing,
+and E9 to the datasheet's plots, so their runs are still to come.
+
+.. list-table:: Findings at the corners
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - serious
+     - ``timeout`` rose 1.3 ns after ``sel`` in every locked cycle, because
+       the count-4 decode that cleared ``phase_ok`` was not gated by the
+       counter clock and pulsed as the ripple passed 100 at the wrap. It
+       cleared the detector before the reference of a ring more than about
+       1.4 % fast arrived.
+     - The mid-cycle pulse is decoded at count 6 as NAND(p2, p1, o0, clkb),
+       gated by the counter clock like the terminal count, so no ripple
+       state reaches ``timeout``.
+     - ``divider`` runs its line through the wrap and prints the earliest
+       ``timeout`` after ``sel`` (3.69, 5.00 and 2.65 line periods at tt,
+       ss and ff, schematic). ``loop`` counts the pulses other than the
+       mid-cycle one (row ``loop_extra_timeouts``, 0 at every corner; 10 on
+       the first counter at tt, transistors, ``signoff sim``, outside CI).
+   * - E2
+     - serious
+     - The cell's ``clk_div`` rose at the wrap, about 1 ns after the
+       detector's event, while the model's rose 16 line periods later, so
+       ``LOCKED`` was verified at a sampling edge the transistors did not
+       have.
+     - ``clk_div`` is the counter's top bit without inversion in the cell,
+       the model and the documents. It rises 16 line periods after the wrap
+       and is low through a realign.
+     - ``loop`` prints both margins in line periods (rows
+       ``phase_ok_setup`` and ``phase_ok_hold``, 2 at least). On transistors
+       they were 15.3 and 9.9 at tt, 15.4 and 9.9 at ss and 15.3 and 9.9 at
+       ff, against 0.27 and 0.18 on the first counter (``signoff sim``,
+       outside CI). The logic bench and the model run on the same
+       definition.
+   * - E3
+     - serious
+     - The line is bound by its wire loads. With the estimates doubled, band 7
+       at ss tops out at 684.1 MHz, and the drawn ``fb`` route alone is about
+       three times its estimate.
+     - The line is scaled up and its wire loads are taken from the
+       floorplan's lengths, with N = 28 and 31 locking in bands 1 to 6.
+     - Open. ``line`` with the floorplan's wire loads at every corner, then
+       the range rows on the extracted line. Pending ``review-E3``.
+   * - E4
+     - serious
+     - At ss the recorded errors overshoot and reverse, 5 corrections of the
+       wrong sign in 13, from the off band plates pumped through the NMOS
+       hold switches and the plate level's slow divider.
+     - The off plates are held through a linear path, and the plate level
+       settles within 50 ns.
+     - Open. ``line`` prints the period at 100 ns and 1 us at every corner,
+       and ``loop`` at ss counts no wrong-sign correction. Pending
+       ``line_drift`` and ``lock``.
+   * - E5
+     - serious
+     - The transistor run starts 46.2 ps from lock at ss, and its free runs
+       read K_T at 188.7 ps/V against 330 fitted.
+     - I_cp from a copy of the line's V-to-I, free-run levels far enough
+       apart, and a start within 10 ps of lock.
+     - Open. ``loop`` prints the start error, both K_T figures and g.
+       Pending ``g_min``, ``lock`` and ``model_agreement``.
+   * - E6
+     - serious
+     - At ff and N = 28 the search read band 0 at 723 MHz, outside its 6 %
+       window, and ended in ``FAILED``, though band 0 reaches 633 MHz.
+     - ``SEARCH`` also accepts band 0 with a count of 65 to 72 and band 7
+       with 56 to 63, since band 0 reaches 12.4 % below its search level at
+       ff, and ``FINE`` tunes from there.
+     - Logic bench cases with band 0 at the search level 7.5 % fast and
+       band 7 7.5 % slow, each at g = 0.214 and 0.560. The ``model`` cold
+       start at ff, N = 28, from 4 % fast locked in 22.3 us (fitted model,
+       ``signoff sim``, outside CI).
+   * - E7
+     - minor
+     - The closed-loop decks run at ``reltol=1e-3`` against rows of a few
+       picoseconds.
+     - The recorded windows are compared once per corner at 1e-4.
+     - Open. A make target outside CI, recorded in the design notes.
+       Pending ``review-E7``.
+   * - E8
+     - minor
+     - The reference-loss deck had the counter on ``fb`` and the clock switch
+       on ``tap``, the reverse of the top level.
+     - @E8FIX@
+     - @E8RUN@
+   * - E9
+     - minor
+     - The committed lock-transient plot matches no run of the present
+       design.
+     - Every plot is made again by its make target from a named run.
+     - Open. The datasheet's plots. Pending ``review-E9``.
+
+.. list-table:: Findings on the plan changed at the corners
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R17
+     - serious
+     - With I_cp tracking the line, a trickle that cannot step past 65 at
+       g = 0.560 needs about 29 us from a count of 61 at g = 0.214, against
+       the 16 us timer of ``FINE``.
+     - ``FINE`` pushes the count error times a step that it estimates
+       again after every push from the counts moved, starting from a step
+       that is safe at g = 0.560. It leaves early only when 48 trickle
+       cycles one way move the count by less than 2, which counts as a
+       return. Its timer is 480 ``clk_div`` cycles (19.2 us), since 400
+       missed the band 7 case at g = 0.214.
+     - Logic bench cases from counts 61, 64 and 68.8 at g = 0.214 and
+       0.560 reach ``ACQUIRE`` without a return, and a line beyond band 7's
+       reach leaves ``FINE`` early and ends in ``FAILED``.
+   * - R18
+     - serious
+     - A slow ring captured within half a period gets a low phase of
+       T/2 - e, 45 ps for a ring 600 ps late at N = 31.
+     - @R18FIX@
+     - @R18RUN@
+   * - R19
+     - serious
+     - A write of C in ``HOLD`` switched the output to the dead reference,
+       and ``SEARCH``'s gate, clocked by the reference, never closed.
+     - A write of C, a restart or a band override made while the
+       reference is lost is stored and acted on at its return, and
+       ``SEARCH`` and ``FINE`` go to ``HOLD`` on reference loss.
+     - Logic bench cases ``lost in SEARCH``, ``write in HOLD stays in
+       HOLD`` and ``write in HOLD acted on``, and the closed-model case
+       ``write_c_hold``, a write in a 50 us hold, in which the longest output
+       phase is 0.040 us and the loop locks 22.2 us after the return
+       (``signoff sim``, outside CI).
+   * - R20
+     - serious
+     - At 2 to 3 s of CPU a simulated nanosecond, ``loop`` and ``step`` alone
+       take 110 to 190 of the 200 CPU-minutes of CI.
+     - Every command bench prints its transistor nanoseconds and rate, and
+       free runs start from settled levels.
+     - ``loop`` and ``step`` print ``transistor_ns`` and
+       ``cpu_s_per_ns`` at every corner, and ``.ci/run`` the CPU of every
+       command bench and of the whole job. The free runs of the loop decks
+       still start from rest, and the CPU budget stays pending
+       (``cpu-budget``).
+   * - R21
+     - moderate
+     - The regulator was sized for 1.5 mA, while the scaled line may draw
+       2 mA or more at ff.
+     - The regulator's load runs to the line's largest current.
+     - Open. ``line`` prints its supply current at lock for N = 28 and 31,
+       and ``ldo`` runs at that current and at 0.3 mA. Pending
+       ``review-R21``.
+
 Status of the runs
 ------------------
 
