@@ -61,11 +61,11 @@ rref refs ref_in 100
 xrefbuf ref_in ref vdd 0 refbuf
 xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line
 xprescaler tap mc hold prescaled vdd 0 prescaler
-xcounter prescaled c1 c0 inj_en realign ref fb mc sel timeout clk_div hold vdd 0 counter
+xcounter prescaled c1 c0 inj_en realign ref tap mc sel timeout clk_div hold vdd 0 counter
 xpfd ref_pd fb_pd timeout up dn phase_ok vdd 0 pfd
 xpump up dn fll fll en timeout preset vcm ibias vctrl vdd 0 charge_pump
 xcap vctrl 0 loop_cap
-xswitch ref tap 0 0 switched vdd 0 clock_switch
+xswitch ref fb 0 0 switched vdd 0 clock_switch
 
 * bias and preset level
 ibias vdd ibias 10u
@@ -109,128 +109,114 @@ option numdgt=12
 * (the reference lands within 100 ps of the ring's own edge there), so the cases keep 20 ps.
 set step = 20p
 
+* cases of each bench: name, band (0 for n = 31, 1 for n = 28), line frequency and length
+* The lock and 3 % cases run through the loss and the return. The 0.3 % slow cases and the fast edge of the
+* frequency lock's hand-over (3.1 %) are judged on their first captures, which come at 50 and 90 ns.
+if fast_cases = 0
+  set names = ( lock slow slow03 slow03_28 )
+  set files = ( wave.txt wave_slow.txt wave_slow03.txt wave_slow03_28.txt )
+  compose case_band values 0 0 0 1
+  compose targets values 775e6 763.375e6 772.675e6 697.9e6
+else
+  set names = ( fast fast28 edge edge28 )
+  set files = ( wave_fast.txt wave_fast28.txt wave_edge.txt wave_edge28.txt )
+  compose case_band values 0 1 0 1
+  compose targets values 798.25e6 721e6 799.025e6 721.7e6
+end
+compose lengths values 660e-9 660e-9 100e-9 100e-9
+
 * line frequency with injection off at the middle control level, then at each outer level that a preset below
-* interpolates to; the lock and slow cases need the n = 31 band only, the fast cases the upper side of n = 31 and
-* the n = 28 band
+* interpolates to
 * The pump is held while injection is off, so vctrl keeps its start value.
 alterparam inj_level = 0
 compose levels values 0.6 0.85 1.1
-compose targets values 775e6 798.25e6 763.375e6 721e6
 compose freq_n31 values 0 0 0
 compose freq_n28 values 0 0 0
-let last_band = fast_cases
 foreach band_case 0 1
-  if $band_case <= last_band
-    alterparam n28_case = $band_case
-    let lowest = targets[2]
-    let highest = targets[0]
-    if fast_cases = 1
-      let lowest = targets[1]
-      let highest = targets[1]
+  let lowest = 1e12
+  let highest = 0
+  let i = 0
+  while i lt 4
+    if case_band[i] = $band_case
+      if targets[i] < lowest
+        let lowest = targets[i]
+      end
+      if targets[i] > highest
+        let highest = targets[i]
+      end
     end
-    if $band_case = 1
-      let lowest = targets[3]
-      let highest = targets[3]
+    let i = i + 1
+  end
+  foreach k 1 0 2
+    let needed = highest gt 0
+    let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
+    if $k = 0
+      if lowest > middle
+        let needed = 0
+      end
     end
-    foreach k 1 0 2
-      let needed = 1
-      let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
-      if $k = 0
-        if lowest > middle
-          let needed = 0
-        end
+    if $k = 2
+      if highest <= middle
+        let needed = 0
       end
-      if $k = 2
-        if highest <= middle
-          let needed = 0
-        end
+    end
+    if needed = 1
+      alterparam n28_case = $band_case
+      let level = levels[$k]
+      alterparam vctrl_start = $&level
+      reset
+      tran $step 34n
+      meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
+      let f = 8/period
+      if $band_case = 0
+        let freq_n31[$k] = f
+      else
+        let freq_n28[$k] = f
       end
-      if needed = 1
-        let level = levels[$k]
-        alterparam vctrl_start = $&level
-        reset
-        tran $step 34n
-        meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
-        let f = 8/period
-        if $band_case = 0
-          let freq_n31[$k] = f
-        else
-          let freq_n28[$k] = f
-        end
-        destroy
-      end
+      destroy
     end
   end
 end
 echo "f_n31_mhz: $&freq_n31"
 echo "f_n28_mhz: $&freq_n28"
 
-* control presets: lock at n = 31, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28, each bench
-* its own two
+* control presets
 compose presets values 0 0 0 0
-let k = 0
-while k lt 4
-  let mine = (fast_cases eq 0)*((k eq 0) + (k eq 2)) + (fast_cases eq 1)*((k eq 1) + (k eq 3))
-  if mine > 0
-    let freq = freq_n31
-    if k eq 3
-      let freq = freq_n28
-    end
-    let target = targets[k]
-    let j = 0
-    if target > freq[1]
-      let j = 1
-    end
-    if freq[j]*freq[j+1] = 0
-      echo "error: no free run at a level that the preset needs"
-      quit 1
-    end
-    let presets[k] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
+let i = 0
+while i lt 4
+  let freq = freq_n31
+  if case_band[i] = 1
+    let freq = freq_n28
   end
-  let k = k + 1
-end
-if fast_cases = 0
-  let vctrl_lock_v = presets[0]
-  let vctrl_slow_v = presets[2]
-  echo "vctrl_lock_v = $&vctrl_lock_v"
-  echo "vctrl_slow_v = $&vctrl_slow_v"
-  set preset_lock = "$&vctrl_lock_v"
-  set preset_slow = "$&vctrl_slow_v"
-else
-  let vctrl_fast_v = presets[1]
-  let vctrl_fast28_v = presets[3]
-  echo "vctrl_fast_v = $&vctrl_fast_v"
-  echo "vctrl_fast28_v = $&vctrl_fast28_v"
-  set preset_fast = "$&vctrl_fast_v"
-  set preset_fast28 = "$&vctrl_fast28_v"
+  let target = targets[i]
+  let j = 0
+  if target > freq[1]
+    let j = 1
+  end
+  if freq[j]*freq[j+1] = 0
+    echo "error: no free run at a level that the preset needs"
+    quit 1
+  end
+  let presets[i] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
+  let i = i + 1
 end
 
-* the cases of this deck, waveforms for tcl/post_refloss.tcl
-* The lock and slow cases run in one bench and the two fast cases in another, so that they use two cores.
+* the cases, waveforms for tcl/post_refloss.tcl
 alterparam inj_level = 1
-if fast_cases = 0
-  alterparam n28_case = 0
-  alterparam vctrl_start = $preset_lock
+let i = 0
+foreach name $names
+  let i = i + 1
+  set file = $files[$&i]
+  let preset = presets[i - 1]
+  let band = case_band[i - 1]
+  let length = lengths[i - 1]
+  echo "vctrl_{$name}_v = $&preset"
+  alterparam n28_case = $&band
+  alterparam vctrl_start = $&preset
   reset
-  tran $step 660n
-  wrdata wave.txt v(fb) v(timeout) v(up) v(dn)
+  tran $step $&length
+  wrdata $file v(fb) v(timeout) v(up) v(dn)
   destroy
-  alterparam vctrl_start = $preset_slow
-  reset
-  tran $step 660n
-  wrdata wave_slow.txt v(fb) v(timeout) v(up) v(dn)
-else
-  alterparam n28_case = 0
-  alterparam vctrl_start = $preset_fast
-  reset
-  tran $step 660n
-  wrdata wave_fast.txt v(fb) v(timeout) v(up) v(dn)
-  destroy
-  alterparam n28_case = 1
-  alterparam vctrl_start = $preset_fast28
-  reset
-  tran $step 660n
-  wrdata wave_fast28.txt v(fb) v(timeout) v(up) v(dn)
 end
 quit
 .endc

@@ -22,8 +22,17 @@ if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
 
-# cases named on the command line: the lock case, the line 3 % fast and 1.5 % slow at n = 31, 3 % fast at n = 28
-set files {lock wave.txt fast wave_fast.txt slow wave_slow.txt fast28 wave_fast28.txt}
+# cases named on the command line
+set files {
+    lock wave.txt
+    fast wave_fast.txt
+    slow wave_slow.txt
+    fast28 wave_fast28.txt
+    slow03 wave_slow03.txt
+    slow03_28 wave_slow03_28.txt
+    edge wave_edge.txt
+    edge28 wave_edge28.txt
+}
 if {[llength $argv] == 0} {
     fail "no case named"
 }
