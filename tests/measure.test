@@ -630,7 +630,7 @@ test post_refloss-11 {no case named} -body {
 
 test post_refloss-12 {unknown case} -body {
     post post_refloss.tcl $refloss_files {lock fast29}
-} -result {1 {post_refloss: unknown case "fast29", not one of lock fast slow fast28}}
+} -result {1 {post_refloss: unknown case "fast29", not one of lock fast slow fast28 slow03 slow03_28 edge edge28}}
 
 test post_outswitch-1 {synthetic switchover, 500 ps first line phase} -body {
     lassign [post post_outswitch.tcl {wave.txt outswitch_wave.txt}] code output
