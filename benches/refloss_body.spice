@@ -123,7 +123,8 @@ else
   compose case_band values 0 1 0 1
   compose targets values 798.25e6 721e6 799.025e6 721.7e6
 end
-compose lengths values 660e-9 660e-9 100e-9 100e-9
+* each case runs one pump delay of the post past its length, so a timeout at its end can be judged
+compose lengths values 661e-9 661e-9 101e-9 101e-9
 
 * line frequency with injection off at the middle control level, then at each outer level that a preset below
 * interpolates to

@@ -63,7 +63,13 @@ if {[catch {
         set gap [measure::longest_gap $rises $start [lindex $time end]]
 
         # pump state after each timeout
-        set timeouts [edges_after $start $time $timeout $logic_level rise]
+        # The decks run one pump delay past each case's length, so a timeout in that last stretch
+        # lies beyond the case and is not judged.
+        set stop [expr {[lindex $time end] - $pump_delay}]
+        set timeouts [lmap t [edges_after $start $time $timeout $logic_level rise] {
+            if {$t > $stop} continue
+            set t
+        }]
         set held [measure::asserted_after $timeouts $pump_delay $time \
             $logic_level $pump]
 

@@ -66,6 +66,13 @@ test refloss-6 {unknown case} -body {
     post {wave.txt refloss_wave.txt} {lock slow3}
 } -result {1 {post_refloss: unknown case "slow3", not one of lock fast slow fast28 slow03 slow03_28 edge edge28}}
 
+test refloss-7 {a timeout in the last pump delay of the record is beyond the case} -body {
+    lassign [post {wave.txt refloss_wave_late_timeout.txt wave_slow.txt refloss_wave.txt
+        wave_slow03.txt refloss_wave.txt wave_slow03_28.txt refloss_wave.txt} \
+        {lock slow slow03 slow03_28}] code output
+    list $code [lindex [split $output \n] 0]
+} -result {0 {case lock: shortest fb phase 600.0 ps, longest gap 9.100 ns, 2 timeouts, 1 with the pump on}}
+
 file delete -force $scratch
 
 cleanupTests
