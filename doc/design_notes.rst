@@ -811,6 +811,64 @@ does not come from the missed-edge latch. It is the count-4 decode that drove
 ``timeout`` without the counter clock's gating, so it pulsed as the ripple
 passed through 100 at the wrap from 7 to 0 (see Divider).
 
+The deck had the counter's fb input on ``fb`` and the clock switch on
+``tap``, the reverse of the top level, so the counter's gated clocks loaded the
+node whose phases the rows measure. It is now wired as the top level. Two short
+cases were added to each bench, the line 0.3 % slow at N = 31 and N = 28 in
+``refloss`` and 3.1 % fast (the fast edge of the frequency lock's hand-over) at
+N = 31 and N = 28 in ``refloss_fast``. Each runs 100 ns, which covers its first
+two windows after the realign, because the first capture carries the largest
+error of such a case and the loss and return are already run by the lock and
+3 % cases. Every case runs 1 ns past its length, so that a timeout at its end
+can be judged for the pump state, which the post script reads 1 ns after the
+timeout. A timeout in that last nanosecond lies beyond the case. Without it the
+ss run of ``refloss`` failed on a mid-cycle timeout 0.57 ns before the end of
+the record.
+
+With the top level's wiring and the counter's settled mid-cycle timeout the
+two benches gave the following (``signoff sim``, schematic, outside CI).
+
+======= ======================================= ============================================
+Corner  refloss: phase (ps), gap (ns), pumping  refloss_fast: phase (ps), gap (ns), pumping
+======= ======================================= ============================================
+tt      586.3, 6.168, 0                         614.3, 6.256, 0
+ss      594.7, 8.029, 0                         613.1, 8.090, 0
+ff      476.1, 4.644, 0                         618.1, 4.714, 0
+======= ======================================= ============================================
+
+The 1.5 % slow case at ff rose from 437.4 to 640.0 ps with the wiring, and no
+timeout now ends with the pump on in any case, since the early timeout at the
+wrap is gone. The shortest phase at ff, 476.1 ps, is in the first window of the
+0.3 % slow case at N = 31. Both gap rows miss at ss, where the miswired deck
+gave 7.85 and 7.94 ns. The longest gap comes while the reference is stuck low
+or returning. ``sel`` opens, the mux holds the ring, and the counter's replica
+delay raises ``timeout`` 6.44 ns later at ss (3.42 ns at ff). The timeout
+cannot be shortened at ss without falling under 2.5 line periods at ff, so the
+replica's spread over the corners must narrow.
+
+A reference edge that reaches the mux before the ring's own edge ends the fb
+high phase that the own edge began, so the phase is the time from the arming
+fb fall to the reference edge. Three forms that keep a slow capture above
+500 ps were tried on a deck of the line alone (plain ngspice with the kit's
+corner files, schematic, outside CI), with ``sel`` opened 120 ps after the fb
+fall and the reference swept from 420 to 900 ps after it. The first took a
+mark from two inverters on the third stage's output into a set-reset latch
+that opened the reference's way into the mux. The way opened 627 ps after the
+fb fall at tt, 10 ps before the own edge, which would have delayed the
+injected edge in lock. The second added a latch that refused a reference seen
+before the mark, but its sense chain made it act only on edges that came
+before the open, which the open already refuses. The third split the window
+latch beside the mux. ``selb`` still fell at the open and held the own edge,
+while ``selm``, which lets the reference in, rose only once the third stage had
+risen, at 540, 567 and 527 ps after the fb fall at tt, ss and ff, 104, 87 and
+118 ps before the own edge. In the two benches it met every phase row (535.5 ps
+at ff) and cleared every detector, but it injected an early reference at the
+mark instead of refusing it as a timeout, so the output carried the mark's
+phase, it raised the gaps at ss to 8.07 and 8.12 ns, and ``loop``, ``step``,
+``line`` and ``pfdcp`` were not run on it. It is not kept, and
+``refloss_phase`` stays pending at ff. A refusal needs the counter's timeout,
+which the line alone cannot raise.
+
 Run time
 --------
 

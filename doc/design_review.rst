@@ -418,8 +418,12 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - minor
      - The reference-loss deck had the counter on ``fb`` and the clock switch
        on ``tap``, the reverse of the top level.
-     - @E8FIX@
-     - @E8RUN@
+     - The deck takes the top level's wiring, counter on ``tap`` and clock
+       switch on ``fb``.
+     - ``refloss`` and ``refloss_fast`` at every corner. The 1.5 % slow
+       case at ff rose from 437.4 to 640.0 ps, and the gaps at ss from 7.85
+       and 7.94 to 8.03 and 8.09 ns, now pending as ``refloss_running`` and
+       ``refloss_fast_running`` (schematic, ``signoff sim``, outside CI).
    * - E9
      - minor
      - The committed lock-transient plot matches no run of the present
@@ -454,8 +458,15 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - serious
      - A slow ring captured within half a period gets a low phase of
        T/2 - e, 45 ps for a ring 600 ps late at N = 31.
-     - @R18FIX@
-     - @R18RUN@
+     - Open. A mark from the line's third stage that let the reference
+       into the mux only after about 0.85 of a half period met the phase rows
+       but injected the early edge late instead of refusing it, and raised
+       the gaps at ss, so it is not kept (design notes, Reference-loss deck).
+     - ``refloss`` adds the line 0.3 % slow at N = 28 and 31, and
+       ``refloss_fast`` 3.1 % fast at both. The 0.3 % slow case at N = 31
+       gives 476.1 ps at ff (pending ``refloss_phase``). ``loop`` prints
+       the shortest fb phase in lock (row ``loop_fb_phase``, 640.0, 638.9 and
+       641.3 ps at tt, ss and ff, transistors, ``signoff sim``, outside CI).
    * - R19
      - serious
      - A write of C in ``HOLD`` switched the output to the dead reference,
