@@ -198,9 +198,10 @@ proc control_sources {band inj_en cp_en sel_line_at} {
 
 # the operating point is found with the line held still, so every divider clock sits at a rail,
 # with the counter's timer chain at its idle levels, since its xhigh_po resistors otherwise
-# admit a solution at megavolts, and with 100 gohm from every node to ground (vref moves by about 30 uV)
+# admit a solution at megavolts, with the realign release latch at its idle state, and with 100 gohm
+# from every node to ground (vref moves by about 30 uV)
 proc top_instance {} {
-    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.options rshunt=1e11\n"
+    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.ic v(xtop.xcounter.seenb)={vdd} v(xtop.xcounter.seen)=0\n.options rshunt=1e11\n"
 }
 
 # Free-running periods of the whole deck at two forced control voltages, injection off after a

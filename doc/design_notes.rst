@@ -869,6 +869,13 @@ phase, it raised the gaps at ss to 8.07 and 8.12 ns, and ``loop``, ``step``,
 ``refloss_phase`` stays pending at ff. A refusal needs the counter's timeout,
 which the line alone cannot raise.
 
+With the realign release latch's pull-up widened for ss and -40 °C, the
+operating point of the closed-loop deck at ff failed every stepping method and
+fell back to a transient operating point that did not end, so ``loop`` and
+``step`` at ff ran out of time in the CI run of commit b336396. The deck now
+gives ``seenb`` and ``seen`` their idle levels as start values, as it does for
+the counter's timer chain, and the operating point converges at once.
+
 Run time
 --------
 
