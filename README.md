@@ -36,7 +36,12 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 4a8c35b (30 minutes on 8 cores, SIGNOFF OPEN). Block benches and the
+commit b336396 (SIGNOFF FAIL), except the `loop` and `step` figures at ff. In
+that run the closed-loop deck's operating point at ff did not converge, so
+`loop` and `step` ran out of time there; commit 477cb1c gives the realign
+release latch its idle start levels, and the ff figures of `loop` come from
+`signoff sim` of the same deck with the counter before its ss and -40 °C mend
+(outside CI). Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -53,48 +58,51 @@ pending stand in `signoff/pending`.
 | lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.4 | 320.8 | 633.4 | `line`, schematic | met |
 | highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 982.9 | 805.8 | 1220.4 | `line`, schematic | met |
 | line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.85 | 22.0 | 0.64 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
-| start error of the transistor run | | -12.1 | -46.2 | 0.5 | `loop`, transistors | |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 21.2 | 0.65 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
+| start error of the transistor run | | -12.1 | -47.6 | 0.6 | `loop`, transistors | |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
-| static phase error | ≤ 80 ps | 4.08 | 1.16 | 4.99 | `loop`, transistors | met |
-| reference spur | ≤ -35 dBc | -41.6 | -42.4 | -39.7 | `loop`, transistors | met |
-| period pattern within the reference period | ≤ 5 ps | 5.24 | 2.67 | 4.88 | `loop`, transistors | pending at tt |
+| static phase error | ≤ 80 ps | 3.93 | 0.68 | 4.97 | `loop`, transistors | met |
+| reference spur | ≤ -35 dBc | -41.6 | -42.2 | -39.8 | `loop`, transistors | met |
+| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.17 | 4.85 | `loop`, transistors | pending at tt |
+| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | 0 | `loop`, transistors | met |
+| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.4 | 15.3 | `loop`, transistors | met |
+| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | 9.9 | `loop`, transistors | met |
+| shortest fb phase in lock | ≥ 500 ps | 640.0 | 638.9 | 641.3 | `loop`, transistors | met |
 | line bench against deck at the lock point | ±1 % | -0.82 | -0.15 | -0.03 | `loop`, transistors and line fit | met |
 | power from 1.8 V, locked | ≤ 9 mW | 1.28 | | | `loop`, transistors | met |
-| model against transistors, 100 ps step | ≤ 20 % | 16.5 | 81.0 | 20.5 | `step`, model and transistors | pending at ss and ff |
-| corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
+| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 80.4 | | `step`, model and transistors | pending at ss, ff not run |
+| corrections of the wrong sign after the step | 0 | 0 | 0 | | `step`, transistors | met at tt and ss, ff not run |
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
 | jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.90 | 6.79 | 3.22 | `model`, noise budget | met |
-| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 27.6 | | | `model`, fitted model and logic | met at tt; at ss and ff a case ends in SEARCH, FINE or FAILED, pending |
-| relock after the reference stops low, N = 31 | ≤ 40 us | 28.4 | | 29.7 | `model`, fitted model and logic | met at tt and ff; at ss the 4 % slow line is out of range, pending |
-| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 18, 0 | | | `logic`, Icarus and model | met |
+| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 27.5 | 35.7 | 24.9 | `model`, fitted model and logic | met |
+| relock after the reference stops low, N = 31 | ≤ 40 us | 29.7 | 36.1 | 23.3 | `model`, fitted model and logic | met |
+| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 19, 0 | | | `logic`, Icarus and model | met |
 | static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.5 worst | | | `pfdcp`, schematic | met, budget pending |
 | regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.7 | 33.5 | 36.6 | `ldo`, schematic | met |
 | shortest output phase across switchover | ≥ 500 ps | 642.6 | 636.8 | 640.5 | `outswitch`, schematic | met |
 | output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
-| divider power at 775 MHz | ≤ 130 uW | 116.2 | 106.8 | 129.4 | `divider`, schematic | met |
-| timeout in line periods | | 3.69 | 4.99 | 2.65 | `divider`, schematic | |
+| divider power at 775 MHz | ≤ 130 uW | 115.2 | 105.8 | 128.4 | `divider`, schematic | met |
+| timeout in line periods | | 3.69 | 5.00 | 2.65 | `divider`, schematic | |
 | window release margin, own edge to 300 ps late | ≥ 0 ps | 129.9 | 113.4 | 128.8 | `window`, schematic | met |
 | mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
 | trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
 | VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
-| shortest fb phase, reference lost and returning, lock and 1.5 % slow | ≥ 500 ps | 576.0 | 602.2 | 437.4 | `refloss`, schematic | pending at ff |
-| longest fb gap, same cases | ≤ 8 ns | 6.03 | 7.85 | 4.60 | `refloss`, schematic | met |
+| shortest fb phase, reference lost and returning, lock, 1.5 % slow and 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 586.3 | 594.7 | 476.1 | `refloss`, schematic | pending at ff |
+| longest fb gap, same cases | ≤ 8 ns | 6.17 | 8.03 | 4.64 | `refloss`, schematic | pending at ss |
 | timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss`, schematic | met |
-| shortest fb phase, line 3 % fast at N = 31 and 28 | ≥ 500 ps | 562.7 | 604.9 | 492.2 | `refloss_fast`, schematic | pending at ff |
-| longest fb gap, same cases | ≤ 8 ns | 6.08 | 7.94 | 4.55 | `refloss_fast`, schematic | met |
-| timeouts that end with the pump on, same cases | 0 | 1 | 0 | 2 | `refloss_fast`, schematic | pending at tt and ff |
+| shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 614.3 | 613.1 | 618.1 | `refloss_fast`, schematic | met |
+| longest fb gap, same cases | ≤ 8 ns | 6.26 | 8.09 | 4.71 | `refloss_fast`, schematic | pending at ss |
+| timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss_fast`, schematic | met |
 
-The command benches print their CPU seconds. In that run `loop` took 715 to
-739 s a corner, `step` 790 to 817 s, `model` 162 to 215 s and `logic` 281 s.
-The job took 29.6 minutes on 8 cores, within 45, and 210 minutes of busy CPU,
-over 200 (pending `cpu-budget`). The same benches took 25 to 40 % more CPU in
-the run of commit c9873e2 (302 minutes in all), so the machine's speed varies
-between runs. At ss the line's period at a fixed V_ctrl still lengthens by
-about 3 ps over the first microsecond in band 7, and the loop follows it
-through the recorded cycles; the design notes give the details.
+The command benches print their CPU seconds. In that run `loop` took 1059 and
+1085 s at tt and ss, `step` 1229 and 1256 s, `model` 275 to 319 s and `logic`
+409 s. The job took about 52 minutes on 8 cores, with loop and step at ff running out their 40 and 45 minutes, and 357 minutes of busy CPU, over
+both budgets (pending `cpu-budget`). At ss the line's period at a fixed V_ctrl
+still lengthens by about 3 ps over the first microsecond in band 7, and the
+loop follows it through the recorded cycles; the design notes give the
+details.
 
 ## Tools
 
