@@ -869,6 +869,24 @@ phase, it raised the gaps at ss to 8.07 and 8.12 ns, and ``loop``, ``step``,
 ``refloss_phase`` stays pending at ff. A refusal needs the counter's timeout,
 which the line alone cannot raise.
 
+The replica delay's spread came from its capacitors. Run alone on the kit's
+corner files (plain ngspice, schematic, outside CI), the chain of four
+inverters, poly resistors and MIM capacitors took 4.35, 5.87 and 3.13 ns at tt,
+ss and ff. With the transistors at tt and the resistors and capacitors at their
+high and low corners it took 5.68 and 3.27 ns, and with the transistors at ss
+and ff and both passives nominal 4.52 and 4.20 ns, so the resistor and the MIM
+capacitor, whose corners move together, set most of the 1.88 ratio. The MIM
+capacitors are now NMOS gates of 1.5 by 1.5 um, whose oxide spreads far less,
+and the resistors are 9.5 um long in place of 8. The chain alone then spreads
+1.39 times, and the ``divider`` bench reads the timeout at 4.39, 5.22 and
+3.64 ns (3.40, 4.04 and 2.82 line periods, against 3.69, 5.00 and 2.65 before)
+at tt, ss and ff. The longest gaps of the reference-loss cases became 5.79,
+6.75 and 4.86 ns in ``refloss`` and 5.88, 6.79 and 4.93 ns in
+``refloss_fast`` (schematic, ``signoff sim`` of commit 972e10b, outside CI),
+so both gap rows are met at every corner. The shortest phases did not move
+(586.3, 595.3 and 476.1 ps in ``refloss``, 614.3 and 613.1 ps at tt and ss in
+``refloss_fast``), and 618.1 ps at ff, and no timeout ends with the pump on.
+
 With the realign release latch's pull-up widened for ss and -40 °C, the
 operating point of the closed-loop deck at ff failed every stepping method and
 fell back to a transient operating point that did not end, so ``loop`` and
