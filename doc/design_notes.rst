@@ -884,8 +884,8 @@ at tt, ss and ff. The longest gaps of the reference-loss cases became 5.79,
 6.75 and 4.86 ns in ``refloss`` and 5.88, 6.79 and 4.93 ns in
 ``refloss_fast`` (schematic, ``signoff sim`` of commit 972e10b, outside CI),
 so both gap rows are met at every corner. The shortest phases did not move
-(586.3, 595.3 and 476.1 ps in ``refloss``, 614.3 and 613.1 ps at tt and ss in
-``refloss_fast``), and 618.1 ps at ff, and no timeout ends with the pump on.
+(586.3, 595.3 and 476.1 ps in ``refloss``, 614.3, 613.1 and 618.1 ps in
+``refloss_fast``), and no timeout ends with the pump on.
 
 With the realign release latch's pull-up widened for ss and -40 °C, the
 operating point of the closed-loop deck at ff failed every stepping method and
