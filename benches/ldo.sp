@@ -1,4 +1,4 @@
-ldo: supply rejection at 1 MHz with the running delay line as load, fed by the real bias
+ldo: supply rejection at 1 MHz with the running delay line as load and at fixed loads, fed by the real bias
 
 .subckt ldo_input_standin in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
