@@ -252,6 +252,11 @@ VREF moves VREF and fb alike at the pair, so fb/VREF = T/(1 + T). A copy of the
 cell broken at the gate of ``xin_fb`` agreed within 1.3 degrees and 0.4 dB at
 ss, tt and ff, outside CI.
 
+A load step from 0.3 to 3.0 mA in 10 ns, on the regulator and bias alone
+outside CI, pulls VREG down by 26, 34 and 20 mV at tt, ss and ff (58, 78 and
+40 mV before the resizing), and VREG settles within 2 mV of its new level in
+65, 95 and 45 ns without ringing.
+
 In the first fixed-load bench the control loop lost its counter and the
 start-up run lost VDD's level after the first ``op``, because every analysis
 opens a new plot and vectors of the ripple run are no longer in scope. Both
