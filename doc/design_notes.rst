@@ -255,7 +255,7 @@ ss, tt and ff, outside CI.
 A load step from 0.3 to 3.0 mA in 10 ns, on the regulator and bias alone
 outside CI, pulls VREG down by 26, 34 and 20 mV at tt, ss and ff (58, 78 and
 40 mV before the resizing), and VREG settles within 2 mV of its new level in
-65, 95 and 45 ns without ringing.
+65, 95 and 45 ns, passing it by less than 2 mV.
 
 In the first fixed-load bench the control loop lost its counter and the
 start-up run lost VDD's level after the first ``op``, because every analysis
