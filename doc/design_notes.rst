@@ -257,6 +257,11 @@ outside CI, pulls VREG down by 26, 34 and 20 mV at tt, ss and ff (58, 78 and
 40 mV before the resizing), and VREG settles within 2 mV of its new level in
 65, 95 and 45 ns, passing it by less than 2 mV.
 
+At the crossings, in a small-signal deck of the regulator and bias alone
+outside CI, the smallest PSRR is 30.8 dB at 3.0 mA at ``ff_hot``, and the
+smallest phase margin is 39.8 degrees at 0.3 mA at ``ss_low_rc``, where the
+low corner of the integrator's resistor and capacitor raises the zero.
+
 In the first fixed-load bench the control loop lost its counter and the
 start-up run lost VDD's level after the first ``op``, because every analysis
 opens a new plot and vectors of the ripple run are no longer in scope. Both
