@@ -19,9 +19,15 @@ namespace eval closed {
 source [file join $closed::root tcl measure.tcl]
 
 # compiled logic and model, once a work folder
+# OpenVAF takes about 5 s of CPU a compile, so the files of a folder are kept for its later cases.
 proc closed::setup {work} {
     variable root
     variable model_dir
+    variable built
+    set key [file normalize $work]
+    if {[info exists built($key)]} {
+        return $built($key)
+    }
     file mkdir [file join $work build logic]
     set vvp [file join $work build logic control.vvp]
     set sources [lsort [glob -directory [file join $root rtl] *.sv]]
@@ -38,6 +44,7 @@ proc closed::setup {work} {
         exec openvaf $source -o $target 2>@1
         lappend osdi $target
     }
+    set built($key) $osdi
     return $osdi
 }
 

@@ -125,7 +125,7 @@ def isf_deck(context, params, kicks, charge):
     text = deck_head(context, "line impulse sensitivity")
     text += line_instance(context, params)
     text += f"ikick 0 xline.s1 pwl({' '.join(points)})\n"
-    text += ".control\nset num_threads=1\n"
+    text += ".control\nset num_threads=1\nsave v(fb) v(vreg)\n"
     text += f"tran 1p {stop:.6e} 0 2p\n"
     text += "set wr_singlescale\nwrdata isf_wave.txt v(fb)\n"
     text += "let vreg_level = v(vreg)[0]\nprint vreg_level\n"
