@@ -1069,6 +1069,17 @@ in the run of commit c9873e2, far more than the cuts above explain, so the
 machine's speed between runs still sets much of the total. The CPU budget
 stays pending.
 
+The closed cases of the ``model`` and ``logic`` benches compiled the logic in
+Icarus and the model in OpenVAF for every case, about 5 s of CPU each. They now
+compile once a work folder, and the impulse sensitivity run saves only ``fb``
+and ``vreg``. Every printed figure of both benches is unchanged at tt, ss and
+ff, and ``logic`` fell from 582 to 472 s of CPU (``signoff sim``, outside CI,
+with other runs on the machine). In the reference-loss decks each ``reset``
+reads the kit's model files again (4 to 6.5 s) and clears any ``save`` list,
+and each operating point ends in dynamic gmin stepping (2.6 to 4 s). Every
+``fb`` edge from 11 ns to the end of a case is read, so no simulated time can
+go, and ``noopiter`` left a 101 ns case identical at tt without a clear saving.
+
 Band search at the end bands, and writes during reference loss
 --------------------------------------------------------------
 
