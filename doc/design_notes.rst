@@ -622,6 +622,20 @@ through the plate divider over about 100 ns, longer than the free run's
 reading, so the start in lock needs a settled line before the hold
 capacitors can be used.
 
+The pump reference was built a second time from a quarter-size copy of the
+line's V-to-I, with the floor from a plain NMOS on VCM in place of the bias
+current, since the bias current moves 38 % over the corners and the NMOS near
+its zero temperature coefficient less than 4 %. Each pump unit then carries an
+eighth of the line's V-to-I current plus about 7 uA, and the fit takes I_cp
+at every lock point. g came to 0.298 to 0.405, 0.234 to 0.265 and 0.367 to
+0.500 at tt, ss and ff, and the model's cold starts and relocks at tt and ff
+held (fitted model, ``signoff sim``, outside CI). At ss the free runs of
+``loop`` and ``step`` read K_T at 115 ps/V against 330 fitted, from two levels
+5 mV apart whose periods differ by 0.6 ps, and the start correction broke its
+20 mV guard, so neither bench measured a row there. The floor also follows
+VCM steeply (1.5 % of VCM moves I_cp by up to 10 %). The work stays on branch
+``h_pump`` (commit c751f88) and ``g_min`` stays pending.
+
 Frequency-lock trickle
 ----------------------
 
@@ -1079,6 +1093,20 @@ reads the kit's model files again (4 to 6.5 s) and clears any ``save`` list,
 and each operating point ends in dynamic gmin stepping (2.6 to 4 s). Every
 ``fb`` edge from 11 ns to the end of a case is read, so no simulated time can
 go, and ``noopiter`` left a 101 ns case identical at tt without a clear saving.
+
+The free run of the loop decks was started from the levels of a 120 ns run
+of the line with its regulator, bias and loads (VREG, the regulator's inner
+nodes, the plate level and the twelve hold nodes), with the first reference
+edge at 2 ns, because with the edge at 10 ns the regulator, set for the
+running line, rose to 1.6126 V while the line waited and the period drifted as
+from rest. Each level was then read 6 and 8 ns after its start, the free run
+shrank from 152 to 51 ns, about 100 s of CPU a bench, and every ``loop`` and
+``step`` figure at tt held within 0.4 ps. At ss ``step`` counted 2 corrections
+of the wrong sign and ``loop`` drifted 50.6 ps, since the off plates' slow state
+there lasts about 500 ns, far beyond the settle run (``signoff sim``, outside
+CI). One forced window and two pre-roll cycles on top of it raised the start
+error at tt to 31 to 88 ps. Neither is kept, and the settled start waits for
+the line's slow state to go.
 
 Band search at the end bands, and writes during reference loss
 --------------------------------------------------------------
