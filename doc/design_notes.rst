@@ -44,6 +44,26 @@ through a minimum inverter and a copy of the ``fb`` driver with a copy of the
 two NAND delays agree within 4 ps at every corner. The copy adds about 120 ps of
 latency at tt, so every static phase error is measured from ``ref_vreg``.
 
+The line was scaled for its drawing on a side branch (``h_line``, commit
+f3af017). A floorplan folds the ring into two rows so that ``fb`` ends beside
+the mux, and the wire loads come from its route lengths and Magic's nominal
+capacitance for the kit (about 85 aF/um on li, metal 1 and metal 3). Gates,
+drivers, replicas and the V-to-I are three times wider, the starving mirror
+ratio is 3.0, and the band bank has seven groups per stage in thermometer
+order, each 1.16 times the next, because a 1:2:4 bank cannot give the 2.1
+ratio from band 1 to band 6 with 20 % overlap at one corner. The off plates
+are held through transmission gates, and the plate divider is 36 kohm. The
+line then spans 342.5 to 1179.2, 261.2 to 982.4 and 480.0 to 1468.1 MHz at tt,
+ss and ff, N = 28 and 31 lock in bands 4 and 4, 5 and 6, and 1 and 2, the
+drift over 1 us is 0.0006, 0.021 and 0 ps, and the line draws 0.88 to 1.27 mA
+at lock (``line``, schematic, ``signoff sim``, outside CI). ``loop`` at tt met
+every row (drift 0.39 ps, spur -35.97 dBc, period pattern 4.53 ps). At ss the
+forced windows came 61 to 102 ps from lock and the loop was still settling in
+its record (spur -31.79 dBc, pattern 20.71 ps), ``window`` at ss never opened
+for the reference 320 ps late, and one operating point of the ``line`` bench
+put the plate at -0.80 V on the ``xhigh_po`` divider. The branch is not merged
+until those are repaired.
+
 Divider
 -------
 
