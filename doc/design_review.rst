@@ -77,12 +77,10 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - VREF held to ±1.5 %, the pass device sized for weak inversion with
        V_DS of at least 2.5 U_T at 1.5 mA, loop gain of at least 30 dB at
        1 MHz.
-     - ``ldo`` at ss with VREF 1.5 % high, run once outside CI on the
-       schematic. Before the resizing for 3.0 mA, a 1.45 mA load gave 24.7 dB
-       with 83.5 mV across the pass device. After it, a fixed 3.0 mA load gives
-       25.8 dB with 87.5 mV, where the pass device's gm/gds is about 2, and
-       1.45 mA gives 30.5 dB. Listed as pending. The ``psrr``,
-       ``psrr_max_load`` and ``psrr_min_load`` rows are met at every corner.
+     - ``ldo`` at ss with VREF 1.5 % high and a 1.45 mA load, run once
+       outside CI on the schematic: 24.7 dB, which misses 30 dB, with 83.5 mV
+       across the pass device. The pass device's gm/gds at that drop is about
+       2.5. Listed as pending. The nominal ``psrr`` row is met at every corner.
    * - R8
      - serious
      - A 20 ps static phase error budget broke the spur row, which needs
@@ -499,11 +497,9 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - The regulator was sized for 1.5 mA, while the scaled line may draw
        2 mA or more at ff.
      - The regulator's load runs to the line's largest current.
-     - ``ldo`` runs at fixed loads of 3.0 and 0.3 mA at every corner, with
-       rows of 30 dB on both PSRR figures, and prints the loop's phase margin
-       at each (48 degrees or more). ``line`` does not print its supply
-       current at lock for N = 28 and 31 yet, so 3.0 mA stands for the
-       largest current until it does. Pending ``review-R21``.
+     - Open. ``line`` prints its supply current at lock for N = 28 and 31,
+       and ``ldo`` runs at that current and at 0.3 mA. Pending
+       ``review-R21``.
 
 Status of the runs
 ------------------
