@@ -241,6 +241,19 @@ that start-up stays fast. The input pair also had its well on ``vdd``, and its
 gate-to-body capacitance coupled 1 % of the ripple onto VREF. The pair now has
 its own well tied to the tail.
 
+The regulator was resized on a side branch (``h_ldo``, commit 40a7d17) for
+loads of 0.3 to 3.0 mA: a 90 uA tail, a 64 um input pair, a pass device of
+4 mm at L = 0.18 um with a 3/40 gate diode, and 900 pF at the output. The
+running-line PSRR became 43.5, 37.9 and 42.2 dB at tt, ss and ff, the PSRR at
+fixed loads of 3.0 and 0.3 mA at least 31.95 dB, and the phase margin at least
+48 degrees (``ldo``, schematic, ``signoff sim``, outside CI). With it the
+``step`` bench at ss read K_T 388.7 ps/V from free-run levels 13.7 mV apart,
+started 23.6 ps from lock, and counted 3 corrections of the wrong sign, where
+the same deck with the first regulator counted 0 (``signoff sim`` of
+ed10393 with and without the branch's regulator, outside CI). The start at ss
+rests on the line's slow state, so the resized regulator waits for the scaled
+line.
+
 Output path
 -----------
 
