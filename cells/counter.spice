@@ -136,24 +136,23 @@ xps3 sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xns3 sel seln vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pmos
 
 * replica delay
-* poly r and nmos gate c set the delay, about 4.1 ns at ff and 5.9 ns at ss. A mim capacitor follows the kit's cap corner
-* with the resistor's, which spread the delay 1.88 times from ff to ss; the gate oxide spreads it 1.39 times.
+* poly rc sets the delay, about 3.4 ns at ff and 6.3 ns at ss. The hold of the ring at ss and the capture of a fast ring at ff leave little room around that spread.
 xpy1 y1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
 xny1 y1 sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
-xry1 y1 r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ about 70 kohm, 0.9 to 1.3 ns a stage with the gate below
-xcy1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 19 ff of gate, source, drain and body on vss
+xry1 y1 r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ about 58 kohm, 0.8 to 1.4 ns a stage with the 18 ff below
+xcy1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 ff, small mim that keeps the resistor short
 xpy2 y2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
 xny2 y2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
-xry2 y2 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ as xry1
-xcy2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xcy1
+xry2 y2 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
+xcy2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
 xpy3 y3 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
 xny3 y3 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
-xry3 y3 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ as xry1
-xcy3 vss r3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xcy1
+xry3 y3 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
+xcy3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
 xpy4 y4 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ well below the resistor, so the rc sets the delay
 xny4 y4 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ well below the resistor, so the rc sets the delay
-xry4 y4 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ as xry1
-xcy4 vss r4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xcy1
+xry4 y4 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ as xry1
+xcy4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xcy1
 xpy5 y5 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up the slow rc edge
 xny5 y5 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up the slow rc edge
 xpy6 seld y5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load, minimum

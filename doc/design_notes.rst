@@ -923,7 +923,7 @@ ss and ff. With the transistors at tt and the resistors and capacitors at their
 high and low corners it took 5.68 and 3.27 ns, and with the transistors at ss
 and ff and both passives nominal 4.52 and 4.20 ns, so the resistor and the MIM
 capacitor, whose corners move together, set most of the 1.88 ratio. The MIM
-capacitors are now NMOS gates of 1.5 by 1.5 um, whose oxide spreads far less,
+capacitors were replaced by NMOS gates of 1.5 by 1.5 um, whose oxide spreads far less,
 and the chain alone then spreads 1.39 times. With resistors 9.5 um long the
 ``divider`` bench read the timeout at 4.39, 5.22 and 3.64 ns (3.40, 4.04 and
 2.82 line periods, against 3.69, 5.00 and 2.65 before) at tt, ss and ff, and
@@ -935,15 +935,14 @@ ss, N = 31, from the line 4 % slow then ended in ``SEARCH``: after the return
 entry, where the first counter's run reached ``ACQUIRE`` after 16.65 us. The
 model's free ring does not see the timeout, so the two runs part only through
 the count readings of the earlier locked cycles, and the case sits at the edge
-of ``FINE``'s timer at band 7 and the lowest g. The resistors are now 11 um
-long. The timeout is 4.94, 5.86 and 4.11 ns (3.83, 4.54 and 3.18 line
-periods), the relock at ss takes 37.5 us and the cold start 36.9 us (model),
-and the longest gaps are 6.34, 7.39 and 5.33 ns in ``refloss`` and 6.44, 7.43
-and 5.41 ns in ``refloss_fast`` (schematic, ``signoff sim`` of commit 3d03936,
-outside CI), so both gap rows are met at every corner. The shortest phases
-are 586.3, 595.3 and 476.1 ps in ``refloss`` and 614.3, 613.1 and 618.1 ps in
-``refloss_fast``, and no timeout ends with the pump on. The relock at ss keeps
-little margin until the scaled line takes N = 31 out of band 7 there.
+of ``FINE``'s timer at band 7 and the lowest g. With resistors 11 um long the
+timeout was 4.94, 5.86 and 4.11 ns (3.83, 4.54 and 3.18 line periods), the
+longest gaps 6.34, 7.39 and 5.33 ns in ``refloss`` and 6.44, 7.43 and 5.41 ns
+in ``refloss_fast``, and the shortest phases unchanged (schematic,
+``signoff sim`` of commit 3d03936, outside CI), but the model's relock at ss
+again ended in ``SEARCH``. The counter therefore keeps its MIM capacitors, and
+both gap rows stay pending at ss until the scaled line takes N = 31 out of band
+7 there and the relock gains margin.
 
 With the realign release latch's pull-up widened for ss and -40 °C, the
 operating point of the closed-loop deck at ff failed every stepping method and

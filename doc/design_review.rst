@@ -269,7 +269,7 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The timeout at ff was 1.45 line periods, shorter than the wait of a
        ring 3.1 % fast.
      - The timeout is at least 2.5 line periods at every corner.
-     - ``divider`` prints ``timeout_periods`` (3.18 at ff, schematic);
+     - ``divider`` prints ``timeout_periods`` (2.65 at ff, schematic);
        ``refloss_fast`` takes the line 3 % fast at N = 28 and 31.
 
 .. list-table:: Findings on the changed plan
@@ -351,8 +351,7 @@ and E9 to the datasheet's plots, so their runs are still to come.
        state reaches ``timeout``.
      - ``divider`` runs its line through the wrap and prints the earliest
        ``timeout`` after ``sel`` (3.69, 5.00 and 2.65 line periods at tt,
-       ss and ff, schematic; 3.83, 4.54 and 3.18 with the replica delay on
-       NMOS gate capacitors). ``loop`` counts the pulses other than the
+       ss and ff, schematic). ``loop`` counts the pulses other than the
        mid-cycle one (row ``loop_extra_timeouts``, 0 at every corner; 10 on
        the first counter at tt, transistors, ``signoff sim``, outside CI).
    * - E2
@@ -424,8 +423,9 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - ``refloss`` and ``refloss_fast`` at every corner. The 1.5 % slow
        case at ff rose from 437.4 to 640.0 ps, and the gaps at ss from 7.85
        and 7.94 to 8.03 and 8.09 ns (schematic, ``signoff sim``, outside
-       CI). With the counter's replica delay on NMOS gate capacitors the ss
-       gaps are 7.39 and 7.43 ns, met (``signoff sim`` of commit 3d03936).
+       CI). A replica delay on NMOS gate capacitors met both gaps at every
+       corner but made the model's relock at ss fail, so both stay pending
+       as ``refloss_running`` and ``refloss_fast_running``.
    * - E9
      - minor
      - The committed lock-transient plot matches no run of the present

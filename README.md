@@ -83,16 +83,16 @@ pending stand in `signoff/pending`.
 | output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
 | divider power at 775 MHz | ≤ 130 uW | 115.2 | 105.8 | 128.4 | `divider`, schematic | met |
-| timeout in line periods | | 3.83 | 4.54 | 3.18 | `divider`, schematic | |
+| timeout in line periods | | 3.69 | 5.00 | 2.65 | `divider`, schematic | |
 | window release margin, own edge to 300 ps late | ≥ 0 ps | 129.9 | 113.4 | 128.8 | `window`, schematic | met |
 | mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
 | trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
 | VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
-| shortest fb phase, reference lost and returning, lock, 1.5 % slow and 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 586.3 | 595.3 | 476.1 | `refloss`, schematic | pending at ff |
-| longest fb gap, same cases | ≤ 8 ns | 6.34 | 7.39 | 5.33 | `refloss`, schematic | met |
+| shortest fb phase, reference lost and returning, lock, 1.5 % slow and 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 586.3 | 594.7 | 476.1 | `refloss`, schematic | pending at ff |
+| longest fb gap, same cases | ≤ 8 ns | 6.17 | 8.03 | 4.64 | `refloss`, schematic | pending at ss |
 | timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss`, schematic | met |
 | shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 614.3 | 613.1 | 618.1 | `refloss_fast`, schematic | met |
-| longest fb gap, same cases | ≤ 8 ns | 6.44 | 7.43 | 5.41 | `refloss_fast`, schematic | met |
+| longest fb gap, same cases | ≤ 8 ns | 6.26 | 8.09 | 4.71 | `refloss_fast`, schematic | pending at ss |
 | timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss_fast`, schematic | met |
 
 The command benches print their CPU seconds. In that run `loop` took 1059 and
