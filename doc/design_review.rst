@@ -376,8 +376,11 @@ and E9 to the datasheet's plots, so their runs are still to come.
        three times its estimate.
      - The line is scaled up and its wire loads are taken from the
        floorplan's lengths, with N = 28 and 31 locking in bands 1 to 6.
-     - Open. ``line`` with the floorplan's wire loads at every corner, then
-       the range rows on the extracted line. Pending ``review-E3``.
+     - Open. A line scaled three times with a seven-group bank met its
+       range with 26.8 % headroom at ss and 45.8 % at ff and put N = 28 and
+       31 in bands 1 to 5 (``line``, schematic, ``signoff sim``, outside
+       CI), but ``loop`` at ss missed the spur row and ``window`` at ss gave
+       no margin, so it stays on a side branch. Pending ``review-E3``.
    * - E4
      - serious
      - At ss the recorded errors overshoot and reverse, 5 corrections of the
@@ -385,17 +388,21 @@ and E9 to the datasheet's plots, so their runs are still to come.
        hold switches and the plate level's slow divider.
      - The off plates are held through a linear path, and the plate level
        settles within 50 ns.
-     - Open. ``line`` prints the period at 100 ns and 1 us at every corner,
-       and ``loop`` at ss counts no wrong-sign correction. Pending
-       ``line_drift`` and ``lock``.
+     - Open. Transmission-gate holds and a 36 kohm plate divider in the
+       scaled line gave 0.021 ps of drift at ss and periods at 100 ns and
+       1 us within 0.02 ps (``line``, schematic, ``signoff sim``, outside
+       CI), not merged with that line. Pending ``line_drift`` and ``lock``.
    * - E5
      - serious
      - The transistor run starts 46.2 ps from lock at ss, and its free runs
        read K_T at 188.7 ps/V against 330 fitted.
      - I_cp from a copy of the line's V-to-I, free-run levels far enough
        apart, and a start within 10 ps of lock.
-     - Open. ``loop`` prints the start error, both K_T figures and g.
-       Pending ``g_min``, ``lock`` and ``model_agreement``.
+     - Open. A pump reference from a copy of the line's V-to-I with a
+       floor on VCM met ``g_min`` and ``g_max`` at every corner in the
+       model, but ``loop`` and ``step`` at ss broke the start's 20 mV guard,
+       so it stays on a side branch. Pending ``g_min``, ``lock`` and
+       ``model_agreement``.
    * - E6
      - serious
      - At ff and N = 28 the search read band 0 at 723 MHz, outside its 6 %
@@ -489,17 +496,20 @@ and E9 to the datasheet's plots, so their runs are still to come.
        free runs start from settled levels.
      - ``loop`` and ``step`` print ``transistor_ns`` and
        ``cpu_s_per_ns`` at every corner, and ``.ci/run`` the CPU of every
-       command bench and of the whole job. The free runs of the loop decks
-       still start from rest, and the CPU budget stays pending
-       (``cpu-budget``).
+       command bench and of the whole job. A free run started from the
+       levels of a settle run saved about 100 s a bench and held every
+       figure at tt, but at ss ``step`` counted 2 corrections of the wrong
+       sign, so the free runs still start from rest, and the CPU budget
+       stays pending (``cpu-budget``).
    * - R21
      - moderate
      - The regulator was sized for 1.5 mA, while the scaled line may draw
        2 mA or more at ff.
      - The regulator's load runs to the line's largest current.
-     - Open. ``line`` prints its supply current at lock for N = 28 and 31,
-       and ``ldo`` runs at that current and at 0.3 mA. Pending
-       ``review-R21``.
+     - Open. The scaled line draws 0.88 to 1.27 mA at lock. A regulator
+       resized for 0.3 to 3.0 mA met PSRR at both loads at every corner,
+       but with it ``step`` at ss counted 3 corrections of the wrong sign,
+       so it stays on a side branch. Pending ``review-R21``.
 
 Status of the runs
 ------------------
