@@ -36,11 +36,7 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit b336396 (SIGNOFF FAIL), except the `loop` and `step` figures at ff. In
-that run the closed-loop deck's operating point at ff did not converge, so
-`loop` and `step` ran out of time there. Commit 477cb1c gives the realign
-release latch its idle start levels, and the ff figures of `loop` and `step`
-come from `signoff sim` of that commit (outside CI). Block benches and the
+commit a5e0ac3 (SIGNOFF OPEN, exit 0). Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -57,19 +53,19 @@ pending stand in `signoff/pending`.
 | lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.4 | 320.8 | 633.4 | `line`, schematic | met |
 | highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 982.9 | 805.8 | 1220.4 | `line`, schematic | met |
 | line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 21.2 | 0.66 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
-| start error of the transistor run | | -12.1 | -47.6 | 0.6 | `loop`, transistors | |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 22.0 | 0.66 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
+| start error of the transistor run | | -12.1 | -46.3 | 0.6 | `loop`, transistors | |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
-| static phase error | ≤ 80 ps | 3.93 | 0.68 | 4.98 | `loop`, transistors | met |
-| reference spur | ≤ -35 dBc | -41.6 | -42.2 | -39.8 | `loop`, transistors | met |
-| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.17 | 4.84 | `loop`, transistors | pending at tt |
+| static phase error | ≤ 80 ps | 3.93 | 1.13 | 4.98 | `loop`, transistors | met |
+| reference spur | ≤ -35 dBc | -41.6 | -42.4 | -39.8 | `loop`, transistors | met |
+| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.64 | 4.84 | `loop`, transistors | pending at tt |
 | timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | 0 | `loop`, transistors | met |
 | clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.4 | 15.3 | `loop`, transistors | met |
 | clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | 9.9 | `loop`, transistors | met |
-| shortest fb phase in lock | ≥ 500 ps | 640.0 | 638.9 | 641.3 | `loop`, transistors | met |
+| shortest fb phase in lock | ≥ 500 ps | 640.0 | 638.1 | 641.3 | `loop`, transistors | met |
 | line bench against deck at the lock point | ±1 % | -0.82 | -0.15 | -0.03 | `loop`, transistors and line fit | met |
-| power from 1.8 V, locked | ≤ 9 mW | 1.28 | | | `loop`, transistors | met |
-| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 80.4 | 20.6 | `step`, model and transistors | pending at ss and ff |
+| power from 1.8 V, locked | ≤ 9 mW | 1.28 | 1.17 | 1.66 | `loop`, transistors | met |
+| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 81.0 | 20.6 | `step`, model and transistors | pending at ss and ff |
 | corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
@@ -95,13 +91,13 @@ pending stand in `signoff/pending`.
 | longest fb gap, same cases | ≤ 8 ns | 6.26 | 8.09 | 4.71 | `refloss_fast`, schematic | pending at ss |
 | timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss_fast`, schematic | met |
 
-The command benches print their CPU seconds. In that run `loop` took 1059 and
-1085 s at tt and ss, `step` 1229 and 1256 s, `model` 275 to 319 s and `logic`
-409 s. The job took about 52 minutes on 8 cores, with loop and step at ff running out their 40 and 45 minutes, and 357 minutes of busy CPU, over
-both budgets (pending `cpu-budget`). At ss the line's period at a fixed V_ctrl
-still lengthens by about 3 ps over the first microsecond in band 7, and the
-loop follows it through the recorded cycles; the design notes give the
-details.
+The command benches print their CPU seconds. In that run `loop` took 944, 937
+and 1008 s at tt, ss and ff, `step` 1236, 1253 and 1335 s, `model` 238 to
+273 s and `logic` 394 s. The job took 44.2 minutes on 8 cores and 306 minutes
+of busy CPU, against 45 and 200 (pending `cpu-budget`). At ss the line's
+period at a fixed V_ctrl still lengthens by about 3 ps over the first
+microsecond in band 7, and the loop follows it through the recorded cycles;
+the design notes give the details.
 
 ## Tools
 
