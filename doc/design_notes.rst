@@ -1105,6 +1105,11 @@ CI). One forced window and two pre-roll cycles on top of it raised the start
 error at tt to 31 to 88 ps. Neither is kept, and the settled start waits for
 the line's slow state to go.
 
+The CI run of commit a5e0ac3, on a clean clone of an otherwise idle machine,
+took 44.2 minutes on 8 cores and 306 minutes of busy CPU. ``loop`` took 937 to
+1008 s a corner, ``step`` 1236 to 1335 s, ``model`` 238 to 273 s and ``logic``
+394 s. The CPU budget stays pending.
+
 Band search at the end bands, and writes during reference loss
 --------------------------------------------------------------
 
