@@ -248,9 +248,11 @@ running-line PSRR became 43.5, 37.9 and 42.2 dB at tt, ss and ff, the PSRR at
 fixed loads of 3.0 and 0.3 mA at least 31.95 dB, and the phase margin at least
 48 degrees (``ldo``, schematic, ``signoff sim``, outside CI). With it the
 ``step`` bench at ss read K_T 388.7 ps/V from free-run levels 13.7 mV apart,
-started 23.6 ps from lock, and counted 3 corrections of the wrong sign, where
-the same deck with the first regulator counted 0 (``signoff sim`` of
-ed10393 with and without the branch's regulator, outside CI). The start at ss
+started 23.6 ps from lock, and counted 3 corrections of the wrong sign with
+the landed counter and with the counter of 11 um replica resistors, where the
+first regulator counted 0 with either (``signoff sim`` of commit 7f2c845 with
+and without the branch's regulator, outside CI, and the CI run of commit
+a5e0ac3). The start at ss
 rests on the line's slow state, so the resized regulator waits for the scaled
 line.
 

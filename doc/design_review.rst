@@ -378,7 +378,7 @@ and E9 to the datasheet's plots, so their runs are still to come.
        floorplan's lengths, with N = 28 and 31 locking in bands 1 to 6.
      - Open. A line scaled three times with a seven-group bank met its
        range with 26.8 % headroom at ss and 45.8 % at ff and put N = 28 and
-       31 in bands 1 to 5 (``line``, schematic, ``signoff sim``, outside
+       31 in bands 1 to 6 (``line``, schematic, ``signoff sim``, outside
        CI), but ``loop`` at ss missed the spur row and ``window`` at ss gave
        no margin, so it stays on a side branch. Pending ``review-E3``.
    * - E4
@@ -506,8 +506,10 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - The regulator was sized for 1.5 mA, while the scaled line may draw
        2 mA or more at ff.
      - The regulator's load runs to the line's largest current.
-     - Open. The scaled line draws 0.88 to 1.27 mA at lock. A regulator
-       resized for 0.3 to 3.0 mA met PSRR at both loads at every corner,
+     - Open. The scaled line of the side branch draws 0.88 to 1.27 mA at
+       lock (``line``, schematic, ``signoff sim``, outside CI). A regulator
+       resized for 0.3 to 3.0 mA met PSRR at both loads at every corner
+       (``ldo``, schematic, ``signoff sim``, outside CI),
        but with it ``step`` at ss counted 3 corrections of the wrong sign,
        so it stays on a side branch. Pending ``review-R21``.
 
