@@ -946,6 +946,22 @@ again ended in ``SEARCH``. The counter therefore keeps its MIM capacitors, and
 both gap rows stay pending at ss until the scaled line takes N = 31 out of band
 7 there and the relock gains margin.
 
+A third attempt left the replica alone and shortened the path from its end to
+the ring's restart. In the reference-loss deck at ss, ``sel`` fell 0.71 ns
+after ``seld`` rose, through the ``missed`` latch, the window reset, the window
+flop and the ``sel`` driver, and ``fb`` rose 1.53 ns after that. ``seld`` was
+moved to the output end of its NAND, the ``missed`` pull-up widened to 1 um,
+the window reset's pull-down and driver, the window flop's clear and the
+``sel`` driver's pull-up and pull-down widened about twice, and the path fell
+to 0.45 ns. The longest gaps at ss became 7.81 ns in ``refloss`` and 7.85 ns in
+``refloss_fast`` (4.54 and 4.61 ns at ff, shortest phase at ff 480.3 ps) and
+the divider's timeout at ss 6.339 ns (branch ``h_gap3``, commit 670b416,
+schematic, ``signoff sim``, outside CI). The fitted timeout moved with it from
+6.44 to 6.33 ns, because ``missed`` drives the timeout too, and the model's
+relock at ss, N = 31, from 4 % slow again ended in ``SEARCH``. The change is not
+kept. Three attempts have now met both gap rows and each failed the same
+relock at band 7 and g = 0.178, so the gap rows wait on the scaled line.
+
 With the realign release latch's pull-up widened for ss and -40 °C, the
 operating point of the closed-loop deck at ff failed every stepping method and
 fell back to a transient operating point that did not end, so ``loop`` and

@@ -431,8 +431,11 @@ and E9 to the datasheet's plots, so their runs are still to come.
        case at ff rose from 437.4 to 640.0 ps, and the gaps at ss from 7.85
        and 7.94 to 8.03 and 8.09 ns (schematic, ``signoff sim``, outside
        CI). A replica delay on NMOS gate capacitors met both gaps at every
-       corner but made the model's relock at ss fail, so both stay pending
-       as ``refloss_running`` and ``refloss_fast_running``.
+       corner but made the model's relock at ss fail. Resistors of 11 um,
+       and then a shorter restart path from the replica's end (7.81 and
+       7.85 ns at ss), met them too and failed the same relock, so after
+       three attempts both stay pending as ``refloss_running`` and
+       ``refloss_fast_running``.
    * - E9
      - minor
      - The committed lock-transient plot matches no run of the present
