@@ -42,7 +42,23 @@ plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plo
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
 
-.PHONY: hold crossings
+.PHONY: hold crossings loop-n28 loop-reltol
+
+# the closed loop at the low end of N
+loop-n28:
+	mkdir -p build/loop_n28
+	for corner in tt ss ff; do \
+	    LOOP_N=28 signoff sim $(CONFIG) loop --corner $$corner --out build/loop_n28/$$corner 2>&1 | tee build/loop_n28/$$corner.log; \
+	done
+
+# the closed-loop decks at a reltol of 1e-4, to compare with the 1e-3 they run at
+loop-reltol:
+	mkdir -p build/loop_reltol
+	for corner in tt ss ff; do \
+	    for bench in loop step; do \
+	        LOOP_RELTOL=1e-4 signoff sim $(CONFIG) $$bench --corner $$corner --out build/loop_reltol/$$bench.$$corner 2>&1 | tee build/loop_reltol/$$bench.$$corner.log; \
+	    done; \
+	done
 
 hold:
 	mkdir -p build/hold

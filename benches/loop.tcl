@@ -34,9 +34,24 @@ foreach path [list $header $netlist] {
     }
 }
 
-# loop constants
+# loop constants, N = 24 + C from LOOP_N (31 unless set), C = 4 to 7 as its two-bit code
 set n_div 31
-set c_code {1 1}
+if {[info exists ::env(LOOP_N)] && $::env(LOOP_N) ne ""} {
+    set n_div $::env(LOOP_N)
+}
+if {![string is integer -strict $n_div] || $n_div < 28 || $n_div > 31} {
+    fail "LOOP_N must be an integer from 28 to 31, not '$n_div'"
+}
+set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
+
+# simulator tolerance of the whole deck, 1e-3 unless LOOP_RELTOL is set for a comparison
+set reltol 1e-3
+if {[info exists ::env(LOOP_RELTOL)] && $::env(LOOP_RELTOL) ne ""} {
+    set reltol $::env(LOOP_RELTOL)
+}
+if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 1e-2} {
+    fail "LOOP_RELTOL must be a number above 0 and at most 1e-2, not '$reltol'"
+}
 set f_ref 25e6
 set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {$n_div * $f_ref}]
@@ -147,7 +162,7 @@ cd $workdir
 # the header's reltol of 1e-4 costs about 10 % more iterations in the whole deck and moves
 # its frequency by under 0.01 %, so the loop decks run at 1e-3 with the KLU solver
 proc deck_head {title} {
-    return "$title\n.include $::header\n.include $::netlist\n.include [file join $::root cells arete_tick.spice]\n.options klu reltol=1e-3\n"
+    return "$title\n.include $::header\n.include $::netlist\n.include [file join $::root cells arete_tick.spice]\n.options klu reltol=$::reltol\n"
 }
 
 # reference source, with optional edge shifts: a list of {cycle shift_seconds}
@@ -210,9 +225,11 @@ proc top_instance {} {
 # 15 ns. The second level is aimed at the target period with the fitted K_T and read 23 ns after
 # its step; the two give the deck's own tuning line near lock.
 proc free_run {name band v1 t_target kt} {
-    set first_stop 112e-9
-    set t_stop 152e-9
     set periods 12
+    # 17 ns of reading holds 13 rises down to 765 MHz; a slower N stretches the run
+    set first_stop [expr {112e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
+    set second_read [expr {$first_stop + 23e-9}]
+    set t_stop [expr {$first_stop + 40e-9}]
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]
@@ -226,8 +243,8 @@ proc free_run {name band v1 t_target kt} {
     append deck [format "let v2 = %.6f + (pa - %.6e) / %.6e\n" $v1 $t_target $kt]
     append deck [format "if abs(v2 - %.6f) < 3e-3\n  let v2 = %.6f - 5e-3\nend\n" $v1 $v1]
     append deck "alter vforce dc = \$&v2\ndelete all\nresume\n"
-    append deck [format "meas tran pb trig v(xtop.fb) val=%s rise=1 td=135n targ v(xtop.fb) val=%s rise=%d td=135n\n" \
-        $::threshold $::threshold [expr {$periods + 1}]]
+    append deck [format "meas tran pb trig v(xtop.fb) val=%s rise=1 td=%.4e targ v(xtop.fb) val=%s rise=%d td=%.4e\n" \
+        $::threshold $second_read $::threshold [expr {$periods + 1}] $second_read]
     append deck "let pb = pb/$periods\n"
     append deck "echo \"free_pa = \$&pa\"\necho \"free_pb = \$&pb\"\necho \"free_v2 = \$&v2\"\n"
     append deck "quit\n.endc\n.end\n"
@@ -311,6 +328,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
 
 # behavioural model fitted at the corner
 source [file join $root model fit.tcl]
+set fit::nloop $n_div
 set params [fit::corner $workdir]
 set band [dict get $params band]
 set vline_estimate [dict get $params vctrl_lock]

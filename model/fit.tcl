@@ -12,6 +12,9 @@ namespace eval fit {
     variable vctrl_low 0.45
     variable vctrl_high 1.2
 
+    # N of the loop whose band the fit picks
+    variable nloop 31
+
     # detector offsets of the charge fit, fb_pd against ref_pd
     variable offsets {-40e-12 0.0 40e-12}
     variable cpu 0.0
@@ -224,9 +227,10 @@ proc fit::lock_on_curve {curve vmid target} {
 }
 
 # g of every band that locks inside the control range at each N, with the band the loop
-# uses at N = 31 (lock point nearest vmid)
+# uses at its own N (lock point nearest vmid)
 proc fit::gains {curves icp cloop} {
     variable fref
+    variable nloop
     variable vmid
     variable vctrl_low
     variable vctrl_high
@@ -237,7 +241,7 @@ proc fit::gains {curves icp cloop} {
     set band -1
     set best 1e99
     set result [dict create]
-    foreach n {28 31} {
+    foreach n [lsort -integer -unique [list 28 31 $nloop]] {
         for {set b 0} {$b < [llength $curves]} {incr b} {
             set lock [lock_on_curve [lindex $curves $b] $vmid [expr {1.0 / ($n * $fref)}]]
             if {$lock eq {}} {
@@ -249,7 +253,7 @@ proc fit::gains {curves icp cloop} {
             }
             set g [expr {$n * $kt * $icp / $cloop}]
             lappend all $g
-            if {$n == 31 && abs($v - $vmid) < $best} {
+            if {$n == $nloop && abs($v - $vmid) < $best} {
                 set best [expr {abs($v - $vmid)}]
                 set band $b
                 dict set result g $g
@@ -259,7 +263,7 @@ proc fit::gains {curves icp cloop} {
         }
     }
     if {$band < 0} {
-        error "fit::gains: no band locks at N = 31 between $vctrl_low and $vctrl_high V"
+        error "fit::gains: no band locks at N = $nloop between $vctrl_low and $vctrl_high V"
     }
     dict set result band $band
     dict set result g_min [tcl::mathfunc::min {*}$all]
