@@ -91,6 +91,20 @@ test gains-extremes-order {the extremes do not depend on the band order} -body {
     list [dict get $result g_min] [dict get $result g_max]
 } -match within -result {{0.28 1e-9} {0.31 1e-9}}
 
+test gains-band-n28 {with the loop at N = 28 its own lock point picks the band} -body {
+    set fit::nloop 28
+    set result [fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] 40e-6 2e-12]
+    set fit::nloop 31
+    list [dict get $result band] [dict get $result vctrl_lock] [dict get $result g]
+} -match within -result {{0 0} {0.7678571 1e-6} {0.28 1e-9}}
+
+test gains-none-n28 {no band locking at the loop's own N fails and names it} -body {
+    set fit::nloop 28
+    set status [catch {fit::gains [curves_for {1.0e-9 1.05e-9}] 40e-6 2e-12} text]
+    set fit::nloop 31
+    list $status $text
+} -match glob -result {1 {*no band locks at N = 28*}}
+
 test gains-none {no band that locks inside the control range fails} -body {
     message {fit::gains [curves_for {2.0e-9 2.1e-9}] 40e-6 2e-12}
 } -match glob -result {*no band locks*}
