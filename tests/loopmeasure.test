@@ -293,4 +293,31 @@ test fit-timeout-garbled {a garbled timeout figure fails} -body {
     message {fit::figures "timeout_open_s = 4.9e-09x\n" timeout}
 } -match glob -result {*timeout_open_s is not a number*}
 
+# loop parameters from the environment
+proc loop_with {name value} {
+    set script [file join $::here .. benches loop.tcl]
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set ::env($key) $script
+    }
+    set ::env(SIGNOFF_DIR) [file dirname $script]
+    set ::env(SIGNOFF_VDD) 1.8
+    set ::env(SIGNOFF_CORNER) tt
+    set ::env($name) $value
+    set status [catch {exec [info nameofexecutable] $script loop 2>@1} text]
+    unset ::env($name)
+    list $status $text
+}
+
+test loop-n-garbled {a LOOP_N that is not a number fails} -body {
+    loop_with LOOP_N abc
+} -match glob -result {1 {*LOOP_N must be an integer from 28 to 31*}}
+
+test loop-n-out-of-range {a LOOP_N above 31 fails} -body {
+    loop_with LOOP_N 32
+} -match glob -result {1 {*LOOP_N must be an integer from 28 to 31*}}
+
+test loop-reltol-garbled {a LOOP_RELTOL that is not a number fails} -body {
+    loop_with LOOP_RELTOL 1e-4x
+} -match glob -result {1 {*LOOP_RELTOL must be a number*}}
+
 cleanupTests
