@@ -229,7 +229,7 @@ proc free_run {name band v1 t_target kt} {
     # 17 ns of reading holds 13 rises down to 765 MHz; a slower N stretches the run
     set first_stop [expr {112e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
     set second_read [expr {$first_stop + 23e-9}]
-    set t_stop [expr {$first_stop + 40e-9}]
+    set t_stop [expr {$second_read + 17e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]

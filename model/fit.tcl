@@ -384,7 +384,7 @@ proc fit::event_deck {vlock} {
     return $deck
 }
 
-# Missed-edge timeout of the divider at N = 31, on the real line at the loop band's lock point.
+# Missed-edge timeout of the divider at the loop's N, on the real line at the loop band's lock point.
 # The reference releases a realign at 3 ns and then stays low, so the first window waits with
 # the ring held by the mux until the timeout releases it, and the line then runs on through the
 # wrap. A free-running stand-in clocks the window flop again one period after it opens and
@@ -392,7 +392,8 @@ proc fit::event_deck {vlock} {
 # opens the window.
 proc fit::timeout_deck {band vctrl} {
     variable fref
-    set period [expr {1.0 / (31 * $fref)}]
+    variable nloop
+    set period [expr {1.0 / ($nloop * $fref)}]
     set deck [deck_head "divider timeout, reference stuck low"]
     append deck "vvdd vdd 0 {vdd}\nvsup vsup 0 {vreg}\nrsup vsup vreg 0.5\ncdec vreg 0 2n\n"
     append deck [format "vctl ctl_src 0 %.5f\nrctl ctl_src vctrl 1k\n" $vctrl]
@@ -401,8 +402,10 @@ proc fit::timeout_deck {band vctrl} {
     }
     append deck "xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg 0 delay_line\n"
 
-    # logic levels through 1 kohm, C = 7
-    append deck "vc1 c1_src 0 {vdd}\nrc1 c1_src c1 1k\nvc0 c0_src 0 {vdd}\nrc0 c0_src c0 1k\n"
+    # logic levels through 1 kohm, C of the loop's N
+    set code [expr {$nloop - 28}]
+    append deck "vc1 c1_src 0 [expr {($code & 2) ? {{vdd}} : 0}]\nrc1 c1_src c1 1k\n"
+    append deck "vc0 c0_src 0 [expr {($code & 1) ? {{vdd}} : 0}]\nrc0 c0_src c0 1k\n"
     append deck "vinj inj_src 0 pwl(0 0 0.5n 0 0.6n {vdd})\nrinj inj_src inj_en 1k\n"
     append deck "vrealign realign_src 0 pwl(0 0 1n 0 1.1n {vdd} 8n {vdd} 8.1n 0)\nrrealign realign_src realign 1k\n"
     append deck "vref ref_src 0 pwl(0 0 3n 0 3.06n {vdd} 5n {vdd} 5.06n 0)\nrref ref_src ref 200\n"
@@ -490,6 +493,7 @@ proc fit::corner {folder args} {
     variable cpu
     variable root
     variable fref
+    variable nloop
     set options [dict merge [dict create -header {} -netlist {}] $args]
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
@@ -550,7 +554,7 @@ proc fit::corner {folder args} {
 
         puts "fit: divider timeout"
         set divider [run $folder timeout [timeout_deck [dict get $gains band] [dict get $gains vctrl_lock]]]
-        set nto [timeout_periods $divider [expr {1.0 / (31 * $fref)}]]
+        set nto [timeout_periods $divider [expr {1.0 / ($nloop * $fref)}]]
 
         set result [dict create vmid $vmid icp $icp mdn [expr {$idn / $icp}] cloop $cloop \
             vcm [need $pump vcm_level pump] trst [need $events overlap events] spe $spe \
