@@ -96,6 +96,111 @@ foreach band 0 1 2 3 4 5 6 7
   end
 end
 
+* every band at the preset level, where the search reads it
+let fpreset = vector(8)
+foreach band 0 1 2 3 4 5 6 7
+  let bit2 = floor($band/4)
+  let bit1 = floor($band/2) - 2*bit2
+  let bit0 = $band - 2*floor($band/2)
+  let vbit2 = 1.8*bit2
+  let vbit1 = 1.8*bit1
+  let vbit0 = 1.8*bit0
+  alter vb2 dc = $&vbit2
+  alter vb1 dc = $&vbit1
+  alter vb0 dc = $&vbit0
+  alter vctl dc = 0.825
+  let tend = 6.3n + 4*ttab[$band*6 + 2]
+  stop when time > $&tend
+  tran 10p 20n 0 10p
+  delete all
+  let above = v(fb) gt 0.8
+  let last = length(above) - 1
+  let rising = (above[1,last] - above[0,last-1]) gt 0
+  if mean(rising*(time[1,last] gt 6n))*last < 3.5
+    destroy
+    tran 10p 20n 0 10p
+  end
+  meas tran tper trig v(fb) val=0.8 td=6n rise=1 targ v(fb) val=0.8 td=6n rise=4
+  let fpreset[$band] = 3e-6/tper
+  destroy
+end
+
+* band taken by the search at N = 28 and 31, from counts over 64 reference cycles
+* The search keeps the fastest band that counts 64 or less and moves to the band above
+* when that one counts 67 or less and the pair sums to less than 130.
+let lockband = vector(2)
+let lockv = vector(2)
+let locki = vector(2)
+let target = vector(2)
+let target[0] = 700
+let target[1] = 775
+foreach case 0 1
+  let count = 64*fpreset/target[$case]
+  let kept = -1
+  foreach band 0 1 2 3 4 5 6 7
+    if count[$band] <= 64
+      let kept = $band
+    end
+  end
+  let chosen = 0
+  if kept >= 0
+    let chosen = kept
+  end
+  if kept >= 0 & kept < 7
+    let upper = kept + 1
+    if count[upper] <= 67 & count[kept] + count[upper] < 130
+      let chosen = upper
+    end
+  end
+  let lockband[$case] = chosen
+
+  * lock level from the band's tuning curve, linear between the sweep's levels
+  let vlock = 0.45
+  if ftab[chosen*6 + 5] < target[$case]
+    let vlock = 1.2
+  end
+  foreach level 0 1 2 3 4
+    let flow = ftab[chosen*6 + $level]
+    let fhigh = ftab[chosen*6 + $level + 1]
+    if flow < target[$case] & fhigh >= target[$case]
+      let vlock = 0.45 + 0.15*$level + 0.15*(target[$case] - flow)/(fhigh - flow)
+    end
+  end
+  let lockv[$case] = vlock
+end
+
+* supply current at each lock point
+foreach case 0 1
+  let chosen = lockband[$case]
+  let bit2 = floor(chosen/4)
+  let bit1 = floor(chosen/2) - 2*bit2
+  let bit0 = chosen - 2*floor(chosen/2)
+  let vbit2 = 1.8*bit2
+  let vbit1 = 1.8*bit1
+  let vbit0 = 1.8*bit0
+  let vlock = lockv[$case]
+  alter vb2 dc = $&vbit2
+  alter vb1 dc = $&vbit1
+  alter vb0 dc = $&vbit0
+  alter vctl dc = $&vlock
+  let tend = 4.3n + 4e-6/target[$case]
+  stop when time > $&tend
+  tran 10p 20n 0 10p
+  delete all
+  let above = v(fb) gt 0.8
+  let last = length(above) - 1
+  let rising = (above[1,last] - above[0,last-1]) gt 0
+  if mean(rising*(time[1,last] gt 4n))*last < 3.5
+    destroy
+    tran 10p 20n 0 10p
+  end
+  meas tran tlock1 when v(fb)=0.8 rise=1 td=4n
+  meas tran tlock4 when v(fb)=0.8 rise=4 td=4n
+  meas tran ilock avg i(vsup) from=tlock1 to=tlock4
+  let locki[$case] = -1e6*ilock
+  destroy
+end
+
 * duty cycle and supply current, band 4 at mid range, ending as the sweep's runs
 alter vb2 dc = 1.8
 alter vb1 dc = 0
@@ -149,7 +254,11 @@ tran 10p 1.03u 0 10p
 meas tran tearly trig v(fb) val=0.8 td=100n rise=1 targ v(fb) val=0.8 td=100n rise=17
 meas tran tlate trig v(fb) val=0.8 td=1.0u rise=1 targ v(fb) val=0.8 td=1.0u rise=17
 let drift = 1e12*abs(tlate - tearly)/16
+let period_early = 1e12*tearly/16
+let period_late = 1e12*tlate/16
 set drift = "$&drift"
+set period_early = "$&period_early"
+set period_late = "$&period_late"
 destroy
 
 * tuning table, MHz at vctrl 0.45 0.6 0.75 0.9 1.05 1.2 V
@@ -195,6 +304,29 @@ echo "duty_pct = $&duty"
 echo "i_line_ua = $&iline"
 echo "f_vctrl0_mhz = $&fslow"
 echo "drift_1us_ps = $drift"
+echo "period_100ns_ps = $period_early"
+echo "period_1us_ps = $period_late"
+let high = 100*(fhi[7]/775 - 1)
+let low = 100*(700/flo[0] - 1)
+echo "headroom_high_pct = $&high"
+echo "headroom_low_pct = $&low"
+let band28 = lockband[0]
+let band31 = lockband[1]
+let v28 = lockv[0]
+let v31 = lockv[1]
+let i28 = locki[0]
+let i31 = locki[1]
+echo "band_n28 = $&band28"
+echo "band_n31 = $&band31"
+echo "vlock_n28_v = $&v28"
+echo "vlock_n31_v = $&v31"
+echo "i_lock_n28_ua = $&i28"
+echo "i_lock_n31_ua = $&i31"
+set preset = _preset_mhz
+foreach band 0 1 2 3 4 5 6 7
+  let fband = fpreset[$band]
+  echo "f_b$band$preset = $&fband"
+end
 set lo = _lo_mhz
 set hi = _hi_mhz
 set ktunit = _ps_per_v

@@ -419,8 +419,12 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - The closed-loop decks run at ``reltol=1e-3`` against rows of a few
        picoseconds.
      - The recorded windows are compared once per corner at 1e-4.
-     - Open. A make target outside CI, recorded in the design notes.
-       Pending ``review-E7``.
+     - ``make loop-reltol`` ran ``loop`` and ``step`` at 1e-4 at tt, ss
+       and ff (schematic, ``signoff sim`` of commit 4af3923, outside CI).
+       At tt no row moved by more than 0.4 ps, and at ss and ff the drift,
+       static error and period pattern moved by 0.5 to 1.6 ps, so ``loop``
+       and ``step`` run at 1e-4 except at tt. The comparison is in the
+       design notes.
    * - E8
      - minor
      - The reference-loss deck had the counter on ``fb`` and the clock switch
@@ -509,7 +513,9 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - The regulator was sized for 1.5 mA, while the scaled line may draw
        2 mA or more at ff.
      - The regulator's load runs to the line's largest current.
-     - Open. The scaled line of the side branch draws 0.88 to 1.27 mA at
+     - Open. ``line`` prints the current at the lock points of N = 28 and
+       31 at every corner (0.27 to 0.37 mA for the landed line). The
+       scaled line of the side branch draws 0.88 to 1.27 mA at
        lock (``line``, schematic, ``signoff sim``, outside CI). A regulator
        resized for 0.3 to 3.0 mA met PSRR at both loads at every corner
        (``ldo``, schematic, ``signoff sim``, outside CI),
