@@ -44,8 +44,10 @@ if {![string is integer -strict $n_div] || $n_div < 28 || $n_div > 31} {
 }
 set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
 
-# simulator tolerance of the whole deck, 1e-3 unless LOOP_RELTOL is set for a comparison
-set reltol 1e-3
+# Simulator tolerance of the whole deck. Against 1e-4 the recorded figures at tt moved by at
+# most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, so only tt runs at 1e-3. LOOP_RELTOL
+# sets it for a comparison.
+set reltol [expr {$corner eq "tt" ? 1e-3 : 1e-4}]
 if {[info exists ::env(LOOP_RELTOL)] && $::env(LOOP_RELTOL) ne ""} {
     set reltol $::env(LOOP_RELTOL)
 }
@@ -159,8 +161,6 @@ proc ps {seconds} {
 write_file [file join $workdir .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 cd $workdir
 
-# the header's reltol of 1e-4 costs about 10 % more iterations in the whole deck and moves
-# its frequency by under 0.01 %, so the loop decks run at 1e-3 with the KLU solver
 proc deck_head {title} {
     return "$title\n.include $::header\n.include $::netlist\n.include [file join $::root cells arete_tick.spice]\n.options klu reltol=$::reltol\n"
 }

@@ -64,6 +64,39 @@ for the reference 320 ps late, and one operating point of the ``line`` bench
 put the plate at -0.80 V on the ``xhigh_po`` divider. The branch is not merged
 until those are repaired.
 
+A second branch (``h14``, commit 54981f9) merged the scaled line with the
+landed counter and started both loop decks from the running levels of the
+line's slow nodes (regulator and plate level), read from a line and regulator
+settle run, with the first reference edge at 2 ns and free-run levels at least
+15 mV apart. At ss the loop then started 1.96 ps from lock, drifted 2.67 ps and
+counted no correction of the wrong sign (``loop``), and ``step`` counted none in
+10, against forced windows 33 to 48 ps off (schematic, ``signoff sim``, outside
+CI). The free run read K_T at 387.4 ps/V against 430.1 ps/V fitted. The scaled
+line still gave a spur of -33.96 dBc, a period pattern of 10.33 ps and a static
+error of 6.72 ps at ss, and the step's model error was 170 %, so the start is
+repaired but the ss rows are not.
+
+The ``window`` bench at ss found no release in its latest case (own edge 319 ps
+late), because ``sel`` now drives three times the gate load and rose over about
+200 ps, so the reference reached the mux 50 ps after ``sel`` crossed half
+supply and the open gate's pulse (90 ps) was too short to set the latch. A
+second open gate in parallel did not help. The counter's ``sel`` driver, and its
+copies in ``window`` and ``pfdcp``, were made three times wider, and the case
+then released 123.2 ps before the fall (``window``, ss, schematic, outside CI).
+
+The fitted model on the scaled line failed at ss. The relock from 4 % slow
+ended in ``FAILED`` and the cold start at N = 28 from 4 % slow ran out in
+``FINE``. The bands are 1.16 apart at the preset level (642, 746 and 864 MHz for
+bands 5 to 7 at ss), so a target between two bands reads counts up to 8 %
+from 64 in both, outside the search's 6 % window. With the window widened to
+counts of 59 to 71 the relock at ss took 37.4 us and the cold starts and
+relocks at tt and ff locked (28.8 and 32.3 us at tt, 23.6 and 23.3 us at ff, commit 0037072),
+but the N = 28 cold start at ss still ran out in ``FINE``, whose trickle and
+timer are sized for counts of 61 to 67, and g reached 0.613 at ff against 0.6
+with the fixed pump current (``model``, schematic, outside CI). The search
+window, the trickle and timer of ``FINE`` and the pump reference have to be
+sized together for the scaled line before it can be merged.
+
 Divider
 -------
 
@@ -968,6 +1001,76 @@ fell back to a transient operating point that did not end, so ``loop`` and
 ``step`` at ff ran out of time in the CI run of commit b336396. The deck now
 gives ``seenb`` and ``seen`` their idle levels as start values, as it does for
 the counter's timer chain, and the operating point converges at once.
+
+Simulator tolerance
+-------------------
+
+The closed-loop decks ran at ``reltol=1e-3``. ``make loop-reltol`` ran ``loop``
+and ``step`` once per corner at 1e-4 (schematic, ``signoff sim`` of commit
+4af3923, outside CI), against the CI run of commit a5e0ac3, whose decks are the
+same at N = 31.
+
+.. list-table:: Recorded figures at 1e-3 and 1e-4
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - drift over the record, ps
+     - 1.84, 2.14
+     - 21.96, 20.41
+     - 0.66, 1.68
+   * - static error, ps
+     - 3.93, 4.33
+     - 1.13, 0.10
+     - 4.98, 4.50
+   * - period pattern, ps
+     - 5.06, 5.43
+     - 2.64, 2.00
+     - 4.84, 3.65
+   * - spur, dBc
+     - -41.62, -42.14
+     - -42.42, -41.80
+     - -39.76, -40.29
+   * - start error, ps
+     - -12.05, -11.94
+     - -46.28, -50.48
+     - 0.57, 0.70
+   * - step's model error, %
+     - 16.7, 18.0
+     - 81.0, 79.7
+     - 20.6, 23.1
+   * - corrections of the wrong sign, loop and step
+     - 0 and 0, 0 and 0
+     - 5 and 0, 5 and 0
+     - 0 and 0, 0 and 0
+
+At tt no picosecond row moved by more than 0.4 ps. At ss the start and the slow
+state move the whole record, and at ff the locked errors at 1e-4 scatter by
+about 1 ps from cycle to cycle where at 1e-3 they settle smoothly, so the drift
+and the pattern moved by 1.0 to 1.6 ps there. ``loop`` and ``step`` therefore
+run at 1e-4 at ss and ff and stay at 1e-3 at tt. At 1e-4 they took 1138 to 1476 s
+of CPU against 937 to 1335 s at 1e-3, on a machine with more runs than cores.
+
+Both ends of N
+--------------
+
+``loop`` takes N from ``LOOP_N``, and ``make loop-n28`` runs it at N = 28 at tt,
+ss and ff. The free run's reading windows at first held 13 rises only above
+765 MHz, so the N = 28 runs stopped in the free run; each window now stretches
+with the target period, and the fit's timeout deck runs at the loop's N. On the
+landed line (schematic, ``signoff sim`` of commit 36eee73 at reltol 1e-3,
+outside CI) the loop at N = 28 reached its operating point and locked at tt
+and ff. At tt it took band 4 with g = 0.380, started 4.78 ps from lock, drifted
+0.57 ps and held a static error of 6.76 ps, a spur of -40.00 dBc and a period
+pattern of 8.52 ps. At ff it took band 0 with g = 0.540, started 0.38 ps from
+lock, drifted 1.02 ps and held 0.18 ps, -42.93 dBc and 3.63 ps. At ss it took
+band 7 with g = 0.253 and did not settle: 6 of 13 corrections had the wrong
+sign, the record drifted 59.6 ps, and the spur was -34.31 dBc with a pattern
+of 32.82 ps, the slow state of the off plates at ss at the top band. The period
+pattern misses 5 ps at tt and ss. The bench's 31-edge count row does not apply
+at N = 28 and was missed at every corner as expected.
 
 Run time
 --------
