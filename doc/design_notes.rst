@@ -74,7 +74,14 @@ counted no correction of the wrong sign (``loop``), and ``step`` counted none in
 CI). The free run read K_T at 387.4 ps/V against 430.1 ps/V fitted. The scaled
 line still gave a spur of -33.96 dBc, a period pattern of 10.33 ps and a static
 error of 6.72 ps at ss, and the step's model error was 170 %, so the start is
-repaired but the ss rows are not.
+repaired but the ss rows are not. V_ctrl stayed flat through the reference
+period within 0.1 mV outside the pump event, while the output period fell
+steadily by about 3.7 ps from the first periods after the injected edge to
+the last. With the regulator resized for 0.3 to 3.0 mA (``h_ldo``) in the same
+run, the spur at ss was met at -36.38 dBc, with a start 3.61 ps from lock and a
+drift of 1.48 ps, but the pattern grew to 11.92 ps and the static error to
+7.12 ps (``loop``, ss, schematic, outside CI), so the ramp does not come from
+the regulator's recovery alone.
 
 The ``window`` bench at ss found no release in its latest case (own edge 319 ps
 late), because ``sel`` now drives three times the gate load and rose over about
