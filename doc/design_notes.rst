@@ -64,11 +64,12 @@ for the reference 320 ps late, and one operating point of the ``line`` bench
 put the plate at -0.80 V on the ``xhigh_po`` divider. The branch is not merged
 until those are repaired.
 
-A second branch (``h14``, commit 54981f9) merged the scaled line with the
-landed counter and started both loop decks from the running levels of the
-line's slow nodes (regulator and plate level), read from a line and regulator
-settle run, with the first reference edge at 2 ns and free-run levels at least
-15 mV apart. At ss the loop then started 1.96 ps from lock, drifted 2.67 ps and
+A second branch (``h14``) merged the scaled line with the landed counter and
+started both loop decks from the running levels of the line's slow nodes
+(regulator and plate level), read from a line and regulator settle run, with
+the first reference edge at 2 ns and free-run levels at least 15 mV apart
+(the loop deck of commit 54981f9, run before that commit's counter changes
+below). At ss the loop then started 1.96 ps from lock, drifted 2.67 ps and
 counted no correction of the wrong sign (``loop``), and ``step`` counted none in
 10, against forced windows 33 to 48 ps off (schematic, ``signoff sim``, outside
 CI). The free run read K_T at 387.4 ps/V against 430.1 ps/V fitted. The scaled
@@ -77,8 +78,9 @@ error of 6.72 ps at ss, and the step's model error was 170 %, so the start is
 repaired but the ss rows are not. V_ctrl stayed flat through the reference
 period within 0.1 mV outside the pump event, while the output period fell
 steadily by about 3.7 ps from the first periods after the injected edge to
-the last. With the regulator resized for 0.3 to 3.0 mA (``h_ldo``) in the same
-run, the spur at ss was met at -36.38 dBc, with a start 3.61 ps from lock and a
+the last. With the regulator resized for 0.3 to 3.0 mA (``h_ldo``), the
+wider ``sel`` driver and the counter's shorter restart path (see Divider) (``h14``, commit
+61772f5), the spur at ss was met at -36.38 dBc, with a start 3.61 ps from lock and a
 drift of 1.48 ps, but the pattern grew to 11.92 ps and the static error to
 7.12 ps (``loop``, ss, schematic, outside CI), so the ramp does not come from
 the regulator's recovery alone.
