@@ -380,7 +380,13 @@ and E9 to the datasheet's plots, so their runs are still to come.
        range with 26.8 % headroom at ss and 45.8 % at ff and put N = 28 and
        31 in bands 1 to 6 (``line``, schematic, ``signoff sim``, outside
        CI), but ``loop`` at ss missed the spur row and ``window`` at ss gave
-       no margin, so it stays on a side branch. Pending ``review-E3``.
+       no margin, so it stays on a side branch. ``window`` at ss was met
+       again with a ``sel`` driver three times wider (123.2 ps), and the
+       search's 6 % window was found too narrow for bands 1.16 apart
+       (design notes, Delay line). ``line`` now prints the headroom and the
+       bands of N = 28 and 31 (rows ``line_headroom_high``,
+       ``line_headroom_low``, ``line_band_n28`` and ``line_band_n31``,
+       pending for the landed line). Pending ``review-E3``.
    * - E4
      - serious
      - At ss the recorded errors overshoot and reverse, 5 corrections of the
@@ -401,7 +407,11 @@ and E9 to the datasheet's plots, so their runs are still to come.
      - Open. A pump reference from a copy of the line's V-to-I with a
        floor on VCM met ``g_min`` and ``g_max`` at every corner in the
        model, but ``loop`` and ``step`` at ss broke the start's 20 mV guard,
-       so it stays on a side branch. Pending ``g_min``, ``lock`` and
+       so it stays on a side branch. On the scaled line, both decks started
+       from settled slow nodes with free-run levels 15 mV or more apart
+       began 1.96 ps from lock at ss with no correction of the wrong sign
+       (``loop`` and ``step``, schematic, ``signoff sim``, outside CI), not
+       merged with that line. Pending ``g_min``, ``lock`` and
        ``model_agreement``.
    * - E6
      - serious
