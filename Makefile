@@ -51,12 +51,14 @@ loop-n28:
 	    LOOP_N=28 signoff sim $(CONFIG) loop --corner $$corner --out build/loop_n28/$$corner 2>&1 | tee build/loop_n28/$$corner.log; \
 	done
 
-# the closed-loop decks at a reltol of 1e-4, to compare with the 1e-3 they run at
+# the closed-loop decks at reltol 1e-3 and 1e-4, for the comparison that sets each corner's
 loop-reltol:
 	mkdir -p build/loop_reltol
-	for corner in tt ss ff; do \
-	    for bench in loop step; do \
-	        LOOP_RELTOL=1e-4 signoff sim $(CONFIG) $$bench --corner $$corner --out build/loop_reltol/$$bench.$$corner 2>&1 | tee build/loop_reltol/$$bench.$$corner.log; \
+	for reltol in 1e-3 1e-4; do \
+	    for corner in tt ss ff; do \
+	        for bench in loop step; do \
+	            LOOP_RELTOL=$$reltol signoff sim $(CONFIG) $$bench --corner $$corner --out build/loop_reltol/$$bench.$$corner.$$reltol 2>&1 | tee build/loop_reltol/$$bench.$$corner.$$reltol.log; \
+	        done; \
 	    done; \
 	done
 
