@@ -44,11 +44,10 @@ if {![string is integer -strict $n_div] || $n_div < 28 || $n_div > 31} {
 }
 set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
 
-# Simulator tolerance of the whole deck. At 1e-4 the recorded figures moved by up to 0.4 ps at
-# tt and 1.6 ps at ss and ff, no row's verdict changed, and ss and ff took 40 % more CPU, which
-# the job's time budget does not hold, so every corner runs at 1e-3. LOOP_RELTOL sets it for a
-# comparison.
-set reltol 1e-3
+# Simulator tolerance of the whole deck. Against 1e-4 the recorded figures at tt moved by at
+# most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, so only tt runs at 1e-3. LOOP_RELTOL
+# sets it for a comparison.
+set reltol [expr {$corner eq "tt" ? 1e-3 : 1e-4}]
 if {[info exists ::env(LOOP_RELTOL)] && $::env(LOOP_RELTOL) ne ""} {
     set reltol $::env(LOOP_RELTOL)
 }

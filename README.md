@@ -53,6 +53,10 @@ pending stand in `signoff/pending`.
 | lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.4 | 320.8 | 633.4 | `line`, schematic | met |
 | highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 982.9 | 805.8 | 1220.4 | `line`, schematic | met |
 | line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
+| headroom of band 7 at 1.2 V over 775 MHz | ≥ 8 % | 26.8 | 3.97 | 57.5 | `line`, schematic | pending at ss |
+| headroom of 700 MHz over band 0 at 0.45 V | ≥ 8 % | 59.3 | 118.2 | 10.5 | `line`, schematic | met |
+| band the search takes, N = 28 and N = 31 | 1 to 6 | 4, 5 | 7, 7 | 0, 2 | `line`, schematic | pending at ss, and N = 28 at ff |
+| line current at the lock points, N = 28 and 31 | | 331, 355 uA | 271, 324 uA | 360, 369 uA | `line`, schematic | |
 | lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 22.0 | 0.66 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
 | start error of the transistor run | | -12.1 | -46.3 | 0.6 | `loop`, transistors | |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
