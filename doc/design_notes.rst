@@ -1057,12 +1057,12 @@ same at N = 31.
 
 At tt no picosecond row moved by more than 0.4 ps. At ss the start and the slow
 state move the whole record, and at ff the locked errors at 1e-4 scatter by
-about 1 ps from cycle to cycle where at 1e-3 they settle smoothly, so the drift
-and the pattern moved by 1.0 to 1.6 ps there. No row changed between met and
+about 1 ps from cycle to cycle where at 1e-3 they settle smoothly. The drift,
+the static error at ss and the pattern moved by 0.6 to 1.6 ps there. No row changed between met and
 missed. ``loop`` and ``step`` therefore run at 1e-4 at ss and ff and stay at
 1e-3 at tt. The CI run of commit 7e22cab, at 1e-4 at ss and ff, took 1291 to
 1602 s of CPU in those four runs, and the CI run of commit 625abc6, with every
-corner at 1e-3, 1230 to 1422 s, so 1e-4 costs 5 to 13 % there. The two jobs
+corner at 1e-3, 1230 to 1422 s, so 1e-4 costs 3 to 13 % there. The two jobs
 took 46.6 and 47.4 minutes on 8 cores and 332 and 345 minutes of busy CPU: the
 same deck at tt took 944 s in the run of commit a5e0ac3 and 1249 s in that of
 625abc6, so the machine's own speed moved more than the tolerance did.

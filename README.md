@@ -57,19 +57,19 @@ pending stand in `signoff/pending`.
 | headroom of 700 MHz over band 0 at 0.45 V | ≥ 8 % | 59.3 | 118.2 | 10.5 | `line`, schematic | met |
 | band the search takes, N = 28 and N = 31 | 1 to 6 | 4, 5 | 7, 7 | 0, 2 | `line`, schematic | pending at ss, and N = 28 at ff |
 | line current at the lock points, N = 28 and 31 | | 331, 355 uA | 271, 324 uA | 360, 369 uA | `line`, schematic | |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 22.0 | 0.66 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
-| start error of the transistor run | | -12.1 | -46.3 | 0.6 | `loop`, transistors | |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 20.4 | 1.68 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
+| start error of the transistor run | | -12.1 | -50.5 | 0.7 | `loop`, transistors | |
 | output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
-| static phase error | ≤ 80 ps | 3.93 | 1.13 | 4.98 | `loop`, transistors | met |
-| reference spur | ≤ -35 dBc | -41.6 | -42.4 | -39.8 | `loop`, transistors | met |
-| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.64 | 4.84 | `loop`, transistors | pending at tt |
+| static phase error | ≤ 80 ps | 3.93 | 0.10 | 4.50 | `loop`, transistors | met |
+| reference spur | ≤ -35 dBc | -41.6 | -41.8 | -40.3 | `loop`, transistors | met |
+| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.00 | 3.65 | `loop`, transistors | pending at tt |
 | timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | 0 | `loop`, transistors | met |
 | clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.4 | 15.3 | `loop`, transistors | met |
 | clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | 9.9 | `loop`, transistors | met |
-| shortest fb phase in lock | ≥ 500 ps | 640.0 | 638.1 | 641.3 | `loop`, transistors | met |
+| shortest fb phase in lock | ≥ 500 ps | 640.0 | 640.0 | 641.1 | `loop`, transistors | met |
 | line bench against deck at the lock point | ±1 % | -0.82 | -0.15 | -0.03 | `loop`, transistors and line fit | met |
 | power from 1.8 V, locked | ≤ 9 mW | 1.28 | 1.17 | 1.66 | `loop`, transistors | met |
-| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 81.0 | 20.6 | `step`, model and transistors | pending at ss and ff |
+| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 79.7 | 23.1 | `step`, model and transistors | pending at ss and ff |
 | corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
 | g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
 | g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
