@@ -36,7 +36,8 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
-commit a5e0ac3 (SIGNOFF OPEN, exit 0). Block benches and the
+commit 718ba0f (SIGNOFF OPEN, exit 0). `loop` and `step` run at reltol 1e-3 at
+tt and 1e-4 at ss and ff. Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -95,13 +96,14 @@ pending stand in `signoff/pending`.
 | longest fb gap, same cases | ≤ 8 ns | 6.26 | 8.09 | 4.71 | `refloss_fast`, schematic | pending at ss |
 | timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss_fast`, schematic | met |
 
-The command benches print their CPU seconds. In that run `loop` took 944, 937
-and 1008 s at tt, ss and ff, `step` 1236, 1253 and 1335 s, `model` 238 to
-273 s and `logic` 394 s. The job took 44.2 minutes on 8 cores and 306 minutes
-of busy CPU, against 45 and 200 (pending `cpu-budget`). At ss the line's
-period at a fixed V_ctrl still lengthens by about 3 ps over the first
-microsecond in band 7, and the loop follows it through the recorded cycles;
-the design notes give the details.
+The command benches print their CPU seconds. In that run `loop` took 1275,
+1365 and 1566 s at tt, ss and ff, `step` 1391, 1484 and 1826 s, `model` 255 to
+306 s and `logic` 442 s. The job took 50.9 minutes on 8 cores and 366 minutes
+of busy CPU, against 45 and 200 (pending `cpu-budget`); the same `loop` deck at
+tt took 944 s in an earlier run, so the machine's speed moves these times by
+about a third. At ss the line's period at a fixed V_ctrl still lengthens by
+about 3 ps over the first microsecond in band 7, and the loop follows it
+through the recorded cycles; the design notes give the details.
 
 ## Tools
 
