@@ -1011,6 +1011,15 @@ fell back to a transient operating point that did not end, so ``loop`` and
 gives ``seenb`` and ``seen`` their idle levels as start values, as it does for
 the counter's timer chain, and the operating point converges at once.
 
+The ``line`` bench's copy of the search rules puts N = 31 in band 5 at tt,
+7 at ss and 2 at ff, while the fit behind ``loop`` and ``step`` takes the band
+whose lock point lies nearest the middle control level: 6 at tt, 7 at ss and 1
+at ff (CI run of commit 718ba0f, schematic). At tt and ff the closed-loop
+decks therefore run one band away from the one the search would take, at
+0.686 V in place of about 0.959 V at tt. The fit has to take the band from the
+search's rules before the loop figures at tt and ff describe the IP's own
+operating point (pending ``loop-band``).
+
 Simulator tolerance
 -------------------
 
