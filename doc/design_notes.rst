@@ -106,6 +106,44 @@ with the fixed pump current (``model``, schematic, outside CI). The search
 window, the trickle and timer of ``FINE`` and the pump reference have to be
 sized together for the scaled line before it can be merged.
 
+The side branches of the scaled line were lost with their machine, so the line
+was built again from the description above, on a branch that is not merged.
+Against the first line every gate, driver and replica of the mux, the window
+latch and the detector pair is three times wider, and so are the ``fb`` and
+``tap`` drivers (9/4.5 and 6/3 um) and the reference copy (3.78/1.92 and
+9/4.5 um). The stage is a 54 um ``pfet_01v8_lvt`` and a 36 um
+``nfet_01v8_lvt`` starving pair at L = 0.5 um around a 12/6 um inverter, fed by
+18 um and 12 um diodes and a 12/1 um V-to-I NMOS into three 7 kohm
+``high_po`` resistors, with three 36 kohm ``xhigh_po`` resistors and a
+1.26/1.45 um triode NMOS for the minimum current. Each stage carries seven
+``cap_mim_m3_1`` groups of 25.9, 22.3, 19.3, 16.6, 14.3, 12.3 and 10.6 fF, the
+smallest leaving first, so that group k is out at band k and above. Each group
+has an lvt switch of 0.25 um a fF and an off-plate hold of an ``xhigh_po``
+resistor of about three times 1/(wC) at 700 MHz (26 to 64 kohm) in series with
+a minimum transmission gate to the plate level. A static decode of minimum
+gates in the ``vreg`` domain turns the 3-bit band into the thermometer code.
+The plate divider is two 36 kohm ``high_po`` resistors with the 130 fF MIM,
+because the ``xhigh_po`` divider let one operating point put the plate at
+-0.8 V. The wire loads come from a two-row floorplan at 85 aF/um (stage output
+and bank 50 um, ``fb`` 40 um, bias rails 130 um, plate rail 210 um). With the
+counter's ``sel`` driver three times wider the line spanned 306 to 1096, 233
+to 911 and 430 to 1370 MHz at tt, ss and ff, with band steps of 1.155 at the
+preset level, a headroom over 775 MHz of 41.5, 17.5 and 76.8 %, a drift over
+1 us of 0.0006, 0.021 and 0 ps, K_T at band 4 of 704, 833 and 520 ps/V, and
+1.07 to 1.26 mA drawn at the lock points (``line``, schematic, ``signoff sim``,
+outside CI). Every line row was met, and the bench's copy of the search rule
+took bands 4 and 5, 6 and 6, and 2 and 3 for N = 28 and 31.
+
+Two benches failed on that line. The ``line`` bench's run of band 0 at 0.6 V
+at ss found no fourth rise and read 1 MHz, because the first band there runs
+at 233 MHz while the sweep's runs end at 20 ns. In a clean-clone CI run of the
+branch the fit's tuning deck stopped ``model``, ``loop`` and ``step`` at tt
+and ss with a measure out of its interval, because each of its runs lasts 9 ns
+and three periods of band 0 take up to 13 ns. Both decks must run their slow
+bands longer (30 ns in the sweep, about 16 ns in the fit) before the line can
+land, and the CI run was stopped. The line is therefore not on the main line
+yet, and its rows stand as before.
+
 Divider
 -------
 
@@ -679,6 +717,21 @@ C_loop, where I_cp and C_loop are measured in the same run on a second pump
 whose output is forced. The ratio was 1.02 up and 1.02 down at tt, 0.82 and
 0.94 at ss, and 1.17 and 1.14 at ff, so the trickle passes the hold and follows
 I_cp/100 within the spread of its long, narrow mirror devices.
+
+A sweep of the forced pump's output from ground to the supply in the
+``trickle`` deck, with each main switch and each trickle switch on in turn,
+found where each source stops, taken as the level where its current, as a
+ratio to the other sign's main current at the same level, falls to 90 % of that
+ratio at 0.825 V. The main pump stops at 0.136 and 1.452 V at tt, 0.171 and
+1.311 V at ss, and 0.117 and 1.558 V at ff, and the trickle at 0.123 and
+1.536 V, 0.149 and 1.457 V, and 0.110 and 1.632 V (``trickle``, schematic,
+``signoff sim``, outside CI, on a branch that is not merged). Up and down
+agree within 1 % only from 0.200 to 1.188 V at tt, 0.238 to 0.903 V at ss and
+0.184 to 1.340 V at ff, because the up source and its lvt switch lose headroom
+well before the source stops. The model's relock at ss that locked at
+1.263 V therefore ran where the pump's match is outside its 1 % budget. The
+model's range must end at these levels, and the up source needs more headroom
+before the range reaches 1.3 V at ss.
 
 Clock switch on a dead reference
 --------------------------------

@@ -532,6 +532,118 @@ and E9 to the datasheet's plots, so their runs are still to come.
        but with it ``step`` at ss counted 3 corrections of the wrong sign,
        so it stays on a side branch. Pending ``review-R21``.
 
+Review of the counter landing
+-----------------------------
+
+The findings of the fourth review and of the plan changed after it, with
+their state on the main line.
+
+.. list-table:: Findings at the counter landing
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - serious
+     - The output period falls steadily across the reference period with
+       V_ctrl flat (+1.1 to -0.7 ps at tt, 3.7 ps on the scaled line at ss),
+       because the window, the reference copy and the detector replicas draw
+       their charge from VREG around ``sel``.
+     - Nothing that switches once a reference period draws from the ring's
+       VREG; those gates take a supply branch of their own or a constant
+       load.
+     - Open. No branch is built yet. Pending ``review-W1``.
+   * - W2
+     - serious
+     - The scaled line, the settled start, the wider ``sel`` driver and the
+       resized regulator stood only on side branches, which were lost.
+     - Land the scaled line first and describe set-aside alternatives in the
+       design notes.
+     - Open. The line was built again and met every line row at tt, ss and ff
+       (``line``, schematic, ``signoff sim``, outside CI), but the fit's
+       tuning runs stopped ``model``, ``loop`` and ``step`` at tt and ss in a
+       CI run of its branch, so it is described in the design notes (Delay
+       line) and not merged. Pending ``review-W2``.
+   * - W3
+     - moderate
+     - ``step`` compares 6 windows after the step and 6 after its return,
+       while the row names 16 cycles.
+     - Compare 8 and 8, with the step earlier.
+     - Open. Pending ``review-W3``.
+   * - V1
+     - serious
+     - The reference-loss presets interpolate between free runs, so the 0.3 %
+       slow case ran 0.46 % slow at ff and 0.04 % at tt.
+     - One secant step from the free runs made, each case judged from its own
+       first count cycle.
+     - Open. Pending ``review-V1``.
+   * - V2
+     - serious
+     - The model's V_ctrl range is a default of 0.2 to 1.6 V, and the ss
+       relock locked at 1.263 V beyond the line bench's 1.2 V.
+     - The range ends at the pump's compliance, measured at each corner.
+     - Open. A compliance sweep of the pump found its ends at every corner
+       and a 1 % match only to 0.903 V at ss (design notes, Frequency-lock
+       trickle). Pending ``review-V2`` and ``review-R24``.
+   * - V3
+     - moderate
+     - The line bench copies the search rule and reads its bands at 0.825 V,
+       not at VCM.
+     - The logic itself decides the band.
+     - Open. Pending ``loop-band``.
+   * - V4
+     - minor
+     - On transistors ``clk_div`` rises at line period 15 and ``phase_ok``
+       clears at 23 to 25, one period before the model.
+     - One definition in the cell, the model and the documents.
+     - Open. Pending ``review-V4``.
+   * - V5
+     - minor
+     - The free run's reading windows hold exactly 13 target periods for N
+       below 31.
+     - Read windows with margin.
+     - Open. Pending ``review-V5``.
+   * - R22
+     - serious
+     - A second pass device on the regulator's gate is a current source with
+       no set level.
+     - A branch has its own error amplifier or follows VREG, within 10 mV.
+     - Open with W1.
+   * - R23
+     - serious
+     - A search window of counts 59 to 71 needs +11.8 % and -8.5 % of reach
+       from VCM in every band.
+     - ``line`` prints each band's reach from VCM.
+     - Open with W2. The rebuilt line's bands span 1.22 to 1.24 between 0.45
+       and 1.2 V at tt (``line``, schematic, ``signoff sim``, outside CI).
+   * - R24
+     - serious
+     - Nothing on the chip stops V_ctrl at 1.2 V.
+     - The model's range ends where the pumps stop.
+     - Open. Pending ``review-R24``.
+   * - R25
+     - serious
+     - 8 + 8 step cycles and a secant free run per reference-loss case would
+       exceed the CPU budget.
+     - The step comes earlier, and the presets take one secant step from runs
+       already made.
+     - Open with W3 and V1.
+   * - R26
+     - moderate
+     - A 0.1 mV VREG row lies below the closed-loop decks' tolerance.
+     - The isolation is judged by its timing rows.
+     - Open with W1.
+   * - R27
+     - moderate
+     - Counts one apart and band frequencies 1 % apart can change the
+       search's band.
+     - The logic is run at both.
+     - Open with V3.
+
 Status of the runs
 ------------------
 
