@@ -141,8 +141,17 @@ branch the fit's tuning deck stopped ``model``, ``loop`` and ``step`` at tt
 and ss with a measure out of its interval, because each of its runs lasts 9 ns
 and three periods of band 0 take up to 13 ns. Both decks must run their slow
 bands longer (30 ns in the sweep, about 16 ns in the fit) before the line can
-land, and the CI run was stopped. The line is therefore not on the main line
-yet, and its rows stand as before.
+land, and the CI run was stopped. With the fit's runs of bands 0 and 1 at
+16 ns and of bands 2 and 3 at 12 ns, ``model`` on the scaled line gave g of
+0.357 to 0.417 at tt, a cold start within 31.3 us, a relock within 29.8 us and
+a jitter estimate of 5.97 ps, in 463 s of CPU against the bench's 5 minutes.
+At ss g fell to 0.171 in band 7, and the cold start at N = 28 from 4 % slow and
+the relock from 4 % fast ended in ``FAILED`` after ``SEARCH``, since the
+search's window of counts 61 to 67 leaves gaps between bands 1.16 apart
+(``model``, fitted model and logic, ``signoff sim``, outside CI). The line is
+therefore not on the main line yet, and its rows stand as before. The search
+window, ``FINE``, the pump reference and the settled start of the loop decks
+must come with it.
 
 Divider
 -------
