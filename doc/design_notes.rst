@@ -153,6 +153,17 @@ therefore not on the main line yet, and its rows stand as before. The search
 window, ``FINE``, the pump reference and the settled start of the loop decks
 must come with it.
 
+Three more changes for that landing were started on branches that are not
+merged, and none was run in CI or judged here. The band rows and the fit's loop
+band were taken from the sequencer itself, run in Icarus on the band
+frequencies that the line deck prints at the preset level, once as measured and
+once at one count and 1 % either side, through a post script on ``line``. The
+logic bench gained model cases with final search counts of 59 and 71 at g of
+0.2 and 0.6, judged on their state trail. The reference-loss presets were read
+from each case's own first count cycle with injection on, cut before the
+reference acts, with a fourth free run in the middle of a band whose targets
+span more than 0.5 % and a parabola through the three runs nearest each target.
+
 Divider
 -------
 
