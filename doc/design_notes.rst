@@ -164,6 +164,19 @@ from each case's own first count cycle with injection on, cut before the
 reference acts, with a fourth free run in the middle of a band whose targets
 span more than 0.5 % and a parabola through the three runs nearest each target.
 
+On the logic branch the search accepted counts of 59 to 71, and ``FINE``
+started at 8 quarter cycles a count, divided by the counts moved plus two,
+halved its step on a reversal and ran a 680-cycle timer (27.2 us). A full step
+after a reversal had swung the line between 64.57 and 65.42 for 64 us at
+g = 0.178 in a cycle-level study of the sequencer in Icarus. With these
+changes the study reached 65 without passing it from every accepted count
+within 24.3 us at g = 0.2 and 16.7 us at g = 0.6, but took 28.15 us in one start
+of 1290 at g = 0.178. The logic bench passed with 23 model cases and 139
+sequencer checks in 586 s of CPU, and cold starts from search counts of 59 and
+71 locked in 35.21 and 30.29 us at g = 0.2 (``logic``, ``signoff sim``, outside
+CI). A run of ``FINE`` to its timer would put a cold start near 41.7 us, over the
+40 us row.
+
 Divider
 -------
 
