@@ -177,6 +177,14 @@ sequencer checks in 586 s of CPU, and cold starts from search counts of 59 and
 CI). A run of ``FINE`` to its timer would put a cold start near 41.7 us, over the
 40 us row.
 
+The two companions of the line were made again on a branch that is not
+merged and were not rerun on the scaled line. The counter's ``sel`` driver is
+9/4.5 um in place of 3/1.5 um (``xps3`` and ``xns3``), with the same change to
+its copies in the ``window`` and ``pfdcp`` decks. The resized regulator is the
+state before commit c932598, restored by reverting that commit, and the
+``ldo`` deck adds a fixed 1.3 mA load, the scaled line's largest current at
+lock, with a PSRR row at that load.
+
 Divider
 -------
 
