@@ -31,8 +31,8 @@ cw_ref ref 0 20f
 * sel through a copy of the counter's sel driver, low for the calibration run
 vseln selns 0 pwl(0 {vdd} 1n {vdd} 1.06n {vdd} 2n {vdd} 2.06n {vdd})
 rseln selns seln 1k
-xmps sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmns sel seln 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmps sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as the counter's xps3, 3x the first 3 um for the scaled line's 3x gate load on sel
+xmns sel seln 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as the counter's xns3, half the pmos
 cw_sel sel 0 4f
 
 * line and its next stages

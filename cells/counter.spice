@@ -132,8 +132,8 @@ xps1 ps1 win vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 p
 xps2 seln hold ps1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, 3x minimum
 xns1 seln win vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt for clock to sel
 xns2 seln hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
-xps3 sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the line's window latch, detector nands and wire, switches once a reference period
-xns3 sel seln vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pmos
+xps3 sel seln vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ drives the line's window latch, detector nands and wire, switches once a reference period; 3x the first 3 um for the scaled line's 3x gate load, so sel rises well within the open gate's pulse at ss
+xns3 sel seln vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half the pmos, 3x with it
 
 * replica delay
 * poly rc sets the delay, about 3.4 ns at ff and 6.3 ns at ss. The hold of the ring at ss and the capture of a fast ring at ff leave little room around that spread.
