@@ -1,4 +1,4 @@
-ldo: supply rejection at 1 MHz with the running delay line as load, fed by the real bias
+ldo: supply rejection at 1 MHz with the running delay line as load and at fixed loads, fed by the real bias
 
 .subckt ldo_input_standin in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -10,12 +10,19 @@ xldo en vref ibias_ldo vreg vdd_ldo vss ldo
 xline ref sel vctrl band2 band1 band0 fb tap ref_pd fb_pd vreg_line vss delay_line
 
 * supply, 10 mV at 1 MHz on top of the corner's vdd
-vdd vdd_src 0 sin({vdd} 0.01 1meg)
+vdd vdd_src 0 dc {vdd} ac 0 sin({vdd} 0.01 1meg)
 rdd vdd_src vdd 0.5
 vss vss 0 0
 vam_bias vdd vdd_bias 0
 vam_ldo vdd vdd_ldo 0
-vam_line vreg vreg_line 0
+vam_line vreg vreg_link 0
+
+* fixed-load runs: the line is lifted off vreg and a bench sink takes its place
+rlink vreg_link vreg_line 1m
+iload vreg vss dc 0 ac 0
+
+* loop gain: vref and fb respond alike, so an ac current into vref gives fb/vref = t/(1 + t)
+iinj vss vref dc 0 ac 0
 
 * enable, high from the operating point for the ripple run, made a step for the start-up run
 ven en_src 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
@@ -50,7 +57,7 @@ xpreset_cap vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .control
 set num_threads=1
-save v(vdd) v(vreg) i(vam_ldo) i(vam_line)
+save v(vdd) v(vreg) i(vam_ldo) i(vam_line) v(vref) v(xldo.fb)
 
 * ripple run, everything up from the operating point and the line kicked at 0.
 * reltol 1e-3 gives the same psrr as 1e-4 within 0.1 dB in a third of the time.
@@ -84,16 +91,64 @@ let drop = (v(vdd) - v(vreg))*settled + 10*(1 - settled)
 let headroom_mv = vecmin(drop)*1000
 let iq_ua = mean((i(vam_ldo) - i(vam_line))*settled)/mean(settled)*1e6
 let vdd_dc = mean(v(vdd)*window)/mean(window)
+set vdd_level = $&vdd_dc
 
 echo "psrr_db = $&psrr_db"
 echo "vreg_v = $&vreg_v"
 echo "headroom_mv = $&headroom_mv"
 echo "iq_ua = $&iq_ua"
 
+* fixed loads, small-signal: 3.0 mA, the largest load the regulator is sized for; 1.3 mA, the scaled
+* line's largest current at lock over tt, ss, ff and N = 28 and 31 (1.27 mA, line bench), rounded up;
+* and 0.3 mA, the smallest load
+alter rlink = 1e9
+* loop control uses variables, because every analysis opens a new plot
+set case = max
+foreach load 3.0e-3 1.3e-3 0.3e-3
+  alter iload dc = $load
+  op
+  let vreg_load = v(vreg)
+  let drop_load = (v(vdd) - v(vreg))*1000
+  let iq_load = (i(vam_ldo) - $load)*1e6
+  echo "vreg_{$case}_load_v = $&vreg_load"
+  echo "drop_{$case}_load_mv = $&drop_load"
+  echo "iq_{$case}_load_ua = $&iq_load"
+
+  alter @vdd[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 100k 1g
+  let rejection = db(v(vdd)/v(vreg))
+  meas ac psrr_load find rejection at=1meg
+  echo "psrr_{$case}_load_db = $&psrr_load"
+
+  alter @vdd[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 100k 1g
+  let g = v(xldo.fb)/v(vref)
+  let loop = db(g/(1 - g))
+  let loop_phase = 180/pi*cph(g/(1 - g))
+  meas ac gain_1m find loop at=1meg
+  meas ac unity when loop=0
+  meas ac phase_unity find loop_phase at=unity
+  let unity_mhz = unity/1e6
+  let margin = 180 + phase_unity
+  echo "loop_gain_{$case}_load_db = $&gain_1m"
+  echo "unity_{$case}_load_mhz = $&unity_mhz"
+  echo "pm_{$case}_load_deg = $&margin"
+  if $load > 2e-3
+    set case = line
+  else
+    set case = min
+  end
+end
+alter @iinj[acmag] = 0
+alter iload dc = 0
+alter rlink = 1m
+
 * start-up run, bias and regulator enabled together at 0.1 us as at the top level
 * The run pauses at the first point at 1.576 V, the only one that the measure reads. ngspice
 * may log the pause as a convergence failure, but the points before it are those of a full run.
-alter @ven[pulse] = [ 0 $&vdd_dc 0.1u 100p 100p 1 2 ]
+alter @ven[pulse] = [ 0 $vdd_level 0.1u 100p 100p 1 2 ]
 stop when v(vreg) > 1.576
 tran 100p 3u
 delete all

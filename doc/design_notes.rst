@@ -321,20 +321,73 @@ that start-up stays fast. The input pair also had its well on ``vdd``, and its
 gate-to-body capacitance coupled 1 % of the ripple onto VREF. The pair now has
 its own well tied to the tail.
 
-The regulator was resized on a side branch (``h_ldo``, commit 40a7d17) for
-loads of 0.3 to 3.0 mA: a 90 uA tail, a 64 um input pair, a pass device of
-4 mm at L = 0.18 um with a 3/40 gate diode, and 900 pF at the output. The
-running-line PSRR became 43.5, 37.9 and 42.2 dB at tt, ss and ff, the PSRR at
-fixed loads of 3.0 and 0.3 mA at least 31.95 dB, and the phase margin at least
-48 degrees (``ldo``, schematic, ``signoff sim``, outside CI). With it the
-``step`` bench at ss read K_T 388.7 ps/V from free-run levels 13.7 mV apart,
-started 23.6 ps from lock, and counted 3 corrections of the wrong sign with
-the landed counter and with the counter of 11 um replica resistors, where the
-first regulator counted 0 with either (``signoff sim`` of commit 7f2c845 with
-and without the branch's regulator, outside CI, and the CI run of commit
-a5e0ac3). The start at ss
-rests on the line's slow state, so the resized regulator waits for the scaled
+The regulator sized for 1.5 mA gave 25.5 dB of PSRR at 1 MHz at ss with a
+fixed 3.0 mA load. At L = 0.15 um the pass device's drain barrier lowering left
+gm/gds at 2.1 with 108 mV across it (1.1 with VREF 1.5 % high), and at 1 MHz
+the loop gain was set by that output conductance rather than by the output
+capacitor. The same lowering made the diode of the pass mirror, which has the
+whole V_SG across it, draw up to five times its share, so the nominal 1/40
+mirror ran at 1/8 to 1/17. The pass device and its diode now take
+L = 0.18 um. The pass device is 4 mm wide and its diode 3/40 of it, with equal
+20 um fingers, and gm/gds at 3 mA is 4.2 at ss (2.0 with VREF high).
+
+A 60 uA tail with a wider input pair raised that figure to 29.7 dB but cut the
+phase margin at 3 mA to 22 degrees at tt and 19 degrees at ff, because the
+unity gain moved to 76 and 111 MHz, past the poles at n1 and pg. The output
+capacitor is now 900 pF, which holds the unity gain at 3 mA to 36 MHz at tt
+and 51 MHz at ff. At 0.3 mA the second-stage current, and with it the pg pole,
+falls by ten. A 4 mm pass device at L = 0.15 um with its diode still at 1/40
+left 20 degrees there at ss. The 3/40 diode carries three times as much and
+brings it to 48 degrees. The tail is 90 uA, the input pair is W = 64 um at
+L = 0.7 um, and the integrator is 2.45 pF with 15 kohm, so the zero sits near
+4.4 MHz and the n1 pole above 100 MHz.
+
+The second stage follows the load. With the running line the regulator draws
+108 to 175 uA, against 45 to 109 uA before, and at a fixed 3.0 mA it draws 0.41
+to 0.66 mA. A 1/20 diode would save about 160 uA at ff and 3 mA, but leaves a
+41 degree margin there.
+
+The fixed-load runs take the loop gain from the closed loop. An ac current into
+VREF moves VREF and fb alike at the pair, so fb/VREF = T/(1 + T). A copy of the
+cell broken at the gate of ``xin_fb`` agreed within 1.3 degrees and 0.4 dB at
+ss, tt and ff, outside CI.
+
+A load step from 0.3 to 3.0 mA in 10 ns, on the regulator and bias alone
+outside CI, pulls VREG down by 26, 34 and 20 mV at tt, ss and ff (58, 78 and
+40 mV before the resizing), and VREG settles within 2 mV of its new level in
+65, 95 and 45 ns, passing it by less than 2 mV.
+
+At the crossings, in a small-signal deck of the regulator and bias alone
+outside CI, the smallest PSRR is 30.8 dB at 3.0 mA at ``ff_hot``, and the
+smallest phase margin is 39.8 degrees at 0.3 mA at ``ss_low_rc``, where the
+low corner of the integrator's resistor and capacitor raises the zero.
+
+In the first fixed-load bench the control loop lost its counter and the
+start-up run lost VDD's level after the first ``op``, because every analysis
+opens a new plot and vectors of the ripple run are no longer in scope. Both
+are now held in control variables.
+
+The resized regulator first stayed on a side branch (``h_ldo``, commit
+40a7d17), because with it the ``step`` bench at ss on the landed line read K_T
+388.7 ps/V from free-run levels 13.7 mV apart, started 23.6 ps from lock, and
+counted 3 corrections of the wrong sign with the landed counter and with the
+counter of 11 um replica resistors, where the first regulator counted 0 with
+either (``signoff sim`` of commit 7f2c845 with and without the branch's
+regulator, outside CI, and the CI run of commit a5e0ac3). The start at ss rests
+on the line's slow state, so the resized regulator comes back with the scaled
 line.
+
+The plan takes the regulator's load from 0.3 mA to the line's largest current
+over corners, bands and N, which the ``line`` bench prints at the lock points
+of N = 28 and 31. The scaled line draws 0.88 to 1.27 mA there, so the bench
+adds a fixed 1.3 mA load between the 3.0 mA the regulator is sized for and
+0.3 mA, with its own 30 dB row. With the landed line in the ripple run, the
+PSRR at 1.3 mA is 42.7, 36.5 and 41.5 dB at tt, ss and ff, with 58.4, 60.2 and
+60.1 degrees of phase margin and a loop gain at 1 MHz of 35.4, 30.6 and
+37.9 dB (``ldo``, schematic, ``signoff sim``, outside CI). At 0.3 mA the loop
+gain at 1 MHz is 24.1, 19.8 and 27.3 dB, below the plan's 30 dB, while the PSRR
+there is 43.3, 38.1 and 42.1 dB: the second stage's current, and with it the gain
+of the pass device, falls with the load.
 
 Output path
 -----------

@@ -77,10 +77,12 @@ cases C1 to C6. Each finding has its test or run, or stands in
      - VREF held to ±1.5 %, the pass device sized for weak inversion with
        V_DS of at least 2.5 U_T at 1.5 mA, loop gain of at least 30 dB at
        1 MHz.
-     - ``ldo`` at ss with VREF 1.5 % high and a 1.45 mA load, run once
-       outside CI on the schematic: 24.7 dB, which misses 30 dB, with 83.5 mV
-       across the pass device. The pass device's gm/gds at that drop is about
-       2.5. Listed as pending. The nominal ``psrr`` row is met at every corner.
+     - ``ldo`` at ss with VREF 1.5 % high, run once outside CI on the
+       schematic. Before the resizing for 3.0 mA, a 1.45 mA load gave 24.7 dB
+       with 83.5 mV across the pass device. After it, a fixed 3.0 mA load gives
+       25.8 dB with 87.5 mV, where the pass device's gm/gds is about 2, and
+       1.45 mA gives 30.5 dB. Listed as pending. The ``psrr``,
+       ``psrr_max_load`` and ``psrr_min_load`` rows are met at every corner.
    * - R8
      - serious
      - A 20 ps static phase error budget broke the spur row, which needs
@@ -524,13 +526,15 @@ and E9 to the datasheet's plots, so their runs are still to come.
        2 mA or more at ff.
      - The regulator's load runs to the line's largest current.
      - Open. ``line`` prints the current at the lock points of N = 28 and
-       31 at every corner (0.27 to 0.37 mA for the landed line). The
-       scaled line of the side branch draws 0.88 to 1.27 mA at
-       lock (``line``, schematic, ``signoff sim``, outside CI). A regulator
-       resized for 0.3 to 3.0 mA met PSRR at both loads at every corner
-       (``ldo``, schematic, ``signoff sim``, outside CI),
-       but with it ``step`` at ss counted 3 corrections of the wrong sign,
-       so it stays on a side branch. Pending ``review-R21``.
+       31 at every corner (0.27 to 0.37 mA for the landed line, 0.88 to
+       1.27 mA for the scaled line). The regulator is resized for 0.3 to
+       3.0 mA, and ``ldo`` runs at fixed loads of 3.0, 1.3 (the scaled
+       line's largest current at lock, rounded up) and 0.3 mA at every
+       corner, with a 30 dB row on each PSRR figure, and prints the loop's
+       gain at 1 MHz and phase margin at each: PSRR 31.9 dB or more and
+       48.4 degrees or more (``ldo``, schematic, ``signoff sim``, outside
+       CI). The loop gain at 1 MHz at 0.3 mA is 19.8 to 27.3 dB against the
+       plan's 30 dB. Pending ``review-R21``.
 
 Review of the counter landing
 -----------------------------

@@ -37,7 +37,8 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 The figures below come from the whole run of `.ci/run` on a clean clone of
 commit 718ba0f (SIGNOFF OPEN, exit 0). `loop` and `step` run at reltol 1e-3 at
-tt and 1e-4 at ss and ff. Block benches and the
+tt and 1e-4 at ss and ff. The regulator rows come from `signoff sim` (outside
+CI) of the regulator resized for loads of 0.3 to 3.0 mA. Block benches and the
 closed loop are schematic runs (transistors, with junction areas and estimated
 wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
 (1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
@@ -79,7 +80,12 @@ pending stand in `signoff/pending`.
 | relock after the reference stops low, N = 31 | ≤ 40 us | 29.7 | 36.1 | 23.3 | `model`, fitted model and logic | met |
 | logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 19, 0 | | | `logic`, Icarus and model | met |
 | static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.5 worst | | | `pfdcp`, schematic | met, budget pending |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 37.7 | 33.5 | 36.6 | `ldo`, schematic | met |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 43.5 | 37.9 | 42.2 | `ldo`, schematic | met |
+| regulator PSRR at 1 MHz, fixed 3.0 mA load | ≥ 30 dB | 41.5 | 31.9 | 40.6 | `ldo`, schematic, small-signal | met |
+| regulator PSRR at 1 MHz, fixed 1.3 mA load, the scaled line's largest current at lock | ≥ 30 dB | 42.7 | 36.5 | 41.5 | `ldo`, schematic, small-signal | met |
+| regulator PSRR at 1 MHz, fixed 0.3 mA load | ≥ 30 dB | 43.2 | 38.1 | 42.1 | `ldo`, schematic, small-signal | met |
+| regulator phase margin at 3.0, 1.3 and 0.3 mA, degrees | ≥ 45 | 54.1, 58.4, 48.9 | 61.7, 60.2, 48.4 | 53.5, 60.1, 53.5 | `ldo`, schematic, small-signal | |
+| VREG at 3.0, 1.3 and 0.3 mA, V | 1.57 to 1.63 | 1.602, 1.605, 1.611 | 1.598, 1.603, 1.610 | 1.595, 1.598, 1.603 | `ldo`, schematic | |
 | shortest output phase across switchover | ≥ 500 ps | 642.6 | 636.8 | 640.5 | `outswitch`, schematic | met |
 | output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
