@@ -56,6 +56,9 @@ xnq1 ql clk_div 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.8
 
 * the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
 .ic v(xcnt.r1)={vdd} v(xcnt.r2)=0 v(xcnt.r3)={vdd} v(xcnt.r4)=0 v(xcnt.rc)=0
+* the line's mux starts low, as in the other benches that run the line: without it no operating point of the
+* scaled line converged, and the pseudo-transient start ran over 25 minutes at tt and ss
+.ic v(xline.mux)=0
 
 .control
 set num_threads=1
