@@ -238,6 +238,39 @@ cleared 9.9 periods after that edge, because the count-6 pulse waits for the
 low phase of the counter clock, two periods into count 6 (same run form).
 At ss and ff the figures are 15.4 and 9.9, and 15.3 and 9.9 periods.
 
+The scaled line's gates are three times wider, so ``sel`` drives three times
+the gate load, and on that line ``window`` at ss found no release in its latest
+case (see Delay line). The counter's ``sel`` inverter is now three times wider
+(``xps3`` 9 um, ``xns3`` 4.5 um), and so are its copies in ``window`` and
+``pfdcp``; the NOR before it keeps its size. On the landed line it moved
+``window``'s release margin to 108.7, 79.6 and 119.0 ps at tt, ss and ff
+(129.9, 113.4 and 128.8 ps before): at ss the window latch opens 25 ps sooner,
+the injected edge enters the mux 22 ps sooner and the next ``fb`` fall comes
+33 ps sooner, while the release stays where ``fb`` and the reference set it.
+``sel`` now opens 347.1, 430.4 and 288.3 ps after the ``fb`` fall (331.5,
+409.4 and 277.1 ps), since the NOR drives three times the gate, and the
+divider draws 117.3, 107.4 and 131.1 uW (115.2, 105.8 and 128.4 uW), over the
+130 uW row at ff (``divider``, ``window``, schematic, ``signoff sim``,
+outside CI).
+
+On the scaled line (branch ``h19_line``, commit 8860bb9, with these changes)
+the divider draws 118.4, 109.2 and 132.8 uW at tt, ss and ff. In a copy of the
+ff power run the scaled line with the first 3 um driver drew 130.6 uW, so the
+line's larger ``sel`` load alone passes the row, and the wider driver adds
+1.8 uW. The NMOS of the driver back at 1.5 um saved 0.6 uW (131.8 uW), and a
+NOR pull-down twice as wide cost 0.9 uW (133.3 uW), so no size of the ``sel``
+driver meets the row there. ``sel`` opens 364.6, 452.9 and 301.8 ps after the
+``fb`` fall. No operating point of that line converged in the ``divider``
+deck, and its pseudo-transient start ran over 25 minutes; the deck now starts
+the line's mux low, as the other decks that run the line do.
+
+The ``window`` deck opens ``sel`` 120 ps after the ``fb`` fall, through 1 kohm
+and 60 ps edges, so ``sel`` crosses half supply about 200 ps after the fall at
+ss, while the counter's own ``sel`` reaches 0.9 V 430 ps after it on the landed
+line (``divider``). The deck's latest case, an own edge 300 ps late, puts the
+reference at the mux about 340 ps after the fall at 775 MHz, before the
+counter's ``sel``, so that case is met only for the deck's earlier window.
+
 Detector and charge pump
 ------------------------
 
