@@ -65,14 +65,14 @@ foreach band 0 1 2 3 4 5 6 7
     alter vctl dc = $vc
     let tmax = 10p - 5p*((step eq 2) + (step eq 3))
     stop when time > $&tend
-    tran $&tmax 20n 0 $&tmax
+    tran $&tmax 30n 0 $&tmax
     delete all
     let above = v(fb) gt 0.8
     let last = length(above) - 1
     let rising = (above[1,last] - above[0,last-1]) gt 0
     if mean(rising*(time[1,last] gt 4n))*last < 3.5
       destroy
-      tran $&tmax 20n 0 $&tmax
+      tran $&tmax 30n 0 $&tmax
     end
     meas tran tper trig v(fb) val=0.8 td=4n rise=1 targ v(fb) val=0.8 td=4n rise=4
     let idx = $band*6 + step

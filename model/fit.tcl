@@ -165,9 +165,11 @@ proc fit::tuning_deck {} {
         foreach bit {2 1 0} {
             append deck "alter vb$bit dc = [expr {(($band >> $bit) & 1) ? {$&vdd_level} : 0}]\n"
         }
+        # the slowest bands need up to 16 ns for three periods after the 2 ns start at the lowest level
+        set stop [expr {$band < 2 ? "16n" : ($band < 4 ? "12n" : "9n")}]
         set i 0
         foreach level $levels {
-            append deck "alter vctl dc = $level\ntran 5p 9n 0 10p\n"
+            append deck "alter vctl dc = $level\ntran 5p $stop 0 10p\n"
             append deck "meas tran period trig v(fb) val=\$&half_line td=2n rise=1 targ v(fb) val=\$&half_line td=2n rise=3\n"
             append deck "let f_b${band}_$i = 2 / period\nprint f_b${band}_$i\ndestroy\n"
             incr i
