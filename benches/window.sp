@@ -1,12 +1,12 @@
 window bench, the line's window close with its own edge late and at a realign release
 
-* band and control preset near 775 mhz of the whole deck, a little faster on the line alone
 .param ff_corner = {vdd > 1.85 ? 1 : 0}
 .param ss_corner = {vdd < 1.75 ? 1 : 0}
+* bands 5, 7 and 3 at tt, ss and ff at the fitted lock points of N = 31, as the loop runs them
 .param band2_level = {ff_corner ? 0 : vdd}
 .param band1_level = {(ss_corner + ff_corner) * vdd}
 .param band0_level = {vdd}
-.param vctrl_level = {ss_corner ? 1.075 : (ff_corner ? 0.655 : 1.0)}
+.param vctrl_level = {ss_corner ? 0.614 : (ff_corner ? 0.888 : 0.914)}
 
 * supplies
 vsup vdd 0 {vdd}
