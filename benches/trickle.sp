@@ -50,9 +50,11 @@ xldo_diode2 ibias_ldo2 ibias_ldo2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as
 xcm_cap2 vcm2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vupdc updc 0 0
 vdndc dndc 0 0
+vfupdc fupdc 0 0
+vfdndc fdndc 0 0
 vholddc holddc 0 {vdd}
 vforce vforced 0 pwl(0 0.8 1.8u 0.8 1.85u 0.85)
-xpumpdc updc dndc 0 0 en holddc 0 vcm2 ibias_cp2 vforced vdd 0 charge_pump
+xpumpdc updc dndc fupdc fdndc en holddc 0 vcm2 ibias_cp2 vforced vdd 0 charge_pump
 xcapdc vforced 0 loop_cap
 cw_vforced vforced 0 5f
 xlinedc vforced vreg 0 line_control_input
@@ -82,6 +84,33 @@ let i_cp = ($iup + $idn)/2
 let i_cp_ua = 1e6*i_cp
 echo "i_cp_ua = $&i_cp_ua"
 set icp = "$&i_cp"
+
+* currents of the forced pump over the whole supply, for tcl/post_trickle.tcl
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+alter vholddc dc = 0
+alter vupdc dc = $supply
+dc vforce 0 $supply 0.02
+let pump_up = vforce#branch
+wrdata pump_up.txt pump_up
+alter vupdc dc = 0
+alter vdndc dc = $supply
+dc vforce 0 $supply 0.02
+let pump_dn = -vforce#branch
+wrdata pump_dn.txt pump_dn
+alter vdndc dc = 0
+alter vholddc dc = $supply
+alter vfupdc dc = $supply
+dc vforce 0 $supply 0.02
+let trickle_up = vforce#branch
+wrdata trickle_up.txt trickle_up
+alter vfupdc dc = 0
+alter vfdndc dc = $supply
+dc vforce 0 $supply 0.02
+let trickle_dn = -vforce#branch
+wrdata trickle_dn.txt trickle_dn
+alter vfdndc dc = 0
 
 * pulses
 tran 20p 1.9u 0 1n
