@@ -396,7 +396,7 @@ proc closed::deck {case params osdi table} {
     # the trigger. A lock ends the run about 100 ns late, so that the samples
     # show it.
     set stops {}
-    set saved [concat $outputs clk_div]
+    set saved [concat $outputs clk_div xmodel.vctrl]
     if {$gap} {
         lappend saved clk_out
     }
@@ -434,7 +434,10 @@ proc closed::deck {case params osdi table} {
     lappend lines "meas tran clk_div_last when v(clk_div)=[expr {0.5 * $vdd}] rise=last"
     lappend lines "let stopped_at = time\[length(time) - 1\]"
     lappend lines "print stopped_at"
-    set written [expr {$trigger ? [concat $outputs since] : $outputs}]
+    set written [concat $outputs xmodel.vctrl]
+    if {$trigger} {
+        lappend written since
+    }
     if {$gap} {
         lappend written clk_out
     }
@@ -519,11 +522,65 @@ proc closed::reduce {table {returned {}}} {
     }
     dict set result realign_rises $rises
     dict set result stop [lindex $times end]
+    if {[dict exists $table xmodel.vctrl]} {
+        dict set result handover_v [level_at_entries $table $sequence $entries FINE ACQUIRE]
+        dict set result lock_v [level_at_entries $table $sequence $entries {} LOCKED]
+    }
     dict set result lock_us [expr {$first_lock eq {} ? -1 : ($first_lock - $release) * 1e6}]
     if {$returned ne {}} {
         dict set result relock_us [expr {$relock eq {} ? -1 : ($relock - $returned) * 1e6}]
     }
     return $result
+}
+
+# V_ctrl at every entry to a state, from the given state or any, one sample before the entry
+# so that the level is the one the old state left
+proc closed::level_at_entries {table sequence entries from to} {
+    set times [measure::column $table time]
+    set levels [measure::column $table xmodel.vctrl]
+    set at {}
+    set previous {}
+    foreach state $sequence t $entries {
+        if {$state eq $to && ($from eq {} || $previous eq $from)} {
+            set index [lsearch -exact -real $times $t]
+            lappend at [lindex $times [expr {max($index - 1, 0)}]]
+        }
+        set previous $state
+    }
+    return [lmap value [measure::values_at $times $levels $at] {format %.4f $value}]
+}
+
+# The V_ctrl range over which the model was fitted: from the higher to the lower of the main
+# pump's and the trickle's compliance ends. A fit without them fails.
+proc closed::control_range {params} {
+    foreach name {vmin vmax vmin_trickle vmax_trickle} {
+        if {![dict exists $params $name] || ![string is double -strict [dict get $params $name]]} {
+            error "control_range: the fit gives no $name, so the model's V_ctrl range is not known"
+        }
+    }
+    set low [expr {max([dict get $params vmin], [dict get $params vmin_trickle])}]
+    set high [expr {min([dict get $params vmax], [dict get $params vmax_trickle])}]
+    if {$low >= $high} {
+        error "control_range: $low to $high V is not a range"
+    }
+    return [list $low $high]
+}
+
+# fails a case whose V_ctrl at a hand-over or at lock lies outside the range, or was not read
+proc closed::check_levels {name result range} {
+    lassign $range low high
+    foreach key {handover_v lock_v} {
+        if {![dict exists $result $key] || [llength [dict get $result $key]] == 0} {
+            error "check_levels: $name has no V_ctrl at [expr {$key eq {lock_v} ? {lock} : {FINE's hand-over}}]"
+        }
+        foreach level [dict get $result $key] {
+            if {![string is double -strict $level] || $level < $low || $level > $high} {
+                error "check_levels: $name has V_ctrl of $level V at [expr {$key eq {lock_v} ? {lock} : {FINE's hand-over}}],\
+                    outside the fitted range of [format %.4f $low] to [format %.4f $high] V"
+            }
+        }
+    }
+    return [list $name [dict get $result handover_v] [dict get $result lock_v]]
 }
 
 # samples up to the end of the run
@@ -686,7 +743,9 @@ proc closed::summary {results} {
 # that does not lock is an error.
 proc closed::cold_starts {params work args} {
     set options [dict merge {-n {28 31} -offset 0.04 -stop 42e-6} $args]
+    set range [control_range $params]
     set results {}
+    set levels {}
     foreach n [dict get $options -n] {
         foreach {label sign} {slow -1 fast 1} {
             set name cold_n${n}_$label
@@ -697,10 +756,11 @@ proc closed::cold_starts {params work args} {
                 error "cold_starts: $name ended in [dict get $result state], states\
                     [join [dict get $result states] { }]"
             }
+            lappend levels [check_levels $name $result $range]
             lappend results $name [dict get $result lock_us] [dict get $result cpu_s]
         }
     }
-    return [summary $results]
+    return [dict merge [summary $results] [dict create levels $levels]]
 }
 
 # Relocks of the model bench: lock, then the reference stopped (-level low or high) for 4 us,
@@ -713,11 +773,13 @@ proc closed::relocks {params work args} {
     set level [dict get $options -level]
     set offset [dict get $options -offset]
     set cold [dict get $options -cold]
+    set range [control_range $params]
     if {![namespace exists ::model]} {
         source [file join $closed::root model run.tcl]
     }
     set results {}
     set starts {}
+    set levels {}
     foreach n [dict get $options -n] {
         foreach {label sign} {slow 1 fast -1} {
             set merged [model::parameters $params]
@@ -740,12 +802,13 @@ proc closed::relocks {params work args} {
                 error "relocks: $name ended in [dict get $result state], states\
                     [join [dict get $result states] { }]"
             }
+            lappend levels [check_levels $name $result $range]
             lappend results $name [dict get $result relock_us] [dict get $result cpu_s]
             lappend starts cold_n${n}_$label [dict get $result lock_us] 0.0
         }
     }
     if {$cold} {
-        return [dict create relock [summary $results] cold [summary $starts]]
+        return [dict create relock [summary $results] cold [summary $starts] levels $levels]
     }
-    return [summary $results]
+    return [dict merge [summary $results] [dict create levels $levels]]
 }

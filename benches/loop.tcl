@@ -342,6 +342,10 @@ foreach name {g g_min g_max} {
 }
 puts [format "fit_timeout_ns = %.3f" [expr {[dict get $params timeout_s] * 1e9}]]
 puts [format "model_timeout_periods = %.3f" [dict get $params nto]]
+foreach {figure name} {pump_vctrl_low_v vmin pump_vctrl_high_v vmax trickle_vctrl_low_v vmin_trickle
+        trickle_vctrl_high_v vmax_trickle} {
+    puts [format "fit_%s = %.4f" $figure [dict get $params $name]]
+}
 
 if {$mode eq "model"} {
     set settle [model::settle $params [file join $workdir model] -n $n_div -band $band -start 100e-12 -windows 16]
@@ -361,15 +365,21 @@ if {$mode eq "model"} {
     # out to hold the bench within 5 minutes of CPU.
     source [file join $root benches closed_model.tcl]
     set cases [file join $workdir cases]
+    lassign [closed::control_range $params] range_low range_high
+    puts [format "model_vctrl_low_v = %.4f" $range_low]
+    puts [format "model_vctrl_high_v = %.4f" $range_high]
+    set case_levels {}
     set cold_cases {}
     if {[catch {closed::cold_starts $params $cases -n 28} cold]} {
         puts "cold starts: $cold"
     } else {
         set cold_cases [dict get $cold cases]
+        lappend case_levels {*}[dict get $cold levels]
     }
     if {[catch {closed::relocks $params $cases -n 31 -level low -cold 1} back]} {
         puts "relocks: $back"
     } else {
+        lappend case_levels {*}[dict get $back levels]
         puts "relock_cases: [dict get $back relock cases]"
         puts [format "relock_us = %.3f" [dict get $back relock worst_us]]
         if {$cold_cases ne {}} {
@@ -378,6 +388,18 @@ if {$mode eq "model"} {
             puts "cold_start_cases: $cold_cases"
             puts [format "cold_start_us = %.3f" $worst]
         }
+    }
+
+    # V_ctrl where FINE hands over and at each lock
+    set all {}
+    foreach item $case_levels {
+        lassign $item name handover lock
+        puts "vctrl $name: hand-over [join $handover {, }] V, lock [join $lock {, }] V"
+        lappend all {*}$handover {*}$lock
+    }
+    if {[llength $all]} {
+        puts [format "case_vctrl_low_v = %.4f" [tcl::mathfunc::min {*}$all]]
+        puts [format "case_vctrl_high_v = %.4f" [tcl::mathfunc::max {*}$all]]
     }
     puts [format "cpu_s = %.1f" [children_cpu]]
     exit 0

@@ -49,8 +49,11 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real vcm = 0.8;
     parameter real vctrl0 = 0.8;
     parameter real rpreset = 1e3 from (0:inf);
+    // compliance ends of the main pump and of the trickle
     parameter real vmin = 0.2;
     parameter real vmax = 1.6;
+    parameter real vmin_trickle = 0.2;
+    parameter real vmax_trickle = 1.6;
     parameter real ileak = 0;
     parameter real trst = 100e-12 from [0:inf);
     parameter real spe = 0;
@@ -439,10 +442,13 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         rst = ramp(min(yy * clip(start_new), xx - (nn - spf)) - trf, wx);
         up = q_opn * max(q_refd, ev_window) * (1 - rst);
         dn = q_opn * dn_x * (1 - rst) * (1 - max(q_tmo, ev_timeout));
-        head = clip((vmax - v) / 0.05);
-        foot = clip((v - vmin) / 0.05);
+        // Each source is at 90 % of its current at its compliance end, as the pump bench
+        // measures it, and falls to zero 45 mV beyond, so vctrl can pass the end it is valid to.
+        head = clip((vmax - v) / 0.05 + 0.9);
+        foot = clip((v - vmin) / 0.05 + 0.9);
         ipump = lcp * icp * (up * head - mdn * dn * foot);
-        itr = lcp * itrickle * (lup * head - ldn * foot);
+        itr = lcp * itrickle * (lup * clip((vmax_trickle - v) / 0.05 + 0.9)
+            - ldn * clip((v - vmin_trickle) / 0.05 + 0.9));
 
         I(vctrl, vss) <+ cloop * ddt(V(vctrl, vss)) + init * (V(vctrl, vss) - vctrl0)
             - (1 - init) * (ipump + itr + lpreset * (vcm - v) / rpreset - ileak * foot);

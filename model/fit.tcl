@@ -1,4 +1,8 @@
 source [file join [file dirname [info script]] run.tcl]
+source [file join [file dirname [info script]] .. tcl compliance.tcl]
+if {![namespace exists ::measure]} {
+    source [file join [file dirname [info script]] .. tcl measure.tcl]
+}
 
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,6 +18,9 @@ namespace eval fit {
 
     # N of the loop whose band the fit picks
     variable nloop 31
+
+    # the level that the compliance ratios are taken against, as the trickle bench takes it
+    variable compliance_mid 0.825
 
     # detector offsets of the charge fit, fb_pd against ref_pd
     variable offsets {-40e-12 0.0 40e-12}
@@ -486,6 +493,74 @@ proc fit::regulator_deck {} {
     return $deck
 }
 
+# The pump's compliance sweep of the trickle bench, taken from that deck up to its pulse
+# run, which the range does not need and which costs about a minute of CPU.
+proc fit::compliance_deck {} {
+    variable root
+    set bench [read_text [file join $root benches trickle.sp]]
+    set first [string first "\n" $bench]
+    set cut [string first "\n* pulses\n" $bench]
+    if {$first < 0 || $cut < 0 || [string first "\ndc vforce " $bench] > $cut
+            || [string first "\ndc vforce " $bench] < 0} {
+        error "fit: the trickle bench has no compliance sweep ahead of its pulse run"
+    }
+    set deck [deck_head "pump compliance over the control node"]
+    append deck ".options reltol=1e-4\n"
+    append deck [string range $bench [expr {$first + 1}] $cut]
+    append deck "quit\n.endc\n.end\n"
+    return $deck
+}
+
+# Compliance ends of the main pump and the trickle at the corner, as the model's V_ctrl range:
+# vmin and vmax for the main pump, vmin_trickle and vmax_trickle for the trickle. The sweep runs
+# in a folder of its own with the settings that signoff gives the bench, because without
+# ngbehavior=hsa the down current at tt comes out 1.3 % higher and the match range differs.
+proc fit::compliance_range {folder} {
+    variable compliance_mid
+    set folder [file join $folder compliance]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] \
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+    foreach name {pump_up pump_dn trickle_up trickle_dn} {
+        file delete [file join $folder $name.txt]
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {run $folder compliance [compliance_deck]} message options]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
+
+    set currents {}
+    foreach name {pump_up pump_dn trickle_up trickle_dn} {
+        set path [file join $folder $name.txt]
+        if {![file readable $path]} {
+            error "fit: the compliance sweep wrote no $name.txt"
+        }
+        set table [measure::read_table $path v-sweep]
+        set volts [measure::column $table v-sweep]
+        if {[info exists sweep] && $volts ne $sweep} {
+            error "fit: $name.txt is not swept over the levels of pump_up.txt"
+        }
+        set sweep $volts
+        lappend currents [measure::column $table $name]
+    }
+    set ends [compliance::ends $sweep {*}$currents $compliance_mid]
+    set range [dict create vmin [dict get $ends pump_low] vmax [dict get $ends pump_high] \
+        vmin_trickle [dict get $ends trickle_low] vmax_trickle [dict get $ends trickle_high]]
+    dict for {name value} $range {
+        if {![finite $value]} {
+            error "fit: compliance end $name is not a number: \"$value\""
+        }
+    }
+    if {[dict get $range vmin] >= [dict get $range vmax]
+            || [dict get $range vmin_trickle] >= [dict get $range vmax_trickle]} {
+        error "fit: the compliance ends do not enclose a range: $range"
+    }
+    return $range
+}
+
 # block runs at the corner, returning the model's parameters with g, g_min, g_max and band
 proc fit::corner {folder args} {
     variable context
@@ -551,6 +626,9 @@ proc fit::corner {folder args} {
         lassign [charge_line $offsets $charges] spe slope
         set gains [gains $curves $icp $cloop]
 
+        puts "fit: pump compliance"
+        set range [compliance_range $folder]
+
         puts "fit: regulator start-up"
         set regulator [run $folder regulator [regulator_deck]]
 
@@ -573,7 +651,7 @@ proc fit::corner {folder args} {
         dict set result kt $kt
         dict set result kt2 $kt2
         dict set result vctrl0 [dict get $gains vctrl_lock]
-        set result [dict merge $result $gains]
+        set result [dict merge $result $gains $range]
         dict set result cpu_s $cpu
     } message options_caught]
     cd $here

@@ -8,6 +8,7 @@ namespace eval model {
         f0_b0 560e6 f0_b1 600e6 f0_b2 640e6 f0_b3 680e6 f0_b4 720e6 f0_b5 760e6 f0_b6 800e6 f0_b7 840e6
         kt 0.15e-9 kt_b0 -1 kt_b1 -1 kt_b2 -1 kt_b3 -1 kt_b4 -1 kt_b5 -1 kt_b6 -1 kt_b7 -1 kt2 0 vmid 0.8
         icp 40e-6 mdn 1 itrickle 0.4e-6 cloop 0.744e-12 vcm 0.8 vctrl0 0.8 rpreset 1e3 ileak 0
+        vmin 0.2 vmax 1.6 vmin_trickle 0.2 vmax_trickle 1.6
         trst 100e-12 spe 0 tok 120e-12 nto 2.5 trealign 80e-9 treg 3e-6 line_out 0
     }
 }
