@@ -63,10 +63,11 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real nto = 2.5 from (0.5:inf);
     parameter real trealign = 80e-9 from (0:inf);
     parameter real treg = 3e-6 from (0:inf);
-    parameter real ndiv = 16;
-    // Counter count 6 begins at line count 22, 23 or 24 for C = 4, 5 and 6 or 7, and the cell
-    // clears phase_ok in the low phase of its clock, 2 line periods later. A positive nclear
-    // replaces that count.
+    // The prescaler's count 0 lasts 3 line periods, so the cell's clk_div (the counter's top
+    // bit) rises at line count 15, and counter count 6 begins at line count 21, 22 or 23 for
+    // C = 4, 5 and 6 or 7. The cell clears phase_ok in the low phase of its clock, 2 line
+    // periods later. A positive nclear replaces that count.
+    parameter real ndiv = 15;
     parameter real nclear = -1;
 
     // numerics
@@ -250,7 +251,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         b1 = clip((V(band1, vss) - 0.5 * vsupply) / wv + 0.5);
         b2 = clip((V(band2, vss) - 0.5 * vsupply) / wv + 0.5);
         nn = 28 + 2 * clip((V(c1, vss) - 0.5 * vsupply) / wv + 0.5) + clip((V(c0, vss) - 0.5 * vsupply) / wv + 0.5);
-        ncl = nclear > 0 ? nclear : min(nn - 4, 26);
+        ncl = nclear > 0 ? nclear : min(nn - 5, 25);
 
         // The reference edge counts between 30 and 70 % of its swing. A source edge is linear
         // there and the step lands on both corners, so the counter that it starts reads exactly

@@ -25,14 +25,15 @@ module counter_bhv(fb_in, ref_in, c1, c0, inj_en, realign_in, sel, timeout, clk_
     wire [5:0] c = 4 + 2 * c1 + c0;
     wire fb_and_ref = fb & ref;
 
-    // Counter count 6 begins at line count 22, 23 or 24 (C = 4, 5, 6 and 7). The cell clears
-    // phase_ok there in the low phase of the counter clock, 2 line periods in.
-    wire [5:0] clear_at = (c >= 6 ? 24 : 18 + c) + 2;
+    // The prescaler's count 0 lasts 3 line periods, so counter count 6 begins at line count
+    // 21, 22 or 23 (C = 4, 5, 6 and 7). The cell clears phase_ok there in the low phase of
+    // the counter clock, 2 line periods in.
+    wire [5:0] clear_at = (c >= 6 ? 23 : 17 + c) + 2;
     wire clearing = inj_en && !holding && count == clear_at;
 
-    // clk_div is the counter's top bit: high from counter count 4 (line count 16) to the wrap
+    // clk_div is the counter's top bit: high from counter count 4 (line count 15) to the wrap
     assign timeout = missed | holding | released | clearing | !inj_en;
-    assign clk_div = (count >= 16);
+    assign clk_div = (count >= 15);
     assign mc = (count >= 4 * c);
 
     // line count, zero at the replaced edge
