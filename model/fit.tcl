@@ -531,7 +531,12 @@ proc fit::compliance_range {folder} {
     if {$status} {
         return -options $options $message
     }
+    return [range_from_tables $folder]
+}
 
+# the range from the sweep's tables of the main pump's and the trickle's up and down currents
+proc fit::range_from_tables {folder} {
+    variable compliance_mid
     set currents {}
     foreach name {pump_up pump_dn trickle_up trickle_dn} {
         set path [file join $folder $name.txt]
