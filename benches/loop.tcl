@@ -153,6 +153,14 @@ proc need {values name source} {
     return [dict get $values $name]
 }
 
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
 proc ps {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
@@ -263,7 +271,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
     set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
     set t_correct [expr {$::t_first_edge + $::forced_windows * $::t_ref + 4e-9}]
     set t_release [expr {$t_correct + 3e-9}]
-    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div)"
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div) v(xtop.vreg)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
@@ -509,6 +517,24 @@ if {$mode eq "loop"} {
         puts "phase_ok_holds: [lmap value [dict get $timing holds] {format %.3f $value}]"
     }
     set time [dict get $table time]
+
+    # line period and VREG by position after the injected edge
+    if {[catch {loopmeasure::by_position [dict get $run fbs] $record_refs $record_cycles $n_div \
+            $time [dict get $table v(xtop.vreg)]} positions]} {
+        puts stderr "loop: VREG by position: $positions"
+        set measure_failed 1
+    } else {
+        set periods [dict get $positions periods]
+        set levels [dict get $positions levels]
+        set period_mean [mean $periods]
+        set level_mean [mean $levels]
+        puts [format "line_period_ps = %.3f" [expr {$period_mean * 1e12}]]
+        puts "period_by_position_ps: [lmap value $periods {format %+.2f [expr {($value - $period_mean) * 1e12}]}]"
+        puts [format "vreg_mean_v = %.5f" $level_mean]
+        puts "vreg_by_position_mv: [lmap value $levels {format %+.3f [expr {($value - $level_mean) * 1e3}]}]"
+        puts [format "vreg_excursion_mv = %.3f" [expr {[dict get $positions spread] * 1e3}]]
+    }
+
     set fb_wave [dict get $table v(xtop.fb)]
     if {[catch {loopmeasure::shortest_phase_between [measure::crossings $time $fb_wave $threshold rise] \
             [measure::crossings $time $fb_wave $threshold fall] $first $last} shortest]} {

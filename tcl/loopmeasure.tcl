@@ -8,7 +8,7 @@ if {![namespace exists ::measure]} {
 namespace eval loopmeasure {
     namespace export period_pattern model_error lock_point window_charges \
         wrong_sign_corrections extra_timeouts phase_ok_margins counter_timing \
-        shortest_phase_between
+        shortest_phase_between by_position
 }
 
 proc loopmeasure::number {caller name value} {
@@ -432,4 +432,99 @@ proc loopmeasure::shortest_phase_between {rises falls start stop} {
     ascending $caller "rise list" $rises
     ascending $caller "fall list" $falls
     return [measure::shortest_phase [between $rises $start $stop] [between $falls $start $stop]]
+}
+
+# running integral of a sampled waveform, by trapezoids, at every sample
+proc loopmeasure::running_integral {times values} {
+    set sums [list 0.0]
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend sums $sum
+    }
+    return $sums
+}
+
+# the running integral at t, between the samples either side
+proc loopmeasure::integral_at {times values sums t} {
+    set i [lsearch -sorted -real -bisect $times $t]
+    if {$i < 0 || $i >= [llength $times] - 1} {
+        error "integral_at: $t s lies outside the record"
+    }
+    set t0 [lindex $times $i]
+    set v0 [lindex $values $i]
+    set slope [expr {([lindex $values [expr {$i + 1}]] - $v0) / ([lindex $times [expr {$i + 1}]] - $t0)}]
+    set dt [expr {$t - $t0}]
+    return [expr {[lindex $sums $i] + $v0 * $dt + 0.5 * $slope * $dt * $dt}]
+}
+
+# Line periods and a waveform's mean over each, by position after the replaced edge: position 1
+# is the period that starts at the line's own rise nearest each reference edge, position per the
+# one that ends at the next. Averaged over the first count reference periods of refEdges.
+# Returns the mean period and mean level at each position and the spread of the levels.
+proc loopmeasure::by_position {lineRises refEdges count per times values} {
+    set caller by_position
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$caller: count must be a positive integer, got \"$count\""
+    }
+    if {![string is integer -strict $per] || $per < 2} {
+        error "$caller: periods per reference period must be an integer of 2 or more, got \"$per\""
+    }
+    ascending $caller "line rise list" $lineRises
+    ascending $caller "reference edge list" $refEdges
+    ascending $caller "time list" $times
+    numbers $caller value $values
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "$caller: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $refEdges] < $count + 1} {
+        error "$caller: $count reference periods need [expr {$count + 1}] edges, [llength $refEdges] given"
+    }
+
+    # the replaced edge of each reference period
+    set line_period [expr {([lindex $refEdges $count] - [lindex $refEdges 0]) / double($count * $per)}]
+    set starts {}
+    foreach edge [lrange $refEdges 0 $count] {
+        set index [lsearch -sorted -real -bisect $lineRises $edge]
+        set best -1
+        foreach candidate [list $index [expr {$index + 1}]] {
+            if {$candidate >= 0 && $candidate < [llength $lineRises] && ($best < 0
+                    || abs([lindex $lineRises $candidate] - $edge) < abs([lindex $lineRises $best] - $edge))} {
+                set best $candidate
+            }
+        }
+        if {$best < 0 || abs([lindex $lineRises $best] - $edge) > 0.5 * $line_period} {
+            error "$caller: no line rise within half a line period of the reference edge at $edge s"
+        }
+        lappend starts $best
+    }
+    foreach first [lrange $starts 0 end-1] second [lrange $starts 1 end] {
+        if {$second - $first != $per} {
+            error "$caller: [expr {$second - $first}] line periods between the replaced edges at\
+                [lindex $lineRises $first] and [lindex $lineRises $second] s, $per expected"
+        }
+    }
+    if {[lindex $times 0] > [lindex $lineRises [lindex $starts 0]]
+            || [lindex $times end] < [lindex $lineRises [lindex $starts end]]} {
+        error "$caller: the waveform does not cover the reference periods"
+    }
+
+    set sums [running_integral $times $values]
+    set periods {}
+    set levels {}
+    for {set k 1} {$k <= $per} {incr k} {
+        set period 0.0
+        set level 0.0
+        foreach start [lrange $starts 0 end-1] {
+            set from [lindex $lineRises [expr {$start + $k - 1}]]
+            set to [lindex $lineRises [expr {$start + $k}]]
+            set period [expr {$period + ($to - $from) / $count}]
+            set mean [expr {([integral_at $times $values $sums $to] - [integral_at $times $values $sums $from]) / ($to - $from)}]
+            set level [expr {$level + $mean / $count}]
+        }
+        lappend periods $period
+        lappend levels $level
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+    return [dict create periods $periods levels $levels spread $spread]
 }

@@ -320,4 +320,81 @@ test loop-reltol-garbled {a LOOP_RELTOL that is not a number fails} -body {
     loop_with LOOP_RELTOL 1e-4x
 } -match glob -result {1 {*LOOP_RELTOL must be a number*}}
 
+
+# Line rises of count reference periods of 5 ns, 5 line periods each, with offsets by position
+# that add to zero, and a supply held at one level through each position.
+proc position_record {count offsets levels} {
+    set refs {}
+    set rises {}
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend refs [expr {$i * 5e-9}]
+    }
+    set t 0.05e-9
+    for {set i 0} {$i < $count} {incr i} {
+        foreach offset $offsets level $levels {
+            lappend rises $t
+            lappend times $t [expr {$t + 1e-15}]
+            lappend values [lindex $values end] $level
+            set t [expr {$t + 1e-9 + $offset}]
+        }
+    }
+    lappend rises $t
+    lappend times $t [expr {$t + 1e-9}]
+    lappend values [lindex $values end] [lindex $values end]
+    set values [lreplace $values 0 0 [lindex $levels 0]]
+    return [list $rises $refs $times $values]
+}
+
+set position_offsets {20e-12 0 -10e-12 -15e-12 5e-12}
+set position_levels {1.6007 1.6 1.5995 1.5998 1.6001}
+
+test position-periods {periods by position start at the replaced edge} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    set result [loopmeasure::by_position $rises $refs 4 5 $times $values]
+    set ok 1
+    foreach period [dict get $result periods] offset $position_offsets {
+        set ok [expr {$ok && [near [expr {1e-9 + $offset}] $period 1e-16]}]
+    }
+    set ok
+} -result 1
+
+test position-levels {the supply's mean by position and its spread of 1.2 mV} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    set result [loopmeasure::by_position $rises $refs 4 5 $times $values]
+    set ok [near 1.2e-3 [dict get $result spread] 1e-8]
+    foreach level [dict get $result levels] expected $position_levels {
+        set ok [expr {$ok && [near $expected $level 1e-8]}]
+    }
+    set ok
+} -result 1
+
+test position-spread-order {the spread is the same with the levels in the other order} -body {
+    set reversed [lreverse $position_levels]
+    lassign [position_record 4 $position_offsets $reversed] rises refs times values
+    set result [loopmeasure::by_position $rises $refs 4 5 $times $values]
+    list [near 1.2e-3 [dict get $result spread] 1e-8] [near 1.6001 [lindex [dict get $result levels] 0] 1e-8]
+} -result {1 1}
+
+test position-wrong-count {a reference period of 6 line periods fails} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    message {loopmeasure::by_position $rises $refs 4 6 $times $values}
+} -match glob -result {*5 line periods between*6 expected}
+
+test position-missing-edges {too few reference edges fail} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    message {loopmeasure::by_position $rises [lrange $refs 0 2] 4 5 $times $values}
+} -match glob -result {*need 5 edges*}
+
+test position-garbled {a garbled supply sample fails} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    message {loopmeasure::by_position $rises $refs 4 5 $times [lreplace $values 3 3 x]}
+} -match glob -result {*not a finite number*}
+
+test position-short-record {a supply record that ends early fails} -body {
+    lassign [position_record 4 $position_offsets $position_levels] rises refs times values
+    message {loopmeasure::by_position $rises $refs 4 5 [lrange $times 0 20] [lrange $values 0 20]}
+} -match glob -result {*does not cover*}
+
 cleanupTests
