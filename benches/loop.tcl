@@ -229,15 +229,16 @@ proc top_instance {} {
 
 # Free-running periods of the whole deck at two forced control voltages, injection off after a
 # realign start. The line's own start moves its period by up to 2 ps for about 80 ns while the
-# regulator and the plate level settle, so the first level is held 110 ns and read over its last
-# 15 ns. The second level is aimed at the target period with the fitted K_T and read 23 ns after
-# its step; the two give the deck's own tuning line near lock.
+# regulator and the plate level settle, so the first level is read from 95 ns. The second level
+# is aimed at the target period with the fitted K_T and read 23 ns after its step; the two give
+# the deck's own tuning line near lock. Each reading spans one target period more than its 13
+# rises need, so a deck a little slower than its target still shows them all.
 proc free_run {name band v1 t_target kt} {
     set periods 12
-    # 17 ns of reading holds 13 rises down to 765 MHz; a slower N stretches the run
-    set first_stop [expr {112e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
+    set span [loopmeasure::reading_span $periods $t_target 17e-9]
+    set first_stop [expr {95e-9 + $span}]
     set second_read [expr {$first_stop + 23e-9}]
-    set t_stop [expr {$second_read + 17e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
+    set t_stop [expr {$second_read + $span}]
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]

@@ -8,7 +8,7 @@ if {![namespace exists ::measure]} {
 namespace eval loopmeasure {
     namespace export period_pattern model_error lock_point window_charges \
         wrong_sign_corrections extra_timeouts phase_ok_margins counter_timing \
-        shortest_phase_between by_position
+        shortest_phase_between by_position reading_span
 }
 
 proc loopmeasure::number {caller name value} {
@@ -527,4 +527,20 @@ proc loopmeasure::by_position {lineRises refEdges count per times values} {
     }
     set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
     return [dict create periods $periods levels $levels spread $spread]
+}
+
+# Span in seconds that holds the rises a reading of periods line periods needs: one to start on
+# and periods more, with one target period to spare for a deck slower than its target. At
+# least floor.
+proc loopmeasure::reading_span {periods target floor} {
+    set caller reading_span
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "$caller: periods must be a positive integer, got \"$periods\""
+    }
+    number $caller target $target
+    number $caller floor $floor
+    if {$target <= 0} {
+        error "$caller: the target period must be positive, got $target"
+    }
+    return [expr {max($floor, ($periods + 2) * $target)}]
 }

@@ -397,4 +397,24 @@ test position-short-record {a supply record that ends early fails} -body {
     message {loopmeasure::by_position $rises $refs 4 5 [lrange $times 0 20] [lrange $values 0 20]}
 } -match glob -result {*does not cover*}
 
+# free-run reading span, 12 periods read, at every N with its target period
+test reading-span-margin {every N from 28 to 31 gets its 13 rises with a target period to spare} -body {
+    set ok 1
+    foreach n {28 29 30 31} {
+        set target [expr {40e-9 / $n}]
+        set span [loopmeasure::reading_span 12 $target 17e-9]
+        set ok [expr {$ok && $span >= 14 * $target - 1e-18}]
+    }
+    set ok
+} -result 1
+
+test reading-span-known {at 700 MHz 12 periods read over 20.0 ns, and the floor holds at 1 GHz} -body {
+    list [near 20e-9 [loopmeasure::reading_span 12 [expr {1 / 700e6}] 17e-9] 1e-15] \
+        [near 17e-9 [loopmeasure::reading_span 12 1e-9 17e-9] 1e-15]
+} -result {1 1}
+
+test reading-span-garbled {a target period that is not positive fails} -body {
+    list [message {loopmeasure::reading_span 12 0 17e-9}] [message {loopmeasure::reading_span 12 abc 17e-9}]
+} -match glob -result {*must be positive* *not a finite number*}
+
 cleanupTests
