@@ -66,9 +66,11 @@ set sel_line_at 2e-9
 set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
+# The step comes at the second closed window and the model starts from the transistors' error
+# in the first, so 8 cycles from the step and 8 from its return fit in 20 windows.
 set step_ps 100.0
-set step_window 9
-set step_return 6
+set step_window 5
+set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -553,9 +555,12 @@ if {$mode eq "loop"} {
     puts "step_response_ps: [lmap e $response {ps $e}]"
     puts "step_peak_ps = [ps [lindex $response 0]]"
 
-    # the same step on the model, relative to the window before it
+    # the same step on the model, started from the transistors' error before it
+    set model_start [expr {[lindex $errors [expr {$step_window - 2}]] - $predicted}]
+    puts "model_start_error_ps = [ps $model_start]"
     set modelled [model::step $params [file join $workdir model] -n $n_div -band $band \
-        -size [expr {$step_ps * 1e-12}] -lead 4 -hold $step_return -after $step_return]
+        -size [expr {$step_ps * 1e-12}] -start $model_start -hold $step_return -after $step_return]
+    puts "model_start_window_ps = [ps [lindex $modelled 0]]"
     set model_base [lindex $modelled 0]
     set model_response [lmap e [lrange $modelled 1 [expr {2 * $step_return}]] {expr {$e - $model_base}}]
     puts "model_step_response_ps: [lmap e $model_response {ps $e}]"

@@ -230,20 +230,30 @@ proc model::settle {params folder args} {
     return [run_windows $params $folder settle $n $band $v [dict get $options -windows] {}]
 }
 
-# reference phase step taken in lock and returned hold windows later; the sequence starts
-# with the window before the step
+# Reference phase step returned hold windows later; the sequence starts with the window before
+# the step. The step is taken in lock, or with -start from a line whose first window shows the
+# static error plus start, the step following at the next window.
 proc model::step {params folder args} {
-    set options [dict merge {-n 31 -band {} -size 100e-12 -lead 4 -hold 8 -after 8} $args]
+    set options [dict merge {-n 31 -band {} -size 100e-12 -lead 4 -hold 8 -after 8 -start {}} $args]
     set n [dict get $options -n]
     set band [dict get $options -band]
     if {$band eq {}} {
         set band [pick_band $params $n]
     }
     set lead [dict get $options -lead]
+    set start [dict get $options -start]
+    set offset 0.0
+    if {$start ne {}} {
+        if {![finite $start]} {
+            error "model::step: start error \"$start\" is not a number"
+        }
+        set lead 2
+        set offset $start
+    }
     set hold [dict get $options -hold]
     set windows [expr {$lead + $hold + [dict get $options -after]}]
     set shifts [list [list $lead [dict get $options -size]] [list [expr {$lead + $hold}] 0.0]]
-    set v [lock_vctrl $params $band $n]
+    set v [lock_vctrl $params $band $n $offset]
     set errors [run_windows $params $folder step $n $band $v $windows $shifts]
     return [lrange $errors [expr {$lead - 2}] end]
 }

@@ -190,4 +190,8 @@ test parameters-garbled {a parameter that is not a number fails} -body {
     message {model::parameters {icp forty}}
 } -match glob -result {*icp is not a number*}
 
+test step-start-garbled {a step started from a garbled error fails before any run} -body {
+    message {model::step {} [file join [temporaryDirectory] step] -start abc}
+} -match glob -result {*start error "abc" is not a number}
+
 cleanupTests
