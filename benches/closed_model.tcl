@@ -635,14 +635,15 @@ proc closed::run {case params work} {
         error "run: no cpu time for case $name"
     }
 
-    # the samples after a stop are not simulated
+    # The samples after a stop are not simulated. A sample that falls on the stop itself can
+    # lie a rounding beyond the last simulated point, where linearize writes zeros, so it goes too.
     set channel [open $log r]
     set text [read $channel]
     close $channel
     if {![regexp -line {^stopped_at\s*=\s*(\S+)} $text -> stopped]} {
         error "run: case $name printed no end time (log in $log)"
     }
-    set samples [truncate [measure::read_table $table] $stopped]
+    set samples [truncate [measure::read_table $table] [expr {$stopped - 1e-12}]]
 
     set event {}
     set returned {}
