@@ -66,9 +66,11 @@ set sel_line_at 2e-9
 set forced_windows 3
 set preroll_cycles 4
 set record_cycles 10
+# The step comes at the second closed window and the model starts from the transistors' error
+# in the first, so 8 cycles from the step and 8 from its return fit in 20 windows.
 set step_ps 100.0
-set step_window 9
-set step_return 6
+set step_window 5
+set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
 # error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
@@ -153,6 +155,14 @@ proc need {values name source} {
     return [dict get $values $name]
 }
 
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
 proc ps {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
@@ -221,15 +231,16 @@ proc top_instance {} {
 
 # Free-running periods of the whole deck at two forced control voltages, injection off after a
 # realign start. The line's own start moves its period by up to 2 ps for about 80 ns while the
-# regulator and the plate level settle, so the first level is held 110 ns and read over its last
-# 15 ns. The second level is aimed at the target period with the fitted K_T and read 23 ns after
-# its step; the two give the deck's own tuning line near lock.
+# regulator and the plate level settle, so the first level is read from 95 ns. The second level
+# is aimed at the target period with the fitted K_T and read 23 ns after its step; the two give
+# the deck's own tuning line near lock. Each reading spans one target period more than its 13
+# rises need, so a deck a little slower than its target still shows them all.
 proc free_run {name band v1 t_target kt} {
     set periods 12
-    # 17 ns of reading holds 13 rises down to 765 MHz; a slower N stretches the run
-    set first_stop [expr {112e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
+    set span [loopmeasure::reading_span $periods $t_target 17e-9]
+    set first_stop [expr {95e-9 + $span}]
     set second_read [expr {$first_stop + 23e-9}]
-    set t_stop [expr {$second_read + 17e-9 + max(0.0, ($periods + 1) * $t_target - 17e-9)}]
+    set t_stop [expr {$second_read + $span}]
     set deck [deck_head "free run of the whole deck"]
     append deck [top_instance]
     append deck [reference_source $t_stop {}]
@@ -263,7 +274,7 @@ proc closed_run {name band vstart total shifts predicted kt} {
     set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
     set t_correct [expr {$::t_first_edge + $::forced_windows * $::t_ref + 4e-9}]
     set t_release [expr {$t_correct + 3e-9}]
-    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div)"
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div) v(xtop.vreg)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
@@ -342,6 +353,10 @@ foreach name {g g_min g_max} {
 }
 puts [format "fit_timeout_ns = %.3f" [expr {[dict get $params timeout_s] * 1e9}]]
 puts [format "model_timeout_periods = %.3f" [dict get $params nto]]
+foreach {figure name} {pump_vctrl_low_v vmin pump_vctrl_high_v vmax trickle_vctrl_low_v vmin_trickle
+        trickle_vctrl_high_v vmax_trickle} {
+    puts [format "fit_%s = %.4f" $figure [dict get $params $name]]
+}
 
 if {$mode eq "model"} {
     set settle [model::settle $params [file join $workdir model] -n $n_div -band $band -start 100e-12 -windows 16]
@@ -361,15 +376,21 @@ if {$mode eq "model"} {
     # out to hold the bench within 5 minutes of CPU.
     source [file join $root benches closed_model.tcl]
     set cases [file join $workdir cases]
+    lassign [closed::control_range $params] range_low range_high
+    puts [format "model_vctrl_low_v = %.4f" $range_low]
+    puts [format "model_vctrl_high_v = %.4f" $range_high]
+    set case_levels {}
     set cold_cases {}
     if {[catch {closed::cold_starts $params $cases -n 28} cold]} {
         puts "cold starts: $cold"
     } else {
         set cold_cases [dict get $cold cases]
+        lappend case_levels {*}[dict get $cold levels]
     }
     if {[catch {closed::relocks $params $cases -n 31 -level low -cold 1} back]} {
         puts "relocks: $back"
     } else {
+        lappend case_levels {*}[dict get $back levels]
         puts "relock_cases: [dict get $back relock cases]"
         puts [format "relock_us = %.3f" [dict get $back relock worst_us]]
         if {$cold_cases ne {}} {
@@ -378,6 +399,18 @@ if {$mode eq "model"} {
             puts "cold_start_cases: $cold_cases"
             puts [format "cold_start_us = %.3f" $worst]
         }
+    }
+
+    # V_ctrl where FINE hands over and at each lock
+    set all {}
+    foreach item $case_levels {
+        lassign $item name handover lock
+        puts "vctrl $name: hand-over [join $handover {, }] V, lock [join $lock {, }] V"
+        lappend all {*}$handover {*}$lock
+    }
+    if {[llength $all]} {
+        puts [format "case_vctrl_low_v = %.4f" [tcl::mathfunc::min {*}$all]]
+        puts [format "case_vctrl_high_v = %.4f" [tcl::mathfunc::max {*}$all]]
     }
     puts [format "cpu_s = %.1f" [children_cpu]]
     exit 0
@@ -487,6 +520,24 @@ if {$mode eq "loop"} {
         puts "phase_ok_holds: [lmap value [dict get $timing holds] {format %.3f $value}]"
     }
     set time [dict get $table time]
+
+    # line period and VREG by position after the injected edge
+    if {[catch {loopmeasure::by_position [dict get $run fbs] $record_refs $record_cycles $n_div \
+            $time [dict get $table v(xtop.vreg)]} positions]} {
+        puts stderr "loop: VREG by position: $positions"
+        set measure_failed 1
+    } else {
+        set periods [dict get $positions periods]
+        set levels [dict get $positions levels]
+        set period_mean [mean $periods]
+        set level_mean [mean $levels]
+        puts [format "line_period_ps = %.3f" [expr {$period_mean * 1e12}]]
+        puts "period_by_position_ps: [lmap value $periods {format %+.2f [expr {($value - $period_mean) * 1e12}]}]"
+        puts [format "vreg_mean_v = %.5f" $level_mean]
+        puts "vreg_by_position_mv: [lmap value $levels {format %+.3f [expr {($value - $level_mean) * 1e3}]}]"
+        puts [format "vreg_excursion_mv = %.3f" [expr {[dict get $positions spread] * 1e3}]]
+    }
+
     set fb_wave [dict get $table v(xtop.fb)]
     if {[catch {loopmeasure::shortest_phase_between [measure::crossings $time $fb_wave $threshold rise] \
             [measure::crossings $time $fb_wave $threshold fall] $first $last} shortest]} {
@@ -504,9 +555,12 @@ if {$mode eq "loop"} {
     puts "step_response_ps: [lmap e $response {ps $e}]"
     puts "step_peak_ps = [ps [lindex $response 0]]"
 
-    # the same step on the model, relative to the window before it
+    # the same step on the model, started from the transistors' error before it
+    set model_start [expr {[lindex $errors [expr {$step_window - 2}]] - $predicted}]
+    puts "model_start_error_ps = [ps $model_start]"
     set modelled [model::step $params [file join $workdir model] -n $n_div -band $band \
-        -size [expr {$step_ps * 1e-12}] -lead 4 -hold $step_return -after $step_return]
+        -size [expr {$step_ps * 1e-12}] -start $model_start -hold $step_return -after $step_return]
+    puts "model_start_window_ps = [ps [lindex $modelled 0]]"
     set model_base [lindex $modelled 0]
     set model_response [lmap e [lrange $modelled 1 [expr {2 * $step_return}]] {expr {$e - $model_base}}]
     puts "model_step_response_ps: [lmap e $model_response {ps $e}]"

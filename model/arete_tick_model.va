@@ -49,8 +49,11 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real vcm = 0.8;
     parameter real vctrl0 = 0.8;
     parameter real rpreset = 1e3 from (0:inf);
+    // compliance ends of the main pump and of the trickle
     parameter real vmin = 0.2;
     parameter real vmax = 1.6;
+    parameter real vmin_trickle = 0.2;
+    parameter real vmax_trickle = 1.6;
     parameter real ileak = 0;
     parameter real trst = 100e-12 from [0:inf);
     parameter real spe = 0;
@@ -60,10 +63,11 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
     parameter real nto = 2.5 from (0.5:inf);
     parameter real trealign = 80e-9 from (0:inf);
     parameter real treg = 3e-6 from (0:inf);
-    parameter real ndiv = 16;
-    // Counter count 6 begins at line count 22, 23 or 24 for C = 4, 5 and 6 or 7, and the cell
-    // clears phase_ok in the low phase of its clock, 2 line periods later. A positive nclear
-    // replaces that count.
+    // The prescaler's count 0 lasts 3 line periods, so the cell's clk_div (the counter's top
+    // bit) rises at line count 15, and counter count 6 begins at line count 21, 22 or 23 for
+    // C = 4, 5 and 6 or 7. The cell clears phase_ok in the low phase of its clock, 2 line
+    // periods later. A positive nclear replaces that count.
+    parameter real ndiv = 15;
     parameter real nclear = -1;
 
     // numerics
@@ -247,7 +251,7 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         b1 = clip((V(band1, vss) - 0.5 * vsupply) / wv + 0.5);
         b2 = clip((V(band2, vss) - 0.5 * vsupply) / wv + 0.5);
         nn = 28 + 2 * clip((V(c1, vss) - 0.5 * vsupply) / wv + 0.5) + clip((V(c0, vss) - 0.5 * vsupply) / wv + 0.5);
-        ncl = nclear > 0 ? nclear : min(nn - 4, 26);
+        ncl = nclear > 0 ? nclear : min(nn - 5, 25);
 
         // The reference edge counts between 30 and 70 % of its swing. A source edge is linear
         // there and the step lands on both corners, so the counter that it starts reads exactly
@@ -439,10 +443,13 @@ module arete_tick_phase(ref_in, clk_out, clk_div, phase_ok, ldo_en, band2, band1
         rst = ramp(min(yy * clip(start_new), xx - (nn - spf)) - trf, wx);
         up = q_opn * max(q_refd, ev_window) * (1 - rst);
         dn = q_opn * dn_x * (1 - rst) * (1 - max(q_tmo, ev_timeout));
-        head = clip((vmax - v) / 0.05);
-        foot = clip((v - vmin) / 0.05);
+        // Each source is at 90 % of its current at its compliance end, as the pump bench
+        // measures it, and falls to zero 45 mV beyond, so vctrl can pass the end it is valid to.
+        head = clip((vmax - v) / 0.05 + 0.9);
+        foot = clip((v - vmin) / 0.05 + 0.9);
         ipump = lcp * icp * (up * head - mdn * dn * foot);
-        itr = lcp * itrickle * (lup * head - ldn * foot);
+        itr = lcp * itrickle * (lup * clip((vmax_trickle - v) / 0.05 + 0.9)
+            - ldn * clip((v - vmin_trickle) / 0.05 + 0.9));
 
         I(vctrl, vss) <+ cloop * ddt(V(vctrl, vss)) + init * (V(vctrl, vss) - vctrl0)
             - (1 - init) * (ipump + itr + lpreset * (vcm - v) / rpreset - ileak * foot);

@@ -8,6 +8,7 @@ namespace eval model {
         f0_b0 560e6 f0_b1 600e6 f0_b2 640e6 f0_b3 680e6 f0_b4 720e6 f0_b5 760e6 f0_b6 800e6 f0_b7 840e6
         kt 0.15e-9 kt_b0 -1 kt_b1 -1 kt_b2 -1 kt_b3 -1 kt_b4 -1 kt_b5 -1 kt_b6 -1 kt_b7 -1 kt2 0 vmid 0.8
         icp 40e-6 mdn 1 itrickle 0.4e-6 cloop 0.744e-12 vcm 0.8 vctrl0 0.8 rpreset 1e3 ileak 0
+        vmin 0.2 vmax 1.6 vmin_trickle 0.2 vmax_trickle 1.6
         trst 100e-12 spe 0 tok 120e-12 nto 2.5 trealign 80e-9 treg 3e-6 line_out 0
     }
 }
@@ -229,20 +230,30 @@ proc model::settle {params folder args} {
     return [run_windows $params $folder settle $n $band $v [dict get $options -windows] {}]
 }
 
-# reference phase step taken in lock and returned hold windows later; the sequence starts
-# with the window before the step
+# Reference phase step returned hold windows later; the sequence starts with the window before
+# the step. The step is taken in lock, or with -start from a line whose first window shows the
+# static error plus start, the step following at the next window.
 proc model::step {params folder args} {
-    set options [dict merge {-n 31 -band {} -size 100e-12 -lead 4 -hold 8 -after 8} $args]
+    set options [dict merge {-n 31 -band {} -size 100e-12 -lead 4 -hold 8 -after 8 -start {}} $args]
     set n [dict get $options -n]
     set band [dict get $options -band]
     if {$band eq {}} {
         set band [pick_band $params $n]
     }
     set lead [dict get $options -lead]
+    set start [dict get $options -start]
+    set offset 0.0
+    if {$start ne {}} {
+        if {![finite $start]} {
+            error "model::step: start error \"$start\" is not a number"
+        }
+        set lead 2
+        set offset $start
+    }
     set hold [dict get $options -hold]
     set windows [expr {$lead + $hold + [dict get $options -after]}]
     set shifts [list [list $lead [dict get $options -size]] [list [expr {$lead + $hold}] 0.0]]
-    set v [lock_vctrl $params $band $n]
+    set v [lock_vctrl $params $band $n $offset]
     set errors [run_windows $params $folder step $n $band $v $windows $shifts]
     return [lrange $errors [expr {$lead - 2}] end]
 }
