@@ -239,7 +239,7 @@ xnh5 hold holdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 cw_hold hold vss 5f $ about 40 um of met1 to the prescaler
 
 * clk_div buffer
-* clk_div is the top bit itself, so it rises on entry to count 4, 16 line periods after the wrap, and is low in realign
+* clk_div is the top bit itself, so it rises on entry to count 4, 15 line periods after the wrap since count 0 lasts three, and is low in realign
 xpq0 clk_divb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load, minimum, lighter on p2 than the driver
 xnq0 clk_divb p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load, minimum
 xpq1 clk_div clk_divb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic clock tree input and wire

@@ -88,21 +88,21 @@ input is a 2 fF load only.
      - its rise holds the count at 0 with ``sel`` high until the next ``ref`` rise, its fall or 80 ns
    * - ``timeout``
      - missed flag, realign held, the ``fb`` half period after a release, the line period
-       from count 24, 25 or 26 (C = 4, 5, 6 and 7) that clears ``phase_ok``, or ``inj_en``
+       from count 23, 24 or 25 (C = 4, 5, 6 and 7) that clears ``phase_ok``, or ``inj_en``
        low
    * - ``clk_div``
-     - high from count 16 to the wrap, low through a realign
+     - high from count 15 to the wrap, low through a realign
    * - ``mc``
      - high from count 4C
 
-``clk_div`` is the counter's top bit, buffered without inversion. Counter count 4
-begins at line count 16 for every C, so ``clk_div`` rises there, falls at the wrap
-and stays low while a realign holds the count. The logic samples ``phase_ok`` on
-that rise, about 16 line periods after the detector's event. The cell clears
-``phase_ok`` during counter count 6, in the low phase of the counter clock.
-Counter count 6 begins at line count 22, 23 or 24 for C = 4, 5 and 6 or 7, and
-the model clears two line periods later, at 24, 25 or 26, so the clear comes 8 to
-10 line periods after the sampling edge and at least 2 before the next window.
+``clk_div`` is the counter's top bit, buffered without inversion. Counter count 0
+lasts three line periods, so count 4 begins at line count 15 for every C, and
+``clk_div`` rises there, falls at the wrap and stays low while a realign holds the
+count. The logic samples ``phase_ok`` on that rise, about 15 line periods after
+the detector's event. The cell clears ``phase_ok`` during counter count 6, in the
+low phase of the counter clock, at line count 23, 24 or 25 for C = 4, 5 and 6 or 7,
+and the model clears at the same count, so the clear comes 8 to 10 line periods
+after the sampling edge and at least 2 before the next window.
 
 The bridges switch at 0.8 V for ``fb`` and 0.9 V for the 1.8 V inputs, and the
 outputs have 30 ps edges scaled to ``vdd``. Icarus cannot undo a rejected analog
@@ -128,7 +128,11 @@ The current into ``vctrl`` is
 
 The trickle term is not gated by ``hold``, because ``timeout`` holds the pump
 whenever injection is off and the frequency lock runs with injection off. The
-up and down currents fade within about 50 mV of 1.6 V and 0.2 V. ``preset``
+up and down currents are at 90 % of their value at the compliance ends that the
+fit measures at its corner (``vmin`` and ``vmax`` for the main pump,
+``vmin_trickle`` and ``vmax_trickle`` for the trickle) and fall to zero 45 mV
+beyond. Every model case prints V_ctrl at the hand-over from ``FINE`` and at lock,
+and fails outside the range where both sources work. ``preset``
 connects ``vctrl`` to ``vcm`` through 1 kΩ.
 
 Loop
@@ -190,7 +194,7 @@ of the replaced edge is then exact,
    T = 1/f_{0,b} - K_{T,b}\,(v_\mathrm{ctrl} - v_\mathrm{mid}) + K_2\,(v_\mathrm{ctrl} - v_\mathrm{mid})^2,
 
 with ``X`` the old and ``Y`` the new counter. ``clk_div`` and the clear of
-``phase_ok`` follow the divider above: ``clk_div`` is high from count 16 of the
+``phase_ok`` follow the divider above: ``clk_div`` is high from count 15 of the
 running counter to the wrap and low through a realign, and ``phase_ok`` is
 cleared from count ``nclear`` for half a line period. Every ramp that feeds an integral is
 linear in time, and the step is bounded onto its corners, so the simulator steps at
@@ -213,7 +217,7 @@ within 1e-3 moves ``vctrl`` by up to a millivolt.
    * - ``nto``, ``trealign``
      - timeout in line periods after ``sel`` rises (2.5), realign limit (80 ns)
    * - ``nclear``
-     - count at which ``phase_ok`` is cleared; the default (-1) takes N − 4, at most 26
+     - count at which ``phase_ok`` is cleared; the default (-1) takes N − 5, at most 25
    * - ``line_out``
      - 1 puts the line's own clock on ``clk_out``; 0 shows ``clk_div`` there and is fast
 
