@@ -2,11 +2,15 @@ trickle: frequency-lock trickle of the charge pump with the main pump held
 
 * control input of the line, as in delay_line
 .subckt line_control_input vctrl vreg vss
-xmvi pbias vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrvi vsrc vss vss sky130_fd_pr__res_high_po_0p35 l=6
-xrmin pbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5
-xmnmin pbias vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmpd pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmvi pbias vctrl vsrc vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrvi1 vsrc vss vss sky130_fd_pr__res_high_po_0p35 l=6
+xrvi2 vsrc vss vss sky130_fd_pr__res_high_po_0p35 l=6
+xrvi3 vsrc vss vss sky130_fd_pr__res_high_po_0p35 l=6
+xrmin1 pbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+xrmin2 pbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+xrmin3 pbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+xmnmin pbias vreg vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1.45 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmpd pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 .ends line_control_input
 
 * supplies
@@ -111,6 +115,17 @@ dc vforce 0 $supply 0.02
 let trickle_dn = -vforce#branch
 wrdata trickle_dn.txt trickle_dn
 alter vfdndc dc = 0
+
+* both main switches on, as in the detector's reset overlap: up minus down
+alter vupdc dc = $supply
+alter vdndc dc = $supply
+alter vholddc dc = 0
+dc vforce 0 $supply 0.02
+let pump_both = vforce#branch
+wrdata pump_both.txt pump_both
+alter vupdc dc = 0
+alter vdndc dc = 0
+alter vholddc dc = $supply
 
 * pulses
 tran 20p 1.9u 0 1n

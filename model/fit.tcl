@@ -228,21 +228,15 @@ proc fit::lock_on_curve {curve vmid target} {
     return [list $v [expr {$kt - 2.0 * $kt2 * $dv}]]
 }
 
-# g of every band that locks inside the control range at each N, with the band the loop
-# uses at its own N (lock point nearest vmid)
-proc fit::gains {curves icp cloop} {
+# lock points {n band vctrl kt} of every band that locks inside the control range at N = 28, 31
+# and the loop's own N
+proc fit::lock_points {curves} {
     variable fref
     variable nloop
     variable vmid
     variable vctrl_low
     variable vctrl_high
-    if {$icp <= 0 || $cloop <= 0} {
-        error "fit::gains: pump current and loop capacitance must be positive"
-    }
-    set all {}
-    set band -1
-    set best 1e99
-    set result [dict create]
+    set points {}
     foreach n [lsort -integer -unique [list 28 31 $nloop]] {
         for {set b 0} {$b < [llength $curves]} {incr b} {
             set lock [lock_on_curve [lindex $curves $b] $vmid [expr {1.0 / ($n * $fref)}]]
@@ -253,15 +247,88 @@ proc fit::gains {curves icp cloop} {
             if {$v < $vctrl_low || $v > $vctrl_high} {
                 continue
             }
-            set g [expr {$n * $kt * $icp / $cloop}]
-            lappend all $g
-            if {$n == $nloop && abs($v - $vmid) < $best} {
-                set best [expr {abs($v - $vmid)}]
-                set band $b
-                dict set result g $g
-                dict set result vctrl_lock $v
-                dict set result kt_lock $kt
+            lappend points [list $n $b $v $kt]
+        }
+    }
+    return $points
+}
+
+# Pump current at a control level. icp is one current, or pairs {level current} at rising levels,
+# read linearly between them. A level outside the measured ones fails, since the pump current
+# follows the control level and no extrapolation is safe.
+proc fit::current_at {icp v} {
+    if {[llength $icp] == 1} {
+        set current $icp
+    } else {
+        if {[llength $icp] < 2} {
+            error "fit::current_at: no pump current is given"
+        }
+        set levels {}
+        set currents {}
+        foreach pair $icp {
+            if {[llength $pair] != 2} {
+                error "fit::current_at: \"$pair\" is not a level and a current"
             }
+            lassign $pair level value
+            if {![finite $level] || ![finite $value]} {
+                error "fit::current_at: \"$pair\" is not a level and a current"
+            }
+            if {[llength $levels] > 0 && $level <= [lindex $levels end]} {
+                error "fit::current_at: the levels of the pump current do not rise"
+            }
+            lappend levels $level
+            lappend currents $value
+        }
+        set tolerance 1e-9
+        if {$v < [lindex $levels 0] - $tolerance || $v > [lindex $levels end] + $tolerance} {
+            error "fit::current_at: $v V lies outside the pump currents measured from [lindex $levels 0] to [lindex $levels end] V"
+        }
+        set current [lindex $currents 0]
+        for {set i 1} {$i < [llength $levels]} {incr i} {
+            set v0 [lindex $levels [expr {$i - 1}]]
+            set v1 [lindex $levels $i]
+            if {$v <= $v1 + $tolerance} {
+                set x [expr {max(0.0, min(1.0, ($v - $v0) / ($v1 - $v0)))}]
+                set current [expr {[lindex $currents [expr {$i - 1}]] * (1.0 - $x) + [lindex $currents $i] * $x}]
+                break
+            }
+        }
+    }
+    if {![finite $current]} {
+        error "fit::current_at: \"$current\" is not a number"
+    }
+    return $current
+}
+
+# g of every band that locks inside the control range at each N, with I_cp taken at each lock
+# point, and the band the loop uses at its own N (lock point nearest vmid)
+proc fit::gains {curves icp cloop} {
+    variable nloop
+    variable vmid
+    variable vctrl_low
+    variable vctrl_high
+    if {![finite $cloop] || $cloop <= 0} {
+        error "fit::gains: pump current and loop capacitance must be positive"
+    }
+    set all {}
+    set band -1
+    set best 1e99
+    set result [dict create]
+    foreach point [lock_points $curves] {
+        lassign $point n b v kt
+        set current [current_at $icp $v]
+        if {$current <= 0} {
+            error "fit::gains: pump current and loop capacitance must be positive"
+        }
+        set g [expr {$n * $kt * $current / $cloop}]
+        lappend all $g
+        if {$n == $nloop && abs($v - $vmid) < $best} {
+            set best [expr {abs($v - $vmid)}]
+            set band $b
+            dict set result g $g
+            dict set result vctrl_lock $v
+            dict set result kt_lock $kt
+            dict set result icp_lock $current
         }
     }
     if {$band < 0} {
@@ -308,8 +375,9 @@ proc fit::charge_line {offsets charges} {
     return [list [expr {$mx - $my / $slope}] $slope]
 }
 
-# pump currents, trickle, VCM and the capacitance at vctrl, all at operating points
-proc fit::pump_deck {vlock} {
+# pump currents, trickle, VCM and the capacitance at vctrl, all at operating points, and the
+# main currents at each level of levels
+proc fit::pump_deck {vlock {levels {}}} {
     set deck [deck_head "pump currents and loop capacitance"]
     append deck "vvdd vdd 0 {vdd}\nvline vreg 0 {vreg}\nven en_src 0 {vdd}\nren en_src en 1k\n"
     append deck "xbias en ibias_ldo ibias_cp vref vcm vdd 0 bias\n"
@@ -324,8 +392,8 @@ proc fit::pump_deck {vlock} {
     append deck "vac vctrl_src 0 dc $vlock ac 1\nrac vctrl_src vctrl_ac 1\n"
     append deck "xpump_ac 0 0 0 0 en 0 0 vcm ibias_copy vctrl_ac vdd 0 charge_pump\n"
     append deck "ibias_copy vdd ibias_copy 10u\nxcap vctrl_ac 0 loop_cap\ncw_vctrl vctrl_ac 0 5f\n"
-    append deck "xgate vctrl_gate_d vctrl_ac vctrl_gate_s 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-    append deck "rgate_s vctrl_gate_s 0 7k\nrgate_d vreg vctrl_gate_d 20k\n"
+    append deck "xgate vctrl_gate_d vctrl_ac vctrl_gate_s 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58\n"
+    append deck "rgate_s vctrl_gate_s 0 2.33k\nrgate_d vreg vctrl_gate_d 6.7k\n"
     append deck ".nodeset v(xpump_dc.pbias_slow)=1.05 v(xpump_ac.pbias_slow)=1.05\n"
 
     append deck ".csparam vdd_level={vdd}\n.control\nset num_threads=1\nop\n"
@@ -337,6 +405,13 @@ proc fit::pump_deck {vlock} {
     append deck "alter vfu dc = 0\nalter vfd dc = \$&vdd_level\nop\n"
     append deck "let i_trickle_dn = -vforce#branch\nprint i_trickle_dn\n"
     append deck "alter vfd dc = 0\nalter vhold dc = 0\n"
+    set k 0
+    foreach level $levels {
+        append deck "alter vforce dc = $level\nalter vup dc = \$&vdd_level\nop\nlet i_up_at_$k = vforce#branch\nprint i_up_at_$k\n"
+        append deck "alter vup dc = 0\nalter vdn dc = \$&vdd_level\nop\nlet i_dn_at_$k = -vforce#branch\nprint i_dn_at_$k\n"
+        append deck "alter vdn dc = 0\n"
+        incr k
+    }
     append deck "ac lin 1 1meg 1meg\nlet c_vctrl = -imag(i(vac)) / (2 * pi * 1e6)\nprint c_vctrl\n"
     append deck "quit\n.endc\n.end\n"
     return $deck
@@ -538,8 +613,9 @@ proc fit::corner {folder args} {
 
         # the pump and the loop band's lock point
         set vlock [dict get [gains $curves 1.0 1.0] vctrl_lock]
+        set levels [lsort -real -unique [concat $vlock [lmap point [lock_points $curves] {lindex $point 2}]]]
         puts "fit: detector and pump"
-        set pump [run $folder pump [pump_deck $vlock]]
+        set pump [run $folder pump [pump_deck $vlock $levels]]
         set events [run $folder events [event_deck $vlock]]
         set icp [need $pump i_up pump]
         set idn [need $pump i_dn pump]
@@ -549,7 +625,16 @@ proc fit::corner {folder args} {
             lappend charges [need $events charge_$k events]
         }
         lassign [charge_line $offsets $charges] spe slope
-        set gains [gains $curves $icp $cloop]
+        set icp_levels {}
+        for {set k 0} {$k < [llength $levels]} {incr k} {
+            set up [need $pump i_up_at_$k pump]
+            set down [need $pump i_dn_at_$k pump]
+            lappend icp_levels [list [lindex $levels $k] [expr {0.5 * ($up + $down)}]]
+        }
+        if {[llength $icp_levels] == 1} {
+            set icp_levels [lindex $icp_levels 0 1]
+        }
+        set gains [gains $curves $icp_levels $cloop]
 
         puts "fit: regulator start-up"
         set regulator [run $folder regulator [regulator_deck]]

@@ -129,3 +129,35 @@ proc compliance::ratios {key numerator denominator} {
         expr {$a / $b}
     }
 }
+
+# Match range from the current with both main switches on, which is up minus down, as in the
+# detector's reset overlap. There the idle switch of each side sits at the dummy level, near
+# vctrl, so its leakage does not enter as it does with one side on and the other side's source
+# node pulled to a rail. The range is where the difference stays within match of the mean of
+# the single-sided currents.
+proc compliance::overlap_match {volts up dn both mid {match 0.01}} {
+    foreach name {up dn both} {
+        if {[llength [set $name]] != [llength $volts]} {
+            error "compliance::overlap_match: [llength [set $name]] values of $name for [llength $volts] levels"
+        }
+        foreach x [set $name] {
+            if {![string is double -strict $x] || $x != $x} {
+                error "compliance::overlap_match: $name holds \"$x\""
+            }
+        }
+    }
+    set result [dict create]
+    foreach side {low high} {
+        set half [half $volts $mid $side]
+        set balance [lmap i $half {
+            set mean [expr {0.5 * ([lindex $up $i] + [lindex $dn $i])}]
+            if {$mean <= 0} {
+                error "compliance::overlap_match: the mean main current at [lindex $volts $i] V is $mean A"
+            }
+            expr {[lindex $both $i] / $mean}
+        }]
+        dict set result match_$side [edge [lmap i $half {lindex $volts $i}] $balance $mid $side \
+            [expr {-$match}] $match]
+    }
+    return $result
+}

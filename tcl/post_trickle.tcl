@@ -25,6 +25,13 @@ if {[catch {
         lappend currents [measure::column $table $name]
     }
     set ends [compliance::ends $sweep {*}$currents $mid]
+
+    set table [measure::read_table [file join $env(SIGNOFF_DIR) pump_both.txt] v-sweep]
+    if {[measure::column $table v-sweep] ne $sweep} {
+        error "pump_both.txt is not swept over the levels of pump_up.txt"
+    }
+    set overlap [compliance::overlap_match $sweep [lindex $currents 0] [lindex $currents 1] \
+        [measure::column $table pump_both] $mid]
 } message]} {
     fail $message
 }
@@ -33,4 +40,7 @@ foreach {name key} {pump_vctrl_low_v pump_low pump_vctrl_high_v pump_high
         trickle_vctrl_low_v trickle_low trickle_vctrl_high_v trickle_high
         updn_match_low_v match_low updn_match_high_v match_high} {
     puts [format "%s = %.4f" $name [dict get $ends $key]]
+}
+foreach {name key} {updn_overlap_match_low_v match_low updn_overlap_match_high_v match_high} {
+    puts [format "%s = %.4f" $name [dict get $overlap $key]]
 }

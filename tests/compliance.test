@@ -106,4 +106,45 @@ test edge-outside {a value already outside at the start fails} -body {
     message {compliance::edge $volts [lrepeat 91 0.5] 0.825 high 0.9 2}
 } -match glob -result {*outside*}
 
+
+# both switches on: up minus down, 2 % of the mean per volt away from 0.8 V, so 1 % at 0.3 and 1.3 V
+proc difference {volts slope} {
+    lmap v $volts {expr {40e-6 * $slope * ($v - 0.8)}}
+}
+set flat_up [lrepeat 91 40e-6]
+set flat_dn [lrepeat 91 40e-6]
+
+test overlap-known {the difference with both switches on reaches 1 % of the mean at 0.3 and 1.3 V} -body {
+    set range [compliance::overlap_match $volts $flat_up $flat_dn [difference $volts 0.02] 0.825]
+    list [dict get $range match_low] [dict get $range match_high]
+} -match near -result {{0.3 1e-9} {1.3 1e-9}}
+
+test overlap-double {a difference twice as steep halves the distance from 0.8 V} -body {
+    set range [compliance::overlap_match $volts $flat_up $flat_dn [difference $volts 0.04] 0.825]
+    list [dict get $range match_low] [dict get $range match_high]
+} -match near -result {{0.55 1e-9} {1.05 1e-9}}
+
+test overlap-sign {a difference of the other sign gives the same range} -body {
+    set range [compliance::overlap_match $volts $flat_up $flat_dn [difference $volts -0.02] 0.825]
+    list [dict get $range match_low] [dict get $range match_high]
+} -match near -result {{0.3 1e-9} {1.3 1e-9}}
+
+test overlap-uneven {an offset toward the high side ends the high range first} -body {
+    set both [lmap v $volts {expr {40e-6 * (0.004 + 0.02 * ($v - 0.8))}}]
+    set range [compliance::overlap_match $volts $flat_up $flat_dn $both 0.825]
+    list [dict get $range match_low] [dict get $range match_high]
+} -match near -result {{0.1 1e-9} {1.1 1e-9}}
+
+test overlap-missing {a short difference column fails} -body {
+    message {compliance::overlap_match $volts $flat_up $flat_dn [lrange [difference $volts 0.02] 0 end-1] 0.825}
+} -match glob -result {*90 values of both*}
+
+test overlap-garbled {a garbled difference fails} -body {
+    message {compliance::overlap_match $volts $flat_up $flat_dn [lreplace [difference $volts 0.02] 3 3 x] 0.825}
+} -match glob -result {*both holds "x"*}
+
+test overlap-no-end {a difference that never leaves 1 % fails} -body {
+    message {compliance::overlap_match $volts $flat_up $flat_dn [lrepeat 91 0.0] 0.825}
+} -match glob -result {*stays within*}
+
 cleanupTests

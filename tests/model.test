@@ -190,4 +190,46 @@ test parameters-garbled {a parameter that is not a number fails} -body {
     message {model::parameters {icp forty}}
 } -match glob -result {*icp is not a number*}
 
+# pump current taken at each lock point
+test current-at-levels {the current between two measured levels is read on the line through them} -body {
+    list [fit::current_at {{0.6 30e-6} {1.0 50e-6}} 0.7] [fit::current_at {{0.6 30e-6} {1.0 50e-6}} 1.0] \
+        [fit::current_at 40e-6 0.3]
+} -match within -result {{35e-6 1e-12} {50e-6 1e-12} {40e-6 1e-12}}
+
+test current-at-outside {a level outside the measured currents fails} -body {
+    message {fit::current_at {{0.6 30e-6} {1.0 50e-6}} 1.05}
+} -match glob -result {*outside the pump currents*}
+
+test current-at-garbled {a garbled current fails} -body {
+    message {fit::current_at {{0.6 30e-6} {1.0 fifty}} 0.8}
+} -match glob -result {*not a level and a current*}
+
+test current-at-falling {levels that do not rise fail} -body {
+    message {fit::current_at {{1.0 50e-6} {0.6 30e-6}} 0.8}
+} -match glob -result {*do not rise*}
+
+test current-at-empty {no current fails} -body {
+    message {fit::current_at {} 0.8}
+} -match glob -result {*no pump current*}
+
+# lock points 0.7678571 and 0.8443548 V (N = 28 and 31 in band 1 of curves_for 1.30 and 1.25 ns)
+test lock-points {every band that locks is listed with its N, band, level and K_T} -body {
+    lmap point [fit::lock_points [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}]] {lrange $point 0 1}
+} -result {{28 0} {28 1} {28 2} {31 0} {31 1} {31 2}}
+
+# lock points of these curves: N = 28 at 0.768, 0.568 and 0.468 V, N = 31 at 1.044, 0.844 and 0.744 V
+test gains-current-per-lock {I_cp rising with the level gives each lock point its own g} -body {
+    set result [fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] {{0.4 20e-6} {1.2 100e-6}} 2e-12]
+    list [dict get $result g] [dict get $result icp_lock] [dict get $result g_min] [dict get $result g_max]
+} -match within -result {{0.499375 1e-6} {64.435e-6 1e-9} {0.18750 1e-6} {0.654375 1e-6}}
+
+test gains-current-falling {I_cp falling with the level moves g_min and g_max to the other ends} -body {
+    set result [fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] {{0.4 100e-6} {1.2 20e-6}} 2e-12]
+    list [dict get $result g] [dict get $result g_min] [dict get $result g_max]
+} -match within -result {{0.430625 1e-6} {0.275625 1e-6} {0.6525 1e-6}}
+
+test gains-current-outside {a lock point beyond the measured currents fails} -body {
+    message {fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] {{0.8 40e-6} {0.9 40e-6}} 2e-12}
+} -match glob -result {*outside the pump currents*}
+
 cleanupTests
