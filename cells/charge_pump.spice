@@ -88,7 +88,7 @@ xnb2 bal_b bal_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.
 xnb3 pbias mir_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice xnb1, one tail current into the pmos diode
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one source unit, carries one tail current with the pair balanced
 xprep rep_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica source, one unit
-xprepsw vrep vss rep_p rep_p sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of an on up switch at a quarter width
+xprepsw vrep vss rep_p rep_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica of an on up switch at a quarter width
 xnrepsw vrep vdd rep_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of an on down switch at a quarter width
 xnrep rep_n iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica sink, one unit
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the matching loop
@@ -101,8 +101,8 @@ cw_pbias pbias_slow vss 4f $ about 40 um to the sources
 * pump
 xpsrc src_p pbias_slow vdd vdd sky130_fd_pr__pfet_01v8 w={32*units} l=2 nf={units} ad={0.29*32*units} as={0.29*32*units} pd={2*(32*units+0.29)} ps={2*(32*units+0.29)} $ units of the replica source, W/L 16 for 0.3 V of overdrive at ss
 xnsink src_n iref_slow vss vss sky130_fd_pr__nfet_01v8 w={6*units} l=3 nf={units} ad={0.29*6*units} as={0.29*6*units} pd={2*(6*units+0.29)} ps={2*(6*units+0.29)} $ units of the replica sink
-xpup vctrl up_out src_p src_p sky130_fd_pr__pfet_01v8_lvt w={0.5*units} l=0.35 nf={units} ad={0.29*0.5*units} as={0.29*0.5*units} pd={2*(0.5*units+0.29)} ps={2*(0.5*units+0.29)} $ lvt with the body on its source for headroom at vctrl 0.45 V, narrow because a wider switch raised the static phase error at tt from 1 to 17 ps
-xpupd dummy up_dummy src_p src_p sky130_fd_pr__pfet_01v8_lvt w={0.5*units} l=0.35 nf={units} ad={0.29*0.5*units} as={0.29*0.5*units} pd={2*(0.5*units+0.29)} ps={2*(0.5*units+0.29)} $ as xpup
+xpup vctrl up_out src_p src_p sky130_fd_pr__pfet_01v8_lvt w={1.5*units} l=0.35 nf={units} ad={0.29*1.5*units} as={0.29*1.5*units} pd={2*(1.5*units+0.29)} ps={2*(1.5*units+0.29)} $ lvt with the body on its source, wide for 0.1 V of drop at vctrl 1.3 V
+xpupd dummy up_dummy src_p src_p sky130_fd_pr__pfet_01v8_lvt w={1.5*units} l=0.35 nf={units} ad={0.29*1.5*units} as={0.29*1.5*units} pd={2*(1.5*units+0.29)} ps={2*(1.5*units+0.29)} $ as xpup
 xndn vctrl dn_out src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 nf={units} ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ lvt for headroom at vctrl 1.2 V
 xndnd dummy dn_dummy src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 nf={units} ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ as xndn
 
