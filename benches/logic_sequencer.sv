@@ -166,6 +166,12 @@ module logic_sequencer;
         if (state == FINE && dut.sequencer.timer > fine_timer)
             fine_timer = dut.sequencer.timer;
 
+    // final count of the search, the first count that FINE pushes from
+    int search_count = -1;
+    always @(negedge clk_div)
+        if (state == FINE && search_count < 0)
+            search_count = dut.sequencer.start_count;
+
     // clk_div edges while the reference is stopped
     realtime last_clk_div;
     real clk_div_gap = 0.0;
@@ -201,6 +207,7 @@ module logic_sequencer;
         fine_entered = 0.0;
         fine_longest = 0.0;
         fine_timer = 0;
+        search_count = -1;
         #100 rst_n = 1'b1;
     endtask
 
@@ -211,6 +218,15 @@ module logic_sequencer;
         expect_true({name, " no return"}, trail == " 0 1 2 3");
         expect_true({name, " not past 65"}, count < 65.0 ? fine_high < 66.0 : fine_low > 64.0);
         $display("  FINE %0.2f us, line count %0.2f to %0.2f", fine_longest / 1000.0, fine_low, fine_high);
+    endtask
+
+    // as expect_fine, from a search that ended on a given count
+    task automatic expect_fine_from(input string name, input real count, input int at_band,
+                                    input int final_count);
+        expect_fine(name, count, at_band);
+        expect_true({name, " search count"}, search_count == final_count);
+        $display("  search count %0d, FINE timer at most %0d of %0d", search_count, fine_timer,
+                 dut.sequencer.FINE_CYCLES);
     endtask
 
     task automatic write(input logic [1:0] address, input logic [7:0] data);
@@ -245,6 +261,7 @@ module logic_sequencer;
     endtask
 
     real gains[2] = '{0.214, 0.560};
+    real ends[3] = '{0.178, 0.2, 0.6};
 
     initial begin
         // cold start at N = 31, nominal and with the line off at band 4
@@ -276,6 +293,19 @@ module logic_sequencer;
             expect_fine($sformatf("band 0 7.5 %% fast at g %0.3f", gains[i]), 68.8, 0);
             start_at(59.2, 0.05, 7, gains[i], 0.3);
             expect_fine($sformatf("band 7 7.5 %% slow at g %0.3f", gains[i]), 59.2, 7);
+        end
+
+        // Ends of the search window and of the end bands, at the ends of g and at the lowest
+        // fitted g. Bands 22 % apart keep the neighbours of 59 and 71 outside the window.
+        foreach (ends[i]) begin
+            start_at(59.05, 0.22, 4, ends[i], 0.3);
+            expect_fine_from($sformatf("fine from 59 at g %0.3f", ends[i]), 59.05, 4, 59);
+            start_at(70.95, 0.22, 4, ends[i], 0.3);
+            expect_fine_from($sformatf("fine from 71 at g %0.3f", ends[i]), 70.95, 4, 71);
+            start_at(56.05, 0.05, 7, ends[i], 0.3);
+            expect_fine_from($sformatf("band 7 from 56 at g %0.3f", ends[i]), 56.05, 7, 56);
+            start_at(71.95, 0.05, 0, ends[i], 0.3);
+            expect_fine_from($sformatf("band 0 from 72 at g %0.3f", ends[i]), 71.95, 0, 72);
         end
 
         // band 7 12 % slow, beyond the reach: V_ctrl stops at its end and FINE leaves early

@@ -2,7 +2,7 @@
 
 module arete_tick_sequencer #(
     parameter int REGULATE_CYCLES = 64,
-    parameter int FINE_CYCLES = 480,
+    parameter int FINE_CYCLES = 680,
     parameter int ACQUIRE_CYCLES = 250,
     parameter int HOLD_CYCLES = 1250,
     parameter int REALIGN_AT = 8,
@@ -10,10 +10,10 @@ module arete_tick_sequencer #(
     parameter int UNLOCK_CYCLES = 6,
     parameter int TARGET_COUNT = 64,
     parameter int FINE_COUNT = 65,
-    parameter int COUNT_MIN = 61,
-    parameter int COUNT_MAX = 67,
+    parameter int COUNT_MIN = 59,
+    parameter int COUNT_MAX = 71,
     parameter int END_REACH = 8,
-    parameter int STEP_FIRST = 10,
+    parameter int STEP_FIRST = 8,
     parameter int STEP_MAX = 64,
     parameter int PUSH_MAX = 63,
     parameter int SHORT_PUSH = 8,
@@ -142,7 +142,7 @@ module arete_tick_sequencer #(
     // error times pushed / (moved + 2) cycles a count ends short of 65.
     assign moved = push_up ? (count > start_count ? count - start_count : 8'd0)
                            : (count < start_count ? start_count - count : 8'd0);
-    assign step_estimate = {pushed, 2'b00} / {2'b00, moved > 8'd2 ? moved + 8'd1 : moved + 8'd2};
+    assign step_estimate = {pushed, 2'b00} / {2'b00, moved + 8'd2};
     assign step_used = step_estimate > STEP_MAX ? STEP_MAX[6:0]
         : step_estimate > step ? step_estimate[6:0] : step;
 
@@ -283,7 +283,8 @@ module arete_tick_sequencer #(
                         end else if (count_error >= 8'd2
                                 || (count_error == 8'd1 && last_valid && last_count == count)) begin
                             push(count, count_error, step_used,
-                                 pushed != 8'd0 && push_up == (count < FINE_COUNT));
+                                 pushed != 8'd0 && push_up == (count < FINE_COUNT),
+                                 pushed != 8'd0 ? step >> 1 : step);
                         end else begin
                             pushing_next = 1'b0;
                         end
@@ -518,10 +519,11 @@ module arete_tick_sequencer #(
         end
     endtask
 
-    // A push the other way starts a new estimate of the step. The task takes every value it
-    // reads as an argument, so that always_comb sees them all.
+    // A push the other way starts a new estimate of the step from half the last one, because a
+    // reversal means the line went past 65; a full step dithered 64 and 66 at low g. The task
+    // takes every value it reads as an argument, so that always_comb sees them all.
     task automatic push(input logic [7:0] reading, input logic [7:0] error, input logic [6:0] learnt,
-                        input logic continuing);
+                        input logic continuing, input logic [6:0] restart_step);
         if (!continuing || (push_up ? reading >= stall_count + 8'd2 : reading + 8'd2 <= stall_count)) begin
             stall_count_next = reading;
             stalled_next = 8'd0;
@@ -529,7 +531,8 @@ module arete_tick_sequencer #(
         if (!continuing) begin
             start_count_next = reading;
             pushed_next = 8'd0;
-            start_trickle(reading < FINE_COUNT, error, step);
+            step_next = restart_step;
+            start_trickle(reading < FINE_COUNT, error, restart_step);
         end else begin
             step_next = learnt;
             start_trickle(reading < FINE_COUNT, error, learnt);
@@ -553,8 +556,9 @@ module arete_tick_sequencer #(
             ? 8'd255 : pushed_next + {2'b00, length[5:0]};
         stalled_next = {1'b0, stalled_next} + {3'b000, length[5:0]} > 9'd255
             ? 8'd255 : stalled_next + {2'b00, length[5:0]};
-        // A short push ends early in the half that it starts, which then still counts.
-        fresh_next = length > SHORT_PUSH ? 2'd0 : 2'd1;
+        // A short push ends early in the half that it starts, which then still counts. The
+        // reading lags the line by about error * length / 128 counts, a quarter count at most.
+        fresh_next = length > SHORT_PUSH && {7'd0, error} * length > 15'd32 ? 2'd0 : 2'd1;
         last_valid_next = 1'b0;
     endtask
 
