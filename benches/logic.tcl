@@ -54,6 +54,15 @@ proc bands {f4 step} {
     return $params
 }
 
+# line frequencies with each band ratio times the one below, band 4 at f4
+proc ratio_bands {f4 ratio} {
+    set params {}
+    for {set band 0} {$band < 8} {incr band} {
+        dict set params f0_b$band [format %.6e [expr {$f4 * $ratio ** ($band - 4)}]]
+    }
+    return $params
+}
+
 proc line_for {n ratio} {
     return [expr {$n * 25e6 * $ratio}]
 }
@@ -98,7 +107,23 @@ lappend plan [dict create name search_66 n 31 \
     params [bands [expr {[line_for 31 [expr {66.3 / 64}]] / 1.15}] 0.15] stop $stop_cold until_locked 1 \
     expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40}]
 
-# no band within 6 %
+# Final search counts of 59 and 71 at N = 31, at g of 0.2 and 0.6. Bands 22 % apart keep both
+# neighbours outside the window, and a six times larger kt reaches 65 from either count. The loop
+# capacitor sets g, and the trickle of I_cp/100 moves the line g/100 of the period a cycle.
+foreach g {0.2 0.6} {
+    set cloop [format %.4e [expr {31 * 0.9e-9 * 40e-6 / $g}]]
+    foreach count {59.1 70.9} {
+        set label [expr {round($count)}]
+        lappend plan [dict create name search_${label}_g$g n 31 \
+            params [dict merge [ratio_bands [line_for 31 [expr {$count / 64}]] 1.22] \
+                [dict create kt 0.9e-9 cloop $cloop]] \
+            stop $stop_cold until_locked 1 \
+            expect {state LOCKED locked 1 ref_lost 0 search_failed 0 lock_us 40
+                trail {REGULATE SEARCH FINE ACQUIRE LOCKED}}]
+    }
+}
+
+# no band within the window
 lappend plan [dict create name search_fails n 31 params [bands [line_for 31 0.75] 0.02] stop 20e-6 \
     expect {state FAILED locked 0 search_failed 1 sel_line 0 reach {FAILED 15e-6}}]
 
@@ -154,6 +179,11 @@ proc check {name expect result event} {
     set entries [dict get $result entries]
     dict for {key want} $expect {
         switch -- $key {
+            trail {
+                if {$states ne $want} {
+                    lappend missed "states [join $states { }], expected [join $want { }]"
+                }
+            }
             state - locked - ref_lost - search_failed - sel_line - band - code {
                 if {[dict get $result $key] ne $want} {
                     lappend missed "$key [dict get $result $key], expected $want"
