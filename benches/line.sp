@@ -125,80 +125,60 @@ foreach band 0 1 2 3 4 5 6 7
   destroy
 end
 
-* band taken by the search at N = 28 and 31, from counts over 64 reference cycles
-* The search keeps the fastest band that counts 64 or less and moves to the band above
-* when that one counts 67 or less and the pair sums to less than 130.
-let lockband = vector(2)
-let lockv = vector(2)
-let locki = vector(2)
+* lock level of every band at N = 28 and 31, linear between the sweep's levels, 0 where the band
+* does not reach the target
+let lockv = vector(16)
+let locki = vector(16)
 let target = vector(2)
 let target[0] = 700
 let target[1] = 775
 foreach case 0 1
-  let count = 64*fpreset/target[$case]
-  let kept = -1
   foreach band 0 1 2 3 4 5 6 7
-    if count[$band] <= 64
-      let kept = $band
+    let vlock = 0
+    foreach level 0 1 2 3 4
+      let flow = ftab[$band*6 + $level]
+      let fhigh = ftab[$band*6 + $level + 1]
+      if flow < target[$case] & fhigh >= target[$case]
+        let vlock = 0.45 + 0.15*$level + 0.15*(target[$case] - flow)/(fhigh - flow)
+      end
     end
+    let lockv[$case*8 + $band] = vlock
   end
-  let chosen = 0
-  if kept >= 0
-    let chosen = kept
-  end
-  if kept >= 0 & kept < 7
-    let upper = kept + 1
-    if count[upper] <= 67 & count[kept] + count[upper] < 130
-      let chosen = upper
-    end
-  end
-  let lockband[$case] = chosen
-
-  * lock level from the band's tuning curve, linear between the sweep's levels
-  let vlock = 0.45
-  if ftab[chosen*6 + 5] < target[$case]
-    let vlock = 1.2
-  end
-  foreach level 0 1 2 3 4
-    let flow = ftab[chosen*6 + $level]
-    let fhigh = ftab[chosen*6 + $level + 1]
-    if flow < target[$case] & fhigh >= target[$case]
-      let vlock = 0.45 + 0.15*$level + 0.15*(target[$case] - flow)/(fhigh - flow)
-    end
-  end
-  let lockv[$case] = vlock
 end
 
-* supply current at each lock point
+* supply current at each band's lock point
 foreach case 0 1
-  let chosen = lockband[$case]
-  let bit2 = floor(chosen/4)
-  let bit1 = floor(chosen/2) - 2*bit2
-  let bit0 = chosen - 2*floor(chosen/2)
-  let vbit2 = 1.8*bit2
-  let vbit1 = 1.8*bit1
-  let vbit0 = 1.8*bit0
-  let vlock = lockv[$case]
-  alter vb2 dc = $&vbit2
-  alter vb1 dc = $&vbit1
-  alter vb0 dc = $&vbit0
-  alter vctl dc = $&vlock
-  let tend = 4.3n + 4e-6/target[$case]
-  stop when time > $&tend
-  tran 10p 20n 0 10p
-  delete all
-  let above = v(fb) gt 0.8
-  let last = length(above) - 1
-  let rising = (above[1,last] - above[0,last-1]) gt 0
-  if mean(rising*(time[1,last] gt 4n))*last < 3.5
-    destroy
-    tran 10p 20n 0 10p
+  foreach band 0 1 2 3 4 5 6 7
+    let vlock = lockv[$case*8 + $band]
+    if vlock > 0
+      let bit2 = floor($band/4)
+      let bit1 = floor($band/2) - 2*bit2
+      let bit0 = $band - 2*floor($band/2)
+      let vbit2 = 1.8*bit2
+      let vbit1 = 1.8*bit1
+      let vbit0 = 1.8*bit0
+      alter vb2 dc = $&vbit2
+      alter vb1 dc = $&vbit1
+      alter vb0 dc = $&vbit0
+      alter vctl dc = $&vlock
+      let tend = 4.3n + 4e-6/target[$case]
+      stop when time > $&tend
+      tran 10p 20n 0 10p
+      delete all
+      let above = v(fb) gt 0.8
+      let last = length(above) - 1
+      let rising = (above[1,last] - above[0,last-1]) gt 0
+      if mean(rising*(time[1,last] gt 4n))*last < 3.5
+        destroy
+        tran 10p 20n 0 10p
+      end
+      meas tran tlock1 when v(fb)=0.8 rise=1 td=4n
+      meas tran tlock4 when v(fb)=0.8 rise=4 td=4n
+      meas tran ilock avg i(vsup) from=tlock1 to=tlock4
+      let locki[$case*8 + $band] = -1e6*ilock
+      destroy
+    end
   end
-  meas tran tlock1 when v(fb)=0.8 rise=1 td=4n
-  meas tran tlock4 when v(fb)=0.8 rise=4 td=4n
-  meas tran ilock avg i(vsup) from=tlock1 to=tlock4
-  let locki[$case] = -1e6*ilock
-  destroy
 end
 
 * duty cycle and supply current, band 4 at mid range, ending as the sweep's runs
@@ -310,18 +290,22 @@ let high = 100*(fhi[7]/775 - 1)
 let low = 100*(700/flo[0] - 1)
 echo "headroom_high_pct = $&high"
 echo "headroom_low_pct = $&low"
-let band28 = lockband[0]
-let band31 = lockband[1]
-let v28 = lockv[0]
-let v31 = lockv[1]
-let i28 = locki[0]
-let i31 = locki[1]
-echo "band_n28 = $&band28"
-echo "band_n31 = $&band31"
-echo "vlock_n28_v = $&v28"
-echo "vlock_n31_v = $&v31"
-echo "i_lock_n28_ua = $&i28"
-echo "i_lock_n31_ua = $&i31"
+set vunit = _v
+set iunit = _ua
+foreach band 0 1 2 3 4 5 6 7
+  let v28 = lockv[$band]
+  let v31 = lockv[8 + $band]
+  let i28 = locki[$band]
+  let i31 = locki[8 + $band]
+  if v28 > 0
+    echo "vlock_n28_b$band$vunit = $&v28"
+    echo "i_lock_n28_b$band$iunit = $&i28"
+  end
+  if v31 > 0
+    echo "vlock_n31_b$band$vunit = $&v31"
+    echo "i_lock_n31_b$band$iunit = $&i31"
+  end
+end
 set preset = _preset_mhz
 foreach band 0 1 2 3 4 5 6 7
   let fband = fpreset[$band]

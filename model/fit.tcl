@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] run.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl search_band.tcl]
 
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -226,9 +227,19 @@ proc fit::lock_on_curve {curve vmid target} {
     return [list $v [expr {$kt - 2.0 * $kt2 * $dv}]]
 }
 
+# line frequency of every band in MHz at one control level, from the period curves
+proc fit::frequencies_at {curves level} {
+    variable vmid
+    lmap curve $curves {
+        lassign $curve t1 kt kt2
+        set dv [expr {$level - $vmid}]
+        expr {1e-6 / ($t1 - $kt * $dv + $kt2 * $dv * $dv)}
+    }
+}
+
 # g of every band that locks inside the control range at each N, with the band the loop
-# uses at its own N (lock point nearest vmid)
-proc fit::gains {curves icp cloop} {
+# uses at its own N (the band given, else the lock point nearest vmid)
+proc fit::gains {curves icp cloop {loop_band -1}} {
     variable fref
     variable nloop
     variable vmid
@@ -253,7 +264,7 @@ proc fit::gains {curves icp cloop} {
             }
             set g [expr {$n * $kt * $icp / $cloop}]
             lappend all $g
-            if {$n == $nloop && abs($v - $vmid) < $best} {
+            if {$n == $nloop && ($loop_band >= 0 ? $b == $loop_band : abs($v - $vmid) < $best)} {
                 set best [expr {abs($v - $vmid)}]
                 set band $b
                 dict set result g $g
@@ -261,6 +272,9 @@ proc fit::gains {curves icp cloop} {
                 dict set result kt_lock $kt
             }
         }
+    }
+    if {$band < 0 && $loop_band >= 0} {
+        error "fit::gains: band $loop_band does not lock at N = $nloop between $vctrl_low and $vctrl_high V"
     }
     if {$band < 0} {
         error "fit::gains: no band locks at N = $nloop between $vctrl_low and $vctrl_high V"
@@ -534,10 +548,24 @@ proc fit::corner {folder args} {
             lappend curves [period_curve $levels $frequencies]
         }
 
-        # the pump and the loop band's lock point
+        # The loop runs in the band that the search takes at the preset level, which the pump
+        # deck measures, so the pump runs again if that band's lock point differs.
         set vlock [dict get [gains $curves 1.0 1.0] vctrl_lock]
         puts "fit: detector and pump"
         set pump [run $folder pump [pump_deck $vlock]]
+        set spread [search_band::spread [search_band::compile [file join $folder search_band]] \
+            [frequencies_at $curves [need $pump vcm_level pump]] $nloop]
+        if {[dict get $spread nominal state] ne "FINE"} {
+            error "fit::corner: the search fails at N = $nloop at the preset level"
+        }
+        set loop_band [dict get $spread nominal band]
+        puts "fit: search takes band $loop_band at N = $nloop, bands\
+            [join [dict get $spread bands] { and }] a count and 1 % either side"
+        set searched [dict get [gains $curves 1.0 1.0 $loop_band] vctrl_lock]
+        if {$searched != $vlock} {
+            set vlock $searched
+            set pump [run $folder pump [pump_deck $vlock]]
+        }
         set events [run $folder events [event_deck $vlock]]
         set icp [need $pump i_up pump]
         set idn [need $pump i_dn pump]
@@ -547,7 +575,7 @@ proc fit::corner {folder args} {
             lappend charges [need $events charge_$k events]
         }
         lassign [charge_line $offsets $charges] spe slope
-        set gains [gains $curves $icp $cloop]
+        set gains [gains $curves $icp $cloop $loop_band]
 
         puts "fit: regulator start-up"
         set regulator [run $folder regulator [regulator_deck]]

@@ -109,6 +109,24 @@ test gains-none {no band that locks inside the control range fails} -body {
     message {fit::gains [curves_for {2.0e-9 2.1e-9}] 40e-6 2e-12}
 } -match glob -result {*no band locks*}
 
+test gains-band-given {the band that the search takes sets the loop's lock point} -body {
+    set result [fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] 40e-6 2e-12 2]
+    list [dict get $result band] [dict get $result vctrl_lock] [dict get $result g_min]
+} -match within -result {{2 0} {0.7443548 1e-6} {0.28 1e-9}}
+
+test gains-band-given-out {a given band that does not lock inside the range fails} -body {
+    message {fit::gains [curves_for {1.40e-9 1.30e-9 1.25e-9 1.10e-9}] 40e-6 2e-12 3}
+} -match glob -result {*band 3 does not lock at N = 31*}
+
+# band frequencies at the preset level
+test frequencies-at {period curves read at a control level, in MHz} -body {
+    fit::frequencies_at {{1.3e-9 0.5e-9 0.0} {1.3e-9 0.5e-9 1e-10}} 0.625
+} -match within -result {{714.2857 1e-3} {712.2507 1e-3}}
+
+test frequencies-at-above {above vmid the period falls} -body {
+    fit::frequencies_at {{1.3e-9 0.5e-9 0.0}} 0.925
+} -match within -result {{800.0 1e-6}}
+
 # charge against detector offset
 test charge-line-known {zero crossing and slope of the charge line} -body {
     fit::charge_line {-40e-12 0.0 40e-12} [lmap d {-40e-12 0.0 40e-12} {expr {40e-6 * ($d - 7e-12)}}]
