@@ -110,7 +110,7 @@ lappend plan [dict create name search_66 n 31 \
 # Final search counts of 59 and 71 at N = 31, at g of 0.2 and 0.6. Bands 22 % apart keep both
 # neighbours outside the window, and a six times larger kt reaches 65 from either count. The loop
 # capacitor sets g, and the trickle of I_cp/100 moves the line g/100 of the period a cycle.
-foreach g {0.2 0.6} {
+foreach g {0.171 0.2 0.6} {
     set cloop [format %.4e [expr {31 * 0.9e-9 * 40e-6 / $g}]]
     foreach count {59.1 70.9} {
         set label [expr {round($count)}]

@@ -113,15 +113,25 @@ module logic_sequencer;
             vctrl = vctrl - gain * error / tuning;
     end
 
+    // Every start restarts clk_div at the same point of the reference, so that a case reads the
+    // same counts whatever ran before it.
+    event restart_clock;
     initial forever begin
-        if (in_lock) begin
-            #(REF_PERIOD / 2) clk_div = 1'b1;
-            #(REF_PERIOD / 2) clk_div = 1'b0;
-        end else begin
-            #(ratio() / line_frequency() / 2) clk_div = 1'b1;
-            #(ratio() / line_frequency() / 2) clk_div = 1'b0;
-        end
-        phase_ok = in_lock && error * REF_PERIOD > -0.12 && error * REF_PERIOD < 0.12;
+        fork
+            forever begin
+                if (in_lock) begin
+                    #(REF_PERIOD / 2) clk_div = 1'b1;
+                    #(REF_PERIOD / 2) clk_div = 1'b0;
+                end else begin
+                    #(ratio() / line_frequency() / 2) clk_div = 1'b1;
+                    #(ratio() / line_frequency() / 2) clk_div = 1'b0;
+                end
+                phase_ok = in_lock && error * REF_PERIOD > -0.12 && error * REF_PERIOD < 0.12;
+            end
+            @(restart_clock);
+        join_any
+        disable fork;
+        clk_div = 1'b0;
     end
 
     // state record
@@ -182,7 +192,8 @@ module logic_sequencer;
     end
 
     task automatic start(input real scale, input real step);
-        #1 rst_n = 1'b0;
+        @(posedge ref_in) #1 rst_n = 1'b0;
+        -> restart_clock;
         ref_mode = 0;
         line_scale = scale;
         band_step = step;
@@ -195,7 +206,8 @@ module logic_sequencer;
     // A cold start at N = 31 whose search ends on count, at g, with the band's tuning given.
     task automatic start_at(input real count, input real step, input int at_band, input real g,
                             input real slope);
-        #1 rst_n = 1'b0;
+        @(posedge ref_in) #1 rst_n = 1'b0;
+        -> restart_clock;
         ref_mode = 0;
         band_step = step;
         line_scale = count / 64.0 / (1.0 + step * (at_band - 4));
@@ -261,7 +273,7 @@ module logic_sequencer;
     endtask
 
     real gains[2] = '{0.214, 0.560};
-    real ends[3] = '{0.178, 0.2, 0.6};
+    real ends[4] = '{0.171, 0.178, 0.2, 0.6};
 
     initial begin
         // cold start at N = 31, nominal and with the line off at band 4
@@ -304,8 +316,8 @@ module logic_sequencer;
             expect_fine_from($sformatf("fine from 71 at g %0.3f", ends[i]), 70.95, 4, 71);
             start_at(56.05, 0.05, 7, ends[i], 0.3);
             expect_fine_from($sformatf("band 7 from 56 at g %0.3f", ends[i]), 56.05, 7, 56);
-            start_at(71.95, 0.05, 0, ends[i], 0.3);
-            expect_fine_from($sformatf("band 0 from 72 at g %0.3f", ends[i]), 71.95, 0, 72);
+            start_at(72.05, 0.05, 0, ends[i], 0.3);
+            expect_fine_from($sformatf("band 0 from 72 at g %0.3f", ends[i]), 72.05, 0, 72);
         end
 
         // band 7 12 % slow, beyond the reach: V_ctrl stops at its end and FINE leaves early

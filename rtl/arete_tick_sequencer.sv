@@ -247,17 +247,21 @@ module arete_tick_sequencer #(
                                 rejected_next = 1'b1;
                                 rejected_count_next = count;
                             end
+                            // A new band waits a whole half before its reading starts, because
+                            // the gate toggle that starts the next half was synchronised on the
+                            // old band's clk_div: with bands 1.16 apart that alone moved a
+                            // reading by up to a count.
                             if (bit_index != 2'd0) begin
                                 band_next[bit_index - 2'd1] = 1'b1;
                                 bit_index_next = bit_index - 2'd1;
-                                fresh_next = 2'd1;
+                                fresh_next = 2'd0;
                             end else if (count <= TARGET_COUNT) begin
                                 choose_band(kept_band, count, rejected, rejected_count);
                             end else if (kept) begin
                                 choose_band(kept_band, kept_count, 1'b1, count);
                             end else begin
                                 base_pending_next = 1'b1;
-                                fresh_next = 2'd1;
+                                fresh_next = 2'd0;
                             end
                         end
                     end
