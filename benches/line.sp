@@ -29,6 +29,7 @@ xloads fb tap ref_pd fb_pd vdd 0 delay_line_loads
 
 * start the ring away from its metastable point
 .ic v(xdut.mux)=0
+.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
@@ -96,7 +97,62 @@ foreach band 0 1 2 3 4 5 6 7
   end
 end
 
-* every band at the preset level, where the search reads it
+* Each band at the two ends of the control range, where the main pump stops. A deck cannot read
+* the pump bench, so the compliance ends that the trickle bench measured at each corner are taken
+* here by the corner's supply. The crossings take the ends of the corner with their supply.
+let vstop_low = 0.136
+let vstop_high = 1.452
+if vdd_level < 1.75
+  let vstop_low = 0.171
+  let vstop_high = 1.311
+end
+if vdd_level > 1.85
+  let vstop_low = 0.117
+  let vstop_high = 1.558
+end
+let fstop_low = vector(8)
+let fstop_high = vector(8)
+foreach band 0 1 2 3 4 5 6 7
+  let bit2 = floor($band/4)
+  let bit1 = floor($band/2) - 2*bit2
+  let bit0 = $band - 2*floor($band/2)
+  let vbit2 = 1.8*bit2
+  let vbit1 = 1.8*bit1
+  let vbit0 = 1.8*bit0
+  alter vb2 dc = $&vbit2
+  alter vb1 dc = $&vbit1
+  alter vb0 dc = $&vbit0
+  foreach side 0 1
+    let vend = vstop_low
+    let tslow = ttab[$band*6]
+    let tend = 4.3n + 8*tslow
+    if $side = 1
+      let vend = vstop_high
+      let tend = 4.3n + 4*ttab[$band*6 + 5]
+    end
+    alter vctl dc = $&vend
+    stop when time > $&tend
+    tran 10p 45n 0 10p
+    delete all
+    let above = v(fb) gt 0.8
+    let last = length(above) - 1
+    let rising = (above[1,last] - above[0,last-1]) gt 0
+    if mean(rising*(time[1,last] gt 4n))*last < 3.5
+      destroy
+      tran 10p 45n 0 10p
+    end
+    meas tran tper trig v(fb) val=0.8 td=4n rise=1 targ v(fb) val=0.8 td=4n rise=4
+    if $side = 0
+      let fstop_low[$band] = 3e-6/tper
+    else
+      let fstop_high[$band] = 3e-6/tper
+    end
+    destroy
+  end
+end
+
+* every band at VCM, the preset level where the search reads it; VCM is the bias's 0.8 V,
+* held to 1.5 % like VREF
 let fpreset = vector(8)
 foreach band 0 1 2 3 4 5 6 7
   let bit2 = floor($band/4)
@@ -108,7 +164,7 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb2 dc = $&vbit2
   alter vb1 dc = $&vbit1
   alter vb0 dc = $&vbit0
-  alter vctl dc = 0.825
+  alter vctl dc = 0.8
   let tend = 6.3n + 4*ttab[$band*6 + 2]
   stop when time > $&tend
   tran 10p 20n 0 10p
@@ -310,6 +366,21 @@ set preset = _preset_mhz
 foreach band 0 1 2 3 4 5 6 7
   let fband = fpreset[$band]
   echo "f_b$band$preset = $&fband"
+end
+echo "vstop_low_v = $&vstop_low"
+echo "vstop_high_v = $&vstop_high"
+set stoplow = _stop_low_mhz
+set stophigh = _stop_high_mhz
+set upunit = _pct
+foreach band 0 1 2 3 4 5 6 7
+  let fend = fstop_low[$band]
+  echo "f_b$band$stoplow = $&fend"
+  let fend = fstop_high[$band]
+  echo "f_b$band$stophigh = $&fend"
+  let reach = 100*(fstop_high[$band]/fpreset[$band] - 1)
+  echo "reach_up_b$band$upunit = $&reach"
+  let reach = 100*(1 - fstop_low[$band]/fpreset[$band])
+  echo "reach_down_b$band$upunit = $&reach"
 end
 set lo = _lo_mhz
 set hi = _hi_mhz

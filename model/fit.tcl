@@ -563,6 +563,9 @@ proc fit::corner {folder args} {
         set loop_band [dict get $spread nominal band]
         puts "fit: search takes band $loop_band at N = $nloop, bands\
             [join [dict get $spread bands] { and }] a count and 1 % either side"
+        puts "search_band = $loop_band"
+        puts "search_band_lowest = [lindex [dict get $spread bands] 0]"
+        puts "search_band_highest = [lindex [dict get $spread bands] end]"
         set searched [dict get [gains $curves 1.0 1.0 $loop_band] vctrl_lock]
         if {$searched != $vlock} {
             set vlock $searched

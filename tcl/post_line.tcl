@@ -21,8 +21,9 @@ proc line_post::preset_frequencies {text} {
 }
 
 # Figures of one N: the band of the search at the measured frequencies, the bands of the runs a
-# count and 1 % either side (-1 where the search failed), and the lock level and current of the
-# band taken, where the sweep reaches the target in it.
+# count and 1 % either side (-1 where the search failed), the smallest reach up and down from the
+# preset level over the bands taken, and the lock level and current of the band taken, where the
+# sweep reaches the target in it.
 proc line_post::report {text vvp n} {
     set spread [search_band::spread $vvp [preset_frequencies $text] $n]
     set lines {}
@@ -39,6 +40,14 @@ proc line_post::report {text vvp n} {
     if {[llength $bands]} {
         lappend lines "band_n${n}_lowest = [lindex $bands 0]"
         lappend lines "band_n${n}_highest = [lindex $bands end]"
+    }
+    foreach side {up down} {
+        if {[llength $bands]} {
+            set reach [tcl::mathfunc::min {*}[lmap band $bands {
+                figure $text reach_${side}_b${band}_pct
+            }]]
+            lappend lines "reach_${side}_n${n}_pct = $reach"
+        }
     }
     set run [dict get $spread nominal]
     if {[dict get $run state] eq "FINE"} {
