@@ -123,9 +123,10 @@ foreach g {0.171 0.2 0.6} {
     }
 }
 
-# no band within the window
-lappend plan [dict create name search_fails n 31 params [bands [line_for 31 0.75] 0.02] stop 20e-6 \
-    expect {state FAILED locked 0 search_failed 1 sel_line 0 reach {FAILED 15e-6}}]
+# No band within the window. Each of the three readings takes three gate halves, because a
+# reading waits a whole half after a band change.
+lappend plan [dict create name search_fails n 31 params [bands [line_for 31 0.75] 0.02] stop 22e-6 \
+    expect {state FAILED locked 0 search_failed 1 sel_line 0 reach {FAILED 19e-6}}]
 
 # Events after lock or after the entry to ACQUIRE are timed in the deck from
 # that trigger. These cases start the regulator in 0.5 us to save run time.
