@@ -94,6 +94,9 @@ cout switched 0 10f
 .ic v(xline.mux)=0 v(xprescaler.ya)={vdd} v(xprescaler.yb)=0 v(vctrl)={vctrl_start}
 * the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
 .ic v(xcounter.r1)={vdd} v(xcounter.r2)=0 v(xcounter.r3)={vdd} v(xcounter.r4)=0 v(xcounter.rc)=0
+* The detector's flops start in reset. Left to the operating point, some cases started with DN high for
+* 1.4 ns, which took 33 mV off the 1.67 pF loop capacitor and the line 2.6 % from its preset.
+.ic v(xpfd.reset_b)=0
 
 * The rows judge phases of 500 ps and gaps of ns. A 200 ns run at tt took 43147 iterations at
 * reltol 1e-3 against 48257 at the header's 1e-4, and the loop decks run at 1e-3 too.
@@ -126,19 +129,29 @@ end
 * each case runs one pump delay of the post past its length, so a timeout at its end can be judged
 compose lengths values 661e-9 661e-9 101e-9 101e-9
 
-* line frequency with injection off at the middle control level, then at each outer level that a preset below
-* interpolates to
-* The pump is held while injection is off, so vctrl keeps its start value.
+* free runs and presets, also written for tcl/post_refloss.tcl to check
+* Three free runs a band, with injection off and the pump held, so vctrl keeps its start value. The first runs
+* at the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near its lock points
+* at tt and ff, within 15 %) aims the second 1.3 % beyond the band's targets on the far side, so that it lands
+* beyond them, and a secant through both places the third 0.3 % beyond them on the near side. A line
+* interpolated between levels 0.25 V apart missed the 0.3 % offsets by up to 0.3 %, so each case's preset is
+* the secant through the runs that bracket its target, corrected by two Newton steps on the parabola through
+* all three runs.
 alterparam inj_level = 0
-compose levels values 0.6 0.85 1.1
-compose freq_n31 values 0 0 0
-compose freq_n28 values 0 0 0
+set presetfile = refloss_presets.txt
+echo "* free runs and presets" > $presetfile
+compose run_level values 0 0 0 0 0 0
+compose run_freq values 0 0 0 0 0 0
 foreach band_case 0 1
+  let sum = 0
+  let count = 0
   let lowest = 1e12
   let highest = 0
   let i = 0
   while i lt 4
     if case_band[i] = $band_case
+      let sum = sum + targets[i]
+      let count = count + 1
       if targets[i] < lowest
         let lowest = targets[i]
       end
@@ -148,57 +161,126 @@ foreach band_case 0 1
     end
     let i = i + 1
   end
-  foreach k 1 0 2
-    let needed = highest gt 0
-    let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
-    if $k = 0
-      if lowest > middle
-        let needed = 0
+  if count > 0
+    let mean = sum/count
+    alterparam n28_case = $band_case
+    foreach k 0 1 2
+      let r = 3*$band_case + $k
+      if $k = 0
+        let level = 0.85
+        let stop = 34e-9
       end
-    end
-    if $k = 2
-      if highest <= middle
-        let needed = 0
+      if $k = 1
+        let far = lowest*0.987
+        let near = highest*1.003
+        if run_freq[r - 1] < mean
+          let far = highest*1.013
+          let near = lowest*0.997
+        end
+        let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.4*run_freq[r - 1])
+        let stop = 12e-9 + 14.5/far
       end
-    end
-    if needed = 1
-      alterparam n28_case = $band_case
-      let level = levels[$k]
+      if $k = 2
+        let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
+        let stop = 12e-9 + 14.5/near
+      end
+      if level < 0.3
+        echo "error: free run of band $band_case at $&level V, below the line's control range"
+        quit 1
+      end
+      if level > 1.6
+        echo "error: free run of band $band_case at $&level V, above the line's control range"
+        quit 1
+      end
       alterparam vctrl_start = $&level
       reset
-      tran $step 34n
-      meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
-      let f = 8/period
-      if $band_case = 0
-        let freq_n31[$k] = f
-      else
-        let freq_n28[$k] = f
-      end
+      tran $step $&stop
+      meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
+      let frequency = 12/period
+      let run_level[r] = level
+      let run_freq[r] = frequency
+      echo "run $band_case $&level $&frequency" >> $presetfile
       destroy
     end
   end
 end
-echo "f_n31_mhz: $&freq_n31"
-echo "f_n28_mhz: $&freq_n28"
+echo "free_run_levels_v: $&run_level"
+echo "free_run_mhz: $&run_freq"
 
 * control presets
 compose presets values 0 0 0 0
 let i = 0
 while i lt 4
-  let freq = freq_n31
-  if case_band[i] = 1
-    let freq = freq_n28
-  end
+  let r = 3*case_band[i]
   let target = targets[i]
-  let j = 0
-  if target > freq[1]
-    let j = 1
-  end
-  if freq[j]*freq[j+1] = 0
-    echo "error: no free run at a level that the preset needs"
+  if run_freq[r] = 0
+    echo "error: no free run in the band of case $&i"
     quit 1
   end
-  let presets[i] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
+
+  * bracketing pair, else the two nearest
+  let below = -1
+  let above = -1
+  let k = r
+  while k lt r + 3
+    if run_freq[k] <= target
+      if below < 0
+        let below = k
+      else
+        if run_freq[k] > run_freq[below]
+          let below = k
+        end
+      end
+    else
+      if above < 0
+        let above = k
+      else
+        if run_freq[k] < run_freq[above]
+          let above = k
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if below < 0 or above < 0
+    let farthest = r
+    let k = r + 1
+    while k lt r + 3
+      if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
+        let farthest = k
+      end
+      let k = k + 1
+    end
+    let below = r
+    let above = r + 1
+    if farthest = r
+      let below = r + 2
+    end
+    if farthest = r + 1
+      let above = r + 2
+    end
+  end
+  let slope = (run_freq[above] - run_freq[below])/(run_level[above] - run_level[below])
+  if slope <= 0
+    echo "error: free runs give no rising slope for case $&i"
+    quit 1
+  end
+  let level = run_level[below] + (target - run_freq[below])/slope
+
+  * parabola through the three runs
+  let d12 = (run_freq[r + 1] - run_freq[r])/(run_level[r + 1] - run_level[r])
+  let d23 = (run_freq[r + 2] - run_freq[r + 1])/(run_level[r + 2] - run_level[r + 1])
+  let d123 = (d23 - d12)/(run_level[r + 2] - run_level[r])
+  foreach newton 1 2
+    let value = run_freq[r] + d12*(level - run_level[r]) + d123*(level - run_level[r])*(level - run_level[r + 1])
+    let slope = d12 + d123*(2*level - run_level[r] - run_level[r + 1])
+    if slope <= 0
+      echo "error: the free runs' parabola falls at the preset of case $&i"
+      quit 1
+    end
+    let level = level - (value - target)/slope
+  end
+  let presets[i] = level
   let i = i + 1
 end
 
@@ -211,7 +293,10 @@ foreach name $names
   let preset = presets[i - 1]
   let band = case_band[i - 1]
   let length = lengths[i - 1]
+  let target = targets[i - 1]
+  let lock = 25e6*(31 - 3*band)
   echo "vctrl_{$name}_v = $&preset"
+  echo "case $name $&band $&lock $&target $&preset" >> $presetfile
   alterparam n28_case = $&band
   alterparam vctrl_start = $&preset
   reset

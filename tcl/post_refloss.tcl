@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] refloss.tcl]
 
 proc fail {message} {
     puts stderr "post_refloss: $message"
@@ -45,6 +45,9 @@ foreach name $argv {
 }
 
 if {[catch {
+    set presets [refloss::read_presets [file join $env(SIGNOFF_DIR) refloss_presets.txt]]
+    set offsets {}
+    set missed {}
     set min_phase {}
     set max_gap {}
     set pumping 0
@@ -60,6 +63,18 @@ if {[catch {
         set rises [edges_after $start $time $fb $fb_level rise]
         set falls [edges_after $start $time $fb $fb_level fall]
         set phase [measure::shortest_phase $rises $falls]
+
+        # achieved offset, from the line's own rises before the reference acts
+        refloss::check_preset $presets $name
+        set case [dict get $presets cases $name]
+        set offset [refloss::offset_pct [refloss::first_cycle_frequency \
+            [measure::crossings $time $fb $fb_level rise]] [dict get $case lock]]
+        set stated [refloss::offset_pct [dict get $case target] [dict get $case lock]]
+        lappend offsets [format "offset_%s_pct = %.4f" $name $offset]
+        if {abs($offset - $stated) > $refloss::offset_tolerance} {
+            lappend missed [format "case %s ran %.4f %% from lock against %.4f %%" \
+                $name $offset $stated]
+        }
         set gap [measure::longest_gap $rises $start [lindex $time end]]
 
         # pump state after each timeout
@@ -91,3 +106,7 @@ puts [join $lines \n]
 puts [format "refloss_min_phase_ps = %.3f" [expr {$min_phase * 1e12}]]
 puts [format "refloss_max_gap_ns = %.4f" [expr {$max_gap * 1e9}]]
 puts "refloss_updn_after_timeout = $pumping"
+puts [join $offsets \n]
+if {[llength $missed] > 0} {
+    fail "[join $missed {, }], beyond $refloss::offset_tolerance points of its stated offset"
+}
