@@ -133,7 +133,9 @@ compose lengths values 661e-9 661e-9 101e-9 101e-9
 * Three free runs a band, with injection off and the pump held, so vctrl keeps its start value. The first runs
 * at the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near its lock points
 * at tt and ff, within 15 %) aims the second 1.3 % beyond the band's targets on the far side, so that it lands
-* beyond them, and a secant through both places the third 0.3 % beyond them on the near side. A line
+* beyond them, and a secant through both aims the third 0.8 % beyond them on the near side. These two measure
+* the 24 periods from 12 ns that the post judges each case on, since the period ripples by 0.1 % within a
+* count cycle. A line
 * interpolated between levels 0.25 V apart missed the 0.3 % offsets by up to 0.3 %, so each case's preset is
 * the secant through the runs that bracket its target, corrected by two Newton steps on the parabola through
 * all three runs.
@@ -172,17 +174,17 @@ foreach band_case 0 1
       end
       if $k = 1
         let far = lowest*0.987
-        let near = highest*1.003
+        let near = highest*1.008
         if run_freq[r - 1] < mean
           let far = highest*1.013
-          let near = lowest*0.997
+          let near = lowest*0.992
         end
         let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.4*run_freq[r - 1])
-        let stop = 12e-9 + 14.5/far
+        let stop = 12e-9 + 27/far
       end
       if $k = 2
         let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
-        let stop = 12e-9 + 14.5/near
+        let stop = 12e-9 + 27/near
       end
       if level < 0.3
         echo "error: free run of band $band_case at $&level V, below the line's control range"
@@ -195,8 +197,13 @@ foreach band_case 0 1
       alterparam vctrl_start = $&level
       reset
       tran $step $&stop
-      meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
-      let frequency = 12/period
+      if $k = 0
+        meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
+        let frequency = 12/period
+      else
+        meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=25
+        let frequency = 24/period
+      end
       let run_level[r] = level
       let run_freq[r] = frequency
       echo "run $band_case $&level $&frequency" >> $presetfile

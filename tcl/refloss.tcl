@@ -5,10 +5,12 @@ namespace eval refloss {
     # a case may miss its stated offset by this much, in points of a percent
     variable offset_tolerance 0.05
 
-    # the first count cycle runs from the realign's release at 10 ns to the
-    # window before the reference edge at 50 ns, which opens at most 1.5
-    # line periods early for a line 3.1 % fast
-    variable first_cycle {12e-9 46e-9}
+    # The line's own rises in the first count cycle: 24 periods from 12 ns, which end by 47.8 ns at
+    # 697.9 MHz, before the reference edge at 50 ns and before a window that opens 1.5 periods early at
+    # 3.1 % fast. The free runs of the deck measure the same span.
+    variable first_cycle_start 12e-9
+    variable first_cycle_periods 24
+    variable first_cycle_stop 48.5e-9
 }
 
 # Level at the target from a band's three free runs: the secant through the
@@ -164,16 +166,16 @@ proc refloss::check_preset {presets name} {
 
 # line frequency from its own fb rises in the first count cycle
 proc refloss::first_cycle_frequency {rises} {
-    variable first_cycle
-    lassign $first_cycle start stop
+    variable first_cycle_start
+    variable first_cycle_periods
+    variable first_cycle_stop
     set own [lmap t $rises {
-        if {$t < $start || $t > $stop} continue
+        if {$t < $first_cycle_start} continue
         set t
     }]
-
-    # at 560 MHz the cycle holds 19 rises, so fewer means a stopped or garbled fb
-    if {[llength $own] < 16} {
-        error "first_cycle_frequency: [llength $own] fb rises from $start to $stop s, at least 16 needed"
+    set own [lrange $own 0 $first_cycle_periods]
+    if {[llength $own] <= $first_cycle_periods || [lindex $own end] > $first_cycle_stop} {
+        error "first_cycle_frequency: fewer than [expr {$first_cycle_periods + 1}] fb rises from $first_cycle_start to $first_cycle_stop s"
     }
     return [measure::frequency $own]
 }

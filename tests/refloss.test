@@ -129,7 +129,7 @@ test refloss-17 {0.04 points off the stated offset passes, 0.06 fails} -body {
 
 test refloss-18 {a first count cycle without the line running} -body {
     post {wave.txt refloss_first_cycle_stopped.txt} {lock}
-} -result {1 {post_refloss: first_cycle_frequency: 1 fb rises from 12e-9 to 46e-9 s, at least 16 needed}}
+} -result {1 {post_refloss: first_cycle_frequency: fewer than 25 fb rises from 12e-9 to 48.5e-9 s}}
 
 test refloss-19 {no presets from the deck} -body {
     post {wave.txt refloss_first_cycle_slow03.txt} {lock} {}
