@@ -141,8 +141,9 @@ compose lengths values 661e-9 661e-9 101e-9 101e-9
 * parabola through all three runs.
 set presetfile = refloss_presets.txt
 echo "* free runs and presets" > $presetfile
-compose run_level values 0 0 0 0 0 0
-compose run_freq values 0 0 0 0 0 0
+compose run_level values 0 0 0 0 0 0 0 0
+compose run_freq values 0 0 0 0 0 0 0 0
+compose run_count values 0 0
 foreach band_case 0 1
   let sum = 0
   let count = 0
@@ -165,8 +166,13 @@ foreach band_case 0 1
   if count > 0
     let mean = sum/count
     alterparam n28_case = $band_case
-    foreach k 0 1 2
-      let r = 3*$band_case + $k
+    let run_count[$band_case] = 3
+    if highest - lowest > 0.005*mean
+      let run_count[$band_case] = 4
+    end
+    foreach k 0 1 2 3
+      let r = 4*$band_case + $k
+      let needed = $k < run_count[$band_case]
       if $k = 0
         let level = 0.85
         let stop = 34e-9
@@ -185,28 +191,34 @@ foreach band_case 0 1
         let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
         let stop = 12e-9 + 27/near
       end
-      if level < 0.3
-        echo "error: free run of band $band_case at $&level V, below the line's control range"
-        quit 1
+      if $k = 3
+        let level = run_level[r - 1] + (mean - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
+        let stop = 12e-9 + 27/mean
       end
-      if level > 1.6
-        echo "error: free run of band $band_case at $&level V, above the line's control range"
-        quit 1
+      if needed
+        if level < 0.3
+          echo "error: free run of band $band_case at $&level V, below the line's control range"
+          quit 1
+        end
+        if level > 1.6
+          echo "error: free run of band $band_case at $&level V, above the line's control range"
+          quit 1
+        end
+        alterparam vctrl_start = $&level
+        reset
+        tran $step $&stop
+        if $k = 0
+          meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
+          let frequency = 12/period
+        else
+          meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=25
+          let frequency = 24/period
+        end
+        let run_level[r] = level
+        let run_freq[r] = frequency
+        echo "run $band_case $&level $&frequency" >> $presetfile
+        destroy
       end
-      alterparam vctrl_start = $&level
-      reset
-      tran $step $&stop
-      if $k = 0
-        meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
-        let frequency = 12/period
-      else
-        meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=25
-        let frequency = 24/period
-      end
-      let run_level[r] = level
-      let run_freq[r] = frequency
-      echo "run $band_case $&level $&frequency" >> $presetfile
-      destroy
     end
   end
 end
@@ -215,12 +227,14 @@ echo "free_run_mhz: $&run_freq"
 
 * control presets
 compose presets values 0 0 0 0
+compose pick values 0 0 0
 let i = 0
 while i lt 4
-  let r = 3*case_band[i]
+  let r = 4*case_band[i]
+  let n = run_count[case_band[i]]
   let target = targets[i]
-  if run_freq[r] = 0
-    echo "error: no free run in the band of case $&i"
+  if n < 3
+    echo "error: no free runs in the band of case $&i"
     quit 1
   end
 
@@ -228,7 +242,7 @@ while i lt 4
   let below = -1
   let above = -1
   let k = r
-  while k lt r + 3
+  while k lt r + n
     if run_freq[k] <= target
       if below < 0
         let below = k
@@ -249,21 +263,27 @@ while i lt 4
     let k = k + 1
   end
   if below < 0 or above < 0
-    let farthest = r
-    let k = r + 1
-    while k lt r + 3
-      if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
-        let farthest = k
+    let below = -1
+    let above = -1
+    let k = r
+    while k lt r + n
+      if below < 0
+        let below = k
+      else
+        if abs(run_freq[k] - target) < abs(run_freq[below] - target)
+          let above = below
+          let below = k
+        else
+          if above < 0
+            let above = k
+          else
+            if abs(run_freq[k] - target) < abs(run_freq[above] - target)
+              let above = k
+            end
+          end
+        end
       end
       let k = k + 1
-    end
-    let below = r
-    let above = r + 1
-    if farthest = r
-      let below = r + 2
-    end
-    if farthest = r + 1
-      let above = r + 2
     end
   end
   let slope = (run_freq[above] - run_freq[below])/(run_level[above] - run_level[below])
@@ -273,13 +293,36 @@ while i lt 4
   end
   let level = run_level[below] + (target - run_freq[below])/slope
 
-  * parabola through the three runs
-  let d12 = (run_freq[r + 1] - run_freq[r])/(run_level[r + 1] - run_level[r])
-  let d23 = (run_freq[r + 2] - run_freq[r + 1])/(run_level[r + 2] - run_level[r + 1])
-  let d123 = (d23 - d12)/(run_level[r + 2] - run_level[r])
+  * parabola through the three runs nearest the target
+  let farthest = r
+  let k = r + 1
+  while k lt r + n
+    if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
+      let farthest = k
+    end
+    let k = k + 1
+  end
+  let m = 0
+  let k = r
+  while k lt r + n
+    if (n = 3) or (k <> farthest)
+      let pick[m] = k
+      let m = m + 1
+    end
+    let k = k + 1
+  end
+  let x1 = run_level[pick[0]]
+  let x2 = run_level[pick[1]]
+  let x3 = run_level[pick[2]]
+  let f1 = run_freq[pick[0]]
+  let f2 = run_freq[pick[1]]
+  let f3 = run_freq[pick[2]]
+  let d12 = (f2 - f1)/(x2 - x1)
+  let d23 = (f3 - f2)/(x3 - x2)
+  let d123 = (d23 - d12)/(x3 - x1)
   foreach newton 1 2
-    let value = run_freq[r] + d12*(level - run_level[r]) + d123*(level - run_level[r])*(level - run_level[r + 1])
-    let slope = d12 + d123*(2*level - run_level[r] - run_level[r + 1])
+    let value = f1 + d12*(level - x1) + d123*(level - x1)*(level - x2)
+    let slope = d12 + d123*(2*level - x1 - x2)
     if slope <= 0
       echo "error: the free runs' parabola falls at the preset of case $&i"
       quit 1

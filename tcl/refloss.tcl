@@ -13,9 +13,10 @@ namespace eval refloss {
     variable first_cycle_stop 48.5e-9
 }
 
-# Level at the target from a band's three free runs: the secant through the
-# runs that bracket the target (the two nearest if none do), then two Newton
-# steps on the parabola through all three, which takes out the line's curvature.
+# Level at the target from a band's free runs: the secant through the runs
+# that bracket the target (the two nearest if none do), then two Newton steps
+# on the parabola through the three runs nearest the target, which takes out
+# the line's curvature.
 proc refloss::secant {runs target} {
     if {![measure::finite $target] || $target <= 0} {
         error "secant: target \"$target\" is not a frequency"
@@ -29,8 +30,8 @@ proc refloss::secant {runs target} {
             error "secant: free run \"$run\" is not a level and a frequency"
         }
     }
-    if {[llength $runs] != 3} {
-        error "secant: [llength $runs] free runs, 3 needed"
+    if {[llength $runs] < 3} {
+        error "secant: [llength $runs] free runs, at least 3 needed"
     }
 
     # bracketing pair
@@ -62,8 +63,11 @@ proc refloss::secant {runs target} {
     }
     set level [expr {$level0 + ($target - $frequency0) * ($level1 - $level0) / double($frequency1 - $frequency0)}]
 
-    # parabola in Newton's form
-    lassign $runs first second third
+    # parabola in Newton's form, through the three nearest in the deck's order
+    set index 0
+    set scored [lmap run $runs {list [expr {abs([lindex $run 1] - $target)}] [incr index] $run}]
+    set nearest [lsort -integer -index 1 [lrange [lsort -real -index 0 $scored] 0 2]]
+    lassign [lmap entry $nearest {lindex $entry 2}] first second third
     lassign $first x1 f1
     lassign $second x2 f2
     lassign $third x3 f3

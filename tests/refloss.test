@@ -96,9 +96,21 @@ test refloss-11 {target above every run} -body {
     format %.6f [refloss::secant [concat [lrange $runs 1 end] [list [lindex $runs 0]]] 810e6]
 } -result 1.129180
 
+test refloss-11a {a fourth run far from the target is left out of the parabola} -body {
+    format %.6f [refloss::secant [concat $runs {{0.3 400e6}}] 745e6]
+} -result 0.919659
+
+test refloss-11b {a fourth run near the target replaces the farthest in the parabola} -body {
+    format %.6f [refloss::secant [concat $runs {{0.95 755.5e6}}] 745e6]
+} -result 0.919659
+
+test refloss-11c {a fourth run off the parabola moves the preset} -body {
+    format %.6f [refloss::secant [concat $runs {{0.95 756e6}}] 745e6]
+} -result 0.919225
+
 test refloss-12 {two free runs} -body {
     refloss::secant {{0.85 741.9e6} {0.95 770e6}} 775e6
-} -returnCodes error -result {secant: 2 free runs, 3 needed}
+} -returnCodes error -result {secant: 2 free runs, at least 3 needed}
 
 test refloss-13 {free runs that fall with the control} -body {
     refloss::secant {{0.8 740e6} {0.9 700e6} {1.0 690e6}} 720e6
