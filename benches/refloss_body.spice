@@ -172,7 +172,7 @@ foreach band_case 0 1
     end
     foreach k 0 1 2 3
       let r = 4*$band_case + $k
-      let needed = $k < run_count[$band_case]
+      let needed = $k lt run_count[$band_case]
       if $k = 0
         let level = 0.85
         let stop = 34e-9
