@@ -130,15 +130,14 @@ end
 compose lengths values 661e-9 661e-9 101e-9 101e-9
 
 * free runs and presets, also written for tcl/post_refloss.tcl to check
-* Each free run is the first count cycle of a case, cut before the reference acts at 50 ns, because at ff the
-* cases ran up to 0.1 % slower than free runs with injection off had put them. A band takes three. The first
-* runs at the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near its lock
-* points at tt and ff, within 15 %) aims the second 1.3 % beyond the band's targets on the far side, and a
-* secant through both aims the third 0.8 % beyond them on the near side. These two measure the 24 periods
-* from 12 ns that the post judges each case on, since the period ripples by 0.1 % within a count cycle.
-* Interpolated between levels 0.25 V apart, the cases missed their 0.3 % offsets by up to 0.3 %, so each
-* case's preset is the secant through the runs that bracket its target, corrected by two Newton steps on the
-* parabola through all three runs.
+* Each free run is the first count cycle of a case, cut before the reference acts at 50 ns. The first runs at
+* the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near its lock points
+* at tt and ff, within 15 %) aims the second 1.3 % beyond the band's targets on the far side, a secant through
+* both aims the third 0.8 % beyond them on the near side, and where the targets span more than 0.5 % a fourth
+* goes to their mean. These measure the 24 periods from 12 ns that the post judges each case on, since the
+* period ripples by 0.1 % within a count cycle. Each case's preset is the secant through the runs that bracket
+* its target, corrected by two Newton steps on the parabola through the three runs nearest it, because the line
+* bends sharply near 0.6 V at ff.
 set presetfile = refloss_presets.txt
 echo "* free runs and presets" > $presetfile
 compose run_level values 0 0 0 0 0 0 0 0
