@@ -1,9 +1,10 @@
 * bands near 775 mhz (n = 31) and 700 mhz (n = 28), picked from the corner supply
+* At ss band 6 ran only 759 mhz at 1.04 v in its first count cycle, so n = 31 takes band 7 there.
 * The control presets are set in the control block from the corner's own lock points.
 .param ff_corner = {vdd > 1.85 ? 1 : 0}
 .param ss_corner = {vdd < 1.75 ? 1 : 0}
 .param band_n31 = {ss_corner ? 7 : (ff_corner ? 3 : 5)}
-.param band_n28 = {band_n31 - 2}
+.param band_n28 = {band_n31 - 1}
 .param n28_case = 0
 .param band_code = {n28_case ? band_n28 : band_n31}
 .param band2_level = {floor(band_code/4) * vdd}
@@ -130,19 +131,18 @@ end
 compose lengths values 661e-9 661e-9 101e-9 101e-9
 
 * free runs and presets, also written for tcl/post_refloss.tcl to check
-* Each free run is the first count cycle of a case, cut before the reference acts at 50 ns. The first runs at
-* the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near its lock points
-* at tt and ff, within 15 %) aims the second 1.3 % beyond the band's targets on the far side, a secant through
-* both aims the third 0.8 % beyond them on the near side, and where the targets span more than 0.5 % a fourth
-* goes to their mean. These measure the 24 periods from 12 ns that the post judges each case on, since the
-* period ripples by 0.1 % within a count cycle. Each case's preset is the secant through the runs that bracket
-* its target, corrected by two Newton steps on the parabola through the three runs nearest it, because the line
-* bends sharply near 0.6 V at ff.
+* Each free run is the first count cycle of a case, cut before the reference acts at 50 ns, and reads the same
+* 20 periods from 12 ns that the post judges each case on, because the period ripples within a count cycle.
+* The first runs at the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near
+* its lock points at tt and ff, within 10 %) aims the second 1.3 % beyond the band's targets on the far side,
+* and a secant through both aims the third 0.8 % beyond them on the near side. Each preset is the secant through
+* the two runs that bracket its target, corrected by two Newton steps on the parabola through the three runs,
+* because the line's curvature moved a linear preset by as much as the offset tested.
 set presetfile = refloss_presets.txt
 echo "* free runs and presets" > $presetfile
-compose run_level values 0 0 0 0 0 0 0 0
-compose run_freq values 0 0 0 0 0 0 0 0
-compose run_count values 0 0
+compose run_level values 0 0 0 0 0 0
+compose run_freq values 0 0 0 0 0 0
+compose band_runs values 0 0
 foreach band_case 0 1
   let sum = 0
   let count = 0
@@ -165,16 +165,10 @@ foreach band_case 0 1
   if count > 0
     let mean = sum/count
     alterparam n28_case = $band_case
-    let run_count[$band_case] = 3
-    if highest - lowest > 0.005*mean
-      let run_count[$band_case] = 4
-    end
-    foreach k 0 1 2 3
-      let r = 4*$band_case + $k
-      let needed = $k lt run_count[$band_case]
+    foreach k 0 1 2
+      let r = 3*$band_case + $k
       if $k = 0
         let level = 0.85
-        let stop = 34e-9
       end
       if $k = 1
         let far = lowest*0.987
@@ -184,41 +178,36 @@ foreach band_case 0 1
           let near = lowest*0.992
         end
         let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.4*run_freq[r - 1])
-        let stop = 12e-9 + 27/far
       end
       if $k = 2
         let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
-        let stop = 12e-9 + 27/near
       end
-      if $k = 3
-        let level = run_level[r - 1] + (mean - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
-        let stop = 12e-9 + 27/mean
+      if level < 0.3
+        echo "error: free run of band $band_case at $&level V, below the line's control range"
+        quit 1
       end
-      if needed
-        if level < 0.3
-          echo "error: free run of band $band_case at $&level V, below the line's control range"
-          quit 1
-        end
-        if level > 1.6
-          echo "error: free run of band $band_case at $&level V, above the line's control range"
-          quit 1
-        end
-        alterparam vctrl_start = $&level
-        reset
-        tran $step $&stop
-        if $k = 0
-          meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=13
-          let frequency = 12/period
-        else
-          meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=25
-          let frequency = 24/period
-        end
-        let run_level[r] = level
-        let run_freq[r] = frequency
-        echo "run $band_case $&level $&frequency" >> $presetfile
-        destroy
+      if level > 1.6
+        echo "error: free run of band $band_case at $&level V, above the line's control range"
+        quit 1
       end
+      alterparam vctrl_start = $&level
+      reset
+      tran $step 48.5n
+
+      * A failed measure keeps the value it finds, so a line too slow for its 21 rises reads as zero.
+      let period = 0
+      meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=21
+      if period <= 0
+        echo "error: free run of band $band_case at $&level V has fewer than 21 fb rises from 12 to 48.5 ns"
+        quit 1
+      end
+      let run_level[r] = level
+      let frequency = 20/period
+      let run_freq[r] = frequency
+      echo "run $band_case $&level $&frequency" >> $presetfile
+      destroy
     end
+    let band_runs[$band_case] = 3
   end
 end
 echo "free_run_levels_v: $&run_level"
@@ -226,13 +215,11 @@ echo "free_run_mhz: $&run_freq"
 
 * control presets
 compose presets values 0 0 0 0
-compose pick values 0 0 0
 let i = 0
 while i lt 4
-  let r = 4*case_band[i]
-  let n = run_count[case_band[i]]
+  let r = 3*case_band[i]
   let target = targets[i]
-  if n < 3
+  if band_runs[case_band[i]] < 3
     echo "error: no free runs in the band of case $&i"
     quit 1
   end
@@ -241,7 +228,7 @@ while i lt 4
   let below = -1
   let above = -1
   let k = r
-  while k lt r + n
+  while k lt r + 3
     if run_freq[k] <= target
       if below < 0
         let below = k
@@ -262,27 +249,21 @@ while i lt 4
     let k = k + 1
   end
   if below < 0 or above < 0
-    let below = -1
-    let above = -1
-    let k = r
-    while k lt r + n
-      if below < 0
-        let below = k
-      else
-        if abs(run_freq[k] - target) < abs(run_freq[below] - target)
-          let above = below
-          let below = k
-        else
-          if above < 0
-            let above = k
-          else
-            if abs(run_freq[k] - target) < abs(run_freq[above] - target)
-              let above = k
-            end
-          end
-        end
+    let farthest = r
+    let k = r + 1
+    while k lt r + 3
+      if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
+        let farthest = k
       end
       let k = k + 1
+    end
+    let below = r
+    let above = r + 1
+    if farthest = r
+      let below = r + 2
+    end
+    if farthest = r + 1
+      let above = r + 2
     end
   end
   let slope = (run_freq[above] - run_freq[below])/(run_level[above] - run_level[below])
@@ -292,30 +273,13 @@ while i lt 4
   end
   let level = run_level[below] + (target - run_freq[below])/slope
 
-  * parabola through the three runs nearest the target
-  let farthest = r
-  let k = r + 1
-  while k lt r + n
-    if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
-      let farthest = k
-    end
-    let k = k + 1
-  end
-  let m = 0
-  let k = r
-  while k lt r + n
-    if (n = 3) or (k <> farthest)
-      let pick[m] = k
-      let m = m + 1
-    end
-    let k = k + 1
-  end
-  let x1 = run_level[pick[0]]
-  let x2 = run_level[pick[1]]
-  let x3 = run_level[pick[2]]
-  let f1 = run_freq[pick[0]]
-  let f2 = run_freq[pick[1]]
-  let f3 = run_freq[pick[2]]
+  * parabola through the three runs, in Newton's form
+  let x1 = run_level[r]
+  let x2 = run_level[r + 1]
+  let x3 = run_level[r + 2]
+  let f1 = run_freq[r]
+  let f2 = run_freq[r + 1]
+  let f3 = run_freq[r + 2]
   let d12 = (f2 - f1)/(x2 - x1)
   let d23 = (f3 - f2)/(x3 - x2)
   let d123 = (d23 - d12)/(x3 - x1)

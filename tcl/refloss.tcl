@@ -5,18 +5,18 @@ namespace eval refloss {
     # a case may miss its stated offset by this much, in points of a percent
     variable offset_tolerance 0.05
 
-    # The line's own rises in the first count cycle: 24 periods from 12 ns, which end by 47.8 ns at
-    # 697.9 MHz, before the reference edge at 50 ns and before a window that opens 1.5 periods early at
-    # 3.1 % fast. The free runs of the deck measure the same span.
+    # The line's own rises in the first count cycle: 20 periods from 12 ns, which end by 44 ns at
+    # 640 MHz, before the reference edge at 50 ns and before a window that opens 1.5 periods early at
+    # 3.1 % fast. The free runs of the deck read the same span.
     variable first_cycle_start 12e-9
-    variable first_cycle_periods 24
+    variable first_cycle_periods 20
     variable first_cycle_stop 48.5e-9
 }
 
-# Level at the target from a band's free runs: the secant through the runs
-# that bracket the target (the two nearest if none do), then two Newton steps
-# on the parabola through the three runs nearest the target, which takes out
-# the line's curvature.
+# Level at the target from a band's three free runs: the secant through the
+# runs that bracket the target (the two nearest if none do), then two Newton
+# steps on the parabola through all three, which takes out the line's
+# curvature.
 proc refloss::secant {runs target} {
     if {![measure::finite $target] || $target <= 0} {
         error "secant: target \"$target\" is not a frequency"
@@ -30,8 +30,8 @@ proc refloss::secant {runs target} {
             error "secant: free run \"$run\" is not a level and a frequency"
         }
     }
-    if {[llength $runs] < 3} {
-        error "secant: [llength $runs] free runs, at least 3 needed"
+    if {[llength $runs] != 3} {
+        error "secant: [llength $runs] free runs, 3 needed"
     }
 
     # bracketing pair
@@ -63,11 +63,8 @@ proc refloss::secant {runs target} {
     }
     set level [expr {$level0 + ($target - $frequency0) * ($level1 - $level0) / double($frequency1 - $frequency0)}]
 
-    # parabola in Newton's form, through the three nearest in the deck's order
-    set index 0
-    set scored [lmap run $runs {list [expr {abs([lindex $run 1] - $target)}] [incr index] $run}]
-    set nearest [lsort -integer -index 1 [lrange [lsort -real -index 0 $scored] 0 2]]
-    lassign [lmap entry $nearest {lindex $entry 2}] first second third
+    # parabola in Newton's form
+    lassign $runs first second third
     lassign $first x1 f1
     lassign $second x2 f2
     lassign $third x3 f3

@@ -96,21 +96,21 @@ test refloss-11 {target above every run} -body {
     format %.6f [refloss::secant [concat [lrange $runs 1 end] [list [lindex $runs 0]]] 810e6]
 } -result 1.129180
 
-test refloss-12 {a fourth run far from the target is left out of the parabola} -body {
-    format %.6f [refloss::secant [concat $runs {{0.3 400e6}}] 745e6]
-} -result 0.919659
+test refloss-12 {four free runs} -body {
+    refloss::secant [concat $runs {{0.95 755.5e6}}] 745e6
+} -returnCodes error -result {secant: 4 free runs, 3 needed}
 
-test refloss-13 {a fourth run near the target replaces the farthest in the parabola} -body {
-    format %.6f [refloss::secant [concat $runs {{0.95 755.5e6}}] 745e6]
-} -result 0.919659
+test refloss-13 {a run off the parabola moves the preset} -body {
+    format %.6f [refloss::secant {{0.8 700e6} {0.9 738e6} {1.1 803e6}} 745e6]
+} -result 0.919549
 
-test refloss-14 {a fourth run off the parabola moves the preset} -body {
-    format %.6f [refloss::secant [concat $runs {{0.95 756e6}}] 745e6]
-} -result 0.919225
+test refloss-14 {a missing target} -body {
+    refloss::secant $runs {}
+} -returnCodes error -result {secant: target "" is not a frequency}
 
 test refloss-15 {two free runs} -body {
     refloss::secant {{0.85 741.9e6} {0.95 770e6}} 775e6
-} -returnCodes error -result {secant: 2 free runs, at least 3 needed}
+} -returnCodes error -result {secant: 2 free runs, 3 needed}
 
 test refloss-16 {free runs that fall with the control} -body {
     refloss::secant {{0.8 740e6} {0.9 700e6} {1.0 690e6}} 720e6
@@ -127,35 +127,41 @@ test refloss-18 {first count cycle of a line 0.3 % slow} -body {
     format %.4f [refloss::offset_pct [refloss::first_cycle_frequency $rises] 775e6]
 } -result -0.3000
 
-test refloss-19 {a line 0.3 % fast where 0.3 % slow was asked fails} -body {
+test refloss-19 {only the 20 periods from 12 ns are read, the line faster before and after} -body {
+    set table [measure::read_table [file join $cases refloss_first_cycle_window.txt]]
+    set rises [measure::crossings [measure::column $table time] [measure::column $table v(fb)] 0.8 rise]
+    format %.4f [refloss::offset_pct [refloss::first_cycle_frequency $rises] 775e6]
+} -result -0.3000
+
+test refloss-20 {a line 0.3 % fast where 0.3 % slow was asked fails} -body {
     post {wave.txt refloss_first_cycle_sign.txt wave_slow.txt refloss_first_cycle_slow03.txt
         wave_slow03.txt refloss_first_cycle_slow03.txt wave_slow03_28.txt refloss_first_cycle_slow03.txt} \
         {lock slow slow03 slow03_28}
 } -match glob -result {1 {*offset_lock_pct = 0.3000*post_refloss: case lock ran 0.3000 % from lock against -0.3000 %, beyond 0.05 points of its stated offset}}
 
-test refloss-20 {0.04 points off the stated offset passes, 0.06 fails} -body {
+test refloss-21 {0.04 points off the stated offset passes, 0.06 fails} -body {
     lassign [post {wave_slow.txt refloss_first_cycle_inside.txt wave_slow03.txt refloss_first_cycle_outside.txt} \
         {slow slow03}] code output
     list $code [lrange [split $output \n] 5 end]
 } -result {1 {{offset_slow_pct = -0.3400} {offset_slow03_pct = -0.3600} {post_refloss: case slow03 ran -0.3600 % from lock against -0.3000 %, beyond 0.05 points of its stated offset}}}
 
-test refloss-21 {a first count cycle without the line running} -body {
+test refloss-22 {a first count cycle without the line running} -body {
     post {wave.txt refloss_first_cycle_stopped.txt} {lock}
-} -result {1 {post_refloss: first_cycle_frequency: fewer than 25 fb rises from 12e-9 to 48.5e-9 s}}
+} -result {1 {post_refloss: first_cycle_frequency: fewer than 21 fb rises from 12e-9 to 48.5e-9 s}}
 
-test refloss-22 {no presets from the deck} -body {
+test refloss-23 {no presets from the deck} -body {
     post {wave.txt refloss_first_cycle_slow03.txt} {lock} {}
 } -match glob -result {1 {post_refloss: read_presets: no such file *refloss_presets.txt"}}
 
-test refloss-23 {garbled free run in the presets} -body {
+test refloss-24 {garbled free run in the presets} -body {
     post {wave.txt refloss_first_cycle_slow03.txt} {lock} refloss_presets_garbled.txt
 } -match glob -result {1 {post_refloss: read_presets: line 3 of * holds a non-number "7.7OOOOE+08"}}
 
-test refloss-24 {a deck preset that is not the secant's} -body {
+test refloss-25 {a deck preset that is not the secant's} -body {
     post {wave_slow03.txt refloss_first_cycle_slow03.txt} {slow03} refloss_presets_wrong.txt
 } -result {1 {post_refloss: check_preset: case "slow03" was preset to 0.96217 V, the secant gives 0.95892 V}}
 
-test refloss-25 {a case without a preset} -body {
+test refloss-26 {a case without a preset} -body {
     post {wave_slow03_28.txt refloss_first_cycle_slow03.txt} {slow03_28} refloss_presets_no_case.txt
 } -result {1 {post_refloss: check_preset: no preset for case "slow03_28"}}
 
