@@ -133,10 +133,11 @@ compose lengths values 661e-9 661e-9 101e-9 101e-9
 * free runs and presets, also written for tcl/post_refloss.tcl to check
 * Each free run is the first count cycle of a case, cut before the reference acts at 50 ns, and reads the same
 * 20 periods from 12 ns that the post judges each case on, because the period ripples within a count cycle.
-* The first runs at the middle level. A Newton step at 0.4 of the frequency a volt (the line's tuning slope near
-* its lock points at tt and ff, within 10 %) aims the second 1.3 % beyond the band's targets on the far side,
-* and a secant through both aims the third 0.8 % beyond them on the near side. Each preset is the secant through
-* the two runs that bracket its target, corrected by two Newton steps on the parabola through the three runs,
+* The first runs at the middle level. A Newton step at 0.3 of the frequency a volt aims the second 1.3 % beyond
+* the band's targets on the far side. The line's slope near its lock points is 0.31 to 0.44, so the step
+* overshoots rather than falls short, even at ss band 7, whose targets lie 8 % from the first run. A secant
+* through both aims the third 0.8 % beyond the targets on the near side. Each preset is the secant through the
+* two runs that bracket its target, corrected by two Newton steps on the parabola through the three runs,
 * because the line's curvature moved a linear preset by as much as the offset tested.
 set presetfile = refloss_presets.txt
 echo "* free runs and presets" > $presetfile
@@ -177,7 +178,7 @@ foreach band_case 0 1
           let far = highest*1.013
           let near = lowest*0.992
         end
-        let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.4*run_freq[r - 1])
+        let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.3*run_freq[r - 1])
       end
       if $k = 2
         let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
