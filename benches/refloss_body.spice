@@ -133,26 +133,26 @@ compose lengths values 661e-9 661e-9 101e-9 101e-9
 * free runs and presets, also written for tcl/post_refloss.tcl to check
 * Each free run is the first count cycle of a case, cut before the reference acts at 50 ns, and reads the same
 * 20 periods from 12 ns that the post judges each case on, because the period ripples within a count cycle.
-* The first runs at the middle level. A Newton step at 0.3 of the frequency a volt aims the second 1.3 % beyond
-* the band's targets on the far side. The line's slope near its lock points is 0.31 to 0.44, so the step
-* overshoots rather than falls short, even at ss band 7, whose targets lie 8 % from the first run. A secant
-* through both aims the third 0.8 % beyond the targets on the near side. Each preset is the secant through the
-* two runs that bracket its target, corrected by two Newton steps on the parabola through the three runs,
-* because the line's curvature moved a linear preset by as much as the offset tested.
+* The first runs at the middle level. A Newton step at 0.3 of the frequency a volt, under the line's 0.31 to
+* 0.44 near its lock points, aims the second at the near end of the band's targets, at least 3 % away, so it
+* lands there or beyond. A secant through both puts the third 0.17 of the targets' span inside their other end,
+* which keeps every target close to two runs (a single target gets a run at its own level). Each preset is the
+* secant through the two runs that bracket its target, corrected by two Newton steps on the parabola through
+* the three runs, because the line's curvature moved a linear preset by as much as the offset tested. The
+* parabola's error grows with the distance to the runs: with runs 1.3 % and 0.8 % beyond the targets, the
+* lock case at ss ran 0.031 % slow.
 set presetfile = refloss_presets.txt
 echo "* free runs and presets" > $presetfile
 compose run_level values 0 0 0 0 0 0
 compose run_freq values 0 0 0 0 0 0
 compose band_runs values 0 0
 foreach band_case 0 1
-  let sum = 0
   let count = 0
   let lowest = 1e12
   let highest = 0
   let i = 0
   while i lt 4
     if case_band[i] = $band_case
-      let sum = sum + targets[i]
       let count = count + 1
       if targets[i] < lowest
         let lowest = targets[i]
@@ -164,7 +164,8 @@ foreach band_case 0 1
     let i = i + 1
   end
   if count > 0
-    let mean = sum/count
+    let middle = (lowest + highest)/2
+    let span = highest - lowest
     alterparam n28_case = $band_case
     foreach k 0 1 2
       let r = 3*$band_case + $k
@@ -172,16 +173,23 @@ foreach band_case 0 1
         let level = 0.85
       end
       if $k = 1
-        let far = lowest*0.987
-        let near = highest*1.008
-        if run_freq[r - 1] < mean
-          let far = highest*1.013
-          let near = lowest*0.992
+        let aim = lowest
+        let step_sign = 1
+        if run_freq[r - 1] > middle
+          let aim = highest
+          let step_sign = -1
         end
-        let level = run_level[r - 1] + (far - run_freq[r - 1])/(0.3*run_freq[r - 1])
+        if abs(aim - run_freq[r - 1]) < 0.03*run_freq[r - 1]
+          let aim = run_freq[r - 1]*(1 + 0.03*step_sign)
+        end
+        let level = run_level[r - 1] + (aim - run_freq[r - 1])/(0.3*run_freq[r - 1])
       end
       if $k = 2
-        let level = run_level[r - 1] + (near - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
+        let aim = lowest + 0.17*span
+        if run_freq[r - 1] < middle
+          let aim = highest - 0.17*span
+        end
+        let level = run_level[r - 1] + (aim - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
       end
       if level < 0.3
         echo "error: free run of band $band_case at $&level V, below the line's control range"
