@@ -5,9 +5,9 @@ namespace eval refloss {
     # a case may miss its stated offset by this much, in points of a percent
     variable offset_tolerance 0.05
 
-    # The line's own rises in the first count cycle: 20 periods from 12 ns, which end by 44 ns at
-    # 640 MHz, before the reference edge at 50 ns and before a window that opens 1.5 periods early at
-    # 3.1 % fast. The free runs of the deck read the same span.
+    # The line's own rises in the first count cycle: 20 periods from 12 ns, which end by 43 ns at
+    # 697.9 MHz, before the reference edge at 50 ns and before a window that opens 1.5 periods early
+    # at 3.1 % fast. The free runs of the deck read the same span.
     variable first_cycle_start 12e-9
     variable first_cycle_periods 20
     variable first_cycle_stop 48.5e-9
