@@ -1,9 +1,10 @@
 * bands near 775 mhz (n = 31) and 700 mhz (n = 28), picked from the corner supply
+* At ss band 6 ran only 759 mhz at 1.04 v in its first count cycle, so n = 31 takes band 7 there.
 * The control presets are set in the control block from the corner's own lock points.
 .param ff_corner = {vdd > 1.85 ? 1 : 0}
 .param ss_corner = {vdd < 1.75 ? 1 : 0}
 .param band_n31 = {ss_corner ? 7 : (ff_corner ? 3 : 5)}
-.param band_n28 = {band_n31 - 2}
+.param band_n28 = {band_n31 - 1}
 .param n28_case = 0
 .param band_code = {n28_case ? band_n28 : band_n31}
 .param band2_level = {floor(band_code/4) * vdd}
@@ -94,6 +95,9 @@ cout switched 0 10f
 .ic v(xline.mux)=0 v(xprescaler.ya)={vdd} v(xprescaler.yb)=0 v(vctrl)={vctrl_start}
 * the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
 .ic v(xcounter.r1)={vdd} v(xcounter.r2)=0 v(xcounter.r3)={vdd} v(xcounter.r4)=0 v(xcounter.rc)=0
+* The detector's flops start in reset. Left to the operating point, some cases started with DN high for
+* 1.4 ns, which took 33 mV off the 1.67 pF loop capacitor and the line 2.6 % from its preset.
+.ic v(xpfd.reset_b)=0
 
 * The rows judge phases of 500 ps and gaps of ns. A 200 ns run at tt took 43147 iterations at
 * reltol 1e-3 against 48257 at the header's 1e-4, and the loop decks run at 1e-3 too.
@@ -126,19 +130,30 @@ end
 * each case runs one pump delay of the post past its length, so a timeout at its end can be judged
 compose lengths values 661e-9 661e-9 101e-9 101e-9
 
-* line frequency with injection off at the middle control level, then at each outer level that a preset below
-* interpolates to
-* The pump is held while injection is off, so vctrl keeps its start value.
-alterparam inj_level = 0
-compose levels values 0.6 0.85 1.1
-compose freq_n31 values 0 0 0
-compose freq_n28 values 0 0 0
+* free runs and presets, also written for tcl/post_refloss.tcl to check
+* Each free run is the first count cycle of a case, cut before the reference acts at 50 ns, and reads the same
+* 20 periods from 12 ns that the post judges each case on, because the period ripples within a count cycle.
+* The first runs at the middle level. A Newton step at 0.3 of the frequency a volt, under the line's 0.31 to
+* 0.44 near its lock points, aims the second at the near end of the band's targets, at least 3 % away, so it
+* lands there or beyond. A secant through both puts the third 0.17 of the targets' span inside their other end,
+* which keeps every target close to two runs (a single target gets a run at its own level). Each preset is the
+* secant through the two runs that bracket its target, corrected by two Newton steps on the parabola through
+* the three runs, because the line's curvature moved a linear preset by as much as the offset tested. The
+* parabola's error grows with the distance to the runs: with runs 1.3 % and 0.8 % beyond the targets, the
+* lock case at ss ran 0.031 % slow.
+set presetfile = refloss_presets.txt
+echo "* free runs and presets" > $presetfile
+compose run_level values 0 0 0 0 0 0
+compose run_freq values 0 0 0 0 0 0
+compose band_runs values 0 0
 foreach band_case 0 1
+  let count = 0
   let lowest = 1e12
   let highest = 0
   let i = 0
   while i lt 4
     if case_band[i] = $band_case
+      let count = count + 1
       if targets[i] < lowest
         let lowest = targets[i]
       end
@@ -148,62 +163,149 @@ foreach band_case 0 1
     end
     let i = i + 1
   end
-  foreach k 1 0 2
-    let needed = highest gt 0
-    let middle = (1 - $band_case)*freq_n31[1] + $band_case*freq_n28[1]
-    if $k = 0
-      if lowest > middle
-        let needed = 0
+  if count > 0
+    let middle = (lowest + highest)/2
+    let span = highest - lowest
+    alterparam n28_case = $band_case
+    foreach k 0 1 2
+      let r = 3*$band_case + $k
+      if $k = 0
+        let level = 0.85
       end
-    end
-    if $k = 2
-      if highest <= middle
-        let needed = 0
+      if $k = 1
+        let aim = lowest
+        let step_sign = 1
+        if run_freq[r - 1] > middle
+          let aim = highest
+          let step_sign = -1
+        end
+        if abs(aim - run_freq[r - 1]) < 0.03*run_freq[r - 1]
+          let aim = run_freq[r - 1]*(1 + 0.03*step_sign)
+        end
+        let level = run_level[r - 1] + (aim - run_freq[r - 1])/(0.3*run_freq[r - 1])
       end
-    end
-    if needed = 1
-      alterparam n28_case = $band_case
-      let level = levels[$k]
+      if $k = 2
+        let aim = lowest + 0.17*span
+        if run_freq[r - 1] < middle
+          let aim = highest - 0.17*span
+        end
+        let level = run_level[r - 1] + (aim - run_freq[r - 1])*(run_level[r - 1] - run_level[r - 2])/(run_freq[r - 1] - run_freq[r - 2])
+      end
+      if level < 0.3
+        echo "error: free run of band $band_case at $&level V, below the line's control range"
+        quit 1
+      end
+      if level > 1.6
+        echo "error: free run of band $band_case at $&level V, above the line's control range"
+        quit 1
+      end
       alterparam vctrl_start = $&level
       reset
-      tran $step 34n
-      meas tran period trig v(fb) val=0.8 td=15n rise=1 targ v(fb) val=0.8 td=15n rise=9
-      let f = 8/period
-      if $band_case = 0
-        let freq_n31[$k] = f
-      else
-        let freq_n28[$k] = f
+      tran $step 48.5n
+
+      * A failed measure keeps the value it finds, so a line too slow for its 21 rises reads as zero.
+      let period = 0
+      meas tran period trig v(fb) val=0.8 td=12n rise=1 targ v(fb) val=0.8 td=12n rise=21
+      if period <= 0
+        echo "error: free run of band $band_case at $&level V has fewer than 21 fb rises from 12 to 48.5 ns"
+        quit 1
       end
+      let run_level[r] = level
+      let frequency = 20/period
+      let run_freq[r] = frequency
+      echo "run $band_case $&level $&frequency" >> $presetfile
       destroy
     end
+    let band_runs[$band_case] = 3
   end
 end
-echo "f_n31_mhz: $&freq_n31"
-echo "f_n28_mhz: $&freq_n28"
+echo "free_run_levels_v: $&run_level"
+echo "free_run_mhz: $&run_freq"
 
 * control presets
 compose presets values 0 0 0 0
 let i = 0
 while i lt 4
-  let freq = freq_n31
-  if case_band[i] = 1
-    let freq = freq_n28
-  end
+  let r = 3*case_band[i]
   let target = targets[i]
-  let j = 0
-  if target > freq[1]
-    let j = 1
-  end
-  if freq[j]*freq[j+1] = 0
-    echo "error: no free run at a level that the preset needs"
+  if band_runs[case_band[i]] < 3
+    echo "error: no free runs in the band of case $&i"
     quit 1
   end
-  let presets[i] = levels[j] + (target - freq[j])*(levels[j+1] - levels[j])/(freq[j+1] - freq[j])
+
+  * bracketing pair, else the two nearest
+  let below = -1
+  let above = -1
+  let k = r
+  while k lt r + 3
+    if run_freq[k] <= target
+      if below < 0
+        let below = k
+      else
+        if run_freq[k] > run_freq[below]
+          let below = k
+        end
+      end
+    else
+      if above < 0
+        let above = k
+      else
+        if run_freq[k] < run_freq[above]
+          let above = k
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if below < 0 or above < 0
+    let farthest = r
+    let k = r + 1
+    while k lt r + 3
+      if abs(run_freq[k] - target) > abs(run_freq[farthest] - target)
+        let farthest = k
+      end
+      let k = k + 1
+    end
+    let below = r
+    let above = r + 1
+    if farthest = r
+      let below = r + 2
+    end
+    if farthest = r + 1
+      let above = r + 2
+    end
+  end
+  let slope = (run_freq[above] - run_freq[below])/(run_level[above] - run_level[below])
+  if slope <= 0
+    echo "error: free runs give no rising slope for case $&i"
+    quit 1
+  end
+  let level = run_level[below] + (target - run_freq[below])/slope
+
+  * parabola through the three runs, in Newton's form
+  let x1 = run_level[r]
+  let x2 = run_level[r + 1]
+  let x3 = run_level[r + 2]
+  let f1 = run_freq[r]
+  let f2 = run_freq[r + 1]
+  let f3 = run_freq[r + 2]
+  let d12 = (f2 - f1)/(x2 - x1)
+  let d23 = (f3 - f2)/(x3 - x2)
+  let d123 = (d23 - d12)/(x3 - x1)
+  foreach newton 1 2
+    let value = f1 + d12*(level - x1) + d123*(level - x1)*(level - x2)
+    let slope = d12 + d123*(2*level - x1 - x2)
+    if slope <= 0
+      echo "error: the free runs' parabola falls at the preset of case $&i"
+      quit 1
+    end
+    let level = level - (value - target)/slope
+  end
+  let presets[i] = level
   let i = i + 1
 end
 
 * the cases, waveforms for tcl/post_refloss.tcl
-alterparam inj_level = 1
 let i = 0
 foreach name $names
   let i = i + 1
@@ -211,7 +313,10 @@ foreach name $names
   let preset = presets[i - 1]
   let band = case_band[i - 1]
   let length = lengths[i - 1]
+  let target = targets[i - 1]
+  let lock = 25e6*(31 - 3*band)
   echo "vctrl_{$name}_v = $&preset"
+  echo "case $name $&band $&lock $&target $&preset" >> $presetfile
   alterparam n28_case = $&band
   alterparam vctrl_start = $&preset
   reset
