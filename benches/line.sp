@@ -100,15 +100,15 @@ end
 * Each band at the two ends of the control range, where the main pump stops. A deck cannot read
 * the pump bench, so the compliance ends that the trickle bench measured at each corner are taken
 * here by the corner's supply. The crossings take the ends of the corner with their supply.
-let vstop_low = 0.150
-let vstop_high = 1.548
+let vstop_low = 0.136
+let vstop_high = 1.452
 if vdd_level < 1.75
-  let vstop_low = 0.193
-  let vstop_high = 1.410
+  let vstop_low = 0.171
+  let vstop_high = 1.311
 end
 if vdd_level > 1.85
-  let vstop_low = 0.124
-  let vstop_high = 1.630
+  let vstop_low = 0.117
+  let vstop_high = 1.558
 end
 let fstop_low = vector(8)
 let fstop_high = vector(8)

@@ -16,8 +16,7 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends charge_pump_nand
 
 .subckt charge_pump up dn fll_up fll_dn en hold preset vcm ibias vctrl vdd vss
-* I_cp is units times the unit current on iref, about 10.8 uA at tt and vctrl 0.9 V. The loop
-* capacitor must be rescaled with it.
+* I_cp is units times 10 uA. The loop capacitor must be rescaled with it.
 .param units = 4
 
 * gating
@@ -50,29 +49,13 @@ xfdinv fd_n fd_p vdd vss charge_pump_inverter
 xpresetinv preset preset_b vdd vss charge_pump_inverter
 
 * bias
-xnbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ terminates the 10 uA from bias, the pump runs from iref
-xntail ptail iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit current for the amplifier tails, so the pair stays balanced as the unit follows vctrl
-xptail ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt and wide, the tails keep 0.1 V at vctrl 1.3 V and 1.71 V
-cw_nbias ibias vss 4f $ about 40 um of input wire
-
-* unit reference
-* The unit current follows the line's V-to-I plus a floor, because K_T falls toward the top of a
-* band while the line's current rises. The floor is a plain nmos on vcm near its zero temperature
-* coefficient. It moves less over the corners than the bias current, which falls at ss where K_T is lowest.
-xnvi vi_d vctrl vi_s vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/24 of the line's V-to-I nmos at its length, the narrow device runs about twice its share
-xrvi vi_s vss vss sky130_fd_pr__res_high_po_0p35 l=130 $ about 150 kohm, I_cp takes about 0.05 of the line's V-to-I current
-xnfloor vi_d vcm vss vss sky130_fd_pr__nfet_01v8 w=8.9 l=4 ad=2.581 as=2.581 pd=18.38 ps=18.38 $ about 18 uA, long and at vcm near its flat point
-xpsum vi_d vi_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt diode, keeps vi_d above the V-to-I source at vctrl 1.35 V
-xpunit iref vi_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of xpsum, one unit current
-xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit diode, as a sink unit
-cw_iref iref vss 4f $ about 40 um to the replica
-* The sinks take iref through a copy of the sources' filter, so that up and down follow vctrl together.
-xrnfilter iref iref_slow vss sky130_fd_pr__res_high_po_0p35 l=500 $ about 500 kohm, as xrfilter
-xcnfilter iref_slow vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, with the sink gates the time constant of the source filter
-cw_iref_slow iref_slow vss 4f $ about 40 um to the sinks
+xnbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ diode for the 10 uA from bias, long for mirror accuracy
+xntail ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one unit for the amplifier tails
+xptail ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a small overdrive, the tails need headroom at vctrl 1.2 V and 1.71 V
+cw_nbias ibias vss 4f $ about 40 um to the sinks
 
 * dummy buffer
-xpta tail_a ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one unit current, mirrors xptail
+xpta tail_a ptail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA tail, mirrors xptail
 xpa1 mir_a vctrl tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt in weak inversion so the pair still works at vctrl 1.2 V and 1.71 V
 xpa2 dummy dummy tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xpa1, follower input
 xna1 mir_a mir_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, long for a low offset
@@ -80,37 +63,37 @@ xna2 dummy mir_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xcdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the dummy within a few mV while one side is switched out
 
 * matching amplifier and replica
-xptb tail_b ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one unit current, mirrors xptail
+xptb tail_b ptail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA tail, mirrors xptail
 xpb1 mir_b vrep tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for the vctrl range, as xpa1
 xpb2 bal_b vctrl tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xpb1
-xnb1 mir_b mir_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ diode load, wide so xpb1 keeps its drain headroom at vctrl 0.3 V
-xnb2 bal_b bal_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same load as xnb1 keeps the pair balanced
-xnb3 pbias mir_b vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice xnb1, one tail current into the pmos diode
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one source unit, carries one tail current with the pair balanced
-xprep rep_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica source, one unit
-xprepsw vrep vss rep_p rep_p sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica of an on up switch at a quarter width
+xnb1 mir_b mir_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load
+xnb2 bal_b bal_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same load as xnb1 keeps the pair balanced
+xnb3 pbias mir_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xnb1, 10 uA into the pmos diode
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one source unit, about 0.3 V overdrive for matching within the headroom
+xprep rep_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica source, one unit
+xprepsw vrep vss rep_p rep_p sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of an on up switch at a quarter width
 xnrepsw vrep vdd rep_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica of an on down switch at a quarter width
-xnrep rep_n iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica sink, one unit
+xnrep rep_n ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica sink, one unit
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the matching loop
 * The pump sources take pbias through a 0.5 us filter. The replica loop moves pbias for a few ns after every
 * vctrl step, and unfiltered this changed the up current of the next event by up to 15 %.
 xrfilter pbias pbias_slow vss sky130_fd_pr__res_high_po_0p35 l=500 $ about 500 kohm, high_po because the xhigh_po body model overflowed in the operating point at ss and -40 C
-xcfilter pbias_slow vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to vdd, with the source gates and xrfilter about 0.9 us
+xcfilter pbias_slow vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd, with xrfilter 0.5 us
 cw_pbias pbias_slow vss 4f $ about 40 um to the sources
 
 * pump
-xpsrc src_p pbias_slow vdd vdd sky130_fd_pr__pfet_01v8 w={32*units} l=2 nf={units} ad={0.29*32*units} as={0.29*32*units} pd={2*(32*units+0.29)} ps={2*(32*units+0.29)} $ units of the replica source, W/L 16 for 0.3 V of overdrive at ss
-xnsink src_n iref_slow vss vss sky130_fd_pr__nfet_01v8 w={6*units} l=3 nf={units} ad={0.29*6*units} as={0.29*6*units} pd={2*(6*units+0.29)} ps={2*(6*units+0.29)} $ units of the replica sink
-xpup vctrl up_out src_p src_p sky130_fd_pr__pfet_01v8_lvt w={1.5*units} l=0.35 nf={units} ad={0.29*1.5*units} as={0.29*1.5*units} pd={2*(1.5*units+0.29)} ps={2*(1.5*units+0.29)} $ lvt with the body on its source, wide for 0.1 V of drop at vctrl 1.3 V
-xpupd dummy up_dummy src_p src_p sky130_fd_pr__pfet_01v8_lvt w={1.5*units} l=0.35 nf={units} ad={0.29*1.5*units} as={0.29*1.5*units} pd={2*(1.5*units+0.29)} ps={2*(1.5*units+0.29)} $ as xpup
-xndn vctrl dn_out src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 nf={units} ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ lvt for headroom at vctrl 1.2 V
-xndnd dummy dn_dummy src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 nf={units} ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ as xndn
+xpsrc src_p pbias_slow vdd vdd sky130_fd_pr__pfet_01v8 w={8*units} l=2 nf={units} ad={0.29*8*units} as={0.29*8*units} pd={2*(8*units+0.29)} ps={2*(8*units+0.29)} $ units of the replica source
+xnsink src_n ibias vss vss sky130_fd_pr__nfet_01v8 w={6*units} l=3 nf={units} ad={0.29*6*units} as={0.29*6*units} pd={2*(6*units+0.29)} ps={2*(6*units+0.29)} $ units of the replica sink
+xpup vctrl up_out src_p src_p sky130_fd_pr__pfet_01v8_lvt w={0.5*units} l=0.35 ad={0.29*0.5*units} as={0.29*0.5*units} pd={2*(0.5*units+0.29)} ps={2*(0.5*units+0.29)} $ lvt with the body on its source for headroom at vctrl 0.45 V
+xpupd dummy up_dummy src_p src_p sky130_fd_pr__pfet_01v8_lvt w={0.5*units} l=0.35 ad={0.29*0.5*units} as={0.29*0.5*units} pd={2*(0.5*units+0.29)} ps={2*(0.5*units+0.29)} $ as xpup
+xndn vctrl dn_out src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ lvt for headroom at vctrl 1.2 V
+xndnd dummy dn_dummy src_n vss sky130_fd_pr__nfet_01v8_lvt w={0.42*units} l=0.15 ad={0.29*0.42*units} as={0.29*0.42*units} pd={2*(0.42*units+0.29)} ps={2*(0.42*units+0.29)} $ as xndn
 
 * trickle
-xptrk trk_p pbias_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=4 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ I_cp/100, a narrow device carries about twice its ratio
+xptrk trk_p pbias_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the narrow device carries more than its ratio, about 0.4 uA
 xpfu vctrl fu_n trk_p trk_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt, 0.4 uA needs no width
 xpfud dummy fu_p trk_p trk_p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xpfu
-xntrk trk_n iref_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 0.4 uA
+xntrk trk_n ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 0.4 uA
 xnfd vctrl fd_p trk_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt
 xnfdd dummy fd_n trk_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnfd
 
