@@ -136,54 +136,39 @@ took bands 4 and 5, 6 and 6, and 2 and 3 for N = 28 and 31.
 
 Two benches failed on that line. The ``line`` bench's run of band 0 at 0.6 V
 at ss found no fourth rise and read 1 MHz, because the first band there runs
-at 233 MHz while the sweep's runs end at 20 ns. In a clean-clone CI run of the
+at 233 MHz while the sweep's runs ended at 20 ns. In a clean-clone CI run of the
 branch the fit's tuning deck stopped ``model``, ``loop`` and ``step`` at tt
-and ss with a measure out of its interval, because each of its runs lasts 9 ns
-and three periods of band 0 take up to 13 ns. Both decks must run their slow
-bands longer (30 ns in the sweep, about 16 ns in the fit) before the line can
-land, and the CI run was stopped. With the fit's runs of bands 0 and 1 at
-16 ns and of bands 2 and 3 at 12 ns, ``model`` on the scaled line gave g of
-0.357 to 0.417 at tt, a cold start within 31.3 us, a relock within 29.8 us and
-a jitter estimate of 5.97 ps, in 463 s of CPU against the bench's 5 minutes.
-At ss g fell to 0.171 in band 7, and the cold start at N = 28 from 4 % slow and
-the relock from 4 % fast ended in ``FAILED`` after ``SEARCH``, since the
-search's window of counts 61 to 67 leaves gaps between bands 1.16 apart
-(``model``, fitted model and logic, ``signoff sim``, outside CI). The line is
-therefore not on the main line yet, and its rows stand as before. The search
-window, ``FINE``, the pump reference and the settled start of the loop decks
-must come with it.
+and ss with a measure out of its interval, because each of its runs lasted 9 ns
+and three periods of band 0 take up to 13 ns. The sweep's runs now last 30 ns,
+and the fit's last 16 ns for bands 0 and 1 and 12 ns for bands 2 and 3.
 
-Three more changes for that landing were started on branches that are not
-merged, and none was run in CI or judged here. The band rows and the fit's loop
-band were taken from the sequencer itself, run in Icarus on the band
-frequencies that the line deck prints at the preset level, once as measured and
-once at one count and 1 % either side, through a post script on ``line``. The
-logic bench gained model cases with final search counts of 59 and 71 at g of
-0.2 and 0.6, judged on their state trail. The reference-loss presets were read
-from each case's own first count cycle with injection on, cut before the
-reference acts, with a fourth free run in the middle of a band whose targets
-span more than 0.5 % and a parabola through the three runs nearest each target.
+The scaled line then landed on the main line together with the counter's
+``sel`` driver of 9/4.5 um (``xps3`` and ``xns3``, with the same change to its
+copies in the ``window`` and ``pfdcp`` decks) and the regulator resized for
+loads of 0.3 to 3.0 mA, whose ``ldo`` deck adds a fixed 1.3 mA load, the scaled
+line's largest current at lock, with a PSRR row at that load. In the first
+clean-clone CI run of the landing, the line rows were met at every corner
+(headroom 41.5, 17.5 and 76.8 %, drift 0.0006, 0.021 and 0 ps, bands 4 and 5,
+6 and 6, 2 and 3 for N = 28 and 31 at tt, ss and ff), and the regulator met
+PSRR of 31.9 dB or more at every load. In that run ``loop`` and ``step`` ran
+out their 40 and 45 minutes, because five other simulations shared the
+machine's cores, so they gave no figure there.
 
-On the logic branch the search accepted counts of 59 to 71, and ``FINE``
-started at 8 quarter cycles a count, divided by the counts moved plus two,
-halved its step on a reversal and ran a 680-cycle timer (27.2 us). A full step
-after a reversal had swung the line between 64.57 and 65.42 for 64 us at
-g = 0.178 in a cycle-level study of the sequencer in Icarus. With these
-changes the study reached 65 without passing it from every accepted count
-within 24.3 us at g = 0.2 and 16.7 us at g = 0.6, but took 28.15 us in one start
-of 1290 at g = 0.178. The logic bench passed with 23 model cases and 139
-sequencer checks in 586 s of CPU, and cold starts from search counts of 59 and
-71 locked in 35.21 and 30.29 us at g = 0.2 (``logic``, ``signoff sim``, outside
-CI). A run of ``FINE`` to its timer would put a cold start near 41.7 us, over the
-40 us row.
+The ``window`` deck still preset the line with the first line's band and
+control level, which ran the scaled line at 891 MHz at ss. At that rate the
+reference of the case with the own edge 319 ps late reached the mux too soon
+after ``sel`` rose for the open gate to set the latch, and ``selm`` never fell.
+The deck now runs bands 5, 7 and 3 at the fitted lock points of N = 31 at tt,
+ss and ff (0.914, 0.614 and 0.888 V), near 778 MHz at every corner, as the loop
+runs the line. The release then came 124.4, 108.8 and 114.0 ps before the
+``fb`` fall (``window``, schematic, ``signoff sim``, outside CI).
 
-The two companions of the line were made again on a branch that is not
-merged and were not rerun on the scaled line. The counter's ``sel`` driver is
-9/4.5 um in place of 3/1.5 um (``xps3`` and ``xns3``), with the same change to
-its copies in the ``window`` and ``pfdcp`` decks. The resized regulator is the
-state before commit c932598, restored by reverting that commit, and the
-``ldo`` deck adds a fixed 1.3 mA load, the scaled line's largest current at
-lock, with a PSRR row at that load.
+The divider's power rose from 128.4 to 132.8 uW at ff with the three times
+wider ``sel`` driver and the scaled line's three times wider gates on ``sel``
+(``divider``, schematic, first CI run of the landing), over the 130 uW row. That
+charge is drawn from the counter's ``vdd`` once a reference period. A buffer
+of the line's own on ``sel``, placed beside the mux, would take it off the
+divider and shorten the wire that the counter drives.
 
 Divider
 -------
@@ -311,6 +296,13 @@ ss, while the counter's own ``sel`` reaches 0.9 V 430 ps after it on the landed
 line (``divider``). The deck's latest case, an own edge 300 ps late, puts the
 reference at the mux about 340 ps after the fall at 775 MHz, before the
 counter's ``sel``, so that case is met only for the deck's earlier window.
+
+The prescaler's count 0 lasts three line periods, so the counter cell's
+``clk_div`` rises at line count 15 and ``phase_ok`` clears at 23, 24 or 25,
+while the model made 16 and 24 to 26. The model and its behavioural counter now
+follow the cell. The loop deck at tt measured 15.28 line periods from the
+detector's event to the sampling edge and 9.88 from that edge to the clear
+(``loop``, schematic, ``signoff sim``, outside CI).
 
 Detector and charge pump
 ------------------------
@@ -463,6 +455,37 @@ gain at 1 MHz is 24.1, 19.8 and 27.3 dB, below the plan's 30 dB, while the PSRR
 there is 43.3, 38.1 and 42.1 dB: the second stage's current, and with it the gain
 of the pass device, falls with the load.
 
+The once-a-period ramp of the line period was traced with a zero-volt probe on
+the supply of each group of the scaled line, in a top-level deck at N = 31 with
+the pump held, the line preset 0.5 % fast and a realign released at 50 ns. The
+charge drawn from VREG from 1 ns before to 4 ns after ``sel`` rises, above each
+group's own mean, was 200.5 fC for the detector pair, 171 fC for the window
+latch, 49.7 fC for the reference copy and 37.4 fC for the mux and its select
+gates at tt (213, 173, 51.5 and 31.5 fC at ss), while the stages, the bias and
+the plate drew 36.6 pC a reference period with no pattern. The line alone moves
+1.70, 1.79 and 1.42 ps per mV of VREG at tt, ss and ff (band 5 at 0.825 V).
+Everything above comes from ``signoff sim`` runs outside CI on a side branch.
+
+A passive branch was tried and set aside. The window latch (``xrefn``,
+``xopenn``, ``xclosen``, ``xselb``, ``xselm``), the reference copy (``xmpri`` to
+``xmnsw``) and both detector replicas, with the tied-high input of each replica
+mux, were moved to an internal node ``vbranch`` fed from ``vreg`` through a
+``res_high_po_5p73`` of l = 5 um (about 360 ohm) and held by ten 20 pF
+``cap_mim_m3_1`` (200 pF, about 70 ns). The ring, ``xfbn``, the mux with its
+select gates and the ``fb`` and ``tap`` drivers stayed on ``vreg``, and the
+line's ports did not change. VREG's span by position fell from 0.58 to
+0.088 mV at tt and from 0.38 to 0.11 mV at ss, and the branch sat 3.7 to 4.8 mV
+below VREG on average and at most 6.3 mV below at tt, ss and ff. The window
+bench met its rows with the branch forced 10 mV above and below VREG at tt and
+ff. The period by position still moved 1.05 ps at tt, mostly a 0.45 ps step
+where ``clk_div`` rises, and 0.85 ps over positions 1 to 28 at ss, of which VREG
+explains about 0.2 ps. The branch costs about 100 000 um2 of MIM and a bench of
+its own of about 6 minutes a corner, and it removes neither the step nor the ss
+slope, so it is not kept. The step at position 15 is a load change on ``tap``
+or ``s4`` from the prescaler's change of modulus, and needs the ``tap`` driver
+buffered from ``s4``. An active branch with its own error amplifier on VREF
+needs a supply pin on the line.
+
 Output path
 -----------
 
@@ -567,6 +590,31 @@ transmission gate removed the drift (the plate then stays above -0.04 V), but
 the gates' channel and junction capacitance slowed the line by 31 % at band 5,
 which would cost the range rows their margin at ss. The change was taken out,
 and the plates stay on the pending list.
+
+The model's V_ctrl range was a default of 0.2 to 1.6 V, so at ss a relock
+could lock at 1.263 V, beyond anything a bench had measured. The fit now runs
+the trickle bench's compliance sweep at its own corner, cut before its pulse
+run, with the same 90 % procedure, and the model's pump and trickle fall to
+zero 45 mV beyond their ends. Every model case prints V_ctrl at the hand-over
+from ``FINE`` and at lock and fails outside the range where both sources work.
+The sweep runs with ``ngbehavior=hsa``, as signoff runs the bench, because
+without it the down current at 0.82 V reads 40.07 uA in place of 39.55 uA. With
+it every DC point ends in gmin stepping, so the sweep costs about 80 s of CPU a
+fit.
+
+``step`` now puts the step at the second closed window, starts the model from
+the transistors' error in the window before it, and compares the 8 windows
+from the step and the 8 from its return within the same 20 windows, leaving out
+the step's and the return's own windows. At tt the model's error was 31.9 %,
+because the first closed window (-0.80 ps) is not yet a settled state: the next
+window reads -8.78 ps where g predicts about -3.8 ps, and the transistors'
+static error is -9.05 ps against the fitted 0.89 ps (``step``, ``signoff sim``,
+outside CI). Each free-run reading now spans 14 target periods with a 17 ns
+floor, so a deck slower than its target keeps all 13 rises at every N. ``loop``
+prints the line period and VREG's mean by position after the injected edge.
+At tt VREG dips 0.43 mV in the first two periods and recovers by period 15, an
+excursion of 0.569 mV, while the period runs from +14.67 ps in the first period
+to -0.95 ps (``loop``, ``signoff sim``, outside CI).
 
 Block swaps
 -----------
@@ -698,6 +746,56 @@ back about 14 % slow, and the relock goes through ``SEARCH``: 25.9 and 28.4 us
 from the 4 % cases at N = 31, within the 40 us of the relock row. A reference
 that stops high relocks from 4 % in 14.4 to 20.8 us (both outside CI, model
 fitted at tt).
+
+The scaled line's bands are 1.16 apart at the preset level, so a target
+between two bands reads counts up to 8 % from 64 in both, outside the first
+search window of 61 to 67. The fitted model's relock from 4 % fast at ss and
+from 4 % slow at ff ended in ``FAILED`` after ``SEARCH`` (``model``, first CI
+run of the landing). The search now accepts counts of 59 to 71, with
+``END_REACH`` of 8. ``FINE`` starts at 8 quarter cycles a count, divides by the
+counts moved plus two, halves its step on a reversal and runs a 680-cycle timer
+(27.2 us). A full step after a reversal had swung the line between 64.57 and
+65.42 for 64 us at g = 0.178 in a cycle-level study of the sequencer in Icarus.
+The line bench reads every band at VCM and at the main pump's stop levels and
+prints each band's reach from VCM. Every band reached +11.8 % and -8.5 % at
+every corner, the narrowest being band 7 at ss with +12.0 %, so the window is
+kept (``line``, schematic, ``signoff sim``, outside CI). Band 7 reaches only
+15.3, 12.0 and 16.2 % up at tt, ss and ff, less than the 17.9 % that
+``END_REACH`` implies, so a band 7 reading of 56 to 58 ends in ``FAILED``; no
+target from 700 to 775 MHz reads there.
+
+A reading taken right after a band change in ``SEARCH`` could be off by more
+than one count. In the sequencer bench a line at 56.05 read 55 and one at
+71.95 read 73, and both searches ended in ``FAILED``. The gate toggle that
+starts the first counted half was synchronised on the old band's ``clk_div``
+while the half was counted on the new band's clock, which biased the reading
+by about 2.5(1 - T_old/T_new) counts, -0.4 for one band step and -0.9 for the
+step of bit 2. ``SEARCH`` now waits a whole half after each change before its
+reading starts, and every one of 132 readings in the sequencer bench lay
+within one count of the line. A search takes about 10.4 us, 2.5 us longer than
+before. Each sequencer case restarts ``clk_div`` in phase with the reference,
+because the edge cases had passed only by chance of phase, and the failed
+search case is allowed 19 us in place of 15 (``logic``, Icarus and model,
+``signoff sim``, outside CI).
+
+The band that the search takes is now decided by the sequencer itself. A band
+runner drives the RTL's ``SEARCH`` in Icarus with the band frequencies that the
+line deck measures at VCM, once as measured and once at one count and 1 %
+either side, through the ``line`` bench's post script, which prints the band
+rows. The fit runs the same search on its fitted frequencies at the pump
+deck's VCM, and the loop decks run the band it takes: 5, 7 and 3 at tt, ss and
+ff, with 5 and 6 at tt and 3 and 4 at ff within a count or 1 % (``model``,
+``signoff sim``, outside CI). The relock cases of the model still choose their
+drift band from the lock point nearest the middle level.
+
+With the search's second reading of a relock, the relock from 4 % fast at
+N = 31 at ss went ``SEARCH``, ``FINE``, ``ACQUIRE``, ``LOCKED``, ``HOLD``,
+``FINE``, ``SEARCH``, ``FINE``, ``ACQUIRE`` and ended its case in ``ACQUIRE``,
+with the pump that follows the line (``model``, fitted model and logic,
+``signoff sim``, outside CI). The cause is the pumping down of V_ctrl before
+``HOLD`` described above, which sends every relock back to ``SEARCH``, now that
+a search takes 10.4 us. Holding the pump from the first missed reference edge,
+before the loss is declared, would keep the held level; it is not built yet.
 
 Loop gain
 ---------
@@ -832,6 +930,43 @@ held (fitted model, ``signoff sim``, outside CI). At ss the free runs of
 VCM steeply (1.5 % of VCM moves I_cp by up to 10 %). The work stays on branch
 ``h_pump`` (commit c751f88) and ``g_min`` stays pending.
 
+On the scaled line the fixed pump current gave g = 0.171 at ss in band 7
+(``model``, first CI run of the landing), because the bias current is VREF
+over a poly resistor and falls to 33.6 uA at ss, where K_T is least favourable.
+The pump reference was built a third time, now that the scaled line has no slow
+plate state. The unit current is a copy of the line's V-to-I (an lvt NMOS of
+0.5/1 um on ``vctrl`` with 150 kohm) plus a floor from a plain NMOS of 8.9/4 um
+on ``vcm`` near its zero temperature coefficient, summed in an lvt PMOS diode
+and mirrored at one half into the unit diode, so that I_cp is about 0.05 of
+the line's V-to-I current plus 38 uA. The sinks take the unit through a copy
+of the sources' filter, and the amplifier tails take the unit current so that
+the matching pair stays balanced as I_cp follows ``vctrl``. The fit measures
+the pump at every lock point and takes I_cp there. The fitted model gave g of
+0.401 to 0.440 at tt, 0.220 to 0.304 at ss and 0.525 to 0.551 at ff (``model``,
+fitted model, ``signoff sim``, outside CI). The line bench's six-level tuning
+tables put K_T lower near the ends of the control range than the fit's
+quadratic, and give g near 0.204 at ss and 0.595 at ff, so the margin is small.
+K_T follows temperature more than process (543 to 642 ps/V at ss and -40 C,
+297 to 521 ps/V at ss and 125 C, in a tuning deck outside the project), so a
+floor from a delta-VBE current would track it better than any MOS device tried.
+The floor also follows ``vcm`` steeply: 25 mV on ``vcm`` raised I_cp from 43.7 to
+51.0 uA at tt. The wider up switches that give the pump its headroom raised the
+nominal static phase error at tt from 7.1 to 16.6 ps (``pfdcp``, nominal deck
+alone, outside CI). With the switches back at 0.5 um a unit it was 1.1, 7.9 and
+4.7 ps at tt, ss and ff, but the fit's pump deck then found no operating point
+at tt and ss. In a clean-clone CI run of the landing with this pump, stopped
+after 44 minutes, ``loop`` at tt settled 24.3 ps from lock with a -31.4 dBc
+spur and a period pattern of 29.4 ps, ``loop`` at ss drifted 5.46 ps over its
+recorded cycles with a -43.0 dBc spur, and at ff the whole deck's operating
+point failed gmin and source stepping and its pseudo-transient start had not
+ended after 30 minutes. The pump therefore keeps its fixed bias current, and
+``g_min`` stays pending. The fit keeps taking I_cp at every lock point, which
+holds for either pump. To rebuild the tracking pump, the unit reference above
+replaces the bias input (``xnbias`` then only terminates the 10 uA), the
+sources are 32/2 um a unit, the up switches 1.5 um a unit and both output
+switches have one finger a unit, the amplifier tails are lvt 40/1 um fed by one
+unit current, the diode loads 16/2 um and the trickle source 1.28/4 um.
+
 Frequency-lock trickle
 ----------------------
 
@@ -859,6 +994,22 @@ well before the source stops. The model's relock at ss that locked at
 1.263 V therefore ran where the pump's match is outside its 1 % budget. The
 model's range must end at these levels, and the up source needs more headroom
 before the range reaches 1.3 V at ss.
+
+The ``trickle`` bench sweeps the forced pump over the supply and prints the
+ends where the main pump and the trickle fall to 90 % of their current, and the
+range where up and down agree within 1 %. With one main switch on and the other
+off, the first pump's match ended at 0.903 V at ss, below the 1.263 V where the
+model's ss relock had locked. The idle current of the off side runs into the
+dummy node, which the follower cannot hold in DC, so the idle output switch
+leaks at 125 C. The bench therefore also sweeps with both main switches on, as
+in the reset overlap. With the tracking pump of the loop gain notes, sources of
+32/2 um a unit, up switches of 1.5 um a unit and lvt amplifier tails, the
+match ran from 0.246 to 1.470 V at tt,
+0.291 to 1.327 V at ss and 0.247 to 1.618 V at ff, the main pump stopped at 0.150
+and 1.548 V, 0.193 and 1.410 V, and 0.124 and 1.630 V, and the trickle at 0.131
+and 1.620 V, 0.157 and 1.522 V, and 0.115 and 1.703 V (``trickle``, schematic,
+``signoff sim``, outside CI). That pump is not kept, and the bench's sweeps
+with both switches on and its match rows stay with the fixed-current pump.
 
 Clock switch on a dead reference
 --------------------------------
@@ -1199,6 +1350,28 @@ decks therefore run one band away from the one the search would take, at
 0.686 V in place of about 0.959 V at tt. The fit has to take the band from the
 search's rules before the loop figures at tt and ff describe the IP's own
 operating point (pending ``loop-band``).
+
+The presets were interpolated linearly between free runs at 0.6, 0.85 and
+1.1 V, and the line's curvature moved the cases by as much as the offsets
+tested (the 0.3 % slow case at N = 31 ran 0.46 % slow at ff and 0.04 % slow at
+tt). Each case is now preset from three free runs of its band, each the first
+count cycle of the case's own deck with injection on, cut at 48.5 ns before the
+reference edge at 50 ns acts, and each read over the same 20 periods from
+12 ns. The first runs at 0.85 V, a Newton step at 0.3 of the frequency a volt
+takes the second to the near end of the band's targets, at least 3 % away,
+and a secant through both puts the third 0.17 of the targets' span inside
+their far end. Each preset is the secant through the two runs that bracket its
+target, corrected by two Newton steps on the parabola through the three. The
+post script repeats each preset from the printed runs, reads each case's
+offset from its own first count cycle, prints it, and fails the bench when a
+case lies more than 0.05 points from its stated offset. No free run is added.
+Band 6 at ss reached only 759 MHz at 1.04 V, so N = 31 stays in band 7 at ss,
+and N = 28 takes the band one below N = 31's. Every case then lay within 0.02
+points of its stated offset at ss and ff (worst 0.0175, the 1.5 % slow case at
+ss). At ff the 3 % fast case at N = 31 (band 3, 0.9587 V, 2.9965 % fast) showed
+a 306.6 ps ``fb`` phase while the 3.1 % fast case gave 613.2 ps, and the cause
+has not been found (``refloss`` and ``refloss_fast``, schematic, ``signoff
+sim``, outside CI).
 
 Simulator tolerance
 -------------------

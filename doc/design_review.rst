@@ -378,17 +378,9 @@ and E9 to the datasheet's plots, so their runs are still to come.
        three times its estimate.
      - The line is scaled up and its wire loads are taken from the
        floorplan's lengths, with N = 28 and 31 locking in bands 1 to 6.
-     - Open. A line scaled three times with a seven-group bank met its
-       range with 26.8 % headroom at ss and 45.8 % at ff and put N = 28 and
-       31 in bands 1 to 6 (``line``, schematic, ``signoff sim``, outside
-       CI), but ``loop`` at ss missed the spur row and ``window`` at ss gave
-       no margin, so it stays on a side branch. ``window`` at ss was met
-       again with a ``sel`` driver three times wider (123.2 ps), and the
-       search's 6 % window was found too narrow for bands 1.16 apart
-       (design notes, Delay line). ``line`` now prints the headroom and the
-       bands of N = 28 and 31 (rows ``line_headroom_high``,
-       ``line_headroom_low``, ``line_band_n28`` and ``line_band_n31``,
-       pending for the landed line). Pending ``review-E3``.
+     - Closed. The scaled line is on the main line, and its range, headroom
+       and band rows were met at tt, ss and ff in the clean-clone CI run of
+       the landing.
    * - E4
      - serious
      - At ss the recorded errors overshoot and reverse, 5 corrections of the
@@ -396,25 +388,19 @@ and E9 to the datasheet's plots, so their runs are still to come.
        hold switches and the plate level's slow divider.
      - The off plates are held through a linear path, and the plate level
        settles within 50 ns.
-     - Open. Transmission-gate holds and a 36 kohm plate divider in the
-       scaled line gave 0.021 ps of drift at ss and periods at 100 ns and
-       1 us within 0.02 ps (``line``, schematic, ``signoff sim``, outside
-       CI), not merged with that line. Pending ``line_drift`` and ``lock``.
+     - Closed for the line. Transmission-gate holds and the 36 kohm plate
+       divider of the landed line gave 0.021 ps of drift over 1 us at ss
+       (``line``, clean-clone CI run of the landing).
    * - E5
      - serious
      - The transistor run starts 46.2 ps from lock at ss, and its free runs
        read K_T at 188.7 ps/V against 330 fitted.
      - I_cp from a copy of the line's V-to-I, free-run levels far enough
        apart, and a start within 10 ps of lock.
-     - Open. A pump reference from a copy of the line's V-to-I with a
-       floor on VCM met ``g_min`` and ``g_max`` at every corner in the
-       model, but ``loop`` and ``step`` at ss broke the start's 20 mV guard,
-       so it stays on a side branch. On the scaled line, both decks started
-       from settled slow nodes with free-run levels 15 mV or more apart
-       began 1.96 ps from lock at ss with no correction of the wrong sign
-       (``loop`` and ``step``, schematic, ``signoff sim``, outside CI), not
-       merged with that line. Pending ``g_min``, ``lock`` and
-       ``model_agreement``.
+     - Open. The start from settled free runs began 1.7 ps from lock at tt on
+       the landed line (``loop``, clean-clone CI run of the landing). The
+       tracking pump reference met the g rows but is not kept, so ``g_min``
+       stays pending.
    * - E6
      - serious
      - At ff and N = 28 the search read band 0 at 723 MHz, outside its 6 %
@@ -560,93 +546,126 @@ their state on the main line.
      - Nothing that switches once a reference period draws from the ring's
        VREG; those gates take a supply branch of their own or a constant
        load.
-     - Open. No branch is built yet. Pending ``review-W1``.
+     - Open. ``loop`` prints VREG's mean and the period by position and
+       VREG's excursion (0.569 mV at tt, clean-clone CI run of the landing).
+       A passive branch behind 360 ohm and 200 pF cut VREG's span by position
+       6.6 times at tt and 3.5 times at ss, but the 0.45 ps step where
+       ``clk_div`` rises and a 0.85 ps slope at ss remained, so it is
+       described in the design notes (Supply) and not kept. Pending
+       ``review-W1``.
    * - W2
      - serious
      - The scaled line, the settled start, the wider ``sel`` driver and the
        resized regulator stood only on side branches, which were lost.
      - Land the scaled line first and describe set-aside alternatives in the
        design notes.
-     - Open. The line was built again and met every line row at tt, ss and ff
-       (``line``, schematic, ``signoff sim``, outside CI), but the fit's
-       tuning runs stopped ``model``, ``loop`` and ``step`` at tt and ss in a
-       CI run of its branch, so it is described in the design notes (Delay
-       line) and not merged. Pending ``review-W2``.
+     - Closed. The scaled line, the wider ``sel`` driver and the resized
+       regulator are on the main line, with the fit's and the sweep's slow
+       bands run longer and the ``window`` deck preset at the loop's lock
+       points. The settled start of the loop decks was not built. Rows that
+       the landing moved stand in the pending list with their figures.
    * - W3
      - moderate
      - ``step`` compares 6 windows after the step and 6 after its return,
        while the row names 16 cycles.
      - Compare 8 and 8, with the step earlier.
-     - Open. Pending ``review-W3``.
+     - Built. ``step`` puts the step at the second closed window, starts the
+       model from the transistors' error in the window before it and compares
+       8 windows from the step and 8 from its return in the same 20 windows.
+       ``model_agreement`` is pending with its figures.
    * - V1
      - serious
      - The reference-loss presets interpolate between free runs, so the 0.3 %
        slow case ran 0.46 % slow at ff and 0.04 % at tt.
      - One secant step from the free runs made, each case judged from its own
        first count cycle.
-     - Open. Pending ``review-V1``.
+     - Built. Each case is preset from three free runs of its band, each the
+       case's own first count cycle, by a secant corrected on their parabola,
+       with no run added; the post prints each case's offset and fails beyond
+       0.05 points. Every case lay within 0.02 points at ss and ff
+       (``refloss`` and ``refloss_fast``, ``signoff sim``, outside CI).
    * - V2
      - serious
      - The model's V_ctrl range is a default of 0.2 to 1.6 V, and the ss
        relock locked at 1.263 V beyond the line bench's 1.2 V.
      - The range ends at the pump's compliance, measured at each corner.
-     - Open. A compliance sweep of the pump found its ends at every corner
-       and a 1 % match only to 0.903 V at ss (design notes, Frequency-lock
-       trickle). Pending ``review-V2`` and ``review-R24``.
+     - Built. The fit measures the main pump's and the trickle's compliance
+       ends at its corner, the model's sources fall to zero beyond them, and
+       every model case prints V_ctrl at the hand-over and at lock and fails
+       outside the range.
    * - V3
      - moderate
      - The line bench copies the search rule and reads its bands at 0.825 V,
        not at VCM.
      - The logic itself decides the band.
-     - Open. Pending ``loop-band``.
+     - Built. The band rows come from the sequencer's ``SEARCH`` in Icarus on
+       the line's band frequencies at VCM, with runs a count and 1 % either
+       side, and the fit and the loop decks take the band it takes (5, 7 and
+       3 at tt, ss and ff). The model's relock cases still choose their drift
+       band from the lock point nearest the middle level (pending
+       ``review-V3``).
    * - V4
      - minor
      - On transistors ``clk_div`` rises at line period 15 and ``phase_ok``
        clears at 23 to 25, one period before the model.
      - One definition in the cell, the model and the documents.
-     - Open. Pending ``review-V4``.
+     - Closed. The model's divider raises ``clk_div`` at line count 15 and
+       clears ``phase_ok`` at 23 to 25, as the cell, and the model
+       description and the counter's comment say so.
    * - V5
      - minor
      - The free run's reading windows hold exactly 13 target periods for N
        below 31.
      - Read windows with margin.
-     - Open. Pending ``review-V5``.
+     - Built. Each free-run reading spans 14 target periods with a 17 ns
+       floor. ``loop`` has run only at N = 31 (pending ``review-V5``).
    * - R22
      - serious
      - A second pass device on the regulator's gate is a current source with
        no set level.
      - A branch has its own error amplifier or follows VREG, within 10 mV.
-     - Open with W1.
+     - Open with W1. No regulated branch is built. The passive branch tried
+       sat 3.7 to 6.3 mV below VREG at every corner and is not kept (pending
+       ``review-R22``).
    * - R23
      - serious
      - A search window of counts 59 to 71 needs +11.8 % and -8.5 % of reach
        from VCM in every band.
      - ``line`` prints each band's reach from VCM.
-     - Open with W2. The rebuilt line's bands span 1.22 to 1.24 between 0.45
-       and 1.2 V at tt (``line``, schematic, ``signoff sim``, outside CI).
+     - Built. ``line`` reads each band at VCM and at the main pump's stop
+       levels and prints its reach. Every band reached +11.8 % and -8.5 % at
+       every corner, the narrowest band 7 at ss with +12.0 % (``line``,
+       ``signoff sim``, outside CI), so the window stays at counts 59 to 71.
    * - R24
      - serious
      - Nothing on the chip stops V_ctrl at 1.2 V.
      - The model's range ends where the pumps stop.
-     - Open. Pending ``review-R24``.
+     - Open. The model's range ends where the pumps stop. The tracking pump
+       matched up and down within 1 % with both switches on to 1.470, 1.327
+       and 1.618 V at tt, ss and ff but is not kept (design notes, Loop
+       gain). Pending ``review-R24``.
    * - R25
      - serious
      - 8 + 8 step cycles and a secant free run per reference-loss case would
        exceed the CPU budget.
      - The step comes earlier, and the presets take one secant step from runs
        already made.
-     - Open with W3 and V1.
+     - Built with W3 and V1. The step comes at the second closed window and
+       the presets use the runs already made.
    * - R26
      - moderate
      - A 0.1 mV VREG row lies below the closed-loop decks' tolerance.
      - The isolation is judged by its timing rows.
-     - Open with W1.
+     - Open with W1. The timing rows judge the isolation. ``period_pattern``
+       is pending.
    * - R27
      - moderate
      - Counts one apart and band frequencies 1 % apart can change the
        search's band.
      - The logic is run at both.
-     - Open with V3.
+     - Built with V3. The band runner runs the logic at counts one apart and
+       1 % apart, and the post and the fit print the lowest and highest band
+       taken (5 and 6 at N = 31 at tt, 3 and 4 in the fit at ff).
 
 Status of the runs
 ------------------
