@@ -35,81 +35,75 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 718ba0f (SIGNOFF OPEN, exit 0). `loop` and `step` run at reltol 1e-3 at
-tt and 1e-4 at ss and ff. The regulator rows come from `signoff sim` (outside
-CI) of the regulator resized for loads of 0.3 to 3.0 mA. Block benches and the
-closed loop are schematic runs (transistors, with junction areas and estimated
-wire loads) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff
-(1.89 V, -40 °C, low R and C). The `loop` and `step` figures come from the
-whole transistor deck started in lock (two-run form): the start level comes
-from settled free runs of the same deck, the deck holds it three windows,
-corrects it once and lets go, and four cycles roll before the ten recorded.
-The `model` figures come from the behavioural model fitted at each corner by
-the bench's own block simulations, with the control logic in Icarus for the
-cold starts and relocks. No figure comes from an extracted layout. Rows marked
-pending stand in `signoff/pending`.
+The figures below come from the whole run of `.ci/run` on a clean clone of the
+landing of the scaled delay line (SIGNOFF OPEN, exit 0). Block benches and the
+closed loop are schematic runs (transistors, with junction areas and wire
+loads from the line's floorplan) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+high R and C) and ff (1.89 V, -40 °C, low R and C). The `loop` and `step`
+figures come from the whole transistor deck started in lock (two-run form):
+the start level comes from settled free runs of the same deck, the deck holds
+it three windows, corrects it once and lets go, and four cycles roll before the
+ten recorded. The `model` figures come from the behavioural model fitted at
+each corner by the bench's own block simulations, with the control logic in
+Icarus for the cold starts and relocks. The band that the loop runs is the one
+that the sequencer's search takes in Icarus on the fitted band frequencies. No
+figure comes from an extracted layout. A dash marks a figure that the run did
+not print, and every row not met stands in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Run | Status |
-|---|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V | ≤ 700 MHz | 439.4 | 320.8 | 633.4 | `line`, schematic | met |
-| highest frequency, band 7 at 1.2 V | ≥ 775 MHz | 982.9 | 805.8 | 1220.4 | `line`, schematic | met |
-| line period drift over 1 us | ≤ 0.2 ps | 0.069 | 0.556 | 0.0025 | `line`, schematic | pending at ss |
-| headroom of band 7 at 1.2 V over 775 MHz | ≥ 8 % | 26.8 | 3.97 | 57.5 | `line`, schematic | pending at ss |
-| headroom of 700 MHz over band 0 at 0.45 V | ≥ 8 % | 59.3 | 118.2 | 10.5 | `line`, schematic | met |
-| band the search takes, N = 28 and N = 31 | 1 to 6 | 4, 5 | 7, 7 | 0, 2 | `line`, schematic | pending at ss, and N = 28 at ff |
-| line current at the lock points, N = 28 and 31 | | 331, 355 uA | 271, 324 uA | 360, 369 uA | `line`, schematic | |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.84 | 20.4 | 1.68 | `loop`, transistors started in lock | met at tt and ff, pending at ss |
-| start error of the transistor run | | -12.1 | -50.5 | 0.7 | `loop`, transistors | |
-| output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors | met |
-| static phase error | ≤ 80 ps | 3.93 | 0.10 | 4.50 | `loop`, transistors | met |
-| reference spur | ≤ -35 dBc | -41.6 | -41.8 | -40.3 | `loop`, transistors | met |
-| period pattern within the reference period | ≤ 5 ps | 5.06 | 2.00 | 3.65 | `loop`, transistors | pending at tt |
-| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | 0 | `loop`, transistors | met |
-| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.4 | 15.3 | `loop`, transistors | met |
-| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | 9.9 | `loop`, transistors | met |
-| shortest fb phase in lock | ≥ 500 ps | 640.0 | 640.0 | 641.1 | `loop`, transistors | met |
-| line bench against deck at the lock point | ±1 % | -0.82 | -0.15 | -0.03 | `loop`, transistors and line fit | met |
-| power from 1.8 V, locked | ≤ 9 mW | 1.28 | 1.17 | 1.66 | `loop`, transistors | met |
-| model against transistors, 100 ps step | ≤ 20 % | 16.7 | 79.7 | 23.1 | `step`, model and transistors | pending at ss and ff |
-| corrections of the wrong sign after the step | 0 | 0 | 0 | 0 | `step`, transistors | met |
-| g, smallest over the locking bands | ≥ 0.2 | 0.288 | 0.178 | 0.483 | `model`, fitted model | pending at ss |
-| g, largest over the locking bands | ≤ 0.6 | 0.413 | 0.250 | 0.561 | `model`, fitted model | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 3.90 | 6.79 | 3.22 | `model`, noise budget | met |
-| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 27.5 | 35.7 | 24.9 | `model`, fitted model and logic | met |
-| relock after the reference stops low, N = 31 | ≤ 40 us | 29.7 | 36.1 | 23.3 | `model`, fitted model and logic | met |
-| logic bench failures, cases, unknowns after reset | 0, ≥ 5, 0 | 0, 19, 0 | | | `logic`, Icarus and model | met |
-| static phase error, 10 mismatch samples | ≤ 80 ps, 22 ps budget | 37.5 worst | | | `pfdcp`, schematic | met, budget pending |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 43.5 | 37.9 | 42.2 | `ldo`, schematic | met |
-| regulator PSRR at 1 MHz, fixed 3.0 mA load | ≥ 30 dB | 41.5 | 31.9 | 40.6 | `ldo`, schematic, small-signal | met |
-| regulator PSRR at 1 MHz, fixed 1.3 mA load, the scaled line's largest current at lock | ≥ 30 dB | 42.7 | 36.5 | 41.5 | `ldo`, schematic, small-signal | met |
-| regulator PSRR at 1 MHz, fixed 0.3 mA load | ≥ 30 dB | 43.2 | 38.1 | 42.1 | `ldo`, schematic, small-signal | met |
-| regulator phase margin at 3.0, 1.3 and 0.3 mA, degrees | ≥ 45 | 54.1, 58.4, 48.9 | 61.7, 60.2, 48.4 | 53.5, 60.1, 53.5 | `ldo`, schematic, small-signal | |
-| VREG at 3.0, 1.3 and 0.3 mA, V | 1.57 to 1.63 | 1.602, 1.605, 1.611 | 1.598, 1.603, 1.610 | 1.595, 1.598, 1.603 | `ldo`, schematic | |
-| shortest output phase across switchover | ≥ 500 ps | 642.6 | 636.8 | 640.5 | `outswitch`, schematic | met |
-| output gap with the reference stopped | ≤ 130 ns | 119.9 | 119.8 | 119.9 | `outswitch`, schematic | met |
-| divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28 to 31 | 28 to 31 | 28 to 31 | `divider`, schematic | met |
-| divider power at 775 MHz | ≤ 130 uW | 115.2 | 105.8 | 128.4 | `divider`, schematic | met |
-| timeout in line periods | | 3.69 | 5.00 | 2.65 | `divider`, schematic | |
-| window release margin, own edge to 300 ps late | ≥ 0 ps | 129.9 | 113.4 | 128.8 | `window`, schematic | met |
-| mux output through close and release | ≥ 90 % | 95.1 | 95.1 | 95.1 | `window`, schematic | met |
-| trickle step against I_cp/100 | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic | met |
-| VREF at -40, 27 and 125 °C | 0.8 V ± 1.5 % | 0.7976 to 0.8010 | 0.7984 to 0.8017 | 0.7966 to 0.8002 | `bias`, schematic | met |
-| shortest fb phase, reference lost and returning, lock, 1.5 % slow and 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 586.3 | 594.7 | 476.1 | `refloss`, schematic | pending at ff |
-| longest fb gap, same cases | ≤ 8 ns | 6.17 | 8.03 | 4.64 | `refloss`, schematic | pending at ss |
-| timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss`, schematic | met |
-| shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 614.3 | 613.1 | 618.1 | `refloss_fast`, schematic | met |
-| longest fb gap, same cases | ≤ 8 ns | 6.26 | 8.09 | 4.71 | `refloss_fast`, schematic | pending at ss |
-| timeouts that end with the pump on, same cases | 0 | 0 | 0 | 0 | `refloss_fast`, schematic | met |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 at its lowest level | ≤ 700 MHz | 306.0 | 232.9 | 429.7 | `line`, schematic |
+| highest frequency, band 7 at its highest level | ≥ 775 MHz | 1096.5 | 910.7 | 1370.0 | `line`, schematic |
+| line period drift over 1 us | ≤ 0.2 ps | 0.0006 | 0.0213 | 0.0000 | `line`, schematic |
+| headroom of band 7 over 775 MHz | ≥ 8 % | 41.5 | 17.5 | 76.8 | `line`, schematic |
+| headroom of 700 MHz over band 0 | ≥ 8 % | 128.8 | 200.5 | 62.9 | `line`, schematic |
+| band the search takes in the RTL, N = 28 and N = 31 | 1 to 6 | 5, 5 | 6, 7 | 3, 3 | `line`, schematic, and RTL in Icarus |
+| line current at the lock points, N = 28 and 31, uA |  | 923, 1067 | 882, 823 | 1070, 1230 | `line`, schematic |
+| band the loop runs, N = 31 |  | 5 | 7 | 3 | fit, RTL in Icarus |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 0.28 | 6.06 | — | `loop`, transistors started in lock |
+| start error of the transistor run, ps |  | -1.7 | -10.9 | — | `loop`, transistors |
+| output edges per reference period | 31 | 31 | 31 | — | `loop`, transistors |
+| static phase error | ≤ 80 ps | 9.05 | 6.63 | — | `loop`, transistors |
+| reference spur | ≤ -35 dBc | -35.9 | -43.2 | — | `loop`, transistors |
+| period pattern within the reference period | ≤ 5 ps | 12.55 | 8.62 | — | `loop`, transistors |
+| VREG excursion over the reference period, mV |  | 0.569 | 0.511 | — | `loop`, transistors |
+| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | — | `loop`, transistors |
+| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.3 | — | `loop`, transistors |
+| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | — | `loop`, transistors |
+| shortest fb phase in lock | ≥ 500 ps | 639.6 | 639.0 | — | `loop`, transistors |
+| line bench against deck at the lock point | ±1 % | -1.10 | -1.04 | — | `loop`, transistors and line fit |
+| power from 1.8 V, locked | ≤ 9 mW | 2.95 | 2.24 | — | `loop`, transistors |
+| model against transistors, 100 ps step | ≤ 20 % | 33.1 | 119.6 | — | `step`, model and transistors |
+| corrections of the wrong sign after the step | 0 | 0 | 0 | — | `step`, transistors |
+| g, smallest over the locking bands | ≥ 0.2 | 0.355 | 0.168 | 0.526 | `model`, fitted model |
+| g, largest over the locking bands | ≤ 0.6 | 0.409 | 0.248 | 0.577 | `model`, fitted model |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 5.11 | 8.97 | 2.52 | `model`, noise budget |
+| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 31.4 | 36.5 | 22.4 | `model`, fitted model and logic |
+| relock after the reference stops low, N = 31 | ≤ 40 us | 33.6 | 33.4 | 31.0 | `model`, fitted model and logic |
+| model's V_ctrl range from the pump's compliance, V |  | 0.136, 1.452 | 0.171, 1.311 | 0.117, 1.558 | `model`, fit |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 43.0 | 37.4 | 41.7 | `ldo`, schematic |
+| regulator PSRR at 1 MHz, fixed 3.0, 1.3 and 0.3 mA | ≥ 30 dB | 41.5, 42.7, 43.2 | 31.9, 36.5, 38.1 | 40.6, 41.5, 42.1 | `ldo`, schematic, small-signal |
+| regulator phase margin at 3.0, 1.3 and 0.3 mA, degrees |  | 54.1, 58.4, 48.9 | 61.7, 60.2, 48.4 | 53.5, 60.1, 53.5 | `ldo`, schematic, small-signal |
+| shortest output phase across switchover | ≥ 500 ps | 630.4 | 623.8 | 634.3 | `outswitch`, schematic |
+| divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28, 31 | 28, 31 | 28, 31 | `divider`, schematic |
+| divider power at 775 MHz | ≤ 130 uW | 118.4 | 109.2 | 132.8 | `divider`, schematic |
+| window release margin, own edge to 300 ps late | ≥ 0 ps | 124.4 | 108.8 | 114.0 | `window`, schematic |
+| mux output through close and release | ≥ 90 % | 94.3 | 94.9 | 94.2 | `window`, schematic |
+| trickle step against I_cp/100, up and down | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic |
+| VREF at -40 and 125 °C | 0.8 V ± 1.5 % | 0.7976, 0.7995 | 0.7984, 0.8001 | 0.7966, 0.7986 | `bias`, schematic |
+| shortest fb phase, reference lost and returning, lock, 1.5 % slow, 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 514.1 | 559.1 | 530.9 | `refloss`, schematic |
+| longest fb gap, same cases | ≤ 8 ns | 6.24 | 8.05 | 4.76 | `refloss`, schematic |
+| shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 427.4 | 567.5 | — | `refloss_fast`, schematic |
+| longest fb gap, same cases | ≤ 8 ns | 6.33 | 8.17 | — | `refloss_fast`, schematic |
 
-The command benches print their CPU seconds. In that run `loop` took 1275,
-1365 and 1566 s at tt, ss and ff, `step` 1391, 1484 and 1826 s, `model` 255 to
-306 s and `logic` 442 s. The job took 50.9 minutes on 8 cores and 366 minutes
-of busy CPU, against 45 and 200 (pending `cpu-budget`); the same `loop` deck at
-tt took 944 s in an earlier run, so the machine's speed moves these times by
-about a third. At ss the line's period at a fixed V_ctrl still lengthens by
-about 3 ps over the first microsecond in band 7, and the loop follows it
-through the recorded cycles; the design notes give the details.
+The command benches print their CPU seconds. In that run `loop` took 1528 and
+1815 s at tt and ss, `step` 1853 and 2036 s, `model` 500 to 537 s and `logic`
+529 s, and the job took about 77 minutes on 8 cores against 45 (pending
+`cpu-budget`). At ff `loop` and `step` stopped at their start guard, because the
+last forced window read the ring's edge one line period from the reference, so
+their ff figures are missing. The relock and cold-start times come from the
+search window of counts 59 to 71, and a relock searches twice, because V_ctrl
+is pumped down before `HOLD` (pending `hold-vctrl`).
 
 ## Tools
 
