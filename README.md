@@ -36,7 +36,10 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 ## Results
 
 The figures below come from the whole run of `.ci/run` on a clean clone of the
-landing of the scaled delay line (SIGNOFF OPEN, exit 0). Block benches and the
+landing of the scaled delay line. That run ended in SIGNOFF FAIL because the
+pending list did not yet hold the rows that the landing moved; the list now
+holds exactly the rows that failed in it, with their figures, and no whole run
+was made after that change. Block benches and the
 closed loop are schematic runs (transistors, with junction areas and wire
 loads from the line's floorplan) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 high R and C) and ff (1.89 V, -40 °C, low R and C). The `loop` and `step`
