@@ -132,7 +132,7 @@ States
    * - 1
      - ``SEARCH``
      - preset, pump off, injection off, ``c`` takes the written C
-     - ``FINE`` if the final count is within 61 to 67, or within 65 to 72 at
+     - ``FINE`` if the final count is within 59 to 71, or within 65 to 72 at
        band 0 or 56 to 63 at band 7, else ``FAILED``; ``HOLD`` on reference
        loss
    * - 2
@@ -140,7 +140,7 @@ States
      - preset off, ``cp_en``, trickle pulses, injection off
      - ``ACQUIRE`` on two consecutive readings of 65; ``SEARCH`` on a reading
        outside the window that ``SEARCH`` took, once V_ctrl has reached an end
-       of its range, or after 480 cycles; ``HOLD`` on reference loss
+       of its range, or after 680 cycles; ``HOLD`` on reference loss
    * - 3
      - ``ACQUIRE``
      - output on the reference, ``cp_en``; ``realign`` and ``inj_en`` rise at
@@ -162,6 +162,13 @@ States
      - ``FAILED``
      - ``search_failed``, preset, output on the reference
      - reset, or a write to ``CTRL`` once the reference is present
+
+The search chooses the band once, and ``LOCKED`` never changes it. A band
+taken at one end of the temperature range may not reach N × 25 MHz at the
+other, because the line's frequency floors at the low end of the control range.
+When the die then warms or cools that far, the loop loses ``phase_ok``, and the
+sequencer goes back through ``ACQUIRE`` to ``SEARCH``, with ``clk_out`` on the
+25 MHz reference until it locks again.
 
 Every return to ``SEARCH`` from ``FINE`` or ``ACQUIRE`` is counted, and the
 third goes to ``FAILED`` instead. The count is cleared in ``LOCKED`` and by a
@@ -193,11 +200,13 @@ is 64 when ``clk_div`` runs at the reference frequency, and one count is
 ``SEARCH`` is a binary search from band 4. Each reading keeps the trial bit if
 the count is 64 or less and clears it otherwise, and then sets the next bit. Of
 the last band kept (count 64 or less) and the band above it (count above 64),
-both measured, the search ends on the band above if its count is 67 or less and
-the two counts sum to less than 130, that is if it lies nearer 65. If no bit
-was kept, band 0 is measured once more. With the band override the search
-measures the override band once. The final count must lie within 61 to 67
-(6 % of 64).
+both measured, the search ends on the band above if its count is 71 or less and
+either the two counts sum to less than 130, that is the band above lies nearer
+65, or the band below reads under 59. If no bit was kept, band 0 is measured
+once more. With the band override the search measures the override band once.
+The final count must lie within 59 to 71 (7.8 % below and 10.9 % above 64),
+because the bands lie 1.16 apart and a target between two of them reads up to
+8 % from 64 in both.
 
 ``FINE`` never changes band, and at an end band it can tune only one way: band 0
 down and band 7 up. An end band is therefore also taken when its count lies on
@@ -212,22 +221,25 @@ falls short is left by the early exit of ``FINE``.
 One cycle of trickle (I_cp/100) moves the count by 64·g/100, 0.137 at
 g = 0.214 and 0.358 at g = 0.560, and the logic does not know g. A push lasts
 ``e·s`` cycles, where ``e`` is the count's distance from 65 and ``s`` a step in
-cycles a count, and at most 63 cycles. The step starts at 2.5, which moves the
-line by 0.9·e at g = 0.560, so the first push never carries it past 65. The
-first push is made on entry from the final count of ``SEARCH``. After each
-later push in the same direction the step becomes the larger of its last value
-and ``P/(M + 2)``, or ``P/(M + 1)`` once ``M`` is 3 or more, at most 16, where
-``P`` is the number of cycles pushed and ``M`` the counts moved since the first
-push in that direction. A reading lies within one count of the line, so the line
-has moved less than ``M + 2`` counts, and the estimate errs on the short side
-while the move is small. A push the other way starts a new estimate from the
-step reached. A reading one count off is trimmed only when the previous reading
-was the same, because a single such reading may be the gate's own quantisation.
+cycles a count, and at most 63 cycles. The sequencer holds the step in quarter
+cycles. It starts at 2 cycles a count (``STEP_FIRST`` = 8 quarter cycles),
+which moves the line by 0.77·e at g = 0.6, so the first push never carries it
+past 65. The first push is made on entry from the final count of ``SEARCH``.
+After each later push in the same direction the step becomes the larger of its
+last value and ``P/(M + 2)``, at most 16 cycles a count (``STEP_MAX`` = 64
+quarter cycles), where ``P`` is the number of cycles pushed and ``M`` the
+counts moved since the first push in that direction. A reading lies within one
+count of the line, so the line has moved less than ``M + 2`` counts, and the
+estimate errs on the short side. A push the other way means that the line went
+past 65, so it starts a new estimate from half the step reached. A reading one
+count off is trimmed only when the previous reading was the same, because a
+single such reading may be the gate's own quantisation.
 
 A reading used by ``FINE`` counts only halves of the gate that begin after the
 last trickle cycle, because a reading taken over a long pulse lags the line and
-the next push would overshoot. A push of 8 cycles or fewer ends early in the
-half in which it starts, and that half still counts. Two consecutive readings of
+the next push would overshoot. A push of 8 cycles or fewer, or one whose length
+times the count error is 32 or less, ends early in the half in which it starts,
+and that half still counts. Two consecutive readings of
 65 with no pulse between them end ``FINE``. Their sum over 128 reference cycles
 is then 130, so the line is 0.8 to 2.3 % fast, inside the fast-side capture.
 
@@ -238,12 +250,11 @@ that way, and the reading still less than 2 counts on. At g = 0.178 those
 cycles move a free V_ctrl by 5.5 counts, which a reading within one count of the
 line cannot hide, so a slow creep is never taken for the end of the range.
 
-The timer of ``FINE`` is 480 cycles (19.2 µs). A cycle-level study of this rule,
-with the phase of the gate's quantisation drawn at random in 300 starts each,
-reached two readings of 65 from every start between 56.2 and 71.9 at g = 0.214
-and 0.560 without the line passing 65. The longest took 438 cycles (from 71.9 at
-g = 0.214), and from 61 it took at most 418. At g = 0.178 some starts from 71.9
-passed 65.
+The timer of ``FINE`` is 680 cycles (27.2 µs). In the sequencer bench in Icarus
+(an ideal loop, run outside CI on the present rule), ``FINE`` reached
+``ACQUIRE`` from final counts of 59 and 71 at g of 0.171, 0.178, 0.2 and 0.6
+within 531 cycles, and from the end-band limits (56 at band 7 and 72 at band 0)
+within 601 cycles, at g = 0.178 from 72.
 
 Reference loss and presence
 ---------------------------
@@ -308,8 +319,8 @@ All counts are ``clk_div`` cycles, and the times assume 25 MHz.
      - 64
      - 2.56 µs
    * - ``FINE`` time-out
-     - 480
-     - 19.2 µs
+     - 680
+     - 27.2 µs
    * - trickle pushed one way without progress, early exit from ``FINE``
      - 48
      - 1.9 µs
@@ -358,8 +369,10 @@ starts, a failed search, stuck references in ``LOCKED`` and ``ACQUIRE``, a
 phase jump, holds with the line drifted 40 % fast and 10 % slow, a long hold,
 a write of C, the band override and the read-back. ``FINE`` is run at g = 0.214
 and 0.560 from counts of 61 and 64 at band 4, from band 0 7.5 % fast and band 7
-7.5 % slow with a reach of 10 % beyond the target (counts 68.8 and 59.2), each
-to ``ACQUIRE`` without a return and without the line passing 65, and with
+7.5 % slow with a reach of 10 % beyond the target (counts 68.8 and 59.2), and
+at g of 0.171, 0.178, 0.2 and 0.6 from counts of 59 and 71 at band 4 and from
+56 at band 7 and 72 at band 0, each to ``ACQUIRE`` without a return and without
+the line passing 65, and with
 band 7 12 % slow beyond its reach, where ``FINE`` must leave early three times
 and end in ``FAILED``. The reference is lost in the middle of ``SEARCH`` (to
 ``HOLD`` within 1 µs, then a new search and lock), and C is written at the start
@@ -399,12 +412,16 @@ at the defaults and lets a current into the loop capacitor move the line by
        apart so that one band lies within the search window
      - ``LOCKED`` within 40 µs of the reset release
    * - ``search_62``, ``search_66``
-     - the final band reads 62.3 and 66.3 counts, its neighbours outside
-       61 to 67
+     - the final band reads 62.3 and 66.3 counts, bands spaced by 15 % of
+       band 4
      - ``LOCKED`` within 40 µs
+   * - ``search_59_g0.171`` to ``search_71_g0.6``
+     - the final band reads 59.1 and 70.9 counts at g of 0.171, 0.2 and 0.6,
+       bands 1.22 apart so that both neighbours lie outside 59 to 71
+     - ``LOCKED`` within 40 µs through ``SEARCH``, ``FINE`` and ``ACQUIRE``
    * - ``search_fails``
      - every band at least 15 % slow
-     - ``FAILED`` within 15 µs, output on the reference
+     - ``FAILED`` within 19 µs, output on the reference
    * - ``stuck_high_locked``, ``stuck_low_locked``
      - reference stops 1 µs after lock, run ends 2 µs later
      - ``HOLD`` within 1 µs straight from ``LOCKED``, ``ref_lost``,

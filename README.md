@@ -50,8 +50,11 @@ ten recorded. The `model` figures come from the behavioural model fitted at
 each corner by the bench's own block simulations, with the control logic in
 Icarus for the cold starts and relocks. The band that the loop runs is the one
 that the sequencer's search takes in Icarus on the fitted band frequencies. No
-figure comes from an extracted layout. A dash marks a figure that the run did
-not print, and every row not met stands in `signoff/pending`.
+figure comes from an extracted layout. Every figure in the table is for the nominal device,
+and mismatch of the bias and the regulator is not covered: the bias reference
+has no trim, so mismatch moves VREF and with it VREG, the line's frequency in
+every band and the regulator's headroom at 1.71 V. A dash marks a figure that
+the run did not print, and every row not met stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -75,7 +78,7 @@ not print, and every row not met stands in `signoff/pending`.
 | clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | — | `loop`, transistors |
 | shortest fb phase in lock | ≥ 500 ps | 639.6 | 639.0 | — | `loop`, transistors |
 | line bench against deck at the lock point | ±1 % | -1.10 | -1.04 | — | `loop`, transistors and line fit |
-| power from 1.8 V, locked | ≤ 9 mW | 2.95 | 2.24 | — | `loop`, transistors |
+| power from 1.8 V, locked, clk_out unloaded | ≤ 9 mW | 2.95 | 2.24 | — | `loop`, transistors |
 | model against transistors, 100 ps step | ≤ 20 % | 33.1 | 119.6 | — | `step`, model and transistors |
 | corrections of the wrong sign after the step | 0 | 0 | 0 | — | `step`, transistors |
 | g, smallest over the locking bands | ≥ 0.2 | 0.355 | 0.168 | 0.526 | `model`, fitted model |
@@ -104,8 +107,12 @@ The command benches print their CPU seconds. In that run `loop` took 1528 and
 529 s, and the job took about 77 minutes on 8 cores against 45 (pending
 `cpu-budget`). At ff `loop` and `step` stopped at their start guard, because the
 last forced window read the ring's edge one line period from the reference, so
-their ff figures are missing. The relock and cold-start times come from the
-search window of counts 59 to 71, and a relock searches twice, because V_ctrl
+their ff figures are missing. The search chooses the band once and `LOCKED` never changes it, so a band taken
+at one end of the temperature range may not reach N × 25 MHz at the other, since
+the line's frequency floors at the low end of the control range. The loop then
+loses `phase_ok`, and the sequencer goes back through `ACQUIRE` to `SEARCH`,
+with `clk_out` on the 25 MHz reference until it locks again. The relock and
+cold-start times come from the search window of counts 59 to 71, and a relock searches twice, because V_ctrl
 is pumped down before `HOLD` (pending `hold-vctrl`).
 
 ## Tools
