@@ -40,9 +40,9 @@ plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plo
 
 # runs kept out of CI, two simulations at a time
 CROSSINGS_CONFIG := crossings/crossings.toml
-CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
+CROSSINGS_BENCHES := bias ldo line divider divider_rate pfdcp trickle outswitch
 
-.PHONY: hold crossings loop-n28 loop-reltol
+.PHONY: hold crossings loop-n28 loop-reltol loop-ff-hot-high
 
 # the closed loop at the low end of N
 loop-n28:
@@ -72,3 +72,8 @@ crossings: $(addprefix crossings-,$(CROSSINGS_BENCHES))
 crossings-%:
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $* -j 2 2>&1 | tee build/crossings/$*.log
+
+# the closed loop at N = 28 with fast devices at 1.89 V and 125 C
+loop-ff-hot-high:
+	mkdir -p build/loop_ff_hot_high
+	signoff sim crossings/loop_ff_hot_high.toml loop --corner ff_hot_high --out build/loop_ff_hot_high 2>&1 | tee build/loop_ff_hot_high.log

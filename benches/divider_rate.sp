@@ -1,4 +1,4 @@
-divider rate bench, prescaler and counter at the lock rates, 700 mhz with c = 4 and 775 mhz with c = 7
+divider rate bench, prescaler and counter at 700 mhz with c = 4, 775 mhz with c = 7 and 350 mhz with c = 4
 
 .param per=1.4286n
 .param edge=50p
@@ -54,10 +54,11 @@ set num_threads=1
 option method=trap
 
 * tap rising edges between successive clk_div rises, over the 2nd to the 6th rise
-let nmin = vector(2)
-let nmax = vector(2)
+* the 350 mhz case lies below band 0 at the preset level, where the counter's clock phases are longest
+let nmin = vector(3)
+let nmax = vector(3)
 let k = 0
-while k lt 2
+while k lt 3
   if k eq 0
     alterparam per=1.4286n
     alterparam c1code=0
@@ -69,6 +70,12 @@ while k lt 2
     alterparam c1code=1
     alterparam c0code=1
     let tend = 270n
+  end
+  if k eq 2
+    alterparam per=2.8571n
+    alterparam c1code=0
+    alterparam c0code=0
+    let tend = 520n
   end
   reset
   tran 20p $&tend
@@ -102,10 +109,14 @@ let n_700_c4_min = nmin[0]
 let n_700_c4_max = nmax[0]
 let n_775_c7_min = nmin[1]
 let n_775_c7_max = nmax[1]
+let n_350_c4_min = nmin[2]
+let n_350_c4_max = nmax[2]
 echo "n_700_c4_min = $&n_700_c4_min"
 echo "n_700_c4_max = $&n_700_c4_max"
 echo "n_775_c7_min = $&n_775_c7_min"
 echo "n_775_c7_max = $&n_775_c7_max"
+echo "n_350_c4_min = $&n_350_c4_min"
+echo "n_350_c4_max = $&n_350_c4_max"
 quit
 .endc
 .end

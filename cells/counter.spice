@@ -277,6 +277,13 @@ xp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xp6 q rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds q high in reset while ck is low
 xn4 q ck n4 vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series, 1.5x minimum
 xn5 n4 y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two in series, 1.5x minimum
+
+* y keeper
+* the top bit's clock stays high for about 10 ns in lock, and at ff, 1.89 v and 125 c the off lvt
+* pull-down empties the precharged y within that phase, so q would toggle twice on one clock edge.
+* the keeper takes its gate from q, low whenever y must hold high, so y carries no extra gate.
+xp7 k1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, long so the keeper stays far below the two lvt pull-downs that empty y
+xp8 y q k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper switch, minimum gate on q
 .ends counter_toggle
 
 .subckt counter_window ck d q rst vdd vss

@@ -3,12 +3,13 @@ Crossings
 
 The corners of the signoff configuration join slow devices with high
 resistance and capacitance, and fast devices with low. Before the corners
-count as closed, the shortest bench of each block is run once at four
+count as closed, the shortest bench of each block is run once at five
 crossings of process, temperature, supply and passives. The configuration
 ``crossings/crossings.toml`` holds these corners and the block benches, and
 ``make crossings`` runs them two simulations at a time. It is kept out of CI.
 Its rows repeat the bounds of the signoff configuration, except that the
-static phase error is judged on the nominal sample only.
+static phase error is judged on the nominal sample only. The results below
+the first table come from the first line at the first four corners.
 
 .. list-table:: Crossing corners (VREG 1.6 V at each)
    :header-rows: 1
@@ -38,6 +39,11 @@ static phase error is judged on the nominal sample only.
      - 1.89
      - -40
      - high
+   * - ``ff_hot_high``
+     - ff
+     - 1.89
+     - 125
+     - low
 
 .. list-table:: Benches and the blocks they cover
    :header-rows: 1
@@ -52,6 +58,8 @@ static phase error is judged on the nominal sample only.
      - ``delay_line``
    * - ``divider``
      - ``prescaler``, ``counter``
+   * - ``divider_rate``
+     - ``prescaler``, ``counter``, ``refbuf``
    * - ``pfdcp``
      - ``pfd``, with the pump and the line's detector pair
    * - ``trickle``
@@ -184,6 +192,59 @@ One run failed and one budget is missed:
   the rerun. Its up and down currents then differ by 1.35 %, against the 1 %
   of the pump budget (no row). The trickle reads 0.43 uA up and 0.33 uA down
   there.
+
+Divider at the rates of the loop
+--------------------------------
+
+The ``divider`` bench clocks the divider at 1.0 GHz, whose clock phases are
+shorter than in lock. ``divider_rate`` clocks the prescaler and counter as the
+top level instances them (reference through ``refbuf``, the top level's wire
+loads, 20 fF of gates on ``sel``) from a 0 to 1.6 V line stand-in at 700 MHz
+with C = 4, at 775 MHz with C = 7 and at 350 MHz with C = 4, below band 0 at
+the preset level, where the counter's clock phases are longest. ``inj_en`` and
+``realign`` are low and the reference runs at 25 MHz. Each case counts the
+``tap`` edges between successive ``clk_div`` rises over four counter cycles and
+prints the fewest and the most, and its rows hold both to N. The fifth corner,
+``ff_hot_high``, joins fast devices with the high supply and 125 °C, where the
+leakage of the counter's precharged nodes is largest.
+
+.. list-table:: divider_rate, schematic, ``signoff sim``, outside CI
+   :header-rows: 1
+
+   * - Corner
+     - 700 MHz, C = 4
+     - 775 MHz, C = 7
+     - 350 MHz, C = 4
+   * - ``ss_cold``
+     - 28
+     - 31
+     - 28
+   * - ``ff_hot``
+     - 28
+     - 31
+     - 28
+   * - ``ss_low_rc``
+     - 28
+     - 31
+     - 28
+   * - ``ff_high_rc``
+     - 28
+     - 31
+     - 28
+   * - ``ff_hot_high``
+     - 28
+     - 31
+     - 28
+
+With the toggles' y keepers (design notes, Divider) the ``divider`` bench at
+``ss_cold`` still counts 28 to 31 at 1.0 GHz and draws 107.7 uW, and at
+``ff_high_rc`` it draws 132.5 uW against 130 uW, a miss that the signoff
+corner ff shares (``divider``, schematic, ``signoff sim``, outside CI). At
+``ss_cold`` and 1.0 GHz the counter clock's high phase now ends 31 ps before
+p1 falls at the wrap, where it ended 63 ps after it without the keepers. No
+extra ``timeout`` pulse follows, since the first pulse after ``sel`` still
+comes 23.8 line periods later, and at 775 MHz the clock phase is about 260 ps
+longer. The other benches have not run at ``ff_hot_high``.
 
 Loop gain at the crossings
 --------------------------

@@ -304,6 +304,31 @@ follow the cell. The loop deck at tt measured 15.28 line periods from the
 detector's event to the sampling edge and 9.88 from that edge to the clear
 (``loop``, schematic, ``signoff sim``, outside CI).
 
+At fast devices, 1.89 V and 125 °C (``ff_hot_high``) the divider counted 15
+line periods at 700 MHz with C = 4 and 16 at 775 MHz with C = 7, against 28 and
+31 (``divider_rate``, schematic, ``signoff sim``, outside CI). The top toggle's clock ``o1`` stays high
+for about 10 ns in lock, and the off lvt pull-down ``xn2`` emptied the
+precharged node y within that phase, so ``q`` toggled a second time. The
+divide-by-8 became a divide-by-4 and the prescaler never got its modulus
+control. The ``divider`` bench clocks at 1.0 GHz, whose phases are shorter, and
+the crossings had run fast devices at 125 °C with 1.71 V only.
+
+Every toggle now holds y with a weak PMOS keeper gated by ``q``, which is low
+whenever y must stay high, through an always-on W = 0.42 um, L = 1 um PMOS.
+Three other mends were tried in the same run form. A minimum inverter of y
+driving an L = 1 um keeper counted right but loaded y, and at ``ss_cold`` at
+1.0 GHz p1 then fell 71 ps after the counter clock's high phase ended, against
+63 ps before it without a keeper; the ``q``-gated keeper gives 31 ps after it.
+The same keeper with an L = 4 um series device gave 52 ps, as its channel
+charge loads y. A regular-vt ``xn2`` of W = 0.64 um without a keeper let p1
+fall 51 ps before it, but at ``ff_hot_high`` it still counted 15 and 16 at 350 and
+387.5 MHz, where the top bit's clock phase is about 23 ns, so leakage alone
+was not cut far enough. With the ``q``-gated keeper ``divider_rate`` counts 28
+and 31 at 700 and 775 MHz and 28 at 350 MHz at all five crossings, the
+``divider`` bench counts 28 to 31 at tt, ss, ff and ``ss_cold``, and the
+divider draws 119.5, 110.6 and 134.1 uW at tt, ss and ff (118.4, 109.2 and
+132.8 uW before; ``divider``, schematic, ``signoff sim``, outside CI).
+
 Detector and charge pump
 ------------------------
 

@@ -667,6 +667,25 @@ their state on the main line.
        1 % apart, and the post and the fit print the lowest and highest band
        taken (5 and 6 at N = 31 at tt, 3 and 4 in the fit at ff).
 
+Review at the crossings of the landed loop
+------------------------------------------
+
+.. list-table:: Findings at the crossings of the landed loop
+   :header-rows: 1
+   :widths: 6 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - serious
+     - At ff, 1.89 V and 125 °C the top toggle's y leaks empty within its
+       10 ns clock phase, so the divider counts 15 and 16, not 28 and 31.
+     - A ``q``-gated weak keeper holds y in each toggle.
+     - ``divider_rate`` at five crossings.
+
 Status of the runs
 ------------------
 
