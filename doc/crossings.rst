@@ -246,6 +246,12 @@ extra ``timeout`` pulse follows, since the first pulse after ``sel`` still
 comes 23.8 line periods later, and at 775 MHz the clock phase is about 260 ps
 longer. The other benches have not run at ``ff_hot_high``.
 
+``make loop-ff-hot-high`` runs the ``loop`` bench at ``ff_hot_high`` with
+N = 28 (``crossings/loop_ff_hot_high.toml``). In band 2, which the search takes
+there, it counts 28 edges a reference period and holds lock with 1.1 ps of
+drift, 3.3 ps of static phase error and a -44.5 dBc spur (transistors started
+in lock, ``signoff sim``, outside CI).
+
 Loop gain at the crossings
 --------------------------
 

@@ -328,6 +328,13 @@ and 31 at 700 and 775 MHz and 28 at 350 MHz at all five crossings, the
 ``divider`` bench counts 28 to 31 at tt, ss, ff and ``ss_cold``, and the
 divider draws 119.5, 110.6 and 134.1 uW at tt, ss and ff (118.4, 109.2 and
 132.8 uW before; ``divider``, schematic, ``signoff sim``, outside CI).
+The closed loop at ``ff_hot_high`` with N = 28 then runs in band 2, the band
+that the search takes there, counts 28 edges a reference period and holds lock
+with 1.1 ps of drift, a static phase error of 3.3 ps, a -44.5 dBc spur, a
+period pattern of 2.4 ps and a shortest ``fb`` phase of 708 ps (``make
+loop-ff-hot-high``, transistors started in lock as in ``loop``, 1339 s of CPU,
+outside CI). That run starts from settled free runs and does not take the loop
+through a realign from a frequency error.
 
 Detector and charge pump
 ------------------------
