@@ -42,7 +42,7 @@ plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plo
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_BENCHES := bias ldo line divider divider_rate pfdcp trickle outswitch
 
-.PHONY: hold crossings loop-n28 loop-reltol loop-ff-hot-high
+.PHONY: hold crossings crossings-cold loop-n28 loop-reltol loop-ff-hot-high
 
 # the closed loop at the low end of N
 loop-n28:
@@ -72,6 +72,12 @@ crossings: $(addprefix crossings-,$(CROSSINGS_BENCHES))
 crossings-%:
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS_CONFIG) $* -j 2 2>&1 | tee build/crossings/$*.log
+
+# the window opening and the closed loop at the slow cold crossing only
+crossings-cold:
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS_CONFIG) opening --corner ss_cold --out build/crossings/opening 2>&1 | tee build/crossings/opening.log
+	LOOP_N=31 signoff sim $(CROSSINGS_CONFIG) loop --corner ss_cold --out build/crossings/loop 2>&1 | tee build/crossings/loop.log
 
 # the closed loop at N = 28 with fast devices at 1.89 V and 125 C
 loop-ff-hot-high:

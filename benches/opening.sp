@@ -121,13 +121,14 @@ foreach late -300e-12 -100e-12 100e-12 200e-12 300e-12
   let sel_to_ref = 1e12*(tref - $tsel)
   echo "own edge $&late_now ps late, reference $&sel_to_ref ps after sel: mux output $&lag_now ps from the reference's timing, missed $&missed_now"
   set missed_list = "$missed_list $&missed_now"
-  set lag_list = "$lag_list $&lag_now"
+  let lag_size = abs(lag_now)
+  set lag_list = "$lag_list $&lag_size"
   destroy
 end
 compose misses values $missed_list
 compose lags values $lag_list
 let missed = mean(misses)*length(misses)
-let lag_max_ps = vecmax(abs(lags))
+let lag_max_ps = vecmax(lags)
 echo "missed = $&missed"
 echo "lag_max_ps = $&lag_max_ps"
 quit

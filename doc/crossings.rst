@@ -60,6 +60,15 @@ the first table come from the first line at the first four corners.
      - ``prescaler``, ``counter``
    * - ``divider_rate``
      - ``prescaler``, ``counter``, ``refbuf``
+   * - ``opening``
+     - ``counter``, ``prescaler``, ``delay_line`` and ``refbuf`` together,
+       at ``ss_cold`` only
+   * - ``loop``
+     - the whole top level on transistors, N = 31, at ``ss_cold`` only
+
+``opening`` and ``loop`` run at ``ss_cold`` only, the corner where the
+counter opens the window latest, by ``make crossings-cold`` and not by ``make
+crossings``.
    * - ``pfdcp``
      - ``pfd``, with the pump and the line's detector pair
    * - ``trickle``
@@ -251,6 +260,67 @@ N = 28 (``crossings/loop_ff_hot_high.toml``). In band 2, which the search takes
 there, it counts 28 edges a reference period and holds lock with 1.1 ps of
 drift, 3.3 ps of static phase error and a -44.5 dBc spur (transistors started
 in lock, ``signoff sim``, outside CI).
+
+Window opening at ``ss_cold``
+-----------------------------
+
+``opening`` runs the line in band 7 at 0.893 V, the whole deck's lock level of
+N = 31 at ``ss_cold`` (``loop``'s free runs), with the reference buffer,
+prescaler and counter as at the top level. After a realign, the second
+reference edge reaches the mux 300 and 100 ps after the ring's own edge and
+100, 200 and 300 ps before it. A case is missed when the mux output follows the
+ring's edge rather than the reference, that is when it lies further from the
+reference's timing than half the distance between the two edges. The
+reference's timing is taken at the realign release, where the reference alone
+moves the mux. The row allows no missed case. ``loop`` is the signoff
+configuration's closed-loop bench at N = 31 in the band that the search takes
+in Icarus at that corner (band 7).
+
+On the present counter the mux latch sets after the ring's own edge, so every
+case of ``opening`` comes out of the mux 96 to 302 ps from the reference's
+timing, and the loop swings about lock (design notes, Divider). The opening
+gate in the second column was set aside, because it cut ``refloss_phase`` at ss
+to 485.0 ps.
+
+.. list-table:: Window opening and closed loop at ``ss_cold``, schematic, ``signoff sim``, outside CI
+   :header-rows: 1
+
+   * - Figure (row)
+     - Present counter
+     - Opening gate, set aside
+   * - ``opening.missed`` (at most 0)
+     - 5
+     - 0
+   * - ``opening.sel_after_fall_ps``
+     - 525.2
+     - 206.5
+   * - ``opening.sel_lead_ps``, before the own edge
+     - 113.5
+     - 431.0
+   * - ``opening.set_lead_ps``, mux latch before the own edge
+     - -91.8
+     - 224.6
+   * - ``loop.lock_drift_ps`` (at most 5)
+     - 174.9
+     - 2.04
+   * - ``loop.spe_ps`` (at most 80)
+     - 16.4
+     - 0.80
+   * - ``loop.edges_per_ref`` (31)
+     - 31
+     - 31
+   * - ``loop.spur_dbc``
+     - -39.9
+     - -40.8
+   * - ``loop.period_pattern_ps``
+     - 22.84
+     - 2.34
+   * - ``loop.wrong_sign_corrections``
+     - 2
+     - 0
+   * - ``loop`` CPU, s
+     - 1648
+     - 1409
 
 Loop gain at the crossings
 --------------------------

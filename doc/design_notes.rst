@@ -304,6 +304,51 @@ follow the cell. The loop deck at tt measured 15.28 line periods from the
 detector's event to the sampling edge and 9.88 from that edge to the clear
 (``loop``, schematic, ``signoff sim``, outside CI).
 
+At ss, 1.71 V and -40 °C (``ss_cold``) the closed loop does not hold lock at
+N = 31 in band 7, the band that the search takes there. Started in lock, the
+whole deck's error swung from +137 to -189 ps and back within about 11
+reference cycles, a drift of 174.9 ps over the ten recorded cycles against
+5 ps, while the count (31) and the mean error (16.4 ps) met their rows
+(``loop`` at ``ss_cold``, transistors, ``signoff sim``, outside CI). The
+window flop's path from the ``fb`` fall to ``sel`` (the window clock NOR, both
+TSPC stages, the ``sel`` NOR and the driver) takes 525 ps there, so ``sel``
+rises 113 ps before the ring's own edge at 779 MHz, and the mux latch
+(``setn``, ``selm``, ``selb``) needs about 205 ps after ``sel`` at that corner.
+It sets 92 ps after the own edge, so near lock the mux passes the own edge and
+the ring runs free between windows. The ``opening`` bench, which opens the
+window from the real prescaler and counter, misses the reference in all five of
+its cases, from the own edge 300 ps early to 300 ps late (``signoff sim``,
+outside CI). The ``window`` bench opens ``sel`` at a typed-in time, the loop
+had run at tt, ss and ff only, and the crossings had judged only the divider's
+counts. The fault stands, and ``opening`` and the loop rows at ``ss_cold`` stay
+missed (pending ``window-cold``).
+
+One mend was built and set aside. A three-input NOR ``opening`` of ``fb``,
+``dwn`` and ``wrst`` (PMOS stack of three 2.52 um devices with ``dwn`` at the
+supply, ``wrst`` in the middle and ``fb`` at the output, three NMOS of 0.42 um,
+the one on ``fb`` lvt) pulled ``seln`` down through a 2.52 um lvt NMOS
+(``xns0``) from the ``fb`` fall while the window was armed, two stages ahead of
+the window flop, and ``win`` then held ``sel`` until the reset. The ``seln``
+pull-up became a stack of three 1.89 um PMOS (gates ``opening``, ``win`` and
+``hold``), so that the NOR never met the pull-up and ``seln`` still rose as
+fast. At ``ss_cold`` ``sel`` then rose 206.5 ps after the fall and the latch set
+225 ps before the own edge, ``opening`` took the reference in every case, and
+the loop held lock with a drift of 2.04 ps, a static phase error of 0.80 ps and
+a spur of -40.8 dBc (1409 s of CPU). At tt and ss the loop held every row it
+held before (drift 0.23 and 2.31 ps, spur -37.1 and -42.8 dBc),
+``refloss_fast_phase`` was met at every corner (606.3, 566.8 and 613.3 ps) and
+``refloss_running`` too (7.93 ns at ss). The divider drew 120.7, 112.1 and
+136.2 uW at tt, ss and ff. It is not kept, because at ss the first capture of
+the line 0.3 % slow at N = 31 in ``refloss`` then took a reference that reached
+the mux 160 ps before the ring's own edge, which cut the ``fb`` high phase to
+485.0 ps against the 500 ps of ``refloss_phase`` (559.1 ps before). The late
+window had refused that reference, since its latch set only 15 ps before the
+own edge at ss. A window timed by gate delays that met both rows would have to
+set the latch later than about 485 ps after the fall at ss and earlier than
+about 600 ps at ``ss_cold``, where the same path is slower, and none was tried.
+Every figure of this paragraph is from the schematic, ``signoff sim`` or plain
+ngspice on copies of the decks, outside CI.
+
 At fast devices, 1.89 V and 125 °C (``ff_hot_high``) the divider counted 15
 line periods at 700 MHz with C = 4 and 16 at 775 MHz with C = 7, against 28 and
 31 (``divider_rate``, schematic, ``signoff sim``, outside CI). The top toggle's clock ``o1`` stays high

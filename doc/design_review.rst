@@ -685,6 +685,12 @@ Review at the crossings of the landed loop
        10 ns clock phase, so the divider counts 15 and 16, not 28 and 31.
      - A ``q``-gated weak keeper holds y in each toggle.
      - ``divider_rate`` at five crossings.
+   * - X2
+     - serious
+     - At ss and -40 °C ``sel`` rises 113 ps before the own edge, the mux
+       passes the ring's edge and the loop swings ±190 ps.
+     - Open. An opening gate that fixed it cut ``refloss_phase`` at ss.
+     - ``opening`` and ``loop`` at ``ss_cold``.
 
 Status of the runs
 ------------------
