@@ -42,7 +42,7 @@ plots/noise_tt.png: noise/plot_tt.tcl noise/budget.py noise/budget.tcl noise/plo
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_BENCHES := bias ldo line divider pfdcp trickle outswitch
 
-.PHONY: hold crossings loop-n28 loop-reltol
+.PHONY: hold crossings loop-n28 loop-reltol loop-tt
 
 # the closed loop at the low end of N
 loop-n28:
@@ -60,6 +60,13 @@ loop-reltol:
 	            LOOP_RELTOL=$$reltol signoff sim $(CONFIG) $$bench --corner $$corner --out build/loop_reltol/$$bench.$$corner.$$reltol 2>&1 | tee build/loop_reltol/$$bench.$$corner.$$reltol.log; \
 	        done; \
 	    done; \
+	done
+
+# the closed loop at tt with reltol 1e-4 and a 5 ps step, at 1.8 and 1.71 V
+loop-tt:
+	mkdir -p build/loop_tt
+	for corner in tt_fine tt_low; do \
+	    signoff sim crossings/loop_tt.toml loop --corner $$corner --out build/loop_tt/$$corner 2>&1 | tee build/loop_tt/$$corner.log; \
 	done
 
 hold:

@@ -18,6 +18,16 @@ proc env_value {name} {
     return $::env($name)
 }
 
+# a run setting from LOOP_NAME, else from the corner's parameter loop_name (SIGNOFF_LOOP_NAME)
+proc loop_setting {name default} {
+    foreach variable [list LOOP_$name SIGNOFF_LOOP_$name] {
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            return $::env($variable)
+        }
+    }
+    return $default
+}
+
 set mode [lindex $argv 0]
 if {$mode ni {model loop step}} {
     fail "mode must be model, loop or step, not '$mode'"
@@ -46,11 +56,8 @@ set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
 
 # Simulator tolerance of the whole deck. Against 1e-4 the recorded figures at tt moved by at
 # most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, so only tt runs at 1e-3. LOOP_RELTOL
-# sets it for a comparison.
-set reltol [expr {$corner eq "tt" ? 1e-3 : 1e-4}]
-if {[info exists ::env(LOOP_RELTOL)] && $::env(LOOP_RELTOL) ne ""} {
-    set reltol $::env(LOOP_RELTOL)
-}
+# or the corner's loop_reltol sets it for a comparison.
+set reltol [loop_setting RELTOL [expr {$corner eq "tt" ? 1e-3 : 1e-4}]]
 if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 1e-2} {
     fail "LOOP_RELTOL must be a number above 0 and at most 1e-2, not '$reltol'"
 }
@@ -73,8 +80,12 @@ set step_window 5
 set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
-# error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps.
-set max_step 10p
+# error at ff moved by 7 ps from cycle to cycle where 10 ps steps give under 1 ps. LOOP_MAX_STEP
+# or the corner's loop_max_step sets a finer step.
+set max_step [loop_setting MAX_STEP 10e-12]
+if {![string is double -strict $max_step] || $max_step <= 0 || $max_step > 20e-12} {
+    fail "LOOP_MAX_STEP must be a time in seconds above 0 and at most 20e-12, not '$max_step'"
+}
 
 set cpu_seconds 0.0
 set transistor_seconds 0.0
