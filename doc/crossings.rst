@@ -268,3 +268,35 @@ C_loop from its ``trickle`` bench, computed as in the design notes.
      - 0.23, 0.29, 0.26
 
 g stays between 0.23 and 0.42 at every crossing.
+
+Closed loop at tt
+-----------------
+
+``crossings/loop_tt.toml`` runs the ``loop`` bench at typical devices and
+27 °C at reltol 1e-4 with a 5 ps step limit, the tolerance of the ss and ff
+loop runs and half their step. Its corners are ``tt_fine`` at 1.8 V and
+``tt_low`` at 1.71 V, and its rows repeat the limits' lock, lock count and
+reference spur rows. ``make loop-tt`` runs both corners one after the other.
+The corner parameters ``loop_reltol`` and ``loop_max_step`` set the deck's
+tolerance and step, as ``LOOP_RELTOL`` and ``LOOP_MAX_STEP`` do in the
+environment.
+
+.. list-table:: ``loop_tt`` results, schematic
+   :header-rows: 1
+
+   * - Figure (row)
+     - ``tt_fine``
+     - ``tt_low``
+   * - ``loop.spur_dbc`` (at most -35)
+     - -38.59
+     - -37.19
+   * - ``loop.lock_drift_ps`` (at most 5)
+     - 0.42
+     - 0.26
+   * - ``loop.edges_per_ref`` (31)
+     - 31
+     - 31
+
+The figures are from ``signoff sim`` of commit 339aaf7 (2662 and 2676 s of
+CPU). Before the detector replicas took their edge on the lower input of their
+select gates the spur read -36.05 and -35.22 dBc (design notes, Closed loop).

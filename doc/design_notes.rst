@@ -616,6 +616,92 @@ At tt VREG dips 0.43 mV in the first two periods and recovers by period 15, an
 excursion of 0.569 mV, while the period runs from +14.67 ps in the first period
 to -0.95 ps (``loop``, ``signoff sim``, outside CI).
 
+The reference spur at tt came close to the -35 dBc row. Settling runs of the
+whole deck from a realign 1.5 % fast, read over their last 4 reference
+periods, gave -34.74 dBc at 1.8 V with 5 ps steps and -34.64 dBc at 1.71 V
+with 10 ps steps, while ``loop`` at tt runs at reltol 1e-3 and had shown
+-35.9 dBc. ``crossings/loop_tt.toml`` now runs ``loop`` at tt at reltol 1e-4
+with 5 ps steps, at 1.8 V (``tt_fine``) and at 1.71 V (``tt_low``), with the
+spur and lock rows. Before the change below it gave -36.05 and -35.22 dBc,
+so its ten recorded cycles met the row by 1.05 and 0.22 dB (schematic,
+``signoff sim`` of commit 5a5348f, outside CI). At 1.8 V the static error
+still moved by 0.04 to 0.05 ps a cycle at the end of that record.
+
+The spur is set by the first output period after the injected edge, which
+was 14.82 ps (1.8 V) and 17.30 ps (1.71 V) longer than the mean period. Two
+offsets add up in it, as a copy of the ``pfdcp`` deck with the line at band 5
+and its tt lock level showed, with the mux, select gate and stage nodes saved
+(schematic, scratch deck, outside CI):
+
+* The loop locks with the ring's own edge 9.09 ps (1.8 V) and 12.79 ps
+  (1.71 V) ahead of the reference at ``ref_vreg``. In lock ``dn`` is 5.6 to
+  6.1 ps wider than ``up``, so the pump's up current exceeds its down current
+  by about 2 % in the 310 ps reset overlap. The detector replicas are not the
+  cause. The reference's path through its select gate and the mux is 2.8 to
+  3.3 ps faster than the ring's at tt (6.1 ps at ss), and the replica pair
+  differs by the same amount within 0.5 ps.
+* The ring's round after the injected edge was 6.5 to 6.9 ps longer than the
+  others at tt near lock, almost all of it (5.4 to 7.7 ps) in the ``fb`` fall
+  from the last stage. In that round ``sel`` is still high, so the lower
+  device of each gate that has ``fb`` on its upper input conducts. The ``fb``
+  gate then carries its whole channel charge and a switching output, where in
+  other rounds its source floats. The detector's ``fb`` select gate and the
+  window's close gate had ``fb`` on the upper input.
+
+The select gates of both detector replicas now take their edge on the lower
+input and ``sel`` on the upper one, and the ``fb`` replica enters its mux copy
+on the input that ``fb`` takes in the mux. The scratch deck then gave a round
+4.0 to 4.2 ps longer after the injected edge and moved the lock by 0.2 ps.
+The mux is symmetric, so the input order alone changed nothing there. The
+free ring runs about 0.3 % slower, because ``fb`` now carries the whole gate of
+the replica's lower device in every round.
+
+.. list-table:: ``loop`` at tt, reltol 1e-4 and 5 ps steps, before and after
+   :header-rows: 1
+
+   * - Figure
+     - 1.8 V
+     - 1.71 V
+   * - spur, dBc
+     - -36.05, -38.59
+     - -35.22, -37.19
+   * - first period after the injected edge, ps
+     - +14.82, +10.63
+     - +17.30, +13.60
+   * - own edge against ``ref_vreg``, ps
+     - -9.09, -9.73
+     - -12.79, -13.38
+   * - period pattern, ps
+     - 13.16, 11.14
+     - 15.49, 14.91
+   * - drift over the record, ps
+     - 0.43, 0.42
+     - 0.23, 0.26
+   * - line bench against deck, %
+     - -1.157, -1.161
+     - -1.062, -1.064
+
+The figures are from ``crossings/loop_tt.toml`` (schematic, ``signoff sim`` of
+commits 5a5348f and 339aaf7, outside CI), and the runs took 2417 to 2676 s of
+CPU each. The step falls by 3.7 to 4.2 ps and the spur improves by 2.0 and
+2.5 dB. About 4 ps of the longer round remains from the window's close gate,
+which still has ``fb`` on its upper input, and the lock offset of 9.7 and
+13.4 ps remains from the pump's up and down mismatch in the reset overlap.
+Neither is changed here.
+
+With the change, ``loop`` at its usual tolerance and step gave a spur of
+-38.63 dBc at tt and -42.55 dBc at ss, a period pattern of 11.22 and 5.53 ps,
+a static error of -10.02 and +6.23 ps and a drift of 1.18 and 4.27 ps (schematic,
+``signoff sim`` of commit 339aaf7, outside CI), against -35.9 and -43.2 dBc,
+12.55 and 8.62 ps, 9.05 and 6.63 ps and 0.28 and 6.06 ps in the clean-clone CI
+run of the landing. At ss the first period after the injected edge is 5.47 ps
+shorter than the mean, because the lock offset there has the other sign, and
+the recorded errors still settle (from 4.47 to 7.58 ps over the record). The
+``window`` release margin moved from 124.4, 108.8 and 114.0 ps to 120.5,
+101.8 and 114.4 ps at tt, ss and ff, since the ``fb`` fall after the injected
+edge now comes earlier. In ``pfdcp`` the worst of the ten mismatch samples moved
+from 50.67 to 50.36 ps at tt (sample 8).
+
 Block swaps
 -----------
 

@@ -666,6 +666,12 @@ their state on the main line.
      - Built with V3. The band runner runs the logic at counts one apart and
        1 % apart, and the post and the fit print the lowest and highest band
        taken (5 and 6 at N = 31 at tt, 3 and 4 in the fit at ff).
+   * - W4
+     - serious
+     - At tt and 1.71 V the spur met -35 dBc by 0.22 dB, the period after the
+       injected edge 17.3 ps long.
+     - Detector replicas take the edge on their select gates' lower input.
+     - ``loop_tt``: -37.19 dBc, 13.6 ps.
 
 Status of the runs
 ------------------
