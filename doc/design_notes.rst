@@ -629,15 +629,15 @@ still moved by 0.04 to 0.05 ps a cycle at the end of that record.
 
 The spur is set by the first output period after the injected edge, which
 was 14.82 ps (1.8 V) and 17.30 ps (1.71 V) longer than the mean period. Two
-offsets add up in it, as a copy of the ``pfdcp`` deck with the line at band 5
-and its tt lock level showed, with the mux, select gate and stage nodes saved
-(schematic, scratch deck, outside CI):
+offsets add up in it. They were read from the loop's waves and from a copy of
+the ``pfdcp`` deck with the line at band 5 and its tt lock level and with the
+mux, select gate and stage nodes saved (schematic, scratch deck, outside CI):
 
 * The loop locks with the ring's own edge 9.09 ps (1.8 V) and 12.79 ps
   (1.71 V) ahead of the reference at ``ref_vreg``. In lock ``dn`` is 5.6 to
-  6.1 ps wider than ``up``, so the pump's up current exceeds its down current
-  by about 2 % in the 310 ps reset overlap. The detector replicas are not the
-  cause. The reference's path through its select gate and the mux is 2.8 to
+  6.1 ps wider than ``up`` while the net charge is near zero, so the pump's
+  up side gives about 2 % more charge than its down side over the 310 ps
+  reset overlap. The detector replicas are not the cause. The reference's path through its select gate and the mux is 2.8 to
   3.3 ps faster than the ring's at tt (6.1 ps at ss), and the replica pair
   differs by the same amount within 0.5 ps.
 * The ring's round after the injected edge was 6.5 to 6.9 ps longer than the
