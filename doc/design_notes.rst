@@ -637,9 +637,10 @@ mux, select gate and stage nodes saved (schematic, scratch deck, outside CI):
   (1.71 V) ahead of the reference at ``ref_vreg``. In lock ``dn`` is 5.6 to
   6.1 ps wider than ``up`` while the net charge is near zero, so the pump's
   up side gives about 2 % more charge than its down side over the 310 ps
-  reset overlap. The detector replicas are not the cause. The reference's path through its select gate and the mux is 2.8 to
-  3.3 ps faster than the ring's at tt (6.1 ps at ss), and the replica pair
-  differs by the same amount within 0.5 ps.
+  reset overlap. The detector replicas are not the cause. The reference's
+  path through its select gate and the mux is 2.8 to 3.3 ps faster than the
+  ring's at tt (6.1 ps at ss), and the replica pair differs by the same amount
+  within 0.5 ps.
 * The ring's round after the injected edge was 6.5 to 6.9 ps longer than the
   others at tt near lock, almost all of it (5.4 to 7.7 ps) in the ``fb`` fall
   from the last stage. In that round ``sel`` is still high, so the lower
