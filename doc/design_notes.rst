@@ -700,8 +700,10 @@ shorter than the mean, because the lock offset there has the other sign, and
 the recorded errors still settle (from 4.47 to 7.58 ps over the record). The
 ``window`` release margin moved from 124.4, 108.8 and 114.0 ps to 120.5,
 101.8 and 114.4 ps at tt, ss and ff, since the ``fb`` fall after the injected
-edge now comes earlier. In ``pfdcp`` the worst of the ten mismatch samples moved
-from 50.67 to 50.36 ps at tt (sample 8).
+edge now comes earlier. In ``pfdcp`` the worst of the ten mismatch samples (sample 8)
+moved from 50.67 to 50.36 ps at tt and from 75.95 to 74.77 ps at ss, and was
+37.90 ps at ff, where the six samples run before the change moved by at most
+2.5 ps (``pfdcp``, ``signoff sim`` of commits 5a5348f and 339aaf7, outside CI).
 
 Block swaps
 -----------
