@@ -691,6 +691,12 @@ Review at the crossings of the landed loop
        passes the ring's edge and the loop swings ±190 ps.
      - Open. An opening gate that fixed it cut ``refloss_phase`` at ss.
      - ``opening`` and ``loop`` at ``ss_cold``.
+   * - X3
+     - serious
+     - At tt and 1.71 V the spur met -35 dBc by 0.22 dB, the period after the
+       injected edge 17.3 ps long.
+     - Detector replicas take the edge on their select gates' lower input.
+     - ``loop_tt``: -37.19 dBc, 13.6 ps.
 
 Status of the runs
 ------------------
