@@ -235,15 +235,13 @@ xmpsw switch_dummy ref_vreg vreg vreg sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=
 xmnsw switch_dummy ref_vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of the switch's line input on fb, load copy
 
 * detector pair
-* each replica follows its edge's whole path, the select gate, the mux gate on the same input and the first
-* stage's input. The edge takes the lower input of the select gate, because on the upper input fb saw a
-* larger gate load in the round after the injected edge, while sel is high, which lengthened that period.
-xrefpd1 sel ref_vreg ref_mid vreg vss delay_line_nand2
+* each replica follows its edge's whole path, the select gate, the mux gate and the first stage's input
+xrefpd1 ref_vreg sel ref_mid vreg vss delay_line_nand2
 xrefpd2 vreg ref_mid ref_rep vreg vss delay_line_mux
 xmprp ref_pd ref_rep vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate as the first stage's input
 xmnrp ref_pd ref_rep vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate as the first stage's input
-xfbpd1 sel fb fb_mid vreg vss delay_line_nand2
-xfbpd2 fb_mid vreg fb_rep vreg vss delay_line_mux
+xfbpd1 fb sel fb_mid vreg vss delay_line_nand2
+xfbpd2 vreg fb_mid fb_rep vreg vss delay_line_mux
 xmpfp fb_pd fb_rep vreg vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xmprp
 xmnfp fb_pd fb_rep vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xmnrp
 

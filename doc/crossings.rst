@@ -425,15 +425,16 @@ environment.
      - ``tt_fine``
      - ``tt_low``
    * - ``loop.spur_dbc`` (at most -35)
-     - -38.59
-     - -37.19
+     - -36.05
+     - -35.22
    * - ``loop.lock_drift_ps`` (at most 5)
-     - 0.42
-     - 0.26
+     - 0.43
+     - 0.23
    * - ``loop.edges_per_ref`` (31)
      - 31
      - 31
 
-The figures are from ``signoff sim`` of commit 339aaf7 (2662 and 2676 s of
-CPU). Before the detector replicas took their edge on the lower input of their
-select gates the spur read -36.05 and -35.22 dBc (design notes, Closed loop).
+The figures are from ``signoff sim`` of commit 5a5348f (2417 and 2428 s of
+CPU), with the detector replicas as they are on the main line. Replicas that
+took their edge on the lower input of their select gates gave -38.59 and
+-37.19 dBc and were set aside (design notes, Closed loop).

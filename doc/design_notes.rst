@@ -726,9 +726,9 @@ mux, select gate and stage nodes saved (schematic, scratch deck, outside CI):
   other rounds its source floats. The detector's ``fb`` select gate and the
   window's close gate had ``fb`` on the upper input.
 
-The select gates of both detector replicas now take their edge on the lower
-input and ``sel`` on the upper one, and the ``fb`` replica enters its mux copy
-on the input that ``fb`` takes in the mux. The scratch deck then gave a round
+The select gates of both detector replicas were made to take their edge on
+the lower input and ``sel`` on the upper one, and the ``fb`` replica to enter
+its mux copy on the input that ``fb`` takes in the mux. The scratch deck then gave a round
 4.0 to 4.2 ps longer after the injected edge and moved the lock by 0.2 ps.
 The mux is symmetric, so the input order alone changed nothing there. The
 free ring runs about 0.3 % slower, because ``fb`` now carries the whole gate of
@@ -781,6 +781,17 @@ edge now comes earlier. In ``pfdcp`` the worst of the ten mismatch samples (samp
 moved from 50.67 to 50.36 ps at tt and from 75.95 to 74.77 ps at ss, and was
 37.90 ps at ff, where the six samples run before the change moved by at most
 2.5 ps (``pfdcp``, ``signoff sim`` of commits 5a5348f and 339aaf7, outside CI).
+
+That change is set aside. In the clean-clone CI run of commit 8f81637, which
+held it, the fitted model at ss no longer relocked from 4 % fast at N = 31
+within its run (``relock_n31_fast_low`` ended in ``ACQUIRE`` after a second
+search), so ``cold_start`` and ``relock`` printed no figure at ss and the job
+ended in SIGNOFF FAIL. The ``model`` bench at ss on the same tree with the
+replicas as before relocked in 33.4 us and started cold in 36.5 us, while the
+same bench without the counter's new y keepers still failed, so the replicas
+alone moved the case (``signoff sim``, outside CI). The replicas are back as
+they were. A mend of the tt spur must keep the fitted detector's offset at ss,
+where the relock has little time to spare.
 
 Block swaps
 -----------

@@ -695,8 +695,9 @@ Review at the crossings of the landed loop
      - serious
      - At tt and 1.71 V the spur met -35 dBc by 0.22 dB, the period after the
        injected edge 17.3 ps long.
-     - Detector replicas take the edge on their select gates' lower input.
-     - ``loop_tt``: -37.19 dBc, 13.6 ps.
+     - Open. Replicas with the edge on the lower input gave -37.19 dBc but
+       broke the model's relock at ss.
+     - ``loop_tt``: -35.22 dBc, 17.3 ps.
 
 Status of the runs
 ------------------

@@ -56,13 +56,19 @@ has no trim, so mismatch moves VREF and with it VREG, the line's frequency in
 every band and the regulator's headroom at 1.71 V. A dash marks a figure that
 the run did not print, and every row not met stands in `signoff/pending`.
 
-The detector replicas changed after that run (they now take their edge on the
-lower input of their select gates). The rows marked `signoff sim` come from
-single-bench runs of commit 339aaf7 outside CI, with `loop` at its usual
-tolerance and step (reltol 1e-3 at tt and 1e-4 at ss, 10 ps), and the other
-rows are from the CI run. `crossings/loop_tt.toml` runs `loop` at tt at
-reltol 1e-4 with 5 ps steps, where the spur reads -38.59 dBc at 1.8 V and
--37.19 dBc at 1.71 V (`make loop-tt`, outside CI).
+A clean-clone run of `.ci/run` on commit 8f81637, which held the changes below
+and detector replicas that took their edge on the lower input of their select
+gates, ended in SIGNOFF FAIL after 87 minutes (641 minutes of busy CPU). With
+those replicas the fitted model at ss no longer relocked from 4 % fast at
+N = 31 within its run, so `cold_start` and `relock` printed no figure at ss,
+and the replicas were taken out again (design notes, Closed loop). The model
+bench at ss without them relocks in 33.4 us and starts cold in 36.5 us
+(`signoff sim`, outside CI). In that run `loop` and `step` at ff did not finish
+within their 40 and 45 minutes. The figures in the table are from the run of
+the landing, and no whole run has been made of the present commit. Since the
+landing the counter's toggles hold their precharged node with a keeper, and
+the divider then draws 119.5, 110.6 and 134.1 uW at tt, ss and ff (`divider`,
+`signoff sim`, outside CI; 119.5, 109.9 and 133.8 uW in the run of 8f81637).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -74,19 +80,19 @@ reltol 1e-4 with 5 ps steps, where the spur reads -38.59 dBc at 1.8 V and
 | band the search takes in the RTL, N = 28 and N = 31 | 1 to 6 | 5, 5 | 6, 7 | 3, 3 | `line`, schematic, and RTL in Icarus |
 | line current at the lock points, N = 28 and 31, uA |  | 923, 1067 | 882, 823 | 1070, 1230 | `line`, schematic |
 | band the loop runs, N = 31 |  | 5 | 7 | 3 | fit, RTL in Icarus |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.18 | 4.27 | — | `loop`, transistors started in lock, `signoff sim`, outside CI |
-| start error of the transistor run, ps |  | -5.2 | -10.3 | — | `loop`, transistors, `signoff sim`, outside CI |
-| output edges per reference period | 31 | 31 | 31 | — | `loop`, transistors, `signoff sim`, outside CI |
-| static phase error | ≤ 80 ps | 10.02 | 6.23 | — | `loop`, transistors, `signoff sim`, outside CI |
-| reference spur | ≤ -35 dBc | -38.6 | -42.6 | — | `loop`, transistors, `signoff sim`, outside CI |
-| period pattern within the reference period | ≤ 5 ps | 11.22 | 5.53 | — | `loop`, transistors, `signoff sim`, outside CI |
-| VREG excursion over the reference period, mV |  | 0.563 | 0.517 | — | `loop`, transistors, `signoff sim`, outside CI |
-| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | — | `loop`, transistors, `signoff sim`, outside CI |
-| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.3 | — | `loop`, transistors, `signoff sim`, outside CI |
-| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | — | `loop`, transistors, `signoff sim`, outside CI |
-| shortest fb phase in lock | ≥ 500 ps | 638.0 | 638.4 | — | `loop`, transistors, `signoff sim`, outside CI |
-| line bench against deck at the lock point | ±1 % | -1.10 | -0.98 | — | `loop`, transistors and line fit, `signoff sim`, outside CI |
-| power from 1.8 V, locked, clk_out unloaded | ≤ 9 mW | 2.96 | 2.25 | — | `loop`, transistors, `signoff sim`, outside CI |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 0.28 | 6.06 | — | `loop`, transistors started in lock |
+| start error of the transistor run, ps |  | -1.7 | -10.9 | — | `loop`, transistors |
+| output edges per reference period | 31 | 31 | 31 | — | `loop`, transistors |
+| static phase error | ≤ 80 ps | 9.05 | 6.63 | — | `loop`, transistors |
+| reference spur | ≤ -35 dBc | -35.9 | -43.2 | — | `loop`, transistors |
+| period pattern within the reference period | ≤ 5 ps | 12.55 | 8.62 | — | `loop`, transistors |
+| VREG excursion over the reference period, mV |  | 0.569 | 0.511 | — | `loop`, transistors |
+| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | — | `loop`, transistors |
+| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.3 | — | `loop`, transistors |
+| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | — | `loop`, transistors |
+| shortest fb phase in lock | ≥ 500 ps | 639.6 | 639.0 | — | `loop`, transistors |
+| line bench against deck at the lock point | ±1 % | -1.10 | -1.04 | — | `loop`, transistors and line fit |
+| power from 1.8 V, locked, clk_out unloaded | ≤ 9 mW | 2.95 | 2.24 | — | `loop`, transistors |
 | model against transistors, 100 ps step | ≤ 20 % | 33.1 | 119.6 | — | `step`, model and transistors |
 | corrections of the wrong sign after the step | 0 | 0 | 0 | — | `step`, transistors |
 | g, smallest over the locking bands | ≥ 0.2 | 0.355 | 0.168 | 0.526 | `model`, fitted model |
@@ -101,8 +107,8 @@ reltol 1e-4 with 5 ps steps, where the spur reads -38.59 dBc at 1.8 V and
 | shortest output phase across switchover | ≥ 500 ps | 630.4 | 623.8 | 634.3 | `outswitch`, schematic |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28, 31 | 28, 31 | 28, 31 | `divider`, schematic |
 | divider power at 775 MHz | ≤ 130 uW | 118.4 | 109.2 | 132.8 | `divider`, schematic |
-| window release margin, own edge to 300 ps late | ≥ 0 ps | 120.5 | 101.8 | 114.4 | `window`, schematic, `signoff sim`, outside CI |
-| mux output through close and release | ≥ 90 % | 94.3 | 94.9 | 94.1 | `window`, schematic, `signoff sim`, outside CI |
+| window release margin, own edge to 300 ps late | ≥ 0 ps | 124.4 | 108.8 | 114.0 | `window`, schematic |
+| mux output through close and release | ≥ 90 % | 94.3 | 94.9 | 94.2 | `window`, schematic |
 | trickle step against I_cp/100, up and down | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic |
 | VREF at -40 and 125 °C | 0.8 V ± 1.5 % | 0.7976, 0.7995 | 0.7984, 0.8001 | 0.7966, 0.7986 | `bias`, schematic |
 | shortest fb phase, reference lost and returning, lock, 1.5 % slow, 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 514.1 | 559.1 | 530.9 | `refloss`, schematic |
@@ -139,6 +145,9 @@ built yet with its reason. `gnuplot` is used by `make plots` only.
 | `make test` | measurement tests (`tests/all.tcl`) |
 | `make bench-NAME CORNER=ss` | one bench at one corner |
 | `make loop-tt` | `loop` at tt with reltol 1e-4 and 5 ps steps, at 1.8 and 1.71 V |
+| `make loop-ff-hot-high` | `loop` at N = 28 with fast devices, 1.89 V and 125 °C |
+| `make crossings` | the block benches at the crossings of process, supply, temperature and passives |
+| `make crossings-cold` | `opening` and `loop` at ss, 1.71 V and -40 °C |
 | `make signoff` | the whole sign-off, as CI |
 | `make model` | the behavioural loop |
 | `make plots` | the lock transient plot |
@@ -154,5 +163,6 @@ built yet with its reason. `gnuplot` is used by `make plots` only.
 | `rtl/` | control logic in SystemVerilog |
 | `noise/` | jitter budget from .noise and the line's impulse sensitivity |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | configurations of the runs at the crossings, kept out of CI |
 | `tests/` | measurement tests, their inputs in `tests/cases/` |
 | `doc/` | blocks, design review, design notes, model and measurement |
