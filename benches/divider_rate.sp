@@ -54,7 +54,7 @@ set num_threads=1
 option method=trap
 
 * tap rising edges between successive clk_div rises, over the 2nd to the 6th rise
-* the 350 mhz case lies below band 0 at the preset level, where the counter's clock phases are longest
+* the 350 mhz case runs at half the lowest lock rate, so the counter's clock phases are twice as long as in lock
 let nmin = vector(3)
 let nmax = vector(3)
 let k = 0

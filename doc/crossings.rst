@@ -209,8 +209,11 @@ The ``divider`` bench clocks the divider at 1.0 GHz, whose clock phases are
 shorter than in lock. ``divider_rate`` clocks the prescaler and counter as the
 top level instances them (reference through ``refbuf``, the top level's wire
 loads, 20 fF of gates on ``sel``) from a 0 to 1.6 V line stand-in at 700 MHz
-with C = 4, at 775 MHz with C = 7 and at 350 MHz with C = 4, below band 0 at
-the preset level, where the counter's clock phases are longest. ``inj_en`` and
+with C = 4, at 775 MHz with C = 7 and at 350 MHz with C = 4, half the lowest
+lock rate, where the counter's clock phases are twice as long as in lock. The
+line reaches rates that low only in the lowest bands during the search and in
+hold, and the bench has not been tied to the line's measured band 0 at each
+corner. ``inj_en`` and
 ``realign`` are low and the reference runs at 25 MHz. Each case counts the
 ``tap`` edges between successive ``clk_div`` rises over four counter cycles and
 prints the fewest and the most, and its rows hold both to N. The fifth corner,
