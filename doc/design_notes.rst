@@ -349,6 +349,66 @@ about 600 ps at ``ss_cold``, where the same path is slower, and none was tried.
 Every figure of this paragraph is from the schematic, ``signoff sim`` or plain
 ngspice on copies of the decks, outside CI.
 
+A second mend kept that opening gate and split the decision beside the mux,
+and it is not kept either. The reference's select gate (``xrefsel``) took
+``refen`` in place of ``selm``. ``s3`` drove one inverter that switches every
+period (PMOS 0.42 um, lvt NMOS 2.1 um, so it trips early on the slow ``s3``
+rise), ``selm`` a minimum inverter, and a NOR of the two outputs made
+``refen`` (two 4.41 um PMOS in series with ``selm``'s inverse at the supply,
+two 0.42 um lvt NMOS, 1.7 fF of wire). The latch still set early and ``selb``
+held the own edge, but a reference that came before ``refen`` waited for it.
+With the period held by the loop, ``s3`` rises 450 to 465 ps after the ``fb``
+fall at every corner, and ``refen`` rose 523, 533, 542 and 559 ps after it at
+ff, tt, ss and ``ss_cold``, 81 to 117 ps before the own edge. A slow ring's
+edge then moves by at most about 0.1 period and no ``fb`` high phase falls
+below about 540 ps, while the detector's replicas, which ``refen`` does not
+gate, still measure the reference's whole error. This is the third form of the
+Reference-loss deck notes, which refuses no edge and holds no timeout.
+
+Its figures (schematic, ``signoff sim``, outside CI): ``opening`` at
+``ss_cold`` took the reference with the own edge 300 and 100 ps early and
+100 ps late (largest lag 25.9 ps) and kept every ``fb`` high phase at 576.8 ps
+or more. ``refloss`` gave 543.8, 546.5 and 539.0 ps and gaps of 6.13, 7.94 and
+4.67 ns at tt, ss and ff with no detector left on, and ``refloss_fast`` 607.0,
+568.6 and 613.8 ps and 6.24, 8.06 and 4.75 ns, so ``refloss_running`` and
+``refloss_fast_phase`` were met. The tt loop drifted 0.22 ps with a spur of
+-36.76 dBc and a period pattern of 11.99 ps. The model started cold in 30.1,
+35.2 and 24.9 us and relocked in 32.3, 37.5 and 29.7 us, with g_min 0.159 at ss.
+The divider drew 122.1, 112.7 and 137.5 uW. But the loop at ss stopped at its
+start guard. Its forced windows read the own edge 72, 146 and 183 ps after the
+reference in a copy of the deck (524.5 ps at the third in the bench's run),
+because the line's start from rest runs it up to about 270 ps slow in its
+first reference period, more than the enable lets a window take back, and the
+forced V_ctrl keeps the pump out. The loop at ``ss_cold`` drifted 6.16 ps. With
+the forced windows 0.5 % fast, as ``FINE`` leaves the line, the ss loop ran but
+drifted 25.1 ps (4.88 ps at tt, 7.96 ps at ``ss_cold``), since the release then
+came 20 to 24 ps from lock and four preroll cycles did not settle it. The
+mend needs a loop start that lets the line settle before its first forced
+window, and that was not tried.
+
+Two sizings of the enable failed before. A minimum NAND of ``s3`` and ``selm``
+into a 2.52 um inverter put ``refen`` 141 to 228 ps after ``s3``, after the own
+edge at ``ss_cold``. A NAND with 1.68 um lvt pull-downs came in time and held
+the ``ss_cold`` loop (drift 3.08 ps), but it loaded ``s3`` differently in the
+window's periods, where its output switches, and the tt spur went to
+-35.19 dBc and the period pattern to 12.95 ps.
+
+On that branch ``refloss`` at ss first missed ``refloss_detector_clear``. In
+the 0.3 % slow case the operating point put the first inverter of the
+counter's replica delay at -40 V, with the internal nodes of its ``xhigh_po``
+resistor at -74 and +35 V, so ``seld`` rose early and never fell. Every window
+then set the missed-edge latch as it opened, a 0.3 ns ``timeout`` pulse cleared
+the detector between its two edges, and DN stayed on until the next window.
+The deck holds only the resistor ends at their idle levels. Holding the five
+inverter outputs and ``seld`` too cleared it. The present deck has not shown
+this solution, but nothing in it excludes it.
+
+``opening`` as written asks the mux to take a reference 200 and 300 ps before
+the own edge, which would cut the ``fb`` high phase to about 445 and 345 ps
+against the plan's 500 ps rule for a slow capture. On the mend's branch those
+two cases were judged on the shortest ``fb`` high phase only, under a second
+row (at least 500 ps), and the first row counted the other three.
+
 At fast devices, 1.89 V and 125 °C (``ff_hot_high``) the divider counted 15
 line periods at 700 MHz with C = 4 and 16 at 775 MHz with C = 7, against 28 and
 31 (``divider_rate``, schematic, ``signoff sim``, outside CI). The top toggle's clock ``o1`` stays high

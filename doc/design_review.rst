@@ -687,9 +687,10 @@ Review at the crossings of the landed loop
      - ``divider_rate`` at five crossings.
    * - X2
      - serious
-     - At ss and -40 °C ``sel`` rises 113 ps before the own edge, the mux
-       passes the ring's edge and the loop swings ±190 ps.
-     - Open. An opening gate that fixed it cut ``refloss_phase`` at ss.
+     - At ss and -40 °C the mux latch sets after the own edge, and the loop
+       swings ±190 ps.
+     - Open. An opening gate with a third-stage reference enable fixed it
+       but broke the forced loop start at ss.
      - ``opening`` and ``loop`` at ``ss_cold``.
    * - X3
      - serious
