@@ -65,10 +65,15 @@ and the replicas were taken out again (design notes, Closed loop). The model
 bench at ss without them relocks in 33.4 us and starts cold in 36.5 us
 (`signoff sim`, outside CI). In that run `loop` and `step` at ff did not finish
 within their 40 and 45 minutes. The figures in the table are from the run of
-the landing, and no whole run has been made of the present commit. Since the
-landing the counter's toggles hold their precharged node with a keeper, and
-the divider then draws 119.5, 110.6 and 134.1 uW at tt, ss and ff (`divider`,
-`signoff sim`, outside CI; 119.5, 109.9 and 133.8 uW in the run of 8f81637).
+the landing. Since the landing the counter's toggles hold their precharged
+node with a keeper, and the divider then draws 119.5, 110.6 and 134.1 uW at tt,
+ss and ff (`divider`, `signoff sim`, outside CI; 119.5, 109.9 and 133.8 uW in
+the run of 8f81637). A clean-clone run of `.ci/run` on commit 9af57f4, whose
+circuits and benches are those of the present commit, ended in SIGNOFF OPEN
+after 62 minutes (404 minutes of user CPU), with every failure on the pending
+list. In it the model at ss relocked in 33.6 us and started cold in 36.5 us,
+and `loop` and `step` at ff again did not finish within their 40 and 45
+minutes.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
