@@ -70,13 +70,22 @@ set ref_edge 100e-12
 set t_first_edge 10e-9
 # the output switch moves to the line before the line starts, as it stands in lock
 set sel_line_at 2e-9
-set forced_windows 3
+# The line starts from rest at the first reference edge and runs slow while the regulator and the
+# plate level settle, at ss by up to 270 ps in its first reference period. A window moves a slow
+# ring's edge by at most about 0.1 period, so the forced windows follow a second realign, timed as
+# the sequencer times it: it rises after clk_div in the cycle before edge restart_edge, is released
+# by that edge and falls 16.5 line periods after it. Released at the third edge in place of the
+# second, the forced windows at tt and ss read within 2 ps of the same. The realign's own stop leaves
+# the line slow by up to 100 ps in its second period at ss, so five windows are forced: after three
+# the correction missed lock by about 30 ps at ss.
+set restart_edge 2
+set forced_windows 5
 set preroll_cycles 4
 set record_cycles 10
 # The step comes at the second closed window and the model starts from the transistors' error
-# in the first, so 8 cycles from the step and 8 from its return fit in 20 windows.
+# in the first, so 8 cycles from the step and 8 from its return fit in 22 windows.
 set step_ps 100.0
-set step_window 5
+set step_window 7
 set step_return 8
 
 # At 20 ps steps the pump's charge per event follows the step placement, and the locked
@@ -207,8 +216,9 @@ proc reference_source {t_stop shifts} {
     return "vref_in ref_src 0 pwl($points)\nrref_in ref_src ref_in 50\n"
 }
 
-# logic inputs through a source impedance; realign is released by the first reference edge
-proc control_sources {band inj_en cp_en sel_line_at} {
+# logic inputs through a source impedance; realign is released by the first reference edge, and a
+# second realign, rising at restart_at and falling at restart_end, when they are given
+proc control_sources {band inj_en cp_en sel_line_at {restart_at {}} {restart_end {}}} {
     set text ""
     set bits [list [expr {($band >> 2) & 1}] [expr {($band >> 1) & 1}] [expr {$band & 1}]]
     set levels [dict create ldo_en 1 band2 [lindex $bits 0] band1 [lindex $bits 1] band0 [lindex $bits 2] \
@@ -218,7 +228,13 @@ proc control_sources {band inj_en cp_en sel_line_at} {
     }
     # realign rises after the operating point, whose limit timer is otherwise already spent
     set release [expr {$::t_first_edge + 2e-9}]
-    append text "v_realign realign_src 0 pwl(0 0 0.5n 0 0.6n $::vdd [format %.4e $release] $::vdd [format %.4e [expr {$release + 100e-12}]] 0)\n"
+    set points "0 0 0.5n 0 0.6n $::vdd [format %.4e $release] $::vdd [format %.4e [expr {$release + 100e-12}]] 0"
+    if {$restart_at ne {}} {
+        foreach t [list $restart_at $restart_end] from {0 1} {
+            append points [format " %.4e %s %.4e %s" $t [expr {$from * $::vdd}] [expr {$t + 100e-12}] [expr {(1 - $from) * $::vdd}]]
+        }
+    }
+    append text "v_realign realign_src 0 pwl($points)\n"
     append text "r_realign realign_src realign 1k\n"
     if {$inj_en eq "pulse"} {
         set off [expr {$::t_first_edge + 20e-9}]
@@ -233,11 +249,11 @@ proc control_sources {band inj_en cp_en sel_line_at} {
 }
 
 # the operating point is found with the line held still, so every divider clock sits at a rail,
-# with the counter's timer chain at its idle levels, since its xhigh_po resistors otherwise
+# with the counter's timer chains at their idle levels, since their xhigh_po resistors otherwise
 # admit a solution at megavolts, with the realign release latch at its idle state, and with 100 gohm
 # from every node to ground (vref moves by about 30 uV)
 proc top_instance {} {
-    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.ic v(xtop.xcounter.seenb)={vdd} v(xtop.xcounter.seen)=0\n.options rshunt=1e11\n"
+    return "vsupply vdd 0 {vdd}\nxtop ref_in clk_out clk_div phase_ok ldo_en band2 band1 band0 c1 c0 inj_en realign cp_en preset fll_up fll_dn sel_line ref_lost vdd 0 arete_tick\n.ic v(xtop.xline.mux)=0 v(xtop.xprescaler.ya)={vdd} v(xtop.xprescaler.yb)=0\n.ic v(xtop.xcounter.r1)={vdd} v(xtop.xcounter.r2)=0 v(xtop.xcounter.r3)={vdd} v(xtop.xcounter.r4)=0 v(xtop.xcounter.rc)=0\n.ic v(xtop.xcounter.y1)={vdd} v(xtop.xcounter.y2)=0 v(xtop.xcounter.y3)={vdd} v(xtop.xcounter.y4)=0 v(xtop.xcounter.y5)={vdd} v(xtop.xcounter.seld)=0\n.ic v(xtop.xcounter.seenb)={vdd} v(xtop.xcounter.seen)=0\n.options rshunt=1e11\n"
 }
 
 # Free-running periods of the whole deck at two forced control voltages, injection off after a
@@ -279,24 +295,28 @@ proc free_run {name band v1 t_target kt} {
 # whose errors come from the line's start from rest. After the last forced window the deck moves
 # the force by that window's error from the predicted static error over N K_T of the free run,
 # holds it 3 ns while vctrl settles, and lets go in a step of its own, so the loop starts closed.
-proc closed_run {name band vstart total shifts predicted kt} {
-    set t_stop [expr {$::t_first_edge + ($total + 0.5) * $::t_ref}]
-    set t_record [expr {$::t_first_edge + ($total - $::record_cycles) * $::t_ref}]
-    set t_record_end [expr {$::t_first_edge + $total * $::t_ref}]
-    set t_correct [expr {$::t_first_edge + $::forced_windows * $::t_ref + 4e-9}]
+proc closed_run {name band vstart total shifts predicted kt t_line} {
+    set t_base [expr {$::t_first_edge + $::restart_edge * $::t_ref}]
+    set t_stop [expr {$t_base + ($total + 0.5) * $::t_ref}]
+    set t_record [expr {$t_base + ($total - $::record_cycles) * $::t_ref}]
+    set t_record_end [expr {$t_base + $total * $::t_ref}]
+    set t_correct [expr {$t_base + $::forced_windows * $::t_ref + 4e-9}]
+    # clk_div rose 16.1 line periods after the reference edge at tt, 16.5 at ss and 16.8 at ss_cold
+    set restart_at [expr {$t_base - $::t_ref + 16.8 * $t_line + 0.4e-9}]
+    set restart_end [expr {$t_base + 16.5 * $t_line}]
     set t_release [expr {$t_correct + 3e-9}]
     set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div) v(xtop.vreg)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
-    append deck [control_sources $band 1 1 $::sel_line_at]
+    append deck [control_sources $band 1 1 $::sel_line_at $restart_at $restart_end]
     append deck [format "vforce force 0 %.5f\nrforce force xtop.vctrl 100\n" $vstart]
     # the pump's dummy node has a second operating point near ground; in lock it follows vctrl
     append deck [format ".ic v(xtop.xpump.dummy)=%.5f\n" $vstart]
     append deck ".control\nsave $waves i(vsupply)\n"
     append deck [format "stop when time > %.4e\ntran 5p %.5e 0 %s\n" $t_correct $t_stop $::max_step]
-    # the last forced window is reference rise forced_windows + 1, the first being the line's start
-    append deck [format "meas tran rlast when v(xtop.xline.ref_vreg)=%s rise=%d\n" $::threshold [expr {$::forced_windows + 1}]]
+    # the last forced window is reference rise forced_windows + 1 after the realign's release
+    append deck [format "meas tran rlast when v(xtop.xline.ref_vreg)=%s rise=%d\n" $::threshold [expr {$::restart_edge + $::forced_windows + 1}]]
     append deck "let flast_from = rlast - 0.6e-9\n"
     append deck "meas tran flast when v(xtop.fb)=$::threshold rise=1 td=\$&flast_from\n"
     append deck "let elast = flast - rlast\n"
@@ -326,8 +346,15 @@ proc closed_run {name band vstart total shifts predicted kt} {
     set refs [measure::crossings $time [dict get $table v(xtop.xline.ref_vreg)] $::threshold rise]
     set fbs [measure::crossings $time [dict get $table v(xtop.fb)] $::threshold rise]
     set outs [measure::crossings $time [dict get $table v(clk_out)] [expr {$::vdd / 2.0}] rise]
-    # the first reference edge starts the line; windows follow from the second on
-    set windows [lrange $refs 1 end]
+    # the realign's releasing edge restarts the line; windows follow from the next on
+    set windows [lrange $refs [expr {$::restart_edge + 1}] end]
+    # the second realign must rise after clk_div, within the cycle, as the sequencer raises it
+    set divs [measure::crossings $time [dict get $table v(clk_div)] [expr {$::vdd / 2.0}] rise]
+    set div_before [lindex [loopmeasure::between $divs [expr {$restart_at - $::t_ref}] $restart_at] end]
+    if {$div_before eq "" || $restart_at - $div_before > 2e-9} {
+        fail "$name: clk_div did not rise within 2 ns before the realign at [ps $restart_at] ps"
+    }
+    puts [format "realign_after_clk_div_ps = %.1f" [expr {($restart_at - $div_before) * 1e12}]]
     set errors [measure::phase_errors $windows $fbs 700e-12]
     if {[llength $errors] < $total} {
         fail "$name: only [llength $errors] injection windows found, $total expected"
@@ -458,9 +485,10 @@ if {$mode eq "loop"} {
         fail "the step at window $step_window leaves no closed window before it"
     }
     set total [expr {$step_window - 1 + 2 * $step_return}]
-    set shifts [list [list $step_window [expr {$step_ps * 1e-12}]] [list [expr {$step_window + $step_return}] 0.0]]
+    set shifts [list [list [expr {$restart_edge + $step_window}] [expr {$step_ps * 1e-12}]] \
+        [list [expr {$restart_edge + $step_window + $step_return}] 0.0]]
 }
-set run [closed_run $mode $band $vstart $total $shifts $predicted $deck_kt]
+set run [closed_run $mode $band $vstart $total $shifts $predicted $deck_kt $t_target]
 set errors [dict get $run errors]
 set vlock [dict get $run vctrl_record]
 puts "phase_errors_ps: [lmap e $errors {ps $e}]"

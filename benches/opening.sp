@@ -11,7 +11,7 @@ vb0 b0s 0 {vdd}
 rb2 b2s band2 1k
 rb1 b1s band1 1k
 rb0 b0s band0 1k
-vctl ctls 0 0.893
+vctl ctls 0 0.917
 rctl ctls vctrl 1k
 
 * logic pins through 2 kohm with 100 ps edges, c1 c0 = 11
@@ -102,9 +102,13 @@ set mux_delay = "$&mux_delay"
 
 * The reference reaches the mux from 300 ps after to 300 ps before the ring's own edge. The mux output
 * follows whichever edge it takes by about the same gate delay, so an edge taken from the ring lands
-* nearer the own edge's time than the reference's.
+* nearer the own edge's time than the reference's. Up to 100 ps before the own edge the mux must take
+* the reference. Taken 200 or 300 ps before it, the reference would cut the fb high phase to about
+* 445 and 345 ps, against the 500 ps a slow capture keeps, so there the cases are judged on the
+* shortest fb phase around the window only.
 set missed_list = ""
 set lag_list = ""
+set phase_list = ""
 foreach late -300e-12 -100e-12 100e-12 200e-12 300e-12
   let ref_at = $town - $late - $ref_delay - 250p
   let ref_top = ref_at + 500p
@@ -114,13 +118,19 @@ foreach late -300e-12 -100e-12 100e-12 200e-12 300e-12
   meas tran tmux when v(xline.mux)=$half_line rise=1 td=$tfall
   let late_now = 1e12*($town - tref)
   let lag_now = 1e12*(tmux - tref - $mux_delay)
+  meas tran tup when v(fb)=$half_line rise=1 td=$tfall
+  meas tran tdown when v(fb)=$half_line fall=1 td=$&tup
+  let phase_now = 1e12*min(tup - $tfall, tdown - tup)
   let missed_now = 0
-  if abs(lag_now) > abs(late_now)/2
-    let missed_now = 1
+  if $late < 150e-12
+    if abs(lag_now) > abs(late_now)/2
+      let missed_now = 1
+    end
   end
   let sel_to_ref = 1e12*(tref - $tsel)
-  echo "own edge $&late_now ps late, reference $&sel_to_ref ps after sel: mux output $&lag_now ps from the reference's timing, missed $&missed_now"
+  echo "own edge $&late_now ps late, reference $&sel_to_ref ps after sel: mux output $&lag_now ps from the reference's timing, missed $&missed_now, shortest fb phase $&phase_now ps"
   set missed_list = "$missed_list $&missed_now"
+  set phase_list = "$phase_list $&phase_now"
   let lag_size = abs(lag_now)
   set lag_list = "$lag_list $&lag_size"
   destroy
@@ -129,8 +139,11 @@ compose misses values $missed_list
 compose lags values $lag_list
 let missed = mean(misses)*length(misses)
 let lag_max_ps = vecmax(lags)
+compose phases values $phase_list
+let min_phase_ps = vecmin(phases)
 echo "missed = $&missed"
 echo "lag_max_ps = $&lag_max_ps"
+echo "min_phase_ps = $&min_phase_ps"
 quit
 .endc
 .end

@@ -93,8 +93,10 @@ cout switched 0 10f
 * the line starts held, so every clock sits at a rail
 * the prescaler's precharge nodes float while its clock is high, and at ss the operating point fails without a start value for them
 .ic v(xline.mux)=0 v(xprescaler.ya)={vdd} v(xprescaler.yb)=0 v(vctrl)={vctrl_start}
-* the counter's realign timer starts at its idle levels, since its xhigh_po resistors otherwise admit a solution at megavolts
+* the counter's timer chains start at their idle levels, since their xhigh_po resistors otherwise admit a solution at
+* megavolts; one such solution at ss put the replica's first inverter at -40 v, so seld rose early and left dn on
 .ic v(xcounter.r1)={vdd} v(xcounter.r2)=0 v(xcounter.r3)={vdd} v(xcounter.r4)=0 v(xcounter.rc)=0
+.ic v(xcounter.y1)={vdd} v(xcounter.y2)=0 v(xcounter.y3)={vdd} v(xcounter.y4)=0 v(xcounter.y5)={vdd} v(xcounter.seld)=0
 * The detector's flops start in reset. Left to the operating point, some cases started with DN high for
 * 1.4 ns, which took 33 mV off the 1.67 pF loop capacitor and the line 2.6 % from its preset.
 .ic v(xpfd.reset_b)=0

@@ -208,7 +208,19 @@ xclosen fb ref_vreg sel closen vreg vss delay_line_close
 xselb closen selm sel selb vreg vss delay_line_make
 xselm selb setn selm vreg vss delay_line_nand2
 xfbsel fb selb fbgate vreg vss delay_line_nand2
-xrefsel ref_vreg selm refgate vreg vss delay_line_nand2
+xrefsel ref_vreg refen refgate vreg vss delay_line_nand2
+
+* reference enable
+* refen is selm and s3. s3 rises about 460 ps after the fb fall at every corner once the loop holds the
+* period, so a reference that comes earlier waits for it, and the edge that leaves the mux is moved at
+* most about 0.1 period toward it; selb still holds the own edge. the detector replicas take sel, not refen.
+xmps3i s3b s3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its rise is not timed
+xmns3i s3b s3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ lvt, trips early on the slow s3 rise
+xselmi selm selmb vreg vss delay_line_inv
+xmpen1 pen1 selmb vreg vreg sky130_fd_pr__pfet_01v8 w=4.41 l=0.15 ad=1.279 as=1.279 pd=9.4 ps=9.4 $ two in series, drive the reference nand's gate in time
+xmpen2 refen s3b pen1 vreg sky130_fd_pr__pfet_01v8 w=4.41 l=0.15 ad=1.279 as=1.279 pd=9.4 ps=9.4 $ two in series, s3b at the output
+xmnen1 refen selmb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt, the fall is not timed
+xmnen2 refen s3b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum lvt, the fall is not timed
 xmux fbgate refgate mux vreg vss delay_line_mux
 
 * starved stages
@@ -254,6 +266,7 @@ cw_ref_vreg ref_vreg vss 7.4f $ as fb, with the 4 fF outside the block to the sw
 cw_sel sel vss 3.4f $ to the close latch and the detector pair, 40 um
 cw_selm selm vss 1.7f $ latch to the mux, 20 um
 cw_selb selb vss 1.7f $ latch to the mux, 20 um
+cw_refen refen vss 1.7f $ enable to the reference nand, 20 um
 cw_tap tap vss 1.7f $ tap to the block edge, 20 um
 cw_pbias pbias vss 11f $ bias rail along four stages, 130 um
 cw_nbias nbias vss 11f $ bias rail along four stages, 130 um

@@ -267,7 +267,7 @@ in lock, ``signoff sim``, outside CI).
 Window opening at ``ss_cold``
 -----------------------------
 
-``opening`` runs the line in band 7 at 0.893 V, the whole deck's lock level of
+``opening`` runs the line in band 7 at 0.917 V, the whole deck's lock level of
 N = 31 at ``ss_cold`` (``loop``'s free runs), with the reference buffer,
 prescaler and counter as at the top level. After a realign, the second
 reference edge reaches the mux 300 and 100 ps after the ring's own edge and
@@ -275,55 +275,31 @@ reference edge reaches the mux 300 and 100 ps after the ring's own edge and
 ring's edge rather than the reference, that is when it lies further from the
 reference's timing than half the distance between the two edges. The
 reference's timing is taken at the realign release, where the reference alone
-moves the mux. The row allows no missed case. ``loop`` is the signoff
-configuration's closed-loop bench at N = 31 in the band that the search takes
-in Icarus at that corner (band 7).
-
-On the present counter the mux latch sets after the ring's own edge, so every
-case of ``opening`` comes out of the mux 96 to 302 ps from the reference's
-timing, and the loop swings about lock (design notes, Divider). The opening
-gate in the second column was set aside, because it cut ``refloss_phase`` at ss
-to 485.0 ps.
+moves the mux. ``opening_reference`` allows no missed case up to 100 ps before
+the own edge. A reference 200 or 300 ps before it would cut the ``fb`` high
+phase below the 500 ps that a slow capture keeps, so the line holds it until
+its reference enable, about 0.1 period before the own edge, and
+``opening_phase`` judges the shortest ``fb`` phase of all five cases. ``loop``
+is the signoff configuration's closed-loop bench at N = 31 in the band that the
+search takes in Icarus at that corner (band 7).
 
 .. list-table:: Window opening and closed loop at ``ss_cold``, schematic, ``signoff sim``, outside CI
    :header-rows: 1
 
    * - Figure (row)
-     - Present counter
-     - Opening gate, set aside
+     - Value
    * - ``opening.missed`` (at most 0)
-     - 5
      - 0
+   * - ``opening.min_phase_ps`` (at least 500)
+     - 573.8
+   * - ``opening.lag_max_ps``, the 200 and 300 ps cases
+     - 223.6 (28.8 in the first three cases)
    * - ``opening.sel_after_fall_ps``
-     - 525.2
-     - 206.5
+     - 206.4
    * - ``opening.sel_lead_ps``, before the own edge
-     - 113.5
-     - 431.0
+     - 431.5
    * - ``opening.set_lead_ps``, mux latch before the own edge
-     - -91.8
-     - 224.6
-   * - ``loop.lock_drift_ps`` (at most 5)
-     - 174.9
-     - 2.04
-   * - ``loop.spe_ps`` (at most 80)
-     - 16.4
-     - 0.80
-   * - ``loop.edges_per_ref`` (31)
-     - 31
-     - 31
-   * - ``loop.spur_dbc``
-     - -39.9
-     - -40.8
-   * - ``loop.period_pattern_ps``
-     - 22.84
-     - 2.34
-   * - ``loop.wrong_sign_corrections``
-     - 2
-     - 0
-   * - ``loop`` CPU, s
-     - 1648
-     - 1409
+     - 245.7
 
 Loop gain at the crossings
 --------------------------

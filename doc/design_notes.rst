@@ -304,26 +304,25 @@ follow the cell. The loop deck at tt measured 15.28 line periods from the
 detector's event to the sampling edge and 9.88 from that edge to the clear
 (``loop``, schematic, ``signoff sim``, outside CI).
 
-At ss, 1.71 V and -40 °C (``ss_cold``) the closed loop does not hold lock at
+At ss, 1.71 V and -40 °C (``ss_cold``) the closed loop on the first counter did not hold lock at
 N = 31 in band 7, the band that the search takes there. Started in lock, the
 whole deck's error swung from +137 to -189 ps and back within about 11
 reference cycles, a drift of 174.9 ps over the ten recorded cycles against
 5 ps, while the count (31) and the mean error (16.4 ps) met their rows
 (``loop`` at ``ss_cold``, transistors, ``signoff sim``, outside CI). The
 window flop's path from the ``fb`` fall to ``sel`` (the window clock NOR, both
-TSPC stages, the ``sel`` NOR and the driver) takes 525 ps there, so ``sel``
-rises 113 ps before the ring's own edge at 779 MHz, and the mux latch
+TSPC stages, the ``sel`` NOR and the driver) took 525 ps there, so ``sel``
+rose 113 ps before the ring's own edge at 779 MHz, and the mux latch
 (``setn``, ``selm``, ``selb``) needs about 205 ps after ``sel`` at that corner.
-It sets 92 ps after the own edge, so near lock the mux passes the own edge and
-the ring runs free between windows. The ``opening`` bench, which opens the
-window from the real prescaler and counter, misses the reference in all five of
+It set 92 ps after the own edge, so near lock the mux passed the own edge and
+the ring ran free between windows. The ``opening`` bench, which opens the
+window from the real prescaler and counter, missed the reference in all five of
 its cases, from the own edge 300 ps early to 300 ps late (``signoff sim``,
 outside CI). The ``window`` bench opens ``sel`` at a typed-in time, the loop
 had run at tt, ss and ff only, and the crossings had judged only the divider's
-counts. The fault stands, and ``opening`` and the loop rows at ``ss_cold`` stay
-missed (pending ``window-cold``).
+counts. The mend below meets the ``opening`` rows; the loop at ``ss_cold`` follows it.
 
-One mend was built and set aside. A three-input NOR ``opening`` of ``fb``,
+A first mend was built and set aside. A three-input NOR ``opening`` of ``fb``,
 ``dwn`` and ``wrst`` (PMOS stack of three 2.52 um devices with ``dwn`` at the
 supply, ``wrst`` in the middle and ``fb`` at the output, three NMOS of 0.42 um,
 the one on ``fb`` lvt) pulled ``seln`` down through a 2.52 um lvt NMOS
@@ -338,53 +337,86 @@ a spur of -40.8 dBc (1409 s of CPU). At tt and ss the loop held every row it
 held before (drift 0.23 and 2.31 ps, spur -37.1 and -42.8 dBc),
 ``refloss_fast_phase`` was met at every corner (606.3, 566.8 and 613.3 ps) and
 ``refloss_running`` too (7.93 ns at ss). The divider drew 120.7, 112.1 and
-136.2 uW at tt, ss and ff. It is not kept, because at ss the first capture of
-the line 0.3 % slow at N = 31 in ``refloss`` then took a reference that reached
-the mux 160 ps before the ring's own edge, which cut the ``fb`` high phase to
-485.0 ps against the 500 ps of ``refloss_phase`` (559.1 ps before). The late
-window had refused that reference, since its latch set only 15 ps before the
-own edge at ss. A window timed by gate delays that met both rows would have to
-set the latch later than about 485 ps after the fall at ss and earlier than
-about 600 ps at ``ss_cold``, where the same path is slower, and none was tried.
+136.2 uW at tt, ss and ff. It was not kept alone, because at ss the first
+capture of the line 0.3 % slow at N = 31 in ``refloss`` then took a reference
+that reached the mux 160 ps before the ring's own edge, which cut the ``fb``
+high phase to 485.0 ps against the 500 ps of ``refloss_phase`` (559.1 ps
+before). The late window had refused that reference, since its latch set only
+15 ps before the own edge at ss. A window timed by gate delays that met both
+rows would have to set the latch later than about 485 ps after the fall at ss
+and earlier than about 600 ps at ``ss_cold``, where the same path is slower.
 Every figure of this paragraph is from the schematic, ``signoff sim`` or plain
 ngspice on copies of the decks, outside CI.
 
-A second mend kept that opening gate and split the decision beside the mux,
-and it is not kept either. The reference's select gate (``xrefsel``) took
-``refen`` in place of ``selm``. ``s3`` drove one inverter that switches every
-period (PMOS 0.42 um, lvt NMOS 2.1 um, so it trips early on the slow ``s3``
-rise), ``selm`` a minimum inverter, and a NOR of the two outputs made
-``refen`` (two 4.41 um PMOS in series with ``selm``'s inverse at the supply,
-two 0.42 um lvt NMOS, 1.7 fF of wire). The latch still set early and ``selb``
-held the own edge, but a reference that came before ``refen`` waited for it.
-With the period held by the loop, ``s3`` rises 450 to 465 ps after the ``fb``
-fall at every corner, and ``refen`` rose 523, 533, 542 and 559 ps after it at
-ff, tt, ss and ``ss_cold``, 81 to 117 ps before the own edge. A slow ring's
-edge then moves by at most about 0.1 period and no ``fb`` high phase falls
-below about 540 ps, while the detector's replicas, which ``refen`` does not
-gate, still measure the reference's whole error. This is the third form of the
-Reference-loss deck notes, which refuses no edge and holds no timeout.
+The mend kept is that opening gate (``xpo5`` to ``xpo7``, ``xno5`` to
+``xno7``, ``xns0``, and the pull-up stack ``xps1``, ``xps6``, ``xps2`` in the
+counter) with the decision split beside the mux. The reference's select gate
+(``xrefsel``) takes ``refen`` in place of ``selm``. ``s3`` drives one inverter
+that switches every period (PMOS 0.42 um, lvt NMOS 2.1 um, so it trips early
+on the slow ``s3`` rise), ``selm`` a minimum inverter, and a NOR of the two
+outputs makes ``refen`` (two 4.41 um PMOS in series with ``selm``'s inverse at
+the supply, two 0.42 um lvt NMOS, 1.7 fF of wire). The latch still sets early
+and ``selb`` holds the own edge, but a reference that comes before ``refen``
+waits for it. With the period held by the loop, ``s3`` rises 450 to 465 ps
+after the ``fb`` fall at every corner, and ``refen`` rose 523, 533, 542 and
+559 ps after it at ff, tt, ss and ``ss_cold``, 81 to 117 ps before the own
+edge. A slow ring's edge then moves by at most about 0.1 period and no ``fb``
+high phase falls below about 540 ps, while the detector's replicas, which
+``refen`` does not gate, still measure the reference's whole error. This is
+the third form of the Reference-loss deck notes, which refuses no edge and
+holds no timeout.
 
-Its figures (schematic, ``signoff sim``, outside CI): ``opening`` at
-``ss_cold`` took the reference with the own edge 300 and 100 ps early and
-100 ps late (largest lag 25.9 ps) and kept every ``fb`` high phase at 576.8 ps
-or more. ``refloss`` gave 543.8, 546.5 and 539.0 ps and gaps of 6.13, 7.94 and
-4.67 ns at tt, ss and ff with no detector left on, and ``refloss_fast`` 607.0,
-568.6 and 613.8 ps and 6.24, 8.06 and 4.75 ns, so ``refloss_running`` and
-``refloss_fast_phase`` were met. The tt loop drifted 0.22 ps with a spur of
--36.76 dBc and a period pattern of 11.99 ps. The model started cold in 30.1,
-35.2 and 24.9 us and relocked in 32.3, 37.5 and 29.7 us, with g_min 0.159 at ss.
-The divider drew 122.1, 112.7 and 137.5 uW. But the loop at ss stopped at its
-start guard. Its forced windows read the own edge 72, 146 and 183 ps after the
-reference in a copy of the deck (524.5 ps at the third in the bench's run),
-because the line's start from rest runs it up to about 270 ps slow in its
-first reference period, more than the enable lets a window take back, and the
-forced V_ctrl keeps the pump out. The loop at ``ss_cold`` drifted 6.16 ps. With
-the forced windows 0.5 % fast, as ``FINE`` leaves the line, the ss loop ran but
-drifted 25.1 ps (4.88 ps at tt, 7.96 ps at ``ss_cold``), since the release then
-came 20 to 24 ps from lock and four preroll cycles did not settle it. The
-mend needs a loop start that lets the line settle before its first forced
-window, and that was not tried.
+With it, ``opening`` at ``ss_cold`` (line at 0.917 V, 778.7 MHz) opens ``sel``
+206.4 ps after the ``fb`` fall and sets the mux latch 245.7 ps before the own
+edge. The mux takes the reference with the own edge 300 and 100 ps early and
+100 ps late (largest lag 28.8 ps), and with the reference 200 and 300 ps before
+the own edge it moves the edge by 72 ps toward it, with no ``fb`` phase under
+573.8 ps. ``refloss``
+gives 543.8, 551.7 and 539.1 ps and gaps of 6.13, 7.94 and 4.67 ns at tt, ss
+and ff with no detector left on, and ``refloss_fast`` 607.1, 568.9 and
+613.8 ps and 6.24, 8.06 and 4.75 ns, so ``refloss_running`` and
+``refloss_fast_phase`` are met and ``refloss_fast_running`` stays missed at
+ss. ``window`` keeps a release margin
+of 397.6, 377.5 and 415.4 ps at tt, ss and ff with the mux at 94.0 % of VREG or
+more. The model at ss starts cold in 35.2 us and relocks in 37.5 us, with
+g_min 0.159. The divider draws 121.9, 112.8 and 137.6 uW at tt, ss and ff: the wider
+pull-up stack and the NOR's gates cost about 3 uW at ff, where the row is
+missed already. (Schematic, ``signoff sim``, outside CI.)
+
+On this line the ``loop`` bench's first start ran away at ss. That start forced
+V_ctrl through three windows that came right after the line's start from rest,
+and the windows read the own edge 72, 146 and 183 ps after the reference in a
+copy of the deck (524.5 ps at the third in the bench's run), because the line
+runs up to about 270 ps slow in its first reference period, more than the
+enable lets a window take back, and the forced V_ctrl keeps the pump out. The
+bench stopped at its 20 mV start guard. A start that forced the line 0.5 %
+fast, as ``FINE`` leaves it, let the ss loop run but drifted 25.1 ps (4.88 ps
+at tt, 7.96 ps at ``ss_cold``), since the release then came 20 to 24 ps from
+lock and four preroll cycles did not settle it. The bench now starts the
+forced windows after a second realign timed as the sequencer times it (rising
+after ``clk_div``, released by the next reference edge, falling 16.5 line
+periods later), as every lock in the product starts. In copies of the deck cut
+after three closed windows, three forced windows then read 8.5, 105.1 and
+73.5 ps at ss, 41.1, 47.5 and 19.7 ps at tt and 42.9, 62.5 and 37.1 ps at
+``ss_cold``. The realign's own stop of about 20 ns makes the 105 ps at ss: the
+line restarts with VREG high and runs slow in its second period. Released at
+the third reference edge in place of the second, the same windows read within
+2 ps of these at tt and ss, so the second edge is kept. With three forced
+windows the correction at ss took in that slow period and released the loop
+about 30 ps from lock, and the ten recorded windows drifted by 16.2 ps (read
+from the run's waveform, since the run stopped at the bench's check of the
+realign's timing, which then rose 0.6 ns before ``clk_div``). Released at the
+start level with no correction, the loop drifted 2.90 ps at tt and 5.53 ps at
+ss, and 4.6 ps at ``ss_cold`` read from the waveform of a run that stopped at
+the same check. With five forced windows and the correction the
+recorded windows drifted 1.37 ps at tt and 0.85 ps at ss, with static phase
+errors of 10.4 and 7.7 ps, spurs of -36.67 and -42.56 dBc and period patterns
+of 11.87 and 8.95 ps, and that start is kept (``loop``, transistors,
+``signoff sim``, outside CI, with the realign 0.57 and 0.11 ns after
+``clk_div``; the bench now raises it 16.8 line periods after the reference
+edge, about 0.4 to 1.3 ns after ``clk_div`` from ``ss_cold`` to tt, and checks
+that it comes within 2 ns after it). The ``step`` bench takes its step at the
+seventh window, the second closed one.
 
 Two sizings of the enable failed before. A minimum NAND of ``s3`` and ``selm``
 into a 2.52 um inverter put ``refen`` 141 to 228 ps after ``s3``, after the own
@@ -393,21 +425,26 @@ the ``ss_cold`` loop (drift 3.08 ps), but it loaded ``s3`` differently in the
 window's periods, where its output switches, and the tt spur went to
 -35.19 dBc and the period pattern to 12.95 ps.
 
-On that branch ``refloss`` at ss first missed ``refloss_detector_clear``. In
-the 0.3 % slow case the operating point put the first inverter of the
-counter's replica delay at -40 V, with the internal nodes of its ``xhigh_po``
-resistor at -74 and +35 V, so ``seld`` rose early and never fell. Every window
-then set the missed-edge latch as it opened, a 0.3 ns ``timeout`` pulse cleared
-the detector between its two edges, and DN stayed on until the next window.
-The deck holds only the resistor ends at their idle levels. Holding the five
-inverter outputs and ``seld`` too cleared it. The present deck has not shown
-this solution, but nothing in it excludes it.
+On the enable's first branch ``refloss`` at ss missed
+``refloss_detector_clear``. In the 0.3 % slow case the operating point put the
+first inverter of the counter's replica delay at -40 V, with the internal
+nodes of its ``xhigh_po`` resistor at -74 and +35 V, so ``seld`` rose early
+and never fell. Every window then set the missed-edge latch as it opened, a
+0.3 ns ``timeout`` pulse cleared the detector between its two edges, and DN
+stayed on until the next window. The ``refloss`` and ``loop`` decks now start
+the five replica inverters and ``seld`` at their idle levels too.
 
-``opening`` as written asks the mux to take a reference 200 and 300 ps before
-the own edge, which would cut the ``fb`` high phase to about 445 and 345 ps
-against the plan's 500 ps rule for a slow capture. On the mend's branch those
-two cases were judged on the shortest ``fb`` high phase only, under a second
-row (at least 500 ps), and the first row counted the other three.
+``opening`` asks the mux to take the reference up to 100 ps before the own
+edge. Taken 200 and 300 ps before it, the reference would cut the ``fb`` high
+phase to about 445 and 345 ps against the plan's 500 ps rule for a slow
+capture, so those two cases are judged on the shortest ``fb`` phase only, under
+a second row (``opening_phase``, at least 500 ps).
+
+The behavioural model still takes a reference edge anywhere in the open
+window, where the line now holds one that comes more than about 100 ps before
+the own edge until ``refen``. Near lock and on the fast side, where ``FINE``
+leaves the line, the two agree; a capture from the slow side is modelled
+faster than the line makes it (pending ``model-enable``).
 
 At fast devices, 1.89 V and 125 °C (``ff_hot_high``) the divider counted 15
 line periods at 700 MHz with C = 4 and 16 at 775 MHz with C = 7, against 28 and
@@ -1347,10 +1384,12 @@ The start now avoids the transient instead of measuring through it:
    target period (T_ref + static error of the fitted detector and pump) / N
    with the fitted K_T, and read 23 ns after its step. The two give the deck's
    own K_T, and the start level is the target on that line.
-2. The closed run holds V_ctrl at the start level for three windows. After
-   the third it moves the force by that window's error from the predicted
-   static error over N K_T, holds 3 ns while V_ctrl settles, and lets go in a
-   pause of its own.
+2. The closed run starts the line at the first reference edge, lets it run
+   through one window, and restarts it by a second realign timed as the
+   sequencer times it (see Divider). It holds V_ctrl at the start level for
+   the three windows after that realign. After the third it moves the force
+   by that window's error from the predicted static error over N K_T, holds
+   3 ns while V_ctrl settles, and lets go in a pause of its own.
 3. Four closed windows roll before the ten that are recorded.
 
 At tt (``signoff sim ... loop --corner tt``, schematic, outside CI) the

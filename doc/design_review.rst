@@ -687,10 +687,10 @@ Review at the crossings of the landed loop
      - ``divider_rate`` at five crossings.
    * - X2
      - serious
-     - At ss and -40 °C the mux latch sets after the own edge, and the loop
-       swings ±190 ps.
-     - Open. An opening gate with a third-stage reference enable fixed it
-       but broke the forced loop start at ss.
+     - At ss and -40 °C the mux latch set after the own edge; the loop
+       swung ±190 ps.
+     - Opening NOR from the ``fb`` fall; third-stage reference enable; loop
+       bench starts after a sequencer-timed realign.
      - ``opening`` and ``loop`` at ``ss_cold``.
    * - X3
      - serious

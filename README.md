@@ -44,8 +44,9 @@ closed loop are schematic runs (transistors, with junction areas and wire
 loads from the line's floorplan) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 high R and C) and ff (1.89 V, -40 °C, low R and C). The `loop` and `step`
 figures come from the whole transistor deck started in lock (two-run form):
-the start level comes from settled free runs of the same deck, the deck holds
-it three windows, corrects it once and lets go, and four cycles roll before the
+the start level comes from settled free runs of the same deck, the deck starts
+the line, restarts it by a realign timed as the sequencer times it, holds the
+level five windows, corrects it once and lets go, and four cycles roll before the
 ten recorded. The `model` figures come from the behavioural model fitted at
 each corner by the bench's own block simulations, with the control logic in
 Icarus for the cold starts and relocks. The band that the loop runs is the one
