@@ -300,6 +300,22 @@ search takes in Icarus at that corner (band 7).
      - 431.5
    * - ``opening.set_lead_ps``, mux latch before the own edge
      - 245.7
+   * - ``loop.lock_drift_ps`` (at most 5)
+     - 2.58
+   * - ``loop.spe_ps`` (at most 80)
+     - 1.07
+   * - ``loop.edges_per_ref`` (31)
+     - 31
+   * - ``loop.spur_dbc``
+     - -40.65
+   * - ``loop.period_pattern_ps``
+     - 2.86
+   * - ``loop.wrong_sign_corrections``
+     - 0
+   * - ``loop.min_fb_phase_ps``
+     - 640.4
+   * - ``loop`` CPU, s
+     - 3218
 
 Loop gain at the crossings
 --------------------------

@@ -418,6 +418,17 @@ edge, about 0.4 to 1.3 ns after ``clk_div`` from ``ss_cold`` to tt, and checks
 that it comes within 2 ns after it). The ``step`` bench takes its step at the
 seventh window, the second closed one.
 
+With that start the closed loop at ``ss_cold`` holds lock in band 7 at N = 31:
+31 edges a reference period, a drift of 2.58 ps over the ten recorded cycles,
+a static phase error of 1.07 ps, a spur of -40.65 dBc, a period pattern of
+2.86 ps, no correction of the wrong sign and no ``fb`` phase under 640.4 ps;
+the forced windows read 36.7, 56.8, 34.7, 25.9 and 23.4 ps and the release
+came 0.37 ps from the predicted static error (``make crossings-cold``'s
+``loop``, transistors, ``signoff sim``, outside CI, 3218 s of CPU beside a CI
+run). In its waveforms ``sel`` rises 205.8 to 205.9 ps after the ``fb`` fall
+and 434.9 to 435.5 ps before the ``fb`` rise in every recorded window, where
+``opening`` gives 206.4 and 431.5 ps.
+
 Two sizings of the enable failed before. A minimum NAND of ``s3`` and ``selm``
 into a 2.52 um inverter put ``refen`` 141 to 228 ps after ``s3``, after the own
 edge at ``ss_cold``. A NAND with 1.68 um lvt pull-downs came in time and held

@@ -28,7 +28,10 @@ make test     # the measurement tests, as CI runs them
 ```
 
 Once in every reference period the mux replaces the ring's own rising edge with
-the reference edge. The detector compares the two edges through a matched pair
+the reference edge. The counter opens the window from the ring's falling edge
+before it, and a reference that comes more than about 0.1 period before the own
+edge waits for an enable from the line's third stage, so no phase of the ring
+is cut below 500 ps. The detector compares the two edges through a matched pair
 of NAND gates beside the mux, and the pump trims the line delay until the ring's
 own edge lands on the reference edge. The blocks, their ports and the signals
 between them are in [doc/blocks.rst](doc/blocks.rst).
