@@ -72,12 +72,15 @@ within their 40 and 45 minutes. The figures in the table are from the run of
 the landing. Since the landing the counter's toggles hold their precharged
 node with a keeper, and the divider then draws 119.5, 110.6 and 134.1 uW at tt,
 ss and ff (`divider`, `signoff sim`, outside CI; 119.5, 109.9 and 133.8 uW in
-the run of 8f81637). A clean-clone run of `.ci/run` on commit 9af57f4, whose
-circuits and benches are those of the present commit, ended in SIGNOFF OPEN
-after 62 minutes (404 minutes of user CPU), with every failure on the pending
-list. In it the model at ss relocked in 33.6 us and started cold in 36.5 us,
-and `loop` and `step` at ff again did not finish within their 40 and 45
-minutes.
+the run of 8f81637). A clean-clone run of `.ci/run` on commit 9af57f4 ended in
+SIGNOFF OPEN after 62 minutes (404 minutes of user CPU), with every failure on
+the pending list. The window opening gate in the counter, the reference enable
+in the line and the loop bench's start after a second realign came after it
+(design notes, Divider); their figures from `signoff sim` outside CI are in
+the design notes and the crossings document, and the table does not show them.
+The first clean-clone run on them stopped `loop` at its 40 minutes at every
+corner, and no whole run with the benches' present 60 and 70 minutes has
+finished yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
