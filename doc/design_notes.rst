@@ -1738,6 +1738,14 @@ at N = 28 and was missed at every corner as expected.
 Run time
 --------
 
+With the restart by a realign and five forced windows the closed runs of
+``loop`` and ``step`` span 21.5 and 24.5 reference periods in place of 17.5 and
+20.5. The first clean-clone CI run on them (commit dd4288d) stopped ``loop`` at
+its 40 minutes at every corner: at tt its closed run began 12.6 minutes after
+the bench started. The benches now have 60 and 70 minutes. In the run of
+9cc0d67 ``loop`` took 2717 s of CPU at tt and 3113 s at ss and stopped at ff at
+60 minutes (pending ``cpu-budget``).
+
 The CI run of commit 5842144 took 54 minutes on 8 cores and about 300 minutes
 of busy CPU. Each run folder's wall time, with every core busy, was 1315 to
 1520 s for ``refloss``, 1097 to 1150 s for ``loop``, 1101 to 1128 s for
