@@ -55,9 +55,10 @@ if {![string is integer -strict $n_div] || $n_div < 28 || $n_div > 31} {
 set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
 
 # Simulator tolerance of the whole deck. Against 1e-4 the recorded figures at tt moved by at
-# most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, so only tt runs at 1e-3. LOOP_RELTOL
-# or the corner's loop_reltol sets it for a comparison.
-set reltol [loop_setting RELTOL [expr {$corner eq "tt" ? 1e-3 : 1e-4}]]
+# most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, while 1e-4 costs a fifth more CPU. At ss
+# the deck at 1e-3 stopped with a time step too small where the second realign releases the
+# line, so ss keeps 1e-4. LOOP_RELTOL or the corner's loop_reltol sets it for a comparison.
+set reltol [loop_setting RELTOL [expr {$corner eq "ss" ? 1e-4 : 1e-3}]]
 if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 1e-2} {
     fail "LOOP_RELTOL must be a number above 0 and at most 1e-2, not '$reltol'"
 }
@@ -80,7 +81,7 @@ set sel_line_at 2e-9
 # the correction missed lock by about 30 ps at ss.
 set restart_edge 2
 set forced_windows 5
-set preroll_cycles 4
+set preroll_cycles 2
 set record_cycles 10
 # The step comes at the second closed window and the model starts from the transistors' error
 # in the first, so 8 cycles from the step and 8 from its return fit in 22 windows.
@@ -375,14 +376,33 @@ proc closed_run {name band vstart total shifts predicted kt t_line} {
         power_w [need $values power_w $name] vctrl_record [need $values vctrl_record $name] table $table]
 }
 
+# The fit at the corner, and the free run below, are the same computation in the model, loop and
+# step benches of one sign-off run: the first bench to reach one runs it in its own folder and
+# the others take its value from the run's shared folder, waiting up to 40 minutes while it runs.
+source [file join $root tcl share.tcl]
+set share_folder [file normalize [file join $workdir .. .. .. shared]]
+set share_inputs [list [list file $header] [list file $netlist] \
+    [list file [file join $root cells arete_tick.spice]] [list value $corner $n_div]]
+
 # behavioural model fitted at the corner
 source [file join $root model fit.tcl]
 set fit::nloop $n_div
-set params [fit::corner $workdir]
+lassign [share::once $share_folder [share::key {*}$share_inputs {value fit}] 1200 2000 {
+    list [fit::corner $workdir] $workdir
+}] how value
+lassign $value params fit_folder
+if {$how eq "shared"} {
+    file copy [file join $fit_folder fit] [file join $workdir fit]
+    puts "fit: taken from the [file tail [file dirname $fit_folder]] bench at this corner, which ran it"
+}
 set band [dict get $params band]
 set vline_estimate [dict get $params vctrl_lock]
 set kt_line [dict get $params kt_lock]
-puts "fit_cpu_s = [format %.1f [dict get $params cpu_s]]"
+if {$how eq "shared"} {
+    puts "fit_cpu_s = 0.0"
+} else {
+    puts "fit_cpu_s = [format %.1f [dict get $params cpu_s]]"
+}
 puts "band = $band"
 puts [format "model_vctrl_lock_v = %.5f" $vline_estimate]
 puts [format "model_kt_ps_per_v = %.2f" [expr {$kt_line * 1e12}]]
@@ -464,7 +484,14 @@ if {$mode eq "loop"} {
 # fitted detector and pump give, so the target free-running period is (T_ref + spe) / N.
 set predicted [dict get $params spe]
 set t_target [expr {($t_ref + $predicted) / $n_div}]
-lassign [free_run free $band $vline_estimate $t_target $kt_line] period_a v2 period_b
+set free_key [share::key {*}$share_inputs [list value free $band $vline_estimate $t_target $kt_line $reltol $max_step]]
+lassign [share::once $share_folder $free_key 1200 2000 {
+    concat [free_run free $band $vline_estimate $t_target $kt_line] [list $workdir]
+}] how value
+lassign $value period_a v2 period_b free_folder
+if {$how eq "shared"} {
+    puts "free run: taken from the [file tail [file dirname $free_folder]] bench at this corner, which ran it"
+}
 if {abs($period_b - $period_a) < 0.05e-12} {
     fail "free run: the period moved [ps [expr {$period_b - $period_a}]] ps between $vline_estimate and $v2 V"
 }
