@@ -57,8 +57,9 @@ set c_code [list [expr {(($n_div - 28) >> 1) & 1}] [expr {($n_div - 28) & 1}]]
 # Simulator tolerance of the whole deck. Against 1e-4 the recorded figures at tt moved by at
 # most 0.4 ps at 1e-3, and at ss and ff by up to 1.6 ps, while 1e-4 costs a fifth more CPU. At ss
 # the deck at 1e-3 stopped with a time step too small where the second realign releases the
-# line, so ss keeps 1e-4. LOOP_RELTOL or the corner's loop_reltol sets it for a comparison.
-set reltol [loop_setting RELTOL [expr {$corner eq "ss" ? 1e-4 : 1e-3}]]
+# line, so the slow corners keep 1e-4. LOOP_RELTOL or the corner's loop_reltol sets it for a
+# comparison.
+set reltol [loop_setting RELTOL [expr {[string match ss* $corner] ? 1e-4 : 1e-3}]]
 if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 1e-2} {
     fail "LOOP_RELTOL must be a number above 0 and at most 1e-2, not '$reltol'"
 }
@@ -81,7 +82,7 @@ set sel_line_at 2e-9
 # the correction missed lock by about 30 ps at ss.
 set restart_edge 2
 set forced_windows 5
-set preroll_cycles 2
+set preroll_cycles 4
 set record_cycles 10
 # The step comes at the second closed window and the model starts from the transistors' error
 # in the first, so 8 cycles from the step and 8 from its return fit in 22 windows.
@@ -306,7 +307,7 @@ proc closed_run {name band vstart total shifts predicted kt t_line} {
     set restart_at [expr {$t_base - $::t_ref + 16.8 * $t_line + 0.4e-9}]
     set restart_end [expr {$t_base + 16.5 * $t_line}]
     set t_release [expr {$t_correct + 3e-9}]
-    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div) v(xtop.vreg)"
+    set waves "v(xtop.ref) v(xtop.xline.ref_vreg) v(xtop.fb) v(xtop.sel) v(clk_out) v(xtop.vctrl) v(xtop.timeout) v(xtop.xpump.dummy) v(xtop.xpump.pbias_slow) i(vforce) v(xtop.up) v(xtop.dn) v(phase_ok) v(clk_div) v(xtop.vreg) v(xtop.xline.refen)"
     set deck [deck_head "closed loop, N = $::n_div"]
     append deck [top_instance]
     append deck [reference_source $t_stop $shifts]
@@ -611,6 +612,17 @@ if {$mode eq "loop"} {
         set measure_failed 1
     } else {
         puts "min_fb_phase_ps = [ps $shortest]"
+    }
+
+    # the line's reference enable, timed from the fb fall that opens each recorded window
+    if {[catch {loopmeasure::rise_after_fall \
+            [measure::crossings $time [dict get $table v(xtop.xline.refen)] $threshold rise] \
+            [measure::crossings $time $fb_wave $threshold fall] $first $last} enable]} {
+        puts stderr "loop: reference enable: $enable"
+        set measure_failed 1
+    } else {
+        lassign $enable low mean high
+        puts "refen_after_fb_fall_ps: [ps $low] smallest, [ps $mean] mean, [ps $high] largest"
     }
 } else {
     set base [lindex $errors [expr {$step_window - 2}]]

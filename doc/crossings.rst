@@ -405,8 +405,8 @@ Closed loop at tt
 -----------------
 
 ``crossings/loop_tt.toml`` runs the ``loop`` bench at typical devices and
-27 °C at reltol 1e-4 with a 5 ps step limit, the tolerance of the ss and ff
-loop runs and half their step. Its corners are ``tt_fine`` at 1.8 V and
+27 °C at reltol 1e-4 with a 5 ps step limit, the tolerance of the ss loop
+runs and half their step. Its corners are ``tt_fine`` at 1.8 V and
 ``tt_low`` at 1.71 V, and its rows repeat the limits' lock, lock count and
 reference spur rows. ``make loop-tt`` runs both corners one after the other.
 The corner parameters ``loop_reltol`` and ``loop_max_step`` set the deck's

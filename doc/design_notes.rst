@@ -360,7 +360,11 @@ and ``selb`` holds the own edge, but a reference that comes before ``refen``
 waits for it. With the period held by the loop, ``s3`` rises 450 to 465 ps
 after the ``fb`` fall at every corner, and ``refen`` rose 523, 533, 542 and
 559 ps after it at ff, tt, ss and ``ss_cold``, 81 to 117 ps before the own
-edge. A slow ring's edge then moves by at most about 0.1 period and no ``fb``
+edge. In the ``ss_cold`` closed loop's own waveforms (``loop`` at ``ss_cold``
+with two preroll cycles, schematic, ``signoff sim``, outside CI) ``refen`` rose
+558.1 to 558.5 ps after the ``fb`` fall in every window after the realign, and
+``sel`` 202.8 to 202.9 ps after it in the recorded windows. ``loop`` prints the
+enable's timing over its recorded windows (``refen_after_fb_fall_ps``). A slow ring's edge then moves by at most about 0.1 period and no ``fb``
 high phase falls below about 540 ps, while the detector's replicas, which
 ``refen`` does not gate, still measure the reference's whole error. This is
 the third form of the Reference-loss deck notes, which refuses no edge and
@@ -1398,7 +1402,7 @@ The start now avoids the transient instead of measuring through it:
 2. The closed run starts the line at the first reference edge, lets it run
    through one window, and restarts it by a second realign timed as the
    sequencer times it (see Divider). It holds V_ctrl at the start level for
-   the three windows after that realign. After the third it moves the force
+   the five windows after that realign. After the fifth it moves the force
    by that window's error from the predicted static error over N K_T, holds
    3 ns while V_ctrl settles, and lets go in a pause of its own.
 3. Four closed windows roll before the ten that are recorded.
@@ -1708,8 +1712,13 @@ At tt no picosecond row moved by more than 0.4 ps. At ss the start and the slow
 state move the whole record, and at ff the locked errors at 1e-4 scatter by
 about 1 ps from cycle to cycle where at 1e-3 they settle smoothly. The drift,
 the static error at ss and the pattern moved by 0.6 to 1.6 ps there. No row changed between met and
-missed. ``loop`` and ``step`` therefore run at 1e-4 at ss and ff and stay at
-1e-3 at tt. The CI run of commit 7e22cab, at 1e-4 at ss and ff, took 1291 to
+missed. ``loop`` and ``step`` therefore ran at 1e-4 at ss and ff and at 1e-3
+at tt. Since the restart by a realign lengthened their closed runs, ff runs at
+1e-3 as tt does, which the comparison above favours there, and 1e-4 cost about
+a fifth more CPU in 20 ns of the deck at ss and ff (plain ngspice, outside
+CI). At ss the deck at 1e-3 stopped with a time step too small at 90 ns, where
+the second realign releases the line (``loop``, schematic, ``signoff sim``,
+outside CI), so the slow corners keep 1e-4. The CI run of commit 7e22cab, at 1e-4 at ss and ff, took 1291 to
 1602 s of CPU in those four runs, and the CI run of commit 625abc6, with every
 corner at 1e-3, 1230 to 1422 s, so 1e-4 costs 3 to 13 % there. The two jobs
 took 46.6 and 47.4 minutes on 8 cores and 332 and 345 minutes of busy CPU: the
@@ -1740,11 +1749,37 @@ Run time
 
 With the restart by a realign and five forced windows the closed runs of
 ``loop`` and ``step`` span 21.5 and 24.5 reference periods in place of 17.5 and
-20.5. The first clean-clone CI run on them (commit dd4288d) stopped ``loop`` at
-its 40 minutes at every corner: at tt its closed run began 12.6 minutes after
-the bench started. The benches now have 60 and 70 minutes. In the run of
-9cc0d67 ``loop`` took 2717 s of CPU at tt and 3113 s at ss and stopped at ff at
-60 minutes (pending ``cpu-budget``).
+20.5. The CI run of commit d13ebb7 did not finish within its 120 minutes. In
+the clean-clone run of commit 9cc0d67, whose benches are the same, ``loop`` and
+``step`` at ff ran on to their 60 and 70 minutes, and the six reference-loss
+benches, which start last, were still running 80 minutes in. Three cuts
+followed:
+
+* The fit at a corner (about 300 s of CPU) and the deck's free run (about
+  400 s) are the same computation in ``model``, ``loop`` and ``step``. The
+  first of them to reach one now runs it, and the others take its value from
+  the sign-off run's ``shared`` folder (``tcl/share.tcl``, keyed by the md5 of
+  the corner's header and netlist and the run's inputs), or wait while it
+  runs. A bench that finds the first one failed runs its own.
+* ff runs the deck at reltol 1e-3 as tt does (see Simulator tolerance); ss
+  keeps 1e-4, where 1e-3 stopped at the realign's release.
+* ``model``, ``loop``, ``step``, the reference-loss benches and the longer
+  block benches have time-outs of 45 to 100 minutes, so that a slower machine
+  does not stop a bench that would finish.
+
+Two preroll cycles in place of four were also tried. In the clean-clone CI run
+of commit 777c974 ``loop`` then drifted 2.99, 1.66 and 3.54 ps at tt, ss and
+ff, against 1.37 ps at tt with four, and at ``ss_cold`` 5.05 ps against
+2.58 ps (``make crossings-cold``'s ``loop``, schematic, outside CI), because
+the loop settles 7 to 15 ps from the predicted static error and the record
+then still follows that tail. Four cycles stay. That run took 95 minutes on 8
+cores and 690 minutes of busy CPU, with about 75 CPU-minutes of other
+simulations beside it in its first 50 minutes: ``loop`` took 2408 to 2651 s at
+a corner, ``step`` 1941 to 2215 s, ``model`` 228 to 267 s with the fit
+shared, and each reference-loss bench 26 to 30 minutes from about 57 minutes
+into the job (pending ``cpu-budget``). ngspice's ``snsave`` and ``snload``,
+which would let ``step`` go on from the state of ``loop`` at its first closed
+window, stopped with a segmentation fault on this deck.
 
 The CI run of commit 5842144 took 54 minutes on 8 cores and about 300 minutes
 of busy CPU. Each run folder's wall time, with every core busy, was 1315 to

@@ -250,9 +250,10 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - serious
      - ``loop`` and ``step`` took 42 to 64 minutes of CPU a corner.
      - The two-run form: the model fitted at the corner, then the whole deck
-       started at a level from a settled free run of the deck, held for three
-       windows, corrected once and released, pre-rolled four cycles and
-       recorded for ten.
+       started at a level from a settled free run of the deck, restarted by
+       a realign, held for five windows, corrected once and released,
+       pre-rolled four cycles and recorded for ten. The fit and the free run
+       at a corner run once for ``model``, ``loop`` and ``step``.
      - ``.ci/run`` prints the CPU of ``model``, ``loop``, ``step`` and
        ``logic`` at each corner and the busy CPU of the whole job. In the CI
        run of commit 4a8c35b ``loop`` took 715 to 739 s, ``step`` 790 to
@@ -295,8 +296,9 @@ at tt and ss were measured. The findings and the runs that answer them follow.
      - The start level comes from free-running periods of the whole deck at
        two levels, read after the regulator's start transient, aimed at the
        static error of the script's own detector and pump; the deck then
-       holds it three windows, corrects it once by the last window's error
-       and releases it, and four cycles roll before the ten recorded.
+       restarts the line by a realign, holds the level five windows, corrects
+       it once by the last window's error and releases it, and four cycles
+       roll before the ten recorded.
      - ``loop`` prints ``start_error_ps`` (-12.1 ps at tt, schematic, from
        ``signoff sim`` outside CI) and ``lock_drift_ps`` (1.85 ps there).
    * - R14
@@ -421,8 +423,9 @@ and E9 to the datasheet's plots, so their runs are still to come.
        and ff (schematic, ``signoff sim`` of commit 4af3923, outside CI).
        At tt no row moved by more than 0.4 ps, and at ss and ff the drift,
        static error and period pattern moved by 0.5 to 1.6 ps, with no
-       row's verdict changed, so ``loop`` and ``step`` run at 1e-4 at ss
-       and ff and at 1e-3 at tt. The comparison is in the design notes.
+       row's verdict changed. ``loop`` and ``step`` run at 1e-3 at tt and
+       ff and at 1e-4 at ss, where 1e-3 stopped at the realign's release.
+       The comparison is in the design notes.
    * - E8
      - minor
      - The reference-loss deck had the counter on ``fb`` and the clock switch

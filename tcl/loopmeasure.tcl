@@ -434,6 +434,42 @@ proc loopmeasure::shortest_phase_between {rises falls start stop} {
     return [measure::shortest_phase [between $rises $start $stop] [between $falls $start $stop]]
 }
 
+# time from the latest fall before each rise from start up to stop to that rise, as {smallest
+# mean largest}; the reference enable's rise after the fb fall that opens the window
+proc loopmeasure::rise_after_fall {rises falls start stop} {
+    set caller rise_after_fall
+    number $caller start $start
+    number $caller stop $stop
+    if {$stop <= $start} {
+        error "$caller: window $start to $stop s is not an interval"
+    }
+    ascending $caller "rise list" $rises
+    ascending $caller "fall list" $falls
+    set delays {}
+    foreach rise [between $rises $start $stop] {
+        set before {}
+        foreach fall $falls {
+            if {$fall >= $rise} {
+                break
+            }
+            set before $fall
+        }
+        if {$before eq {}} {
+            error "$caller: no fall before the rise at $rise s"
+        }
+        lappend delays [expr {$rise - $before}]
+    }
+    if {[llength $delays] == 0} {
+        error "$caller: no rise from $start to $stop s"
+    }
+    set sum 0.0
+    foreach delay $delays {
+        set sum [expr {$sum + $delay}]
+    }
+    return [list [tcl::mathfunc::min {*}$delays] [expr {$sum / [llength $delays]}] \
+        [tcl::mathfunc::max {*}$delays]]
+}
+
 # running integral of a sampled waveform, by trapezoids, at every sample
 proc loopmeasure::running_integral {times values} {
     set sums [list 0.0]

@@ -265,6 +265,34 @@ test fb-phase-garbled {a garbled edge fails} -body {
     message {loopmeasure::shortest_phase_between {0 abc} {0.5e-9} 0 2e-9}
 } -match glob -result {shortest_phase_between: rise list *}
 
+# enable after the fb fall
+test rise-after-fall-known {each rise is timed from the latest fall before it} -body {
+    lassign [loopmeasure::rise_after_fall {1.5e-9 41.6e-9} {0.9e-9 1.0e-9 41.0e-9} 0 50e-9] low mean high
+    list [near 500e-12 $low 1e-18] [near 550e-12 $mean 1e-18] [near 600e-12 $high 1e-18]
+} -result {1 1 1}
+
+test rise-after-fall-order {the smallest and largest are found in either order} -body {
+    lassign [loopmeasure::rise_after_fall {1.6e-9 41.5e-9} {1.0e-9 41.0e-9} 0 50e-9] low mean high
+    list [near 500e-12 $low 1e-18] [near 600e-12 $high 1e-18]
+} -result {1 1}
+
+test rise-after-fall-window {rises outside the window are left out} -body {
+    lassign [loopmeasure::rise_after_fall {1.9e-9 41.5e-9} {1.0e-9 41.0e-9} 10e-9 50e-9] low mean high
+    list [near 500e-12 $low 1e-18] [near 500e-12 $high 1e-18]
+} -result {1 1}
+
+test rise-after-fall-none {a rise with no fall before it fails} -body {
+    message {loopmeasure::rise_after_fall {0.5e-9} {1.0e-9} 0 2e-9}
+} -match glob -result {rise_after_fall: no fall before*}
+
+test rise-after-fall-empty {a window with no rise fails} -body {
+    message {loopmeasure::rise_after_fall {0.5e-9} {0.1e-9} 1e-9 2e-9}
+} -match glob -result {rise_after_fall: no rise*}
+
+test rise-after-fall-garbled {a garbled edge fails} -body {
+    message {loopmeasure::rise_after_fall {0 abc} {0.5e-9} 0 2e-9}
+} -match glob -result {rise_after_fall: rise list *}
+
 # divider timeout of the fit, line period 1.2903 ns
 proc fit_case {name} {
     set channel [open [file join $::cases $name]]
