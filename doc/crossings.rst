@@ -317,6 +317,12 @@ search takes in Icarus at that corner (band 7).
    * - ``loop`` CPU, s
      - 3218
 
+A rerun of ``loop`` at ``ss_cold`` with two preroll cycles in place of four
+(schematic, ``signoff sim``, outside CI) drifted 5.05 ps over its record, so
+the bench keeps four. In its waveforms ``refen`` rose 558.1 to 558.5 ps after
+the ``fb`` fall in every window after the realign, and ``sel`` 202.8 to
+202.9 ps after it in the recorded windows.
+
 Loop gain at the crossings
 --------------------------
 

@@ -364,7 +364,9 @@ edge. In the ``ss_cold`` closed loop's own waveforms (``loop`` at ``ss_cold``
 with two preroll cycles, schematic, ``signoff sim``, outside CI) ``refen`` rose
 558.1 to 558.5 ps after the ``fb`` fall in every window after the realign, and
 ``sel`` 202.8 to 202.9 ps after it in the recorded windows. ``loop`` prints the
-enable's timing over its recorded windows (``refen_after_fb_fall_ps``). A slow ring's edge then moves by at most about 0.1 period and no ``fb``
+enable's timing over its recorded windows (``refen_after_fb_fall_ps``): 530.2
+to 530.3, 540.3 to 540.5 and 521.7 to 521.9 ps at tt, ss and ff in the
+clean-clone CI run of commit 1cff02d. A slow ring's edge then moves by at most about 0.1 period and no ``fb``
 high phase falls below about 540 ps, while the detector's replicas, which
 ``refen`` does not gate, still measure the reference's whole error. This is
 the third form of the Reference-loss deck notes, which refuses no edge and
@@ -1780,6 +1782,13 @@ shared, and each reference-loss bench 26 to 30 minutes from about 57 minutes
 into the job (pending ``cpu-budget``). ngspice's ``snsave`` and ``snload``,
 which would let ``step`` go on from the state of ``loop`` at its first closed
 window, stopped with a segmentation fault on this deck.
+
+With four preroll cycles again, the clean-clone CI run of commit 1cff02d (8
+cores, no other load) ended in SIGNOFF OPEN after 80 minutes and 574 minutes
+of busy CPU: ``loop`` took 2060 to 2433 s at a corner, ``step`` 1921 to
+2245 s and ``model`` 213 to 232 s, and the reference-loss benches, from about
+43 minutes into the job, ended it. ``loop`` ran to its end at ff for the first
+time and met every lock row there, with a drift of 1.28 ps.
 
 The CI run of commit 5842144 took 54 minutes on 8 cores and about 300 minutes
 of busy CPU. Each run folder's wall time, with every core busy, was 1315 to

@@ -255,10 +255,11 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        pre-rolled four cycles and recorded for ten. The fit and the free run
        at a corner run once for ``model``, ``loop`` and ``step``.
      - ``.ci/run`` prints the CPU of ``model``, ``loop``, ``step`` and
-       ``logic`` at each corner and the busy CPU of the whole job. In the CI
-       run of commit 4a8c35b ``loop`` took 715 to 739 s, ``step`` 790 to
-       817 s and ``model`` 162 to 215 s; the job took 29.6 minutes and 210
-       minutes of busy CPU, over the 200 (pending ``cpu-budget``).
+       ``logic`` at each corner and the busy CPU of the whole job. In the
+       clean-clone CI run of commit 1cff02d ``loop`` took 2060 to 2433 s,
+       ``step`` 1921 to 2245 s and ``model`` 213 to 232 s; the job took 80
+       minutes and 574 minutes of busy CPU, over the 45 and 200 (pending
+       ``cpu-budget``).
    * - D7
      - minor
      - The deck ran 4 to 7 % slower than the line bench.
@@ -694,7 +695,8 @@ Review at the crossings of the landed loop
        swung ±190 ps.
      - Opening NOR from the ``fb`` fall; third-stage reference enable; loop
        bench starts after a sequencer-timed realign.
-     - ``opening`` and ``loop`` at ``ss_cold``.
+     - ``opening`` and ``loop`` at ``ss_cold``; ``loop`` prints the
+       enable's rise after the ``fb`` fall.
    * - X3
      - serious
      - At tt and 1.71 V the spur met -35 dBc by 0.22 dB, the period after the

@@ -38,102 +38,79 @@ between them are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-The figures below come from the whole run of `.ci/run` on a clean clone of the
-landing of the scaled delay line. That run ended in SIGNOFF FAIL because the
-pending list did not yet hold the rows that the landing moved; the list now
-holds exactly the rows that failed in it, with their figures, and no whole run
-was made after that change. Block benches and the
-closed loop are schematic runs (transistors, with junction areas and wire
-loads from the line's floorplan) at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
-high R and C) and ff (1.89 V, -40 °C, low R and C). The `loop` and `step`
-figures come from the whole transistor deck started in lock (two-run form):
-the start level comes from settled free runs of the same deck, the deck starts
-the line, restarts it by a realign timed as the sequencer times it, holds the
-level five windows, corrects it once and lets go, and four cycles roll before the
-ten recorded. The `model` figures come from the behavioural model fitted at
-each corner by the bench's own block simulations, with the control logic in
-Icarus for the cold starts and relocks. The band that the loop runs is the one
-that the sequencer's search takes in Icarus on the fitted band frequencies. No
-figure comes from an extracted layout. Every figure in the table is for the nominal device,
-and mismatch of the bias and the regulator is not covered: the bias reference
-has no trim, so mismatch moves VREF and with it VREG, the line's frequency in
-every band and the regulator's headroom at 1.71 V. A dash marks a figure that
-the run did not print, and every row not met stands in `signoff/pending`.
-
-A clean-clone run of `.ci/run` on commit 8f81637, which held the changes below
-and detector replicas that took their edge on the lower input of their select
-gates, ended in SIGNOFF FAIL after 87 minutes (641 minutes of busy CPU). With
-those replicas the fitted model at ss no longer relocked from 4 % fast at
-N = 31 within its run, so `cold_start` and `relock` printed no figure at ss,
-and the replicas were taken out again (design notes, Closed loop). The model
-bench at ss without them relocks in 33.4 us and starts cold in 36.5 us
-(`signoff sim`, outside CI). In that run `loop` and `step` at ff did not finish
-within their 40 and 45 minutes. The figures in the table are from the run of
-the landing. Since the landing the counter's toggles hold their precharged
-node with a keeper, and the divider then draws 119.5, 110.6 and 134.1 uW at tt,
-ss and ff (`divider`, `signoff sim`, outside CI; 119.5, 109.9 and 133.8 uW in
-the run of 8f81637). A clean-clone run of `.ci/run` on commit 9af57f4 ended in
-SIGNOFF OPEN after 62 minutes (404 minutes of user CPU), with every failure on
-the pending list. The window opening gate in the counter, the reference enable
-in the line and the loop bench's start after a second realign came after it
-(design notes, Divider); their figures from `signoff sim` outside CI are in
-the design notes and the crossings document, and the table does not show them.
-The first clean-clone run on them stopped `loop` at its 40 minutes at every
-corner, and no whole run with the benches' present 60 and 70 minutes has
-finished yet.
+The figures below come from the clean-clone run of `.ci/run` on commit
+1cff02d, which ended in SIGNOFF OPEN: every row that failed in it stands in
+`signoff/pending`. Block benches and the closed loop are schematic runs
+(transistors, with junction areas and wire loads from the line's floorplan)
+at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V,
+-40 °C, low R and C). The `loop` and `step` figures come from the whole
+transistor deck started in lock (two-run form): the start level comes from
+settled free runs of the same deck, the deck starts the line, restarts it by a
+realign timed as the sequencer times it, holds the level five windows,
+corrects it once and lets go, and four cycles roll before the ten recorded.
+The `model` figures come from the behavioural model fitted at each corner by
+block simulations, with the control logic in Icarus for the cold starts and
+relocks; the fit and the deck's free run at a corner run once for `model`,
+`loop` and `step`. The band that the loop runs is the one that the
+sequencer's search takes in Icarus on the fitted band frequencies. No figure
+comes from an extracted layout. Every figure in the table is for the nominal
+device, and mismatch of the bias and the regulator is not covered: the bias
+reference has no trim, so mismatch moves VREF and with it VREG, the line's
+frequency in every band and the regulator's headroom at 1.71 V. A dash marks a
+figure that the run did not print.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at its lowest level | ≤ 700 MHz | 306.0 | 232.9 | 429.7 | `line`, schematic |
-| highest frequency, band 7 at its highest level | ≥ 775 MHz | 1096.5 | 910.7 | 1370.0 | `line`, schematic |
-| line period drift over 1 us | ≤ 0.2 ps | 0.0006 | 0.0213 | 0.0000 | `line`, schematic |
-| headroom of band 7 over 775 MHz | ≥ 8 % | 41.5 | 17.5 | 76.8 | `line`, schematic |
-| headroom of 700 MHz over band 0 | ≥ 8 % | 128.8 | 200.5 | 62.9 | `line`, schematic |
+| lowest frequency, band 0 at its lowest level | ≤ 700 MHz | 304.5 | 231.9 | 427.3 | `line`, schematic |
+| highest frequency, band 7 at its highest level | ≥ 775 MHz | 1084.9 | 901.3 | 1355.0 | `line`, schematic |
+| line period drift over 1 us | ≤ 0.2 ps | 0.0006 | 0.0475 | 0.0000 | `line`, schematic |
+| headroom of band 7 over 775 MHz | ≥ 8 % | 40.0 | 16.3 | 74.8 | `line`, schematic |
+| headroom of 700 MHz over band 0 | ≥ 8 % | 129.9 | 201.8 | 63.8 | `line`, schematic |
 | band the search takes in the RTL, N = 28 and N = 31 | 1 to 6 | 5, 5 | 6, 7 | 3, 3 | `line`, schematic, and RTL in Icarus |
-| line current at the lock points, N = 28 and 31, uA |  | 923, 1067 | 882, 823 | 1070, 1230 | `line`, schematic |
+| line current at the lock points, N = 28 and 31, uA |  | 939, 1089 | 900, 842 | 1086, 1249 | `line`, schematic |
 | band the loop runs, N = 31 |  | 5 | 7 | 3 | fit, RTL in Icarus |
-| lock, drift over 10 recorded cycles | ≤ 5 ps | 0.28 | 6.06 | — | `loop`, transistors started in lock |
-| start error of the transistor run, ps |  | -1.7 | -10.9 | — | `loop`, transistors |
-| output edges per reference period | 31 | 31 | 31 | — | `loop`, transistors |
-| static phase error | ≤ 80 ps | 9.05 | 6.63 | — | `loop`, transistors |
-| reference spur | ≤ -35 dBc | -35.9 | -43.2 | — | `loop`, transistors |
-| period pattern within the reference period | ≤ 5 ps | 12.55 | 8.62 | — | `loop`, transistors |
-| VREG excursion over the reference period, mV |  | 0.569 | 0.511 | — | `loop`, transistors |
-| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | — | `loop`, transistors |
-| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.3 | — | `loop`, transistors |
-| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.9 | 9.9 | — | `loop`, transistors |
-| shortest fb phase in lock | ≥ 500 ps | 639.6 | 639.0 | — | `loop`, transistors |
-| line bench against deck at the lock point | ±1 % | -1.10 | -1.04 | — | `loop`, transistors and line fit |
-| power from 1.8 V, locked, clk_out unloaded | ≤ 9 mW | 2.95 | 2.24 | — | `loop`, transistors |
-| model against transistors, 100 ps step | ≤ 20 % | 33.1 | 119.6 | — | `step`, model and transistors |
-| corrections of the wrong sign after the step | 0 | 0 | 0 | — | `step`, transistors |
-| g, smallest over the locking bands | ≥ 0.2 | 0.355 | 0.168 | 0.526 | `model`, fitted model |
-| g, largest over the locking bands | ≤ 0.6 | 0.409 | 0.248 | 0.577 | `model`, fitted model |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 5.11 | 8.97 | 2.52 | `model`, noise budget |
-| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 31.4 | 36.5 | 22.4 | `model`, fitted model and logic |
-| relock after the reference stops low, N = 31 | ≤ 40 us | 33.6 | 33.4 | 31.0 | `model`, fitted model and logic |
+| lock, drift over 10 recorded cycles | ≤ 5 ps | 1.36 | 1.00 | 1.28 | `loop`, transistors started in lock |
+| start error of the transistor run, ps |  | 2.24 | -0.86 | 1.89 | `loop`, transistors |
+| output edges per reference period | 31 | 31 | 31 | 31 | `loop`, transistors |
+| static phase error | ≤ 80 ps | 10.38 | 7.72 | 8.44 | `loop`, transistors |
+| reference spur | ≤ -35 dBc | -36.66 | -42.61 | -38.90 | `loop`, transistors |
+| period pattern within the reference period | ≤ 5 ps | 11.88 | 8.95 | 10.50 | `loop`, transistors |
+| VREG excursion over the reference period, mV |  | 0.601 | 0.556 | 0.675 | `loop`, transistors |
+| timeout pulses besides the mid-cycle clear | 0 | 0 | 0 | 0 | `loop`, transistors |
+| clk_div rise after the detector event, line periods | ≥ 2 | 15.3 | 15.4 | 15.3 | `loop`, transistors |
+| clear of phase_ok after the clk_div rise, line periods | ≥ 2 | 9.8 | 9.8 | 9.8 | `loop`, transistors |
+| shortest fb phase in lock | ≥ 500 ps | 640.3 | 640.1 | 640.8 | `loop`, transistors |
+| reference enable after the fb fall, smallest over the recorded windows, ps |  | 530.22 | 540.32 | 521.74 | `loop`, transistors |
+| line bench against deck at the lock point | ±1 % | -1.10 | -0.90 | 0.03 | `loop`, transistors and line fit |
+| power from 1.8 V, locked, clk_out unloaded | ≤ 9 mW | 3.00 | 2.29 | 3.75 | `loop`, transistors |
+| model against transistors, 100 ps step | ≤ 20 % | 28.7 | 72.1 | 31.4 | `step`, model and transistors |
+| corrections of the wrong sign after the step | 0 | 0 | 0 | 8 | `step`, transistors |
+| g, smallest over the locking bands | ≥ 0.2 | 0.348 | 0.159 | 0.522 | `model`, fitted model |
+| g, largest over the locking bands | ≤ 0.6 | 0.407 | 0.245 | 0.575 | `model`, fitted model |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 5.07 | 8.86 | 2.50 | `model`, noise budget |
+| cold start, 4 % slow and fast at N = 28 and 31 | ≤ 40 us | 30.1 | 35.2 | 24.9 | `model`, fitted model and logic |
+| relock after the reference stops low, N = 31 | ≤ 40 us | 32.3 | 37.5 | 29.7 | `model`, fitted model and logic |
 | model's V_ctrl range from the pump's compliance, V |  | 0.136, 1.452 | 0.171, 1.311 | 0.117, 1.558 | `model`, fit |
-| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 43.0 | 37.4 | 41.7 | `ldo`, schematic |
+| regulator PSRR at 1 MHz, line as load | ≥ 30 dB | 42.9 | 37.5 | 41.7 | `ldo`, schematic |
 | regulator PSRR at 1 MHz, fixed 3.0, 1.3 and 0.3 mA | ≥ 30 dB | 41.5, 42.7, 43.2 | 31.9, 36.5, 38.1 | 40.6, 41.5, 42.1 | `ldo`, schematic, small-signal |
 | regulator phase margin at 3.0, 1.3 and 0.3 mA, degrees |  | 54.1, 58.4, 48.9 | 61.7, 60.2, 48.4 | 53.5, 60.1, 53.5 | `ldo`, schematic, small-signal |
-| shortest output phase across switchover | ≥ 500 ps | 630.4 | 623.8 | 634.3 | `outswitch`, schematic |
+| shortest output phase across switchover | ≥ 500 ps | 630.9 | 625.3 | 634.7 | `outswitch`, schematic |
 | divider count N, C = 4 to 7 at 1.0 GHz | 28 to 31 | 28, 31 | 28, 31 | 28, 31 | `divider`, schematic |
-| divider power at 775 MHz | ≤ 130 uW | 118.4 | 109.2 | 132.8 | `divider`, schematic |
-| window release margin, own edge to 300 ps late | ≥ 0 ps | 124.4 | 108.8 | 114.0 | `window`, schematic |
-| mux output through close and release | ≥ 90 % | 94.3 | 94.9 | 94.2 | `window`, schematic |
+| divider power at 775 MHz | ≤ 130 uW | 121.9 | 112.8 | 137.6 | `divider`, schematic |
+| window release margin, own edge to 300 ps late | ≥ 0 ps | 397.6 | 377.5 | 415.4 | `window`, schematic |
+| mux output through close and release | ≥ 90 % | 94.0 | 94.2 | 94.2 | `window`, schematic |
 | trickle step against I_cp/100, up and down | 0.7 to 1.4 | 1.02, 1.02 | 0.82, 0.94 | 1.17, 1.14 | `trickle`, schematic |
 | VREF at -40 and 125 °C | 0.8 V ± 1.5 % | 0.7976, 0.7995 | 0.7984, 0.8001 | 0.7966, 0.7986 | `bias`, schematic |
-| shortest fb phase, reference lost and returning, lock, 1.5 % slow, 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 514.1 | 559.1 | 530.9 | `refloss`, schematic |
-| longest fb gap, same cases | ≤ 8 ns | 6.24 | 8.05 | 4.76 | `refloss`, schematic |
-| shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 427.4 | 567.5 | — | `refloss_fast`, schematic |
-| longest fb gap, same cases | ≤ 8 ns | 6.33 | 8.17 | — | `refloss_fast`, schematic |
+| shortest fb phase, reference lost and returning, lock, 1.5 % slow, 0.3 % slow at N = 31 and 28 | ≥ 500 ps | 543.8 | 551.7 | 539.1 | `refloss`, schematic |
+| longest fb gap, same cases | ≤ 8 ns | 6.13 | 7.94 | 4.67 | `refloss`, schematic |
+| shortest fb phase, line 3 % and 3.1 % fast at N = 31 and 28 | ≥ 500 ps | 607.1 | 568.9 | 613.8 | `refloss_fast`, schematic |
+| longest fb gap, same cases | ≤ 8 ns | 6.24 | 8.06 | 4.75 | `refloss_fast`, schematic |
 
-The command benches print their CPU seconds. In that run `loop` took 1528 and
-1815 s at tt and ss, `step` 1853 and 2036 s, `model` 500 to 537 s and `logic`
-529 s, and the job took about 77 minutes on 8 cores against 45 (pending
-`cpu-budget`). At ff `loop` and `step` stopped at their start guard, because the
-last forced window read the ring's edge one line period from the reference, so
-their ff figures are missing. The search chooses the band once and `LOCKED` never changes it, so a band taken
+The command benches print their CPU seconds. In that run `loop` took 2060,
+2433 and 2208 s of CPU at tt, ss and ff, `step` 1921, 2245 and 1984 s, `model`
+213 to 232 s with the fit taken from `loop`, and `logic` 501 s, and the job
+took 80 minutes on 8 cores and 574 minutes of busy CPU against 45 and 200
+(pending `cpu-budget`). The search chooses the band once and `LOCKED` never changes it, so a band taken
 at one end of the temperature range may not reach N × 25 MHz at the other, since
 the line's frequency floors at the low end of the control range. The loop then
 loses `phase_ok`, and the sequencer goes back through `ACQUIRE` to `SEARCH`,
