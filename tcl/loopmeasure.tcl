@@ -421,9 +421,8 @@ proc loopmeasure::counter_timing {table columns level period start stop count} {
     return [dict merge $margins [dict create extra $extra missing $missing]]
 }
 
-# shortest high or low phase of the edges from start up to stop
-proc loopmeasure::shortest_phase_between {rises falls start stop} {
-    set caller shortest_phase_between
+# rise and fall lists in time order and a window from start up to stop, or an error for caller
+proc loopmeasure::edges_in_window {caller rises falls start stop} {
     number $caller start $start
     number $caller stop $stop
     if {$stop <= $start} {
@@ -431,6 +430,11 @@ proc loopmeasure::shortest_phase_between {rises falls start stop} {
     }
     ascending $caller "rise list" $rises
     ascending $caller "fall list" $falls
+}
+
+# shortest high or low phase of the edges from start up to stop
+proc loopmeasure::shortest_phase_between {rises falls start stop} {
+    edges_in_window shortest_phase_between $rises $falls $start $stop
     return [measure::shortest_phase [between $rises $start $stop] [between $falls $start $stop]]
 }
 
@@ -438,13 +442,7 @@ proc loopmeasure::shortest_phase_between {rises falls start stop} {
 # mean largest}; the reference enable's rise after the fb fall that opens the window
 proc loopmeasure::rise_after_fall {rises falls start stop} {
     set caller rise_after_fall
-    number $caller start $start
-    number $caller stop $stop
-    if {$stop <= $start} {
-        error "$caller: window $start to $stop s is not an interval"
-    }
-    ascending $caller "rise list" $rises
-    ascending $caller "fall list" $falls
+    edges_in_window $caller $rises $falls $start $stop
     set delays {}
     foreach rise [between $rises $start $stop] {
         set before {}
