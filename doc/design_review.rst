@@ -300,8 +300,9 @@ at tt and ss were measured. The findings and the runs that answer them follow.
        restarts the line by a realign, holds the level five windows, corrects
        it once by the last window's error and releases it, and four cycles
        roll before the ten recorded.
-     - ``loop`` prints ``start_error_ps`` (-12.1 ps at tt, schematic, from
-       ``signoff sim`` outside CI) and ``lock_drift_ps`` (1.85 ps there).
+     - ``loop`` prints ``start_error_ps`` (2.24, -0.86 and 1.89 ps at tt, ss
+       and ff, schematic, clean-clone CI run of commit 1cff02d) and
+       ``lock_drift_ps`` (1.37, 1.00 and 1.28 ps there).
    * - R14
      - serious
      - Loss of the reference was reported late, and a dead reference held the
