@@ -421,8 +421,9 @@ proc loopmeasure::counter_timing {table columns level period start stop count} {
     return [dict merge $margins [dict create extra $extra missing $missing]]
 }
 
-# rise and fall lists in time order and a window from start up to stop, or an error for caller
-proc loopmeasure::edges_in_window {caller rises falls start stop} {
+# shortest high or low phase of the edges from start up to stop
+proc loopmeasure::shortest_phase_between {rises falls start stop} {
+    set caller shortest_phase_between
     number $caller start $start
     number $caller stop $stop
     if {$stop <= $start} {
@@ -430,11 +431,6 @@ proc loopmeasure::edges_in_window {caller rises falls start stop} {
     }
     ascending $caller "rise list" $rises
     ascending $caller "fall list" $falls
-}
-
-# shortest high or low phase of the edges from start up to stop
-proc loopmeasure::shortest_phase_between {rises falls start stop} {
-    edges_in_window shortest_phase_between $rises $falls $start $stop
     return [measure::shortest_phase [between $rises $start $stop] [between $falls $start $stop]]
 }
 
@@ -442,7 +438,13 @@ proc loopmeasure::shortest_phase_between {rises falls start stop} {
 # mean largest}; the reference enable's rise after the fb fall that opens the window
 proc loopmeasure::rise_after_fall {rises falls start stop} {
     set caller rise_after_fall
-    edges_in_window $caller $rises $falls $start $stop
+    number $caller start $start
+    number $caller stop $stop
+    if {$stop <= $start} {
+        error "$caller: window $start to $stop s is not an interval"
+    }
+    ascending $caller "rise list" $rises
+    ascending $caller "fall list" $falls
     set delays {}
     foreach rise [between $rises $start $stop] {
         set before {}
