@@ -262,7 +262,8 @@ longer. The other benches have not run at ``ff_hot_high``.
 N = 28 (``crossings/loop_ff_hot_high.toml``). In band 2, which the search takes
 there, it counts 28 edges a reference period and holds lock with 1.1 ps of
 drift, 3.3 ps of static phase error and a -44.5 dBc spur (transistors started
-in lock, ``signoff sim``, outside CI).
+in lock, ``signoff sim``, outside CI). The corner keeps reltol 1e-4, the
+tolerance of that run, where ``loop`` at ff now takes 1e-3.
 
 Window opening at ``ss_cold``
 -----------------------------
